@@ -92,10 +92,10 @@ def settle_time(time, value, start, tolerance, final_window):
     outside = np.nonzero(after & (np.abs(value - final) > band))[0]
     if outside.size == 0:
         return 0.0
-    last = outside[-1]
-    if last + 1 >= len(time):
-        raise MeasureError("never settles inside the record")
-    return float(time[last + 1] - start)
+    settled = time[outside[-1] + 1] if outside[-1] + 1 < len(time) else time[-1]
+    if settled >= time[-1] - final_window:
+        raise MeasureError("does not settle before the final window")
+    return float(settled - start)
 
 
 def env_float(name):

@@ -1,0 +1,48 @@
+gendualmod power: -6 dBFS tone, average over 40 cycles after 20 of start-up
+.include ../spice/gendualmod.spice
+.include sources.inc
+
+* clock period by mode: 250 ns fast, 1 us slow
+.param period = {1u - 0.75u*rate}
+.param fin = {1/(128*period)}
+
+* -6 dBFS differential tone, 1 kohm per side, 10 pF at the pin
+vinp_s vinp_s 0 sin(0.9 0.25 {fin})
+rinp vinp_s vinp 1k
+Cinp vinp 0 10p
+vinn_s vinn_s 0 sin(0.9 -0.25 {fin})
+rinn vinn_s vinn 1k
+Cinn vinn 0 10p
+
+vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n {period/2 - 1n} {period})
+rclk clk_s clk 50
+vrate rate_s 0 {rate*vdd}
+rrate rate_s rate 1k
+
+xdut vinp vinn refp refn vcm vcmi clk rate iref dout vdd 0 gendualmod
+
+.tran 2n {10n + 60*period}
+.control
+run
+* power delivered by each source; the reference current is fed from the supply
+let tstart = 10n + 20*period
+let tstop = 10n + 60*period
+let p_vdd = -v(vsup) * i(vsup)
+let p_refp = -v(refp_s) * i(vrefp)
+let p_refn = -v(refn_s) * i(vrefn)
+let p_vcm = -v(vcm_s) * i(vvcm)
+let p_vcmi = -v(vcmi_s) * i(vvcmi)
+meas tran pvdd avg p_vdd from=$&tstart to=$&tstop
+meas tran prefp avg p_refp from=$&tstart to=$&tstop
+meas tran prefn avg p_refn from=$&tstart to=$&tstop
+meas tran pvcm avg p_vcm from=$&tstart to=$&tstop
+meas tran pvcmi avg p_vcmi from=$&tstart to=$&tstop
+meas tran ivdd avg i(vsup) from=$&tstart to=$&tstop
+let power = (pvdd + prefp + prefn + pvcm + pvcmi) * 1e6
+let supply_ua = -ivdd * 1e6
+let refs_uw = (prefp + prefn + pvcm + pvcmi) * 1e6
+echo power_uw = $&power
+echo supply_ua = $&supply_ua
+echo refs_uw = $&refs_uw
+.endc
+.end

@@ -61,8 +61,10 @@ their phase.
 
 The bias cell makes, for each OTA, four gate voltages. Each is the gate voltage of the reference device
 named below, diode-connected with its source on its rail and carrying the set's unit current. An OTA
-mirrors them with devices of the same length, so a device of k times the reference width carries k unit
-currents. Every unit current drops by 4 when rate is low.
+mirrors them with k repeated copies (mult = k) of the reference device to carry k unit currents. A single
+wide finger does not: a pfet of W = 20 in one finger carries only 61 % of ten W = 2 units (bias_check
+notes in docs/design-notes.md). Every unit current drops by 4 when rate is low, to within 3.2 % (the
+bias_check run at tt gives ratios of 3.87 to 3.98).
 
 | line | reference device | set 1 (ota1): unit current fast / slow | set 2 (ota2) |
 |---|---|---|---|
@@ -71,7 +73,9 @@ currents. Every unit current drops by 4 when rate is low.
 | vbnc1, vbnc2 | nfet_01v8 W = 1 L = 4, source on vss | 2.5 / 0.625 uA | 1.25 / 0.3125 uA |
 | vbpc1, vbpc2 | pfet_01v8 W = 2 L = 4, source on vdd | 2.5 / 0.625 uA | 1.25 / 0.3125 uA |
 
-The L = 4 references sit about one overdrive beyond the L = 1 ones, which is the cascode gate level.
+The L = 4 references sit only 86 mV (1.25 uA) to 126 mV (2.5 uA) above the L = 1 ones at tt, less than
+one overdrive at these weak-inversion currents, so n cascodes on vbnc are lvt devices at low current
+density, which leaves the sinks about 0.2 V of drain voltage.
 
 ## Ports
 
