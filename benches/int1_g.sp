@@ -1,0 +1,115 @@
+int1_g: signed resonator coefficient g of integrator 1
+* Two identical int1 instances run the same clock, input (u = 0) and decisions (v = -1, +1, -1, +1,
+* -1), one with x2 = +0.3 V and one with x2 = -0.3 V differential, each from 1 kohm with 10 pF at the
+* pins. Everything but the Cg path cancels in the difference of their x1 steps, so the post script
+* gives g = -b2 (dx1(+) - dx1(-)) / (2 X) with b2 = 1/3 and X = 0.3 V, from the x1 change over the
+* fifth cycle. The loop wants +200 ppm; a Cg crossed to the wrong summing node gives -200 ppm.
+* Phases follow the clock table as in ota1_step; summing nodes, outputs and cmfb start from .ic.
+
+.param per = {1u - 0.75u*rate}
+.param hp = {per/2}
+.option reltol=1e-5
+
+* supply and references through their pin impedances
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 0.5
+Cdec vdd 0 1n
+Vrefp refp_s 0 1.4
+Rrefp refp_s refp 20
+Crefp refp 0 200p
+Vrefn refn_s 0 0.4
+Rrefn refn_s refn 20
+Crefn refn 0 200p
+Vvcm vcm_s 0 0.9
+Rvcm vcm_s vcm 20
+Cvcm vcm 0 200p
+Vvcmi vcmi_s 0 0.6
+Rvcmi vcmi_s vcmi 20
+Cvcmi vcmi 0 200p
+Iref vsup iref 5u
+Cref iref 0 1p
+Vrate rate_s 0 {rate*vdd}
+Rrate rate_s rate 1k
+
+* input u = 0: 1 kohm per side, 10 pF at the pins
+Vinp vinp_s 0 0.9
+Rinp vinp_s vinp 1k
+Cinp vinp 0 10p
+Vinn vinn_s 0 0.9
+Rinn vinn_s vinn 1k
+Cinn vinn 0 10p
+
+* phases, 50 ohm and 1 ns edges
+Vph1 ph1_s 0 pulse(0 {vdd} 7.5n 1n 1n {hp-6n} {per})
+Rph1 ph1_s ph1 50
+Vph1b ph1b_s 0 pulse({vdd} 0 7.5n 1n 1n {hp-6n} {per})
+Rph1b ph1b_s ph1b 50
+Vph1e ph1e_s 0 pulse(0 {vdd} 7.5n 1n 1n {hp-7.5n} {per})
+Rph1e ph1e_s ph1e 50
+Vph1eb ph1eb_s 0 pulse({vdd} 0 7.5n 1n 1n {hp-7.5n} {per})
+Rph1eb ph1eb_s ph1eb 50
+Vph2 ph2_s 0 pulse(0 {vdd} {hp+7.5n} 1n 1n {hp-6n} {per})
+Rph2 ph2_s ph2 50
+Vph2b ph2b_s 0 pulse({vdd} 0 {hp+7.5n} 1n 1n {hp-6n} {per})
+Rph2b ph2b_s ph2b 50
+Vph2e ph2e_s 0 pulse(0 {vdd} {hp+7.5n} 1n 1n {hp-7.5n} {per})
+Rph2e ph2e_s ph2e 50
+Vph2eb ph2eb_s 0 pulse({vdd} 0 {hp+7.5n} 1n 1n {hp-7.5n} {per})
+Rph2eb ph2eb_s ph2eb 50
+
+* decisions alternate from v = -1
+Vdp dp_s 0 pwl(0 0 {1*per+hp+7.5n} 0 {1*per+hp+8.5n} {vdd} {2*per+2.5n} {vdd} {2*per+3.5n} 0 {3*per+hp+7.5n} 0 {3*per+hp+8.5n} {vdd} {4*per+2.5n} {vdd} {4*per+3.5n} 0)
+Rdp dp_s dp 50
+Vdpb dpb_s 0 pwl(0 {vdd} {1*per+hp+7.5n} {vdd} {1*per+hp+8.5n} 0 {2*per+2.5n} 0 {2*per+3.5n} {vdd} {3*per+hp+7.5n} {vdd} {3*per+hp+8.5n} 0 {4*per+2.5n} 0 {4*per+3.5n} {vdd})
+Rdpb dpb_s dpb 50
+Vdn dn_s 0 pwl(0 0 {0*per+hp+7.5n} 0 {0*per+hp+8.5n} {vdd} {1*per+2.5n} {vdd} {1*per+3.5n} 0 {2*per+hp+7.5n} 0 {2*per+hp+8.5n} {vdd} {3*per+2.5n} {vdd} {3*per+3.5n} 0 {4*per+hp+7.5n} 0 {4*per+hp+8.5n} {vdd} {5*per+2.5n} {vdd} {5*per+3.5n} 0)
+Rdn dn_s dn 50
+Vdnb dnb_s 0 pwl(0 {vdd} {0*per+hp+7.5n} {vdd} {0*per+hp+8.5n} 0 {1*per+2.5n} 0 {1*per+3.5n} {vdd} {2*per+hp+7.5n} {vdd} {2*per+hp+8.5n} 0 {3*per+2.5n} 0 {3*per+3.5n} {vdd} {4*per+hp+7.5n} {vdd} {4*per+hp+8.5n} 0 {5*per+2.5n} 0 {5*per+3.5n} {vdd})
+Rdnb dnb_s dnb 50
+
+* x2 = +0.3 V and -0.3 V differential
+Vx2pa x2pa_s 0 1.05
+Rx2pa x2pa_s x2pa 1k
+Cx2pa x2pa 0 10p
+Vx2na x2na_s 0 0.75
+Rx2na x2na_s x2na 1k
+Cx2na x2na 0 10p
+Vx2pb x2pb_s 0 0.75
+Rx2pb x2pb_s x2pb 1k
+Cx2pb x2pb 0 10p
+Vx2nb x2nb_s 0 1.05
+Rx2nb x2nb_s x2nb 1k
+Cx2nb x2nb 0 10p
+
+xbias iref rate vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vdd 0 bias
+xpos vinp vinn refp refn x2pa x2na vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb dp dpb dn dnb
++ vbp1 vbpc1 vbnc1 vbn1 x1pa x1na vdd 0 int1
+xneg vinp vinn refp refn x2pb x2nb vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb dp dpb dn dnb
++ vbp1 vbpc1 vbnc1 vbn1 x1pb x1nb vdd 0 int1
+
+* next stages, lumped: int2 Cs2 and summer Cx1 on each output
+XCla1 x1pa vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XCla2 x1na vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XClb1 x1pb vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XClb2 x1nb vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+Ccw_vbp2 vbp2 0 10f
+Ccw_vbn2 vbn2 0 10f
+
+.tran 0.2n {5*per+hp}
+
+.ic v(xpos.sump)=0.6 v(xpos.sumn)=0.6 v(x1pa)=0.9 v(x1na)=0.9 v(xpos.xota.cmfb)=0.6
++ v(xneg.sump)=0.6 v(xneg.sumn)=0.6 v(x1pb)=0.9 v(x1nb)=0.9 v(xneg.xota.cmfb)=0.6
+
+.include ../spice/int1.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(x1pa) v(x1na) v(x1pb) v(x1nb) v(ph1e)
+run
+let x1_pos = v(x1pa) - v(x1na)
+let x1_neg = v(x1pb) - v(x1nb)
+wrdata int1_g.dat v(ph1e) x1_pos x1_neg
+.endc
+.end

@@ -1,0 +1,101 @@
+import numpy as np
+import pytest
+
+import cmp_decision
+import wave
+from conftest import write_record
+
+VDD = 1.8
+PERIOD = 250e-9
+FIRST = 136.5e-9
+EDGE = 0.2e-9
+NAMES = ["v(phc)", "v(ph2)", "v(q)", "v(qb)", "vid", "v(dp)", "v(dpb)", "v(dn)", "v(dnb)",
+         "v(qt)", "v(tdp)", "v(tdpb)", "v(tdn)", "v(tdnb)", "icmp"]
+
+
+def level(time, initial, events):
+    """A logic wave from (time, high) events, each with an EDGE-long ramp."""
+    at, value = [0.0], [VDD * initial]
+    for moment, high in sorted(events):
+        at += [moment, moment + EDGE]
+        value += [value[-1], VDD * high]
+    return np.interp(time, at, value)
+
+
+def synthetic(path, decisions, windows=None, wrong=(), swap_dac=False, handover=(0.5e-9, 0.5e-9)):
+    """Strobe k decides +-1 mV (positive for even k) in decisions[k]; ph2 rises windows[k] after it."""
+    count = len(decisions)
+    windows = windows or [6e-9] * count
+    strobes = FIRST + PERIOD * np.arange(count)
+    end = strobes[-1] + PERIOD
+    time = np.unique(np.concatenate([np.arange(0, end, 2e-9)] + [s + np.arange(-2e-9, 12e-9, 0.02e-9) for s in strobes]
+                                    + [s + np.arange(60e-9, 66e-9, 0.02e-9) for s in strobes]))
+    signs = [1 if k % 2 == 0 else -1 for k in range(count)]
+    phc, ph2, q, dp, dn = [], [], [], [], []
+    for k, strobe in enumerate(strobes):
+        bit = (signs[k] > 0) != (k in wrong)
+        phc += [(strobe, 1), (strobe + 8e-9, 0)]
+        rise = strobe + windows[k]
+        ph2 += [(rise, 1), (strobe + 120e-9, 0)]
+        q += [(strobe + decisions[k], bit)]
+        on = dp if bit != swap_dac else dn
+        on += [(rise + 0.4e-9, 1), (strobe + 120e-9, 0)]
+    vid = np.interp(time, np.concatenate([[0], strobes - 100e-9]), np.concatenate([[0], 1e-3 * np.array(signs)]))
+    qv = level(time, 0, q)
+    # a second dacsel hands over from dp to dn, and back, 60 ns into phase 2
+    tdp, tdn, tdpb, tdnb, qt = [], [], [], [], []
+    for k, strobe in enumerate(strobes):
+        flip = strobe + 60e-9
+        first, second = (tdp, tdn) if k % 2 == 0 else (tdn, tdp)
+        firstb, secondb = (tdpb, tdnb) if k % 2 == 0 else (tdnb, tdpb)
+        gap = handover[k % 2]
+        first += [(strobe + 10e-9, 1), (flip + 0.3e-9, 0)]
+        firstb += [(strobe + 10e-9, 0), (flip + 0.5e-9, 1)]
+        second += [(flip + 0.5e-9 + gap, 1), (strobe + 120e-9, 0)]
+        secondb += [(flip + 0.5e-9 + gap, 0), (strobe + 120e-9, 1)]
+        qt += [(flip, k % 2 == 1)]
+    columns = [level(time, 0, phc), level(time, 0, ph2), qv, VDD - qv, vid, level(time, 0, dp), VDD - level(time, 0, dp),
+               level(time, 0, dn), VDD - level(time, 0, dn), level(time, 1, qt), level(time, 0, tdp),
+               level(time, 1, tdpb), level(time, 0, tdn), level(time, 1, tdnb), np.full_like(time, 3e-6)]
+    return write_record(path, ["time"] + NAMES, [time] + columns)
+
+
+def test_known_times(tmp_path):
+    figures = cmp_decision.measure(synthetic(tmp_path / "d.dat", [1e-9] * 5), VDD)
+    # q reaches 90% 0.18 ns into its edge, phc is at 50% 0.1 ns into its own
+    assert figures["decision_ns"] == pytest.approx(1.08, abs=0.01)
+    assert figures["strobe_to_ph2_ns"] == pytest.approx(6.0, abs=0.01)
+    assert figures["margin"] == pytest.approx(6.0 / 1.08, rel=0.01)
+    assert figures["dac_delay_ns"] == pytest.approx(0.4, abs=0.01)
+    assert figures["break_before_make_ns"] == pytest.approx(0.5, abs=0.01)
+    assert figures["idd_cmp_ua"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_worst_in_both_orders(tmp_path):
+    for decisions, windows, handover in (([1e-9, 1e-9, 3e-9, 1e-9, 1e-9], [6e-9, 5e-9, 6e-9, 6e-9, 6e-9], (0.2e-9, 0.6e-9)),
+                                         ([1e-9, 1e-9, 1e-9, 3e-9, 1e-9], [6e-9, 6e-9, 6e-9, 6e-9, 5e-9], (0.6e-9, 0.2e-9))):
+        figures = cmp_decision.measure(synthetic(tmp_path / "w.dat", decisions, windows, handover=handover), VDD)
+        assert figures["decision_ns"] == pytest.approx(3.08, abs=0.01)
+        assert figures["strobe_to_ph2_ns"] == pytest.approx(5.0, abs=0.01)
+        assert figures["break_before_make_ns"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_overlap_reads_negative(tmp_path):
+    figures = cmp_decision.measure(synthetic(tmp_path / "o.dat", [1e-9] * 5, handover=(-0.4e-9, 0.5e-9)), VDD)
+    assert figures["break_before_make_ns"] == pytest.approx(-0.4, abs=0.01)
+
+
+def test_wrong_decision_or_selection_fails(tmp_path):
+    with pytest.raises(wave.MeasureError, match="wrong decision"):
+        cmp_decision.measure(synthetic(tmp_path / "x.dat", [1e-9] * 5, wrong=(3,)), VDD)
+    with pytest.raises(wave.MeasureError, match="is on"):
+        cmp_decision.measure(synthetic(tmp_path / "y.dat", [1e-9] * 5, swap_dac=True), VDD)
+
+
+def test_missing_and_garbled_record_fail(tmp_path):
+    with pytest.raises(wave.MeasureError):
+        cmp_decision.measure(str(tmp_path / "none.dat"), VDD)
+    path = tmp_path / "g.dat"
+    path.write_text(" ".join(["time"] + NAMES) + "\n" + " ".join(["0"] * 16) + "\n1e-9 0\n")
+    with pytest.raises(wave.MeasureError):
+        cmp_decision.measure(str(path), VDD)
