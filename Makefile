@@ -8,9 +8,16 @@ PYTHON ?= python3
 LEAVES := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists conv test unit signoff clean
+RECORDED := signoff sim benches/recorded.toml
 
-all: netlists conv
+.PHONY: all setup netlists conv test unit signoff recorded symbols clean
+
+all: setup netlists conv
+
+# python packages the measurement code and its tests import
+setup:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	@mkdir -p $(HOME)/.xschem
 
 netlists: $(NETLISTS)
 
@@ -24,10 +31,28 @@ build/xschem/%.spice: xschem/%.sch
 conv: netlists
 	signoff sim $(CONFIG) conv --corner tt --samples 0
 
+# runs beyond the rows, whose figures the datasheet quotes
+recorded: netlists
+	$(RECORDED) ron --corner tt,ss_cold --out build/recorded/ron
+	$(RECORDED) clkgen_timing --corner tt,ff_cold,ss_cold --out build/recorded/clkgen_timing
+	$(RECORDED) cmp_decision --corner tt,ss_cold --out build/recorded/cmp_decision
+	$(RECORDED) bias_check --corner tt,ss_cold,ff_hot --out build/recorded/bias_check
+	$(RECORDED) int2_check --corner tt --out build/recorded/int2_check
+	$(RECORDED) idle --corner tt --at rate=0,1 --out build/recorded/idle
+
+# xschem symbols of the leaves, made by xschem's own generator
+symbols: $(LEAVES:%=build/symbols/%.sym)
+
+build/symbols/%.sym: xschem/%.sch
+	@mkdir -p build/symbols
+	cp $< build/symbols/$*.sch
+	awk -f $$(dirname $$(dirname $$(command -v xschem)))/share/xschem/make_sym.awk 150 build/symbols/$*.sch >/dev/null
+	rm build/symbols/$*.sch
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: netlists unit
+test: setup netlists unit
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -34,14 +34,14 @@ Crn rn 0 10p
 
 * the summer as the comparator sees it: 1.26 pF per side (21 units), bottom plate on the ramp in
 * phase 1 and on vcm in phase 2, top plate on vcm through ph2e
-xsp1 rp bp ph1 ph1b vdd 0 sw_summer
-xsp2 vcm bp ph2 ph2b vdd 0 sw_summer
+xsp1 rp bp ph1 ph1b vdd 0 sw_tg_lvt
+xsp2 vcm bp ph2 ph2b vdd 0 sw_tg_lvt
 xcp inp bp sky130_fd_pr__cap_mim_m3_1 W=24.95 L=24.95
-xrp vcm inp ph2e ph2eb vdd 0 sw_summer
-xsn1 rn bn ph1 ph1b vdd 0 sw_summer
-xsn2 vcm bn ph2 ph2b vdd 0 sw_summer
+xrp vcm inp ph2e ph2eb vdd 0 sw_tg_lvt
+xsn1 rn bn ph1 ph1b vdd 0 sw_tg_lvt
+xsn2 vcm bn ph2 ph2b vdd 0 sw_tg_lvt
 xcn inn bn sky130_fd_pr__cap_mim_m3_1 W=24.95 L=24.95
-xrn vcm inn ph2e ph2eb vdd 0 sw_summer
+xrn vcm inn ph2e ph2eb vdd 0 sw_tg_lvt
 
 xcmp inp inn phc q qb vdd 0 cmp
 * dacsel's inputs and the top's dout wire load q and qb

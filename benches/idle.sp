@@ -3,25 +3,27 @@ gendualmod idle current: clock stopped, taken from a transient
 .include sources.inc
 
 * inputs at mid-scale through the source impedance
-vinp_s vinp_s 0 0.9
+vinp_s vinp_s 0 pwl(0 0 {tramp} 0.9)
 rinp vinp_s vinp 1k
 Cinp vinp 0 10p
-vinn_s vinn_s 0 0.9
+vinn_s vinn_s 0 pwl(0 0 {tramp} 0.9)
 rinn vinn_s vinn 1k
 Cinn vinn 0 10p
 
-* a few cycles to set every latch, then clk held low (phase 2)
-vclk clk_s 0 pwl(0 0 10n 0 11n {vdd} 135n {vdd} 136n 0 260n 0 261n {vdd} 385n {vdd} 386n 0)
+* eight cycles to set every latch and common mode, then clk held low (phase 2)
+vclk clk_s 0 pulse(0 {vdd} {tramp} 1n 1n 124n 250n 8)
 rclk clk_s clk 50
-vrate rate_s 0 {rate*vdd}
+vrate rate_s 0 pwl(0 0 {tramp} {rate*vdd})
 rrate rate_s rate 1k
 
 xdut vinp vinn refp refn vcm vcmi clk rate iref dout vdd 0 gendualmod
 
-.tran 2n 3u
+.tran 5n {tramp + 4u} uic
+* KLU: about 20 % faster on the whole modulator
+.option klu
 .control
 run
-meas tran ivdd avg i(vsup) from=2u to=3u
+meas tran ivdd avg i(vsup) from=4u to=5u
 let idle_ua = -ivdd * 1e6
 echo idle_ua = $&idle_ua
 .endc

@@ -7,26 +7,32 @@ gendualmod power: -6 dBFS tone, average over 40 cycles after 20 of start-up
 .param fin = {1/(128*period)}
 
 * -6 dBFS differential tone, 1 kohm per side, 10 pF at the pin
-vinp_s vinp_s 0 sin(0.9 0.25 {fin})
+vinp_m vinp_m 0 pwl(0 0 {tramp} 0.9)
+vinp_s vinp_s vinp_m sin(0 0.25 {fin} {tramp})
 rinp vinp_s vinp 1k
 Cinp vinp 0 10p
-vinn_s vinn_s 0 sin(0.9 -0.25 {fin})
+vinn_m vinn_m 0 pwl(0 0 {tramp} 0.9)
+vinn_s vinn_s vinn_m sin(0 -0.25 {fin} {tramp})
 rinn vinn_s vinn 1k
 Cinn vinn 0 10p
 
-vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n {period/2 - 1n} {period})
+vclk clk_s 0 pulse(0 {vdd} {tramp} 1n 1n {period/2 - 1n} {period})
 rclk clk_s clk 50
-vrate rate_s 0 {rate*vdd}
+vrate rate_s 0 pwl(0 0 {tramp} {rate*vdd})
 rrate rate_s rate 1k
 
 xdut vinp vinn refp refn vcm vcmi clk rate iref dout vdd 0 gendualmod
 
-.tran 2n {10n + 60*period}
+* every node starts at 0 V, as in the startup bench
+.tran 5n {tramp + 61*period} uic
+* KLU: about 20 % faster on the whole modulator
+.option klu
 .control
 run
 * power delivered by each source; the reference current is fed from the supply
-let tstart = 10n + 20*period
-let tstop = 10n + 60*period
+* the window: cycles 21 to 60, from the clock itself
+meas tran tstart when v(clk)=0.9 rise=21
+meas tran tstop when v(clk)=0.9 rise=61
 let p_vdd = -v(vsup) * i(vsup)
 let p_refp = -v(refp_s) * i(vrefp)
 let p_refn = -v(refn_s) * i(vrefn)

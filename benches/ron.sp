@@ -1,4 +1,4 @@
-ron: on-resistance of the integrator-1 switches over their signal ranges
+ron: on-resistance of every switch type over its signal range
 * Each switch is closed by a phase from a 50 ohm source with 1 ns edges and carries 10 uA into 2 pF
 * from its own level source: the input sampler from 1 kohm with 10 pF at the pin (vin 0.4, 0.9, 1.4 V),
 * the others from 20 ohm with 200 pF (vcmi 0.6 V; summing node 0.1, 0.6, 1.2 V, the ends of the phase-2
@@ -95,6 +95,28 @@ Cb12 b12 0 2p
 I12 b12 0 10u
 x12 a12 b12 ph phb vdd 0 sw_tg_lvt
 
+* summer bottom-plate switch (sw_tg_lvt) over the state range 0.4 to 1.4 V
+V13 s13 0 0.4
+R13 s13 a13 20
+C13 a13 0 200p
+Cb13 b13 0 2p
+I13 b13 0 10u
+x13 a13 b13 ph phb vdd 0 sw_tg_lvt
+
+V14 s14 0 0.9
+R14 s14 a14 20
+C14 a14 0 200p
+Cb14 b14 0 2p
+I14 b14 0 10u
+x14 a14 b14 ph phb vdd 0 sw_tg_lvt
+
+V15 s15 0 1.4
+R15 s15 a15 20
+C15 a15 0 200p
+Cb15 b15 0 2p
+I15 b15 0 10u
+x15 a15 b15 ph phb vdd 0 sw_tg_lvt
+
 .meas tran ron_boot_0v4_ohm find par('(v(a1) - v(b1)) / 10u') at=200n
 .meas tran ron_boot_0v9_ohm find par('(v(a2) - v(b2)) / 10u') at=200n
 .meas tran ron_boot_1v4_ohm find par('(v(a3) - v(b3)) / 10u') at=200n
@@ -107,6 +129,9 @@ x12 a12 b12 ph phb vdd 0 sw_tg_lvt
 .meas tran ron_cg_0v65_ohm find par('(v(a10) - v(b10)) / 10u') at=200n
 .meas tran ron_cg_0v9_ohm find par('(v(a11) - v(b11)) / 10u') at=200n
 .meas tran ron_cg_1v15_ohm find par('(v(a12) - v(b12)) / 10u') at=200n
+.meas tran ron_summer_0v4_ohm find par('(v(a13) - v(b13)) / 10u') at=200n
+.meas tran ron_summer_0v9_ohm find par('(v(a14) - v(b14)) / 10u') at=200n
+.meas tran ron_summer_1v4_ohm find par('(v(a15) - v(b15)) / 10u') at=200n
 
 .tran 0.5n 220n
 

@@ -1,29 +1,9 @@
 gendualmod start-up: supply ramp from 0 V with every node at 0 V
 .include ../spice/gendualmod.spice
+.include sources.inc
 
 * clock period by mode: 250 ns fast, 1 us slow
 .param period = {1u - 0.75u*rate}
-.param tramp = 1u
-
-* supply and every bench source ramp together from 0 V
-vsup vsup 0 pwl(0 0 {tramp} {vdd})
-rsup vsup vdd 0.5
-Cdec vdd 0 1n
-vrefp refp_s 0 pwl(0 0 {tramp} 1.4)
-rrefp refp_s refp 20
-Crefp refp 0 200p
-vrefn refn_s 0 pwl(0 0 {tramp} 0.4)
-rrefn refn_s refn 20
-Crefn refn 0 200p
-vvcm vcm_s 0 pwl(0 0 {tramp} 0.9)
-rvcm vcm_s vcm 20
-Cvcm vcm 0 200p
-vvcmi vcmi_s 0 pwl(0 0 {tramp} 0.6)
-rvcmi vcmi_s vcmi 20
-Cvcmi vcmi 0 200p
-iiref vsup iref pwl(0 0 {tramp} 5u)
-Ciref iref 0 1p
-xload dout 0 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5
 
 * zero input at mid-scale, through the source impedance
 vinp_s vinp_s 0 pwl(0 0 {tramp} 0.9)
@@ -36,12 +16,15 @@ Cinn vinn 0 10p
 * the clock starts once the supply is up; rate is a static level
 vclk clk_s 0 pulse(0 {vdd} {tramp} 1n 1n {period/2 - 1n} {period})
 rclk clk_s clk 50
-vrate rate_s 0 {rate*vdd}
+vrate rate_s 0 pwl(0 0 {tramp} {rate*vdd})
 rrate rate_s rate 1k
 
 xdut vinp vinn refp refn vcm vcmi clk rate iref dout vdd 0 gendualmod
 
-.tran 2n {tramp + 30*period} uic
+.tran 5n {tramp + 30*period} uic
+
+* KLU: about 20 % faster on the whole modulator
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

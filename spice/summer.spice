@@ -28,13 +28,13 @@ xcp21 outp bx2p sky130_fd_pr__cap_mim_m3_1 W=5.33 L=5.33
 
 * p side: bottom plates on the inputs in phase 1, on vcm in phase 2; one switch size, so
 * 12 units settle in 5 tau < 25 ns at ss_cold; outp to vcm in phase 2, opened first by ph2e
-xs1bup up bup ph1 ph1b vdd vss sw_summer
-xs2bup vcm bup ph2 ph2b vdd vss sw_summer
-xs1bx1p x1p bx1p ph1 ph1b vdd vss sw_summer
-xs2bx1p vcm bx1p ph2 ph2b vdd vss sw_summer
-xs1bx2p x2p bx2p ph1 ph1b vdd vss sw_summer
-xs2bx2p vcm bx2p ph2 ph2b vdd vss sw_summer
-xrp vcm outp ph2e ph2eb vdd vss sw_summer
+xs1bup up bup ph1 ph1b vdd vss sw_tg_lvt
+xs2bup vcm bup ph2 ph2b vdd vss sw_tg_lvt
+xs1bx1p x1p bx1p ph1 ph1b vdd vss sw_tg_lvt
+xs2bx1p vcm bx1p ph2 ph2b vdd vss sw_tg_lvt
+xs1bx2p x2p bx2p ph1 ph1b vdd vss sw_tg_lvt
+xs2bx2p vcm bx2p ph2 ph2b vdd vss sw_tg_lvt
+xrp vcm outp ph2e ph2eb vdd vss sw_tg_lvt
 
 * n side: 1 + 8 + 12 units on the top plate outn
 * unit 60 fF: W = L = 5.33 um; top plates (c0) on outn, the node with the least parasitic
@@ -62,13 +62,13 @@ xcn21 outn bx2n sky130_fd_pr__cap_mim_m3_1 W=5.33 L=5.33
 
 * n side: bottom plates on the inputs in phase 1, on vcm in phase 2; one switch size, so
 * 12 units settle in 5 tau < 25 ns at ss_cold; outn to vcm in phase 2, opened first by ph2e
-xs1bun un bun ph1 ph1b vdd vss sw_summer
-xs2bun vcm bun ph2 ph2b vdd vss sw_summer
-xs1bx1n x1n bx1n ph1 ph1b vdd vss sw_summer
-xs2bx1n vcm bx1n ph2 ph2b vdd vss sw_summer
-xs1bx2n x2n bx2n ph1 ph1b vdd vss sw_summer
-xs2bx2n vcm bx2n ph2 ph2b vdd vss sw_summer
-xrn vcm outn ph2e ph2eb vdd vss sw_summer
+xs1bun un bun ph1 ph1b vdd vss sw_tg_lvt
+xs2bun vcm bun ph2 ph2b vdd vss sw_tg_lvt
+xs1bx1n x1n bx1n ph1 ph1b vdd vss sw_tg_lvt
+xs2bx1n vcm bx1n ph2 ph2b vdd vss sw_tg_lvt
+xs1bx2n x2n bx2n ph1 ph1b vdd vss sw_tg_lvt
+xs2bx2n vcm bx2n ph2 ph2b vdd vss sw_tg_lvt
+xrn vcm outn ph2e ph2eb vdd vss sw_tg_lvt
 
 * estimated wire loads: the x2 bottom plate spans 12 units
 Ccw_bup bup vss 5f
