@@ -19,8 +19,9 @@ rrate rate_s rate 1k
 xdut vinp vinn refp refn vcm vcmi clk rate iref dout vdd 0 gendualmod
 
 .tran 5n {tramp + 4u} uic
-* KLU: about 20 % faster on the whole modulator
-.option klu
+* Gear integration: with trapezoidal steps of up to 5 ns the solver let the latches jump state
+* (dout flipped inside phase 1 in up to 40 % of cycles); KLU is about 20 % faster here
+.option klu method=gear
 .control
 run
 meas tran ivdd avg i(vsup) from=4u to=5u

@@ -25,8 +25,9 @@ xdut vinp vinn refp refn vcm vcmi clk rate iref dout vdd 0 gendualmod
 
 * every node starts at 0 V, as in the startup bench
 .tran 5n {tramp + 61*period} uic
-* KLU: about 20 % faster on the whole modulator
-.option klu
+* Gear integration: with trapezoidal steps of up to 5 ns the solver let the latches jump state
+* (dout flipped inside phase 1 in up to 40 % of cycles); KLU is about 20 % faster here
+.option klu method=gear
 .control
 run
 * power delivered by each source; the reference current is fed from the supply

@@ -69,3 +69,22 @@ def test_undecided_dout_fails(tmp_path):
     bad = write_record(tmp_path / "u.dat", list(waves), list(waves.values()))
     with pytest.raises(wave.MeasureError):
         conv.measure(bad, 0.0, VDD)
+
+
+def test_dout_delays_known_and_both_orders():
+    # clk falls at 125 ns and 375 ns; dout rises 2 ns after the first and falls 5 ns after the second
+    time = np.array([0, 124, 126, 126.9, 127.1, 200, 374, 376, 379.9, 380.1, 400]) * 1e-9
+    clock = np.array([VDD, VDD, 0, 0, 0, 0, VDD, 0, 0, 0, 0])
+    dout = np.array([0, 0, 0, 0, VDD, VDD, VDD, VDD, VDD, 0, 0])
+    delays = conv.dout_delays(time, clock, dout, VDD, 0.0, 400e-9)
+    assert delays * 1e9 == pytest.approx([2.0, 5.0], abs=0.01)
+    # the same changes the other way round give the same delays
+    swapped = conv.dout_delays(time, clock, VDD - dout, VDD, 0.0, 400e-9)
+    assert sorted(swapped) == pytest.approx(sorted(delays))
+
+
+def test_dout_delays_without_change_fails():
+    time = np.array([0, 124, 126, 200]) * 1e-9
+    clock = np.array([VDD, VDD, 0, 0])
+    with pytest.raises(wave.MeasureError):
+        conv.dout_delays(time, clock, np.zeros(4), VDD, 0.0, 200e-9)

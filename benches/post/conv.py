@@ -34,6 +34,19 @@ def conversion_error(bits, vin):
     return abs(float(np.mean(bits)) - vin)
 
 
+def dout_delays(time, clock, dout, vdd, start, stop):
+    """Delay of every dout change after the clk falling edge before it, for changes between start and stop."""
+    falling = wave.crossings(time, clock, vdd / 2, -1)
+    changes = np.sort(np.concatenate([wave.crossings(time, dout, vdd / 2, +1), wave.crossings(time, dout, vdd / 2, -1)]))
+    changes = changes[(changes > start) & (changes < stop)]
+    if changes.size == 0:
+        raise wave.MeasureError("dout never changes in the counted window")
+    index = np.searchsorted(falling, changes) - 1
+    if np.any(index < 0):
+        raise wave.MeasureError("a dout change comes before the first clk falling edge")
+    return changes - falling[index]
+
+
 def measure(path, vin, vdd):
     waves = wave.read(path)
     time = wave.column(waves, "time")
@@ -45,18 +58,22 @@ def measure(path, vin, vdd):
     if len(window) < COUNT_CYCLES - 1:
         raise wave.MeasureError(f"{len(window)} sampling instants in the counted window")
     x1_samples = wave.sample(time, x1, window)
+    delays = dout_delays(time, wave.column(waves, "v(clk)"), wave.column(waves, "v(dout)"), vdd,
+                         edges[SETTLE_CYCLES - 1], edges[SETTLE_CYCLES + COUNT_CYCLES - 1])
     return {
         "error": conversion_error(bits, vin),
         "mean": float(np.mean(bits)),
         "x1_mean_mv": float(np.mean(x1_samples)) * 1e3,
         "x1_peak_mv": float(np.max(np.abs(x1_samples))) * 1e3,
+        "dout_delay_min_ns": float(np.min(delays)) * 1e9,
+        "dout_delay_max_ns": float(np.max(delays)) * 1e9,
     }
 
 
 def run():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     figures = measure(os.path.join(folder, "conv.dat"), wave.env_float("SIGNOFF_VIN"), wave.env_float("SIGNOFF_VDD"))
-    for name in ("error", "mean", "x1_mean_mv", "x1_peak_mv"):
+    for name in ("error", "mean", "x1_mean_mv", "x1_peak_mv", "dout_delay_min_ns", "dout_delay_max_ns"):
         wave.emit(name, figures[name])
 
 

@@ -94,6 +94,18 @@ phc is AND(not ph1e, not z), where z is an SR latch set late in phase 2 and clea
 
 ## Whole modulator
 
+**dout flipped at the start of phase 1.** In the conv runs at tt, 3 to 20 of the 200 counted cycles had a
+dout change about 131 ns after clk fell, which is 5.5 ns after clk rose, and 37 to 82 in the mismatch
+samples; none at ss_cold. The conversion error did not show it, because the loop's DAC uses q only in
+phase 2 and the real strobe decided again, but a decimator taking dout on clk rising is exposed to it,
+and dout must hold from one strobe to the next. A run saving the comparator's nodes showed phc at 1.6 V
+for about 0.5 ns just before ph1e rose, the comparator deciding on its equalised inputs. phc is
+AND(e1n, zb), where e1n is the inverted pre-driver of ph1e and zb comes from a latch that a1 cleared at
+the start of phase 1. e1n, loaded by the ph1e driver, had to fall before zb rose through two small
+NOR stages, and sometimes did not. The latch is now cleared by ph1e itself, which rises only after e1n
+has fallen. The conv bench prints dout_delay_min_ns and dout_delay_max_ns, the earliest and latest
+dout change after clk falls, which showed the fault (`signoff sim ... conv --corner tt --at vin=0.5`).
+
 **Simulation three times slower than its budget.** The first conv run took 1.55 s per clock cycle at tt,
 against the 0.5 s budget, and 11 minutes for the three inputs. The deck's 1 ns step capped the solver at
 250 points a cycle. A 5 ns cap with KLU gives 0.73 s per cycle on the same 20 cycles (scratch copies of
