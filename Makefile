@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 RECORDED := signoff sim benches/recorded.toml
 
-.PHONY: all setup netlists conv test unit signoff recorded symbols clean
+.PHONY: all setup netlists conv test unit signoff recorded symbols datasheet-tables clean
 
 all: setup netlists conv
 
@@ -29,7 +29,12 @@ build/xschem/%.spice: xschem/%.sch
 
 # modulator at typical: conversion at -0.5, 0 and +0.5 V
 conv: netlists
-	signoff sim $(CONFIG) conv --corner tt --samples 0
+	signoff sim $(CONFIG) conv --corner tt --samples 0 --out build/conv
+	@cat build/conv/spec/table.md
+
+# per-corner tables of the datasheet, from the last whole sign-off run
+datasheet-tables:
+	$(PYTHON) tools/datasheet_tables.py build/signoff/gendualmod/spec/values.csv "signoff run signoff/gendualmod.toml" > docs/datasheet-figures.md
 
 # runs beyond the rows, whose figures the datasheet quotes
 recorded: netlists

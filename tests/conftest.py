@@ -11,3 +11,14 @@ def write_record(path, names, columns):
         for row in zip(*columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
     return str(path)
+
+
+def logic_wave(time, initial, events, vdd, edge):
+    """A logic level from (moment, high) events, each edge a ramp of the given length."""
+    import numpy as np
+
+    at, value = [0.0], [vdd * initial]
+    for moment, high in sorted(events):
+        at += [moment, moment + edge]
+        value += [value[-1], vdd * high]
+    return np.interp(time, at, value)

@@ -3,7 +3,7 @@ import pytest
 
 import clkgen_timing
 import wave
-from conftest import write_record
+from conftest import logic_wave, write_record
 
 VDD = 1.8
 EDGE = 0.2e-9
@@ -14,11 +14,7 @@ NOMINAL = {"ph1e_fall": 0.6, "phc_rise": 0.8, "ph1_fall": 2.0, "ph2_rise": 6.5, 
 
 
 def level(time, initial, events):
-    at, value = [0.0], [VDD * initial]
-    for moment, high in sorted(events):
-        at += [moment, moment + EDGE]
-        value += [value[-1], VDD * high]
-    return np.interp(time, at, value)
+    return logic_wave(time, initial, events, VDD, EDGE)
 
 
 def synthetic(path, delays=None, skews=None, extra_phc=False, cycles=4):

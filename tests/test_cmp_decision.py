@@ -3,7 +3,7 @@ import pytest
 
 import cmp_decision
 import wave
-from conftest import write_record
+from conftest import logic_wave, write_record
 
 VDD = 1.8
 PERIOD = 250e-9
@@ -14,12 +14,7 @@ NAMES = ["v(phc)", "v(ph2)", "v(q)", "v(qb)", "vid", "v(dp)", "v(dpb)", "v(dn)",
 
 
 def level(time, initial, events):
-    """A logic wave from (time, high) events, each with an EDGE-long ramp."""
-    at, value = [0.0], [VDD * initial]
-    for moment, high in sorted(events):
-        at += [moment, moment + EDGE]
-        value += [value[-1], VDD * high]
-    return np.interp(time, at, value)
+    return logic_wave(time, initial, events, VDD, EDGE)
 
 
 def synthetic(path, decisions, windows=None, wrong=(), swap_dac=False, handover=(0.5e-9, 0.5e-9)):

@@ -13,6 +13,9 @@ def test_where_parsing():
     assert datasheet_tables.parse_where("ss_cold rate=1") == ("ss_cold", "rate=1", None)
     assert datasheet_tables.parse_where("tt vin=0.0 sample 2") == ("tt", "vin=0.0", 2)
     assert datasheet_tables.parse_where("tt") == ("tt", "", None)
+    assert datasheet_tables.parse_where("tt, 3sigma of 30 samples") == ("tt", "3sigma of 30 samples", "statistic")
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.parse_where("tt, median of 30 samples")
     with pytest.raises(datasheet_tables.TableError):
         datasheet_tables.parse_where("nokit_corner rate=1")
 
@@ -38,3 +41,10 @@ def test_garbled_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(datasheet_tables.TableError):
         datasheet_tables.read(str(path))
+
+
+def test_statistic_row(tmp_path):
+    path = tmp_path / "v.csv"
+    path.write_text(HEADER + 'off,"tt, 3sigma of 30 samples",9.1,mV,schematic\noff,"tt, 3sigma of 30 samples",-7.4,mV,schematic\n')
+    text = datasheet_tables.table("off", datasheet_tables.read(str(path))["off"])
+    assert "| -7.4 | 9.1 |" in text

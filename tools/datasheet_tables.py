@@ -1,5 +1,6 @@
 """Per-corner tables of every row figure, from a sign-off run's spec/values.csv."""
 import csv
+import re
 import sys
 from collections import OrderedDict
 
@@ -11,8 +12,17 @@ class TableError(Exception):
     pass
 
 
+STATISTIC = re.compile(r"^(\S+), (mean|sigma|sigma/mean|3sigma) of (\d+) samples$")
+
+
 def parse_where(where):
-    """'ss_cold rate=1' -> ('ss_cold', 'rate=1', None); 'tt vin=0.0 sample 2' -> ('tt', 'vin=0.0', 2)."""
+    """'ss_cold rate=1' -> ('ss_cold', 'rate=1', None); 'tt vin=0.0 sample 2' -> ('tt', 'vin=0.0', 2);
+    'tt, 3sigma of 30 samples' -> ('tt', '3sigma of 30 samples', 'statistic')."""
+    statistic = STATISTIC.match(where)
+    if statistic:
+        if statistic.group(1) not in CORNERS:
+            raise TableError(f"unknown corner in {where!r}")
+        return statistic.group(1), f"{statistic.group(2)} of {statistic.group(3)} samples", "statistic"
     words = where.split()
     if not words or words[0] not in CORNERS:
         raise TableError(f"unknown corner in {where!r}")
@@ -56,6 +66,14 @@ def table(name, entries):
     netlist = entries[0][5]
     lines = [f"### {name}" + (f" ({unit})" if unit else ""), ""]
     samples = [entry for entry in entries if entry[2] is not None]
+    if samples and all(entry[2] == "statistic" for entry in samples):
+        values = [entry[3] for entry in samples]
+        lines.append("| corner | statistic | least | greatest |")
+        lines.append("|---|---|---|---|")
+        lines.append(f"| {samples[0][0]} | {samples[0][1]} (mean - 3 sigma to mean + 3 sigma for 3sigma) | "
+                     f"{min(values):.4g} | {max(values):.4g} |")
+        lines += ["", f"From the {netlist} netlists.", ""]
+        return "\n".join(lines)
     if samples:
         lines.append("| corner | parameters | samples | least | greatest |")
         lines.append("|---|---|---|---|---|")

@@ -29,10 +29,28 @@ the references and the 5 uA reference current come from outside.
 ## Results
 
 Every figure below comes from transistors (schematic netlists with junction areas and estimated wire
-loads; no block is drawn yet) and names the run that made it. Runs named `signoff run` are the whole
-sign-off of `signoff/gendualmod.toml`; `make recorded` runs are listed in `benches/recorded.toml`.
+loads; no block is drawn yet) and names the run that made it. "signoff run" is the whole sign-off of
+`signoff/gendualmod.toml` on this tree (SIGNOFF OPEN: every measured row met, the rest pending; 24
+minutes on 8 cores). Per-corner figures are in [docs/datasheet-figures.md](docs/datasheet-figures.md),
+recorded runs in [docs/datasheet.md](docs/datasheet.md).
 
-RESULTS_TABLE
+| figure | typical (tt, 1.8 V, 27 C) | over corners and samples | limit | from |
+|---|---|---|---|---|
+| conversion error, vin = -0.5, 0, +0.5 V, fast mode | 0, 0.01, 0 | at most 0.01 (5 corners) | <= 0.02 | transistors, schematic; signoff run |
+| conversion error, 5 mismatch samples at tt | | at most 0.02 | <= 0.02 | transistors, schematic; signoff run |
+| OTA1 DC gain, fast / slow | 69.7 / 68.0 dB | 66.5 dB (ss_cold, slow) | >= 60 dB | transistors, schematic; signoff run |
+| OTA1 phase margin, integration phase, fast / slow | 86.0 / 83.5 deg | 82.3 deg (ff_hot, slow) | >= 60 deg | transistors, schematic; signoff run |
+| integrator-1 settling to 0.01 %, fast | 70.6 ns | 85.1 ns (ss_hot) | <= 100 ns | transistors, schematic; signoff run |
+| integrator-1 settling to 0.01 %, slow | 264 ns | 298 ns (ss_hot) | <= 400 ns | transistors, schematic; signoff run |
+| OTA2 phase margin, fast / slow | 89.0 / 89.1 deg | 88.8 deg (ff_hot, fast) | >= 60 deg | transistors, schematic; signoff run |
+| start-up from a supply ramp, cycles | 9 | 12 (ss_cold, slow) | <= 20 | transistors, schematic; signoff run |
+| comparator offset, mean + 3 sigma of 30 samples | 9.1 mV | | <= 20 mV | transistors, schematic; signoff run |
+| power, -6 dBFS, fast / slow | 370 / 93 uW | | <= 500 / 150 uW (slow stretch 75, missed) | transistors, schematic; signoff run |
+| resonator coefficient g (project row) | +200 ppm | +177 to +225 ppm | 100 to 300 ppm | transistors, schematic; signoff run |
+| summer weight error against 1 : 8 : 12 (project row) | 0.013 % | 0.53 % (ff_cold) | <= 5 % | transistors, schematic; signoff run |
+| latest dout change after clk falls (project row) | 1.22 ns | 1.87 ns (ss_cold); mismatch 1.33 ns | <= 10 ns | transistors, schematic; signoff run |
+| SNR at -6 dBFS, OSR 128 | not built | | >= 84 dB | model, not built yet |
+| simulation cost of the whole modulator | 1.23 s per clock cycle | | budget 0.5 s | a conv deck at tt on one core, Gear integration: 276 s for 224 cycles |
 
 Rows not yet met, and parts not yet built, stand in `signoff/pending`, which CI prints. The real-number
 model (SNR, SNDR, agreement), the sinc3 decimator and its flow, the drawn integrator-1 core and the planted

@@ -95,18 +95,27 @@ phc is AND(not ph1e, not z), where z is an SR latch set late in phase 2 and clea
 ## Whole modulator
 
 **dout flipped at the start of phase 1.** In the conv runs at tt, 3 to 20 of the 200 counted cycles had a
-dout change about 131 ns after clk fell, which is 5.5 ns after clk rose, and 37 to 82 in the mismatch
-samples; none at ss_cold. The conversion error did not show it, because the loop's DAC uses q only in
-phase 2 and the real strobe decided again, but a decimator taking dout on clk rising is exposed to it,
-and dout must hold from one strobe to the next. A run saving the comparator's nodes showed phc at 1.6 V
-for about 0.5 ns just before ph1e rose, the comparator deciding on its equalised inputs. phc is
-AND(e1n, zb), where e1n is the inverted pre-driver of ph1e and zb comes from a latch that a1 cleared at
-the start of phase 1. e1n, loaded by the ph1e driver, had to fall before zb rose through two small
-NOR stages, and sometimes did not. The latch is now cleared by ph1e itself, which rises only after e1n
-has fallen. The conv bench prints dout_delay_min_ns and dout_delay_max_ns, the earliest and latest
-dout change after clk falls, which showed the fault (`signoff sim ... conv --corner tt --at vin=0.5`).
+dout change about 131 ns after clk fell, which is 5.5 ns after clk rose, and 23 to 83 in the mismatch
+samples; none at ss_cold. The conversion error hid it, because the DAC uses q only in phase 2 and the
+real strobe decided again, but a decimator taking dout on clk rising is exposed to it, and dout must hold
+from one strobe to the next. The conv bench now prints dout_delay_min_ns and dout_delay_max_ns, the
+earliest and latest dout change after clk falls, which showed the fault (`signoff sim ... conv --corner
+tt --at vin=0.5`). A run saving the inner nodes showed phc pulsing to 1.6 V for 0.5 ns before ph1e rose,
+and the comparator deciding on its equalised inputs. The strobe latch z had dropped from 1.8 V to 0.07 V
+in one 0.44 ns solver step while neither its clear input nor its partner node allowed it: with the
+trapezoidal rule and steps of up to 5 ns (or 1 ns) the solver let the bistable latch jump state. The same
+full-length deck of one mismatch sample gave 27 late changes with the trapezoidal rule at a 5 ns cap, 16
+at a 1 ns cap, 1 with damped trapezoidal steps (xmu = 0.4), and none with Gear integration, trtol = 1 or
+trtol = 3 (scratch copies of the conv deck at tt, one core each). The whole-modulator benches now use
+Gear integration, and the rows dout_window and dout_window_mismatch hold dout's latest change to 10 ns
+after clk falls (1.87 ns at worst, ss_cold, in the signoff run). The strobe latch is also cleared by ph1e
+itself instead of a1 since then: with a1, e1n had to fall before zb rose, a margin of one gate, and with
+ph1e the order is fixed by the logic. That change alone did not remove the flips (conv at tt with its
+mismatch samples, trapezoidal rule), which is how the solver was found to be the cause.
 
-**Simulation three times slower than its budget.** The first conv run took 1.55 s per clock cycle at tt,
-against the 0.5 s budget, and 11 minutes for the three inputs. The deck's 1 ns step capped the solver at
-250 points a cycle. A 5 ns cap with KLU gives 0.73 s per cycle on the same 20 cycles (scratch copies of
-the conv deck at tt); the rest of the gap is open.
+**Simulation slower than its budget.** The first conv run took 1.55 s per clock cycle at tt, against the
+0.5 s budget, and 11 minutes for the three inputs. The deck's 1 ns step capped the solver at 250 points a
+cycle. A 5 ns cap with KLU gave 0.69 s per cycle (155 s for 224 cycles on one core), and Gear
+integration, which the latches need, raises it to 1.23 s per cycle (276 s, scratch copy of the conv deck
+at tt on one core). The whole signoff run takes 24 minutes on 8 cores. Open: a leaner clock generator
+(110 transistors) and bias bank (72) are the next places to look.
