@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before its circuits were built, by reading and hand calculation against the
-requirements, with short runs of the ideal loop's difference equations and no circuit simulation. Each
-row is a failing case that held for the plan, its severity, the fix taken, and the bench, row or recorded
-run that shows it in this project. Status per row is kept in ``docs/review.md``.
+The plan was reviewed twice before its circuits were built. The first review worked by hand calculation
+and short runs of the ideal loop's difference equations, the second by reading the plan and the
+requirements alone; neither simulated a circuit. Each row is a failing case that held for the plan, its
+severity, the fix taken, and the bench, row or recorded run that shows it in this project. Status per row
+is kept in ``docs/review.md``.
 
 First review
 ------------
@@ -90,9 +91,10 @@ Second review
      - fix
      - test or run
    * - S1
-     - The resonator path's sign and size reach no row. A top plate on the wrong summing node, or a plain
-       sign slip, raises in-band quantisation noise 2.7 times and costs 4 dB of SNR, while conversion,
-       agreement and the model's SNR (with g written in) all pass.
+     - The resonator path's sign and size reach no row. Crossing Cg at its bottom plate instead of its top
+       plate adds +2g x2 in place of -g x2, and a plain sign slip raises in-band quantisation noise 2.7
+       times over g = 0 (about 4 dB of SQNR), while conversion, agreement and the model's SNR (with g
+       written in) all pass.
      - binding SNR missed unseen
      - Cg's phase-2 connections are fixed plate by plate (bottom plate to vcm, top plate to the opposite
        summing node); the signed g is measured on transistor int1 by stepping x2 both ways.
