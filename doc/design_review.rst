@@ -5,7 +5,7 @@ The plan was reviewed twice before its circuits were built. The first review wor
 and short runs of the ideal loop's difference equations, the second by reading the plan and the
 requirements alone; neither simulated a circuit. Each row is a failing case that held for the plan, its
 severity, the fix taken, and the bench, row or recorded run that shows it in this project. Status per row
-is kept in ``docs/review.md``.
+is kept in ``doc/review.md``.
 
 First review
 ------------
@@ -113,5 +113,5 @@ Second review
      - decimator output wrong
      - Phase 1 is clk high; the strobe follows clk falling and dout is taken on the next clk rising edge.
        The decimator's flow will constrain bs from dout's simulated earliest and latest change.
-     - Clock table in ``docs/blocks.md``; recorded clock-generator run; the decimator and its flow are
+     - Clock table in ``doc/blocks.md``; recorded clock-generator run; the decimator and its flow are
        not built yet and stand in ``signoff/pending``.

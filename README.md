@@ -31,8 +31,8 @@ the references and the 5 uA reference current come from outside.
 Every figure below comes from transistors (schematic netlists with junction areas and estimated wire
 loads; no block is drawn yet) and names the run that made it. "signoff run" is the whole sign-off of
 `signoff/gendualmod.toml` on this tree (SIGNOFF OPEN: every measured row met, the rest pending; 24
-minutes on 8 cores). Per-corner figures are in [docs/datasheet-figures.md](docs/datasheet-figures.md),
-recorded runs in [docs/datasheet.md](docs/datasheet.md).
+minutes on 8 cores). Per-corner figures are in [doc/datasheet-figures.md](doc/datasheet-figures.md),
+recorded runs in [doc/datasheet.md](doc/datasheet.md).
 
 | figure | typical (tt, 1.8 V, 27 C) | over corners and samples | limit | from |
 |---|---|---|---|---|
@@ -82,6 +82,6 @@ xschem's own generator into `build/symbols`) and `make signoff`.
 | `spice/` | int1, int2, summer and the top level gendualmod |
 | `benches/` | ngspice benches, one per figure group, and their measurement scripts in `benches/post/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `docs/` | ports and timing (`blocks.md`), design notes, review status |
+| `doc/` | ports and timing (`blocks.md`), design notes, review status |
 | `doc/` | the design review of the plan |
 | `tests/` | tests of the measurement code |

@@ -19,4 +19,4 @@ benches/recorded.toml at the corners the Makefile names.
 | R10 | whole-modulator benches may not fit CI | wall time of one `conv` run at tt | Not met: a conv run of 224 cycles takes 276 s at tt on one core with Gear integration, 1.23 s a cycle against 0.5 s (scratch copy of the conv deck). The trapezoidal rule took 155 s but let the latches jump state. The whole signoff run takes 24 minutes on 8 cores. |
 | S1 | resonator sign and size reach no row | row resonator_g, bench `int1_g` | Met at every corner and both modes, +177 to +225 ppm; a sign slip would read about -200 (signoff run). |
 | S2 | missing or swapped feed-forward passes every row | row summer_weights, bench `summer` | Met: worst weight error 0.53 % at ff_cold, 0.02 % at tt (signoff run). |
-| S3 | no clk edge defined for taking dout | clock table in docs/blocks.md; conv prints dout_delay_min_ns and dout_delay_max_ns; rows dout_window, dout_window_mismatch | Phase 1 is clk high and dout changes 0.9 to 1.9 ns after clk falls at every corner (1.33 ns at most in the mismatch samples), so clk rising takes it; rows dout_window met (signoff run). The decimator and its flow, which constrain bs from these figures, are not built yet (signoff/pending). |
+| S3 | no clk edge defined for taking dout | clock table in doc/blocks.md; conv prints dout_delay_min_ns and dout_delay_max_ns; rows dout_window, dout_window_mismatch | Phase 1 is clk high and dout changes 0.9 to 1.9 ns after clk falls at every corner (1.33 ns at most in the mismatch samples), so clk rising takes it; rows dout_window met (signoff run). The decimator and its flow, which constrain bs from these figures, are not built yet (signoff/pending). |

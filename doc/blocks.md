@@ -63,7 +63,7 @@ The bias cell makes, for each OTA, four gate voltages. Each is the gate voltage 
 named below, diode-connected with its source on its rail and carrying the set's unit current. An OTA
 mirrors them with k repeated copies (mult = k) of the reference device to carry k unit currents. A single
 wide finger does not: a pfet of W = 20 in one finger carries only 61 % of ten W = 2 units (bias_check
-notes in docs/design-notes.md). Every unit current drops by 4 when rate is low, to within 3.2 % (the
+notes in doc/design-notes.md). Every unit current drops by 4 when rate is low, to within 3.2 % (the
 bias_check run at tt gives ratios of 3.87 to 3.98).
 
 | line | reference device | set 1 (ota1): unit current fast / slow | set 2 (ota2) |
