@@ -1,4 +1,4 @@
-cmp offset: slow differential ramp at the summer's source impedance, first flip of q
+cmp offset: slow differential ramp up and back down at the summer's source impedance
 
 vsup vdd 0 {vdd}
 
@@ -24,11 +24,12 @@ rph2eb ph2eb_s ph2eb 50
 vphc phc_s 0 pulse(0 {vdd} 136.5n 1n 1n 7n 250n)
 rphc phc_s phc 50
 
-* ramp from -40 to +40 mV differential over 200 strobes (0.4 mV a strobe): 1 kohm and 10 pF per side
-vrp rp_s 0 pwl(0 0.88 50.5u 0.92)
+* ramp from -24 to +24 mV differential over 108 strobes (0.44 mV a strobe) and back: 1 kohm and 10 pF
+* per side; the way down shows any memory of the last decision as hysteresis
+vrp rp_s 0 pwl(0 0.888 27u 0.912 54u 0.888)
 rrp rp_s rp 1k
 Crp rp 0 10p
-vrn rn_s 0 pwl(0 0.92 50.5u 0.88)
+vrn rn_s 0 pwl(0 0.912 27u 0.888 54u 0.912)
 rrn rn_s rn 1k
 Crn rn 0 10p
 
@@ -53,7 +54,7 @@ Cw_qb qb 0 15f
 
 * 1e-5: the default reltol resolves only about 1 mV at 0.9 V
 .options reltol=1e-5
-.tran 0.5n 50.3u
+.tran 0.5n 54.1u
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,9 +1,10 @@
 int1_g: signed resonator coefficient g of integrator 1
-* Two identical int1 instances run the same clock, input (u = 0) and decisions (v = -1, +1, -1, +1,
-* -1), one with x2 = +0.3 V and one with x2 = -0.3 V differential, each from 1 kohm with 10 pF at the
-* pins. Everything but the Cg path cancels in the difference of their x1 steps, so the post script
-* gives g = -b2 (dx1(+) - dx1(-)) / (2 X) with b2 = 1/3 and X = 0.3 V, from the x1 change over the
-* fifth cycle. The loop wants +200 ppm; a Cg crossed to the wrong summing node gives -200 ppm.
+* One int1 runs with u = 0 and decisions v = -1, +1, -1, +1, -1, +1. x2 is +0.3 V differential while
+* Cg samples it in cycle 3 and -0.3 V in cycle 5, each from 1 kohm with 10 pF at the pins. Both cycles
+* integrate v = +1 from nearly the same x1, so everything but the Cg path cancels in the difference of
+* their x1 steps, the OTA offset and the instance's capacitor mismatch included. The post script gives
+* g = -b2 (dx1(+) - dx1(-)) / (2 X) with b2 = 1/3 and X = 0.3 V. The loop wants +200 ppm; a Cg crossed
+* to the wrong summing node gives -200 ppm.
 * Phases follow the clock table as in ota1_step; summing nodes, outputs and cmfb start from .ic.
 
 .param per = {1u - 0.75u*rate}
@@ -58,47 +59,36 @@ Vph2eb ph2eb_s 0 pulse({vdd} 0 {hp+7.5n} 1n 1n {hp-7.5n} {per})
 Rph2eb ph2eb_s ph2eb 50
 
 * decisions alternate from v = -1
-Vdp dp_s 0 pwl(0 0 {1*per+hp+7.5n} 0 {1*per+hp+8.5n} {vdd} {2*per+2.5n} {vdd} {2*per+3.5n} 0 {3*per+hp+7.5n} 0 {3*per+hp+8.5n} {vdd} {4*per+2.5n} {vdd} {4*per+3.5n} 0)
+Vdp dp_s 0 pwl(0 0 {1*per+hp+7.5n} 0 {1*per+hp+8.5n} {vdd} {2*per+2.5n} {vdd} {2*per+3.5n} 0 {3*per+hp+7.5n} 0 {3*per+hp+8.5n} {vdd} {4*per+2.5n} {vdd} {4*per+3.5n} 0 {5*per+hp+7.5n} 0 {5*per+hp+8.5n} {vdd} {6*per+2.5n} {vdd} {6*per+3.5n} 0)
 Rdp dp_s dp 50
-Vdpb dpb_s 0 pwl(0 {vdd} {1*per+hp+7.5n} {vdd} {1*per+hp+8.5n} 0 {2*per+2.5n} 0 {2*per+3.5n} {vdd} {3*per+hp+7.5n} {vdd} {3*per+hp+8.5n} 0 {4*per+2.5n} 0 {4*per+3.5n} {vdd})
+Vdpb dpb_s 0 pwl(0 {vdd} {1*per+hp+7.5n} {vdd} {1*per+hp+8.5n} 0 {2*per+2.5n} 0 {2*per+3.5n} {vdd} {3*per+hp+7.5n} {vdd} {3*per+hp+8.5n} 0 {4*per+2.5n} 0 {4*per+3.5n} {vdd} {5*per+hp+7.5n} {vdd} {5*per+hp+8.5n} 0 {6*per+2.5n} 0 {6*per+3.5n} {vdd})
 Rdpb dpb_s dpb 50
 Vdn dn_s 0 pwl(0 0 {0*per+hp+7.5n} 0 {0*per+hp+8.5n} {vdd} {1*per+2.5n} {vdd} {1*per+3.5n} 0 {2*per+hp+7.5n} 0 {2*per+hp+8.5n} {vdd} {3*per+2.5n} {vdd} {3*per+3.5n} 0 {4*per+hp+7.5n} 0 {4*per+hp+8.5n} {vdd} {5*per+2.5n} {vdd} {5*per+3.5n} 0)
 Rdn dn_s dn 50
 Vdnb dnb_s 0 pwl(0 {vdd} {0*per+hp+7.5n} {vdd} {0*per+hp+8.5n} 0 {1*per+2.5n} 0 {1*per+3.5n} {vdd} {2*per+hp+7.5n} {vdd} {2*per+hp+8.5n} 0 {3*per+2.5n} 0 {3*per+3.5n} {vdd} {4*per+hp+7.5n} {vdd} {4*per+hp+8.5n} 0 {5*per+2.5n} 0 {5*per+3.5n} {vdd})
 Rdnb dnb_s dnb 50
 
-* x2 = +0.3 V and -0.3 V differential
-Vx2pa x2pa_s 0 1.05
-Rx2pa x2pa_s x2pa 1k
-Cx2pa x2pa 0 10p
-Vx2na x2na_s 0 0.75
-Rx2na x2na_s x2na 1k
-Cx2na x2na 0 10p
-Vx2pb x2pb_s 0 0.75
-Rx2pb x2pb_s x2pb 1k
-Cx2pb x2pb 0 10p
-Vx2nb x2nb_s 0 1.05
-Rx2nb x2nb_s x2nb 1k
-Cx2nb x2nb 0 10p
+* x2 = +0.3 V differential, then -0.3 V from phase 2 of cycle 3, while Cg's bottom plate is on vcm
+Vx2p x2p_s 0 pwl(0 1.05 {3*per+hp+20n} 1.05 {3*per+hp+21n} 0.75)
+Rx2p x2p_s x2p 1k
+Cx2p x2p 0 10p
+Vx2n x2n_s 0 pwl(0 0.75 {3*per+hp+20n} 0.75 {3*per+hp+21n} 1.05)
+Rx2n x2n_s x2n 1k
+Cx2n x2n 0 10p
 
 xbias iref rate vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vdd 0 bias
-xpos vinp vinn refp refn x2pa x2na vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb dp dpb dn dnb
-+ vbp1 vbpc1 vbnc1 vbn1 x1pa x1na vdd 0 int1
-xneg vinp vinn refp refn x2pb x2nb vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb dp dpb dn dnb
-+ vbp1 vbpc1 vbnc1 vbn1 x1pb x1nb vdd 0 int1
+xdut vinp vinn refp refn x2p x2n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb dp dpb dn dnb
++ vbp1 vbpc1 vbnc1 vbn1 x1p x1n vdd 0 int1
 
 * next stages, lumped: int2 Cs2 and summer Cx1 on each output
-XCla1 x1pa vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-XCla2 x1na vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-XClb1 x1pb vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-XClb2 x1nb vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XClp x1p vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XCln x1n vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 Ccw_vbp2 vbp2 0 10f
 Ccw_vbn2 vbn2 0 10f
 
-.tran 0.2n {5*per+hp}
+.tran 0.2n {6*per+hp+10n}
 
-.ic v(xpos.sump)=0.6 v(xpos.sumn)=0.6 v(x1pa)=0.9 v(x1na)=0.9 v(xpos.xota.cmfb)=0.6
-+ v(xneg.sump)=0.6 v(xneg.sumn)=0.6 v(x1pb)=0.9 v(x1nb)=0.9 v(xneg.xota.cmfb)=0.6
+.ic v(xdut.sump)=0.6 v(xdut.sumn)=0.6 v(x1p)=0.9 v(x1n)=0.9 v(xdut.xota.cmfb)=0.6
 
 .include ../spice/int1.spice
 
@@ -106,10 +96,9 @@ Ccw_vbn2 vbn2 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(x1pa) v(x1na) v(x1pb) v(x1nb) v(ph1e)
+save v(x1p) v(x1n) v(ph1e)
 run
-let x1_pos = v(x1pa) - v(x1na)
-let x1_neg = v(x1pb) - v(x1nb)
-wrdata int1_g.dat v(ph1e) x1_pos x1_neg
+let x1 = v(x1p) - v(x1n)
+wrdata int1_g.dat v(ph1e) x1
 .endc
 .end

@@ -21,24 +21,31 @@ def pulses(time, starts, width, low=0.0, high=VDD):
     return np.interp(time, at, level)
 
 
-def synthetic(path, offset, start=-40e-3, step=0.4e-3, cycles=200, decision=1e-9, q_first=None):
-    """A ramp of step per strobe, and q that takes (vid > offset) decision after each strobe."""
-    strobes = FIRST + PERIOD * np.arange(cycles)
+def synthetic(path, offset, start=-40e-3, step=0.4e-3, cycles=200, decision=1e-9, q_first=None,
+              hysteresis=0.0, back=True):
+    """A ramp of step per strobe up (and back down), and q that takes (vid > threshold) after each
+    strobe; the threshold sits hysteresis/2 above the offset going up and as far below it going down."""
+    count = 2 * cycles if back else cycles
+    strobes = FIRST + PERIOD * np.arange(count)
     grid = np.arange(0, strobes[-1] + PERIOD, 5e-9)
     fine = np.concatenate([strobes + d for d in np.arange(-2e-9, 3e-9, 0.05e-9)])
     time = np.unique(np.concatenate([grid, fine]))
     slope = step / PERIOD
-    vid = start + slope * (time - FIRST)
-    phc = pulses(time, strobes, 7e-9)
-    decided = (start + slope * (strobes - FIRST)) > offset
+    top_time = FIRST + PERIOD * (cycles - 0.5)
+    vid = start + slope * np.minimum(time - FIRST, 2 * (top_time - FIRST) - (time - FIRST))
+    level = np.interp(strobes, time, vid)
+    going_up = strobes < top_time
+    threshold = np.where(going_up, offset + hysteresis / 2, offset - hysteresis / 2)
+    decided = level > threshold
     if q_first is not None:
         decided[0] = q_first
+    phc = pulses(time, strobes, 7e-9)
     points = [(0.0, VDD if decided[0] else 0.0)]
     for strobe, bit in zip(strobes, decided):
         previous = points[-1][1]
         points += [(strobe + decision, previous), (strobe + decision + EDGE, VDD if bit else 0.0)]
-    at, level = zip(*points)
-    q = np.interp(time, at, level)
+    at, value = zip(*points)
+    q = np.interp(time, at, value)
     return write_record(path, ["time", "v(phc)", "v(q)", "vid"], [time, phc, q, vid])
 
 
@@ -46,7 +53,21 @@ def synthetic(path, offset, start=-40e-3, step=0.4e-3, cycles=200, decision=1e-9
 def test_known_offset_and_sign(tmp_path, offset):
     figures = cmp_offset.measure(synthetic(tmp_path / "o.dat", offset), VDD)
     assert figures["offset_mv"] == pytest.approx(offset * 1e3, abs=0.25)
+    assert figures["hysteresis_mv"] == pytest.approx(0.0, abs=0.5)
     assert figures["flips_back"] == 0
+
+
+@pytest.mark.parametrize("offset, hysteresis", [(2.0e-3, 6.0e-3), (-4.0e-3, -3.2e-3)])
+def test_hysteresis_sign_and_mean(tmp_path, offset, hysteresis):
+    figures = cmp_offset.measure(synthetic(tmp_path / "o.dat", offset, hysteresis=hysteresis), VDD)
+    assert figures["offset_mv"] == pytest.approx(offset * 1e3, abs=0.25)
+    assert figures["hysteresis_mv"] == pytest.approx(hysteresis * 1e3, abs=0.5)
+    assert figures["offset_up_mv"] - figures["offset_down_mv"] == pytest.approx(hysteresis * 1e3, abs=0.5)
+
+
+def test_ramp_without_way_down_fails(tmp_path):
+    with pytest.raises(wave.MeasureError, match="come back down"):
+        cmp_offset.measure(synthetic(tmp_path / "o.dat", 1e-3, back=False), VDD)
 
 
 def test_decision_time(tmp_path):
@@ -61,7 +82,7 @@ def test_coarse_ramp_fails(tmp_path):
 
 
 def test_offset_outside_the_ramp_fails(tmp_path):
-    with pytest.raises(wave.MeasureError, match="never flips"):
+    with pytest.raises(wave.MeasureError, match="never flips up"):
         cmp_offset.measure(synthetic(tmp_path / "o.dat", 60e-3), VDD)
     with pytest.raises(wave.MeasureError, match="high at the first strobe"):
         cmp_offset.measure(synthetic(tmp_path / "o.dat", -60e-3), VDD)

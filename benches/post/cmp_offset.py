@@ -1,4 +1,4 @@
-"""Comparator input offset from the first flip of q on a slow differential ramp."""
+"""Comparator input offset and hysteresis from the flips of q on a slow ramp up and back down."""
 import os
 import sys
 
@@ -24,6 +24,20 @@ def strobe_levels(waves, vdd):
     return starts, vid, q
 
 
+def first_flip(vid, high, rising):
+    """Input level between the last decision before q first changes and the first after it."""
+    if rising and high[0]:
+        raise wave.MeasureError(f"q is high at the first strobe ({vid[0] * 1e3:.1f} mV): offset below the ramp")
+    if not rising and not high[0]:
+        raise wave.MeasureError(f"q is low at the top of the ramp ({vid[0] * 1e3:.1f} mV): offset above the ramp")
+    changed = high != high[0]
+    if not np.any(changed):
+        way = "up" if rising else "down"
+        raise wave.MeasureError(f"q never flips {way} to {vid[-1] * 1e3:.1f} mV: offset outside the ramp")
+    flip = int(np.argmax(changed))
+    return flip, 0.5 * (vid[flip - 1] + vid[flip])
+
+
 def measure(path, vdd):
     waves = wave.read(path)
     starts, vid, q = strobe_levels(waves, vdd)
@@ -32,24 +46,30 @@ def measure(path, vdd):
     if np.any(np.abs(q - vdd / 2) < 0.3 * vdd):
         raise wave.MeasureError("q is between levels before a strobe")
     high = q > vdd / 2
-    if high[0]:
-        raise wave.MeasureError(f"q is high at the first strobe ({vid[0] * 1e3:.1f} mV): offset below the ramp")
-    if not np.any(high):
-        raise wave.MeasureError(f"q never flips up to {vid[-1] * 1e3:.1f} mV: offset above the ramp")
-    flip = int(np.argmax(high))
-    # the offset lies between the last low and the first high decision
-    offset = 0.5 * (vid[flip - 1] + vid[flip])
+
+    # split the record at the top of the ramp
+    top = int(np.argmax(vid))
+    if top < 3 or len(vid) - top < 3:
+        raise wave.MeasureError("the ramp does not go up and come back down")
+    up_flip, up = first_flip(vid[: top + 1], high[: top + 1], True)
+    down_flip, down = first_flip(vid[top:], high[top:], False)
+
+    # decision time at the upward flip
     time = wave.column(waves, "time")
     strobe = wave.crossings(time, wave.column(waves, "v(phc)"), vdd / 2, +1)
-    strobe = strobe[strobe >= starts[flip]][0]
+    strobe = strobe[strobe >= starts[up_flip]][0]
     settled = wave.crossings(time, wave.column(waves, "v(q)"), 0.9 * vdd, +1)
     settled = settled[settled > strobe - 2e-9]
     if settled.size == 0:
         raise wave.MeasureError("q does not settle after the flip")
+    rising, falling = high[: top + 1], high[top:]
     return {
-        "offset_mv": offset * 1e3,
+        "offset_mv": 0.5 * (up + down) * 1e3,
+        "hysteresis_mv": (up - down) * 1e3,
+        "offset_up_mv": up * 1e3,
+        "offset_down_mv": down * 1e3,
         "decision_ns": (settled[0] - strobe) * 1e9,
-        "flips_back": float(np.sum(high[:-1] & ~high[1:])),
+        "flips_back": float(np.sum(rising[:-1] & ~rising[1:]) + np.sum(~falling[:-1] & falling[1:])),
     }
 
 

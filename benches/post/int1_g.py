@@ -1,4 +1,4 @@
-"""int1_g: signed resonator coefficient from two int1 runs with opposite x2."""
+"""int1_g: signed resonator coefficient from two int1 cycles with opposite x2."""
 import os
 
 import numpy as np
@@ -15,15 +15,15 @@ def coefficient(waves, step=X2_STEP):
     if early.max() - early.min() < 0.5:
         raise wave.MeasureError("ph1e does not switch")
 
-    # sample both x1 at the last two sampling instants (ph1e falling)
+    # sample x1 at the last four sampling instants (ph1e falling)
     edges = wave.crossings(time, early, 0.5 * (early.max() + early.min()), -1)
-    if edges.size < 2:
-        raise wave.MeasureError("fewer than two sampling instants")
-    instants = edges[-2:]
-    positive = wave.sample(time, wave.column(waves, "x1_pos"), instants)
-    negative = wave.sample(time, wave.column(waves, "x1_neg"), instants)
-    step_positive = float(positive[1] - positive[0])
-    step_negative = float(negative[1] - negative[0])
+    if edges.size < 4:
+        raise wave.MeasureError(f"{edges.size} sampling instants, need 4")
+    x1 = wave.sample(time, wave.column(waves, "x1"), edges[-4:])
+
+    # x2 positive in the first measured cycle, negative in the last
+    step_positive = float(x1[1] - x1[0])
+    step_negative = float(x1[3] - x1[2])
     return -B2 * (step_positive - step_negative) / (2 * step) * 1e6, step_positive, step_negative
 
 
