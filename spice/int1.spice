@@ -41,7 +41,10 @@ xsgsn gtopn sumn ph2e ph2eb vdd vss sw_tg_lvt
 
 xota sump sumn outp outn vcm ph1 ph1b ph2 ph2b vbp vbpc vbnc vbn vdd vss ota1
 
-* estimated wire loads: Cs1 plates run across the capacitor array, summing nodes to the OTA
+* estimated wire loads: Cs1 plates run across the capacitor array, summing nodes to the OTA; Ci1's
+* bottom plate (metal3, 63 um square, about 0.012 fF/um2 to substrate) lies on each output
+Ccw_outp outp vss 50f
+Ccw_outn outn vss 50f
 Ccw_botp botp vss 20f
 Ccw_botn botn vss 20f
 Ccw_topp topp vss 10f

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {sw_sum: low-threshold transmission gate between the Cs1 top plate and the OTA summing node of integrator 1. g high closes it (ph2e). The node idles at vcmi = 0.6 V and kicks from about 0.1 to 1.2 V when phase 2 starts, so the n half carries the low part and the p half the high part. Ron about 40 ohm at 0.6 V and 2 x 60 ohm over the kick at ss, -40 C, 1.7 V: with gm_eff 1 mA/V the switch adds about 10 % to the settling time constant. Junction load about 40 fF each side, all on a virtual ground. No static current.} -1400 -700 0 0 0.3 0.3 {}
+T {sw_sum: low-threshold transmission gate between the Cs1 top plate and the OTA summing node of integrator 1. g high closes it (ph2e). The node idles at vcmi = 0.6 V and kicks over 0.0 to 1.34 V when phase 2 starts (ota1_step, every corner and mode), so the n half carries the low part and the p half the high part. Ron about 40 ohm at 0.6 V and 2 x 60 ohm over the kick at ss, -40 C, 1.7 V: with gm_eff 1 mA/V the switch adds about 10 % to the settling time constant. Junction load about 40 fF each side, all on a virtual ground. No static current.} -1400 -700 0 0 0.3 0.3 {}
 C {iopin.sym} -1400 0 0 0 {name=p1 lab=a}
 C {iopin.sym} -1400 100 0 0 {name=p2 lab=b}
 C {ipin.sym} -1400 200 0 0 {name=p3 lab=g}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {sw_tg_lvt: low-threshold transmission gate for mid-rail nodes (0.4 to 1.4 V)\ng high closes; gb is its complement from clkgen\nRon at 0.9 V: 2.0 kohm at ss, -40 C, 1.7 V (worst; ron run), so 5 tau < 25 ns on 0.8 pF. Used in int1 (vcmi and Cg paths), int2 and the summer\njunction and overlap load about 10 fF on each side; no static current} -600 -1400 0 0 0.3 0.3 {}
+T {sw_tg_lvt: low-threshold transmission gate for mid-rail nodes (0.4 to 1.4 V)\ng high closes; gb is its complement from clkgen\nRon at 0.9 V: 2.0 kohm at ss, -40 C, 1.7 V (worst; ron run). The largest load is Cs1's 2 pF top plate on vcmi in int1, where 5 tau is about 20 ns at that Ron. Used in int1 (vcmi and Cg paths), int2 and the summer\njunction and overlap load about 10 fF on each side; no static current} -600 -1400 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -960 0 0 {name=p1 lab=a}
 C {iopin.sym} -600 -920 0 0 {name=p2 lab=b}
 C {ipin.sym} -600 -880 0 0 {name=p3 lab=g}
