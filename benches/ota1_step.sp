@@ -9,6 +9,8 @@ ota1_step: integrator-1 settling for u = -0.5, v = +1
 * Summing nodes, outputs and cmfb have no DC path: the operating point starts them from .ic.
 * The next stages load x1 as in the modulator: int2's Cs2 and the summer's Cx1 on x1 in phase 1 and on
 * vcm in phase 2.
+* The folding branch is judged from labelled nets (outputs against fold_p and fold_n), which the drawn
+* ota1 keeps; the unit currents beside it are schematic figures.
 
 .param per = {1u - 0.75u*rate}
 .param hp = {per/2}
@@ -98,7 +100,8 @@ Ccw_x1n x1n 0 20f
 Cset2_p vbp2 0 10f
 Cset2_n vbn2 0 10f
 
-.tran 0.2n {7*per}
+* keep only the last cycle, which holds the measured step
+.tran 0.2n {7*per} {6*per}
 
 .ic v(xdut.sump)=0.6 v(xdut.sumn)=0.6 v(x1p)=0.9 v(x1n)=0.9 v(xdut.xota.cmfb)=0.6
 + v(sumtp)=0.9 v(sumtn)=0.9
@@ -109,12 +112,48 @@ Cset2_n vbn2 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(x1p) v(x1n) v(xdut.sump) v(xdut.sumn) v(ph2) @m.xdut.xota.xmcp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota.xmcn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota.xmqp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmqn.msky130_fd_pr__pfet_01v8[id]
+set filetype=ascii
+save v(x1p) v(x1n) v(xdut.sump) v(xdut.sumn) v(ph2) v(vbnc1) v(xdut.xota.fold_p) v(xdut.xota.fold_n)
+* ota1 unit currents exist only in the schematic netlist: ngspice drops a save of a missing device
+* without an error, and the post then prints the node figures alone
+save @m.xdut.xota.xmt1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt4.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xmt5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt8.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xmt9.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt10.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt11.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt12.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xmt13.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt14.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt15.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt16.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xmap1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xota.xmap2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xota.xmap3.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xota.xman1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xota.xman2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xota.xman3.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xota.xmdp.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xdut.xota.xmdn.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xdut.xota.xmbp.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xota.xmbn.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xota.xmmp1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota.xmmp2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota.xmmp3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota.xmmp4.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xdut.xota.xmmn1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota.xmmn2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota.xmmn3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota.xmmn4.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xdut.xota.xmfp1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfp2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfp3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfp4.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xota.xmfp5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfp6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfp7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfp8.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xota.xmfn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfn2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfn3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfn4.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xota.xmfn5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfn6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfn7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfn8.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xota.xmcp.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xdut.xota.xmcn.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xdut.xota.xmqp.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xmqn.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xmlp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp4.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xmlp5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp8.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xmlp9.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp10.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp11.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp12.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xmlp13.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp14.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp15.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp16.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xmlp17.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp18.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp19.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp20.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xmln1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln4.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xmln5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln8.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xmln9.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln10.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln11.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln12.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xmln13.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln14.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln15.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln16.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xmln17.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln18.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln19.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln20.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xmkp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkp4.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xmkp5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkp6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkp7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkp8.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xmkp9.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkp10.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xmkn1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkn2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkn3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkn4.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xmkn5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkn6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkn7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkn8.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xota.xmkn9.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkn10.msky130_fd_pr__pfet_01v8[id]
 run
-let fold_p = @m.xdut.xota.xmcp.msky130_fd_pr__nfet_01v8_lvt[id]
-let fold_n = @m.xdut.xota.xmcn.msky130_fd_pr__nfet_01v8_lvt[id]
-let out_p = @m.xdut.xota.xmqp.msky130_fd_pr__pfet_01v8[id] - fold_p
-let out_n = @m.xdut.xota.xmqn.msky130_fd_pr__pfet_01v8[id] - fold_n
-wrdata ota1_step.dat v(x1p) v(x1n) v(xdut.sump) v(xdut.sumn) v(ph2) fold_p fold_n out_p out_n
+wrdata ota1_step.dat v(x1p) v(x1n) v(xdut.sump) v(xdut.sumn) v(ph2) v(vbnc1) v(xdut.xota.fold_p) v(xdut.xota.fold_n)
+write ota1_branches.raw
 .endc
 .end
