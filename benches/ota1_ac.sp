@@ -1,18 +1,28 @@
 ota1_ac: integrator-1 OTA loop gain in the integration and hold phases
-* The OTA sits in the int1 network built from the same switches and capacitors as spice/int1.spice, with
-* the next stages (int2 Cs2, summer Cx1) and their switches on the outputs. Phase levels are static, first
-* in phase 2 (integration, beta about 0.77, dp closed for v = +1), then in phase 1 (hold, beta about
-* 0.98, the next stages sampling x1).
-* The loop is broken by Middlebrook voltage injection: a source in series between each network summing
-* node (fbn, fbp) and the OTA input. The OTA input is a gate of about 0.2 pF against about 10 pF on the
-* network side, so the injected loop gain differs from the true one by under 2 %.
-* DC: each summing node is tied to vcmi through 1 GH. The differential output then rests at zero by
-* symmetry (the rows run without mismatch) and the inputs at vcmi. A level-shifted DC feedback from the
-* outputs was tried first and locks at ss_cold into a false state with both outputs at vdd and the input
-* pair off, so it is not used. The CMFB node has no DC path, so
-* a servo outside the IP holds it at vbp1 + (output mean - vcm) through 1 GH: that is the level at which
-* the switched CMFB comes to rest, since its refresh capacitors carry vcm - vbp1. All three inductors are
-* open at every analysed frequency.
+* The network is that of spice/int1.spice, rebuilt here because the loop must be broken at the OTA
+* inputs, which are inner nets of int1 wired straight to Ci1, Cg and the Cs1 switches: no series source
+* fits there without editing int1.spice. Keep the two alike, element for element.
+* Break: a source in series between each summing node (fbp, fbn) and the OTA input, driven first as a
+* voltage and then, shorted, with a current into the OTA input; loop_margin.py combines the two ratios
+* (Middlebrook's double injection). Voltage injection alone reads the margin about 25 degrees high at tt,
+* since the input pair and its cross-coupled capacitors are not small against the network's 2 to 10 pF.
+* DC: the summing nodes are tied to vcmi through 1 GH, and a servo outside the IP holds the CMFB node at
+* vbp1 + (output mean - vcm) through 1 GH, the level the switched CMFB rests at since its refresh
+* capacitors carry vcm - vbp1. The inductors are open at every analysed frequency.
+* Transient: the same network clocked for 16 cycles, starting in phase 2 with the CMFB node at vbp1,
+* with u = v = +1 (vin at refp and refn, dp closed every phase 2), so no charge moves and the CMFB
+* settles alone.
+* loop_margin.py compares its settled CMFB and output levels with the AC operating points.
+
+* Gear integration: trapezoidal integration stops at a phase edge with 'timestep too small'
+.option method=gear
+
+.param period = {1u - 750n * rate}
+.param gap = 4n
+.param early = 1.5n
+.param t0 = 20n
+.csparam tran_stop = {16 * period}
+.csparam tran_step = {period / 200}
 
 * supply and references through their pin impedances
 Vsup vsup 0 {vdd}
@@ -32,39 +42,41 @@ Rvcmi vcmi_s vcmi 20
 Cvcmi vcmi 0 200p
 Iref vsup iref 5u
 Cref iref 0 1p
-Vrate rate_s 0 {rate*vdd}
+Vrate rate_s 0 {rate * vdd}
 Rrate rate_s rate 1k
 
-* input at zero and x2 at vcm, through their pin impedances
-Vinp vinp_s 0 0.9
+* input at full scale, equal to the references, and x2 at vcm, through their pin impedances
+Vinp vinp_s 0 1.4
 Rinp vinp_s vinp 1k
 Cinp vinp 0 10p
-Vinn vinn_s 0 0.9
+Vinn vinn_s 0 0.4
 Rinn vinn_s vinn 1k
 Cinn vinn 0 10p
 Rx2p vcm x2p 1k
 Rx2n vcm x2n 1k
 
-* phases held in phase 2, v = +1
-Vph1 ph1_s 0 0
+* phases: dc levels hold phase 2 for the AC runs; the pulses clock the transient, phase 2 first
+Vph1 ph1_s 0 dc 0 pulse(0 {vdd} {t0 + gap} 1n 1n {period / 2 - gap - 1n} {period})
 Rph1 ph1_s ph1 50
-Vph1b ph1b_s 0 {vdd}
+Vph1b ph1b_s 0 dc {vdd} pulse({vdd} 0 {t0 + gap} 1n 1n {period / 2 - gap - 1n} {period})
 Rph1b ph1b_s ph1b 50
-Vph1e ph1e_s 0 0
+Vph1e ph1e_s 0 dc 0 pulse(0 {vdd} {t0 + gap} 1n 1n {period / 2 - gap - 1n - early} {period})
 Rph1e ph1e_s ph1e 50
-Vph1eb ph1eb_s 0 {vdd}
+Vph1eb ph1eb_s 0 dc {vdd} pulse({vdd} 0 {t0 + gap} 1n 1n {period / 2 - gap - 1n - early} {period})
 Rph1eb ph1eb_s ph1eb 50
-Vph2 ph2_s 0 {vdd}
+Vph2 ph2_s 0 dc {vdd} pulse({vdd} 0 {t0} 1n 1n {period / 2 + gap - 1n} {period})
 Rph2 ph2_s ph2 50
-Vph2b ph2b_s 0 0
+Vph2b ph2b_s 0 dc 0 pulse(0 {vdd} {t0} 1n 1n {period / 2 + gap - 1n} {period})
 Rph2b ph2b_s ph2b 50
-Vph2e ph2e_s 0 {vdd}
+Vph2e ph2e_s 0 dc {vdd} pulse({vdd} 0 {t0 - early} 1n 1n {period / 2 + gap - 1n + early} {period})
 Rph2e ph2e_s ph2e 50
-Vph2eb ph2eb_s 0 0
+Vph2eb ph2eb_s 0 dc 0 pulse(0 {vdd} {t0 - early} 1n 1n {period / 2 + gap - 1n + early} {period})
 Rph2eb ph2eb_s ph2eb 50
-Vdp dp_s 0 {vdd}
+
+* decision v = +1: dp follows phase 2, dn stays open
+Vdp dp_s 0 dc {vdd} pulse({vdd} 0 {t0} 1n 1n {period / 2 + gap - 1n} {period})
 Rdp dp_s dp 50
-Vdpb dpb_s 0 0
+Vdpb dpb_s 0 dc 0 pulse(0 {vdd} {t0} 1n 1n {period / 2 + gap - 1n} {period})
 Rdpb dpb_s dpb 50
 Vdn dn_s 0 0
 Rdn dn_s dn 50
@@ -74,113 +86,125 @@ Rdnb dnb_s dnb 50
 xbias iref rate vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vdd 0 bias
 xota inp inn outp outn vcm ph1 ph1b ph2 ph2b vbp1 vbpc1 vbnc1 vbn1 vdd 0 ota1
 Ccw_vbp2 vbp2 0 10f
+Ccw_vbpc2 vbpc2 0 10f
+Ccw_vbnc2 vbnc2 0 10f
 Ccw_vbn2 vbn2 0 10f
 
-* outp returns to fbn: Ci1, the Cs1 of the same side and the Cg of the other side
+* int1 network: outp returns to fbn, outn to fbp
 XCip fbn outp sky130_fd_pr__cap_mim_m3_1 W=63.1 L=63.1
-XCsp topp botp sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
-xsbp vinp botp ph1 ph1b vdd 0 sw_boot
-xstp vcmi topp ph1e ph1eb vdd 0 sw_tg_lvt
-xsrpp refp botp dp dpb vdd 0 sw_ref
-xsrnp refn botp dn dnb vdd 0 sw_ref
-xssp topp fbn ph2e ph2eb vdd 0 sw_sum
-XCgn gtopn gbotn sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-xgbn x2n gbotn ph1 ph1b vdd 0 sw_tg_lvt
-xgtn vcmi gtopn ph1e ph1eb vdd 0 sw_tg_lvt
-xgvn vcm gbotn ph2 ph2b vdd 0 sw_tg_lvt
-xgsn gtopn fbn ph2e ph2eb vdd 0 sw_tg_lvt
-Ccw_botp botp 0 20f
-Ccw_topp topp 0 10f
-Ccw_fbn fbn 0 10f
-Ccw_gbotn gbotn 0 5f
-Ccw_gtopn gtopn 0 5f
-
-* next stages on outp: int2 Cs2 and summer Cx1 with their switches
-XCs2p cs2p vcmi sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-xl1p outp cs2p ph1 ph1b vdd 0 sw_tg_lvt
-xl2p vcm cs2p ph2 ph2b vdd 0 sw_tg_lvt
-XCx1p cx1p sumtp sky130_fd_pr__cap_mim_m3_1 W=15.34 L=15.34
-XCstp sumtp 0 sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85
-xl3p outp cx1p ph1 ph1b vdd 0 sw_tg_lvt
-xl4p vcm cx1p ph2 ph2b vdd 0 sw_tg_lvt
-xl5p vcm sumtp ph2e ph2eb vdd 0 sw_tg_lvt
-Ccw_x1p outp 0 20f
-
-* outn returns to fbp: Ci1, the Cs1 of the same side and the Cg of the other side
 XCin fbp outn sky130_fd_pr__cap_mim_m3_1 W=63.1 L=63.1
+XCsp topp botp sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 XCsn topn botn sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
-xsbn vinn botn ph1 ph1b vdd 0 sw_boot
-xstn vcmi topn ph1e ph1eb vdd 0 sw_tg_lvt
-xsrpn refn botn dp dpb vdd 0 sw_ref
-xsrnn refp botn dn dnb vdd 0 sw_ref
-xssn topn fbp ph2e ph2eb vdd 0 sw_sum
 XCgp gtopp gbotp sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-xgbp x2p gbotp ph1 ph1b vdd 0 sw_tg_lvt
-xgtp vcmi gtopp ph1e ph1eb vdd 0 sw_tg_lvt
-xgvp vcm gbotp ph2 ph2b vdd 0 sw_tg_lvt
-xgsp gtopp fbp ph2e ph2eb vdd 0 sw_tg_lvt
+XCgn gtopn gbotn sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+xs1bp vinp botp ph1 ph1b vdd 0 sw_boot
+xs1bn vinn botn ph1 ph1b vdd 0 sw_boot
+xs1tp vcmi topp ph1e ph1eb vdd 0 sw_tg_lvt
+xs1tn vcmi topn ph1e ph1eb vdd 0 sw_tg_lvt
+xs2pp refp botp dp dpb vdd 0 sw_ref
+xs2pn refn botp dn dnb vdd 0 sw_ref
+xs2np refn botn dp dpb vdd 0 sw_ref
+xs2nn refp botn dn dnb vdd 0 sw_ref
+xs2tp topp fbn ph2e ph2eb vdd 0 sw_sum
+xs2tn topn fbp ph2e ph2eb vdd 0 sw_sum
+xsgbp x2p gbotp ph1 ph1b vdd 0 sw_tg_lvt
+xsgbn x2n gbotn ph1 ph1b vdd 0 sw_tg_lvt
+xsgtp vcmi gtopp ph1e ph1eb vdd 0 sw_tg_lvt
+xsgtn vcmi gtopn ph1e ph1eb vdd 0 sw_tg_lvt
+xsgvp vcm gbotp ph2 ph2b vdd 0 sw_tg_lvt
+xsgvn vcm gbotn ph2 ph2b vdd 0 sw_tg_lvt
+xsgsp gtopp fbp ph2e ph2eb vdd 0 sw_tg_lvt
+xsgsn gtopn fbn ph2e ph2eb vdd 0 sw_tg_lvt
+Ccw_outp outp 0 50f
+Ccw_outn outn 0 50f
+Ccw_botp botp 0 20f
 Ccw_botn botn 0 20f
+Ccw_topp topp 0 10f
 Ccw_topn topn 0 10f
 Ccw_fbp fbp 0 10f
+Ccw_fbn fbn 0 10f
 Ccw_gbotp gbotp 0 5f
+Ccw_gbotn gbotn 0 5f
 Ccw_gtopp gtopp 0 5f
+Ccw_gtopn gtopn 0 5f
 
-* next stages on outn: int2 Cs2 and summer Cx1 with their switches
-XCs2n cs2n vcmi sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-xl1n outn cs2n ph1 ph1b vdd 0 sw_tg_lvt
-xl2n vcm cs2n ph2 ph2b vdd 0 sw_tg_lvt
-XCx1n cx1n sumtn sky130_fd_pr__cap_mim_m3_1 W=15.34 L=15.34
-XCstn sumtn 0 sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85
-xl3n outn cx1n ph1 ph1b vdd 0 sw_tg_lvt
-xl4n vcm cx1n ph2 ph2b vdd 0 sw_tg_lvt
-xl5n vcm sumtn ph2e ph2eb vdd 0 sw_tg_lvt
+* next stages on x1: the summer, with the comparator input on its top plates
+xsum vinp vinn outp outn x2p x2n ph1 ph1b ph2 ph2b ph2e ph2eb vcm sump sumn vdd 0 summer
+Csum_p sump 0 10f
+Csum_n sumn 0 10f
+Ccw_x1p outp 0 20f
 Ccw_x1n outn 0 20f
 
-* loop break: injection in series with each OTA input
+* next stages on x1: int2's sampling branch as in spice/int2.spice, its summing node a virtual ground
+XCs2p cs2tp cs2bp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+XCs2n cs2tn cs2bn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+xl1p outp cs2bp ph1 ph1b vdd 0 sw_tg_lvt
+xl1n outn cs2bn ph1 ph1b vdd 0 sw_tg_lvt
+xl2p vcm cs2bp ph2 ph2b vdd 0 sw_tg_lvt
+xl2n vcm cs2bn ph2 ph2b vdd 0 sw_tg_lvt
+xl3p vcmi cs2tp ph1e ph1eb vdd 0 sw_tg_lvt
+xl3n vcmi cs2tn ph1e ph1eb vdd 0 sw_tg_lvt
+xl4p vcmi cs2tp ph2 ph2b vdd 0 sw_tg_lvt
+xl4n vcmi cs2tn ph2 ph2b vdd 0 sw_tg_lvt
+Ccw_cs2bp cs2bp 0 5f
+Ccw_cs2bn cs2bn 0 5f
+Ccw_cs2tp cs2tp 0 5f
+Ccw_cs2tn cs2tn 0 5f
+
+* loop break: voltage injection in series with each OTA input, current injection into it
 Vinj_p inp fbp dc 0 ac 0.5
 Vinj_n inn fbn dc 0 ac 0.5 180
+Iinj_p 0 inp dc 0 ac 0
+Iinj_n inn 0 dc 0 ac 0
 
 * summing-node DC level, open in AC
 Ldc_p fbp vcmi 1G
 Ldc_n fbn vcmi 1G
 
-* common-mode servo for the operating point only
+* common-mode servo for the operating point only: cmfb = vbp1 + (output mean - vcm)
 Esense_p servo_mid vbp1 outp vcm 0.5
 Esense_n servo servo_mid outn vcm 0.5
 Lservo servo xota.cmfb 1G
 
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.6 v(inn)=0.6 v(fbn)=0.6 v(fbp)=0.6 v(xota.cmfb)=0.6
 
+.include ../spice/summer.spice
+
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
-* integration phase
+* integration phase: levels, then voltage and current injection
 op
 let supply_v = v(vsup)
 set vdd_value = "$&supply_v"
-let vocm = (v(outp) + v(outn)) / 2
-echo "vocm_v = $&vocm"
-set vocm_op = "$&vocm"
+let cmfb_level = v(xota.cmfb)
+let vocm_level = (v(outp) + v(outn)) / 2
+echo "cmfb = $&cmfb_level" > levels.txt
+echo "vocm = $&vocm_level" >> levels.txt
 let supply = -1e6 * i(vsup)
 echo "i_supply_ua = $&supply"
-ac dec 40 1 3e9
-let loop = -(v(fbp) - v(fbn)) / (v(inp) - v(inn))
+ac dec 40 100 3e9
+let tv = -(v(fbp) - v(fbn)) / (v(inp) - v(inn))
 let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-let gain_vec = db(gain)
-meas ac gain_db find gain_vec at=10
-meas ac ugf_hz when loop_db=0
-meas ac phase_ugf find loop_deg at=ugf_hz
-meas ac phase_dc find loop_deg at=10
-let pm = 180 - (phase_dc - phase_ugf)
-let ocm = $vocm_op
-let sound = abs(ocm - 0.9) lt 0.1 and gain_db gt 20
-if sound
-  echo "pm_deg = $&pm"
-else
-  echo "ota1_ac: operating point out of range in phase 2, no margin printed"
-end
+set voltage_run = $curplot
+alter vinj_p ac = 0
+alter vinj_n ac = 0
+alter iinj_p ac = 0.5
+alter iinj_n ac = 0.5
+ac dec 40 100 3e9
+let return_current = i(vinj_p) - i(vinj_n)
+let ti = return_current / (1 - return_current)
+let tv = {$voltage_run}.tv
+let gain = {$voltage_run}.gain
+let tv_re = real(tv)
+let tv_im = imag(tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+let a_re = real(gain)
+let a_im = imag(gain)
+wrdata loop.dat tv_re tv_im ti_re ti_im a_re a_im
 
 * hold phase: ph1 and ph1e closed, ph2 and the references open
 alter vph1 dc = $vdd_value
@@ -193,22 +217,49 @@ alter vph2e dc = 0
 alter vph2eb dc = $vdd_value
 alter vdp dc = 0
 alter vdpb dc = $vdd_value
+alter vinj_p ac = 0.5
+alter vinj_n ac = 0.5
+alter iinj_p ac = 0
+alter iinj_n ac = 0
 op
-let hold_vocm = (v(outp) + v(outn)) / 2
-set hold_op = "$&hold_vocm"
-ac dec 40 1 3e9
-let hold_loop = -(v(fbp) - v(fbn)) / (v(inp) - v(inn))
-let hold_db = db(hold_loop)
-let hold_deg = 180 / pi * cph(hold_loop)
-meas ac hold_ugf_hz when hold_db=0
-meas ac hold_phase_ugf find hold_deg at=hold_ugf_hz
-meas ac hold_phase_dc find hold_deg at=10
-let pm_hold = 180 - (hold_phase_dc - hold_phase_ugf)
-let hold_ocm = $hold_op
-if abs(hold_ocm - 0.9) lt 0.1
-  echo "pm_hold_deg = $&pm_hold"
-else
-  echo "ota1_ac: operating point out of range in phase 1, no margin printed"
-end
+let hold_cmfb_level = v(xota.cmfb)
+let hold_vocm_level = (v(outp) + v(outn)) / 2
+echo "hold_cmfb = $&hold_cmfb_level" >> levels.txt
+echo "hold_vocm = $&hold_vocm_level" >> levels.txt
+ac dec 40 100 3e9
+let tv = -(v(fbp) - v(fbn)) / (v(inp) - v(inn))
+let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
+set voltage_run = $curplot
+alter vinj_p ac = 0
+alter vinj_n ac = 0
+alter iinj_p ac = 0.5
+alter iinj_n ac = 0.5
+ac dec 40 100 3e9
+let return_current = i(vinj_p) - i(vinj_n)
+let ti = return_current / (1 - return_current)
+let tv = {$voltage_run}.tv
+let gain = {$voltage_run}.gain
+let tv_re = real(tv)
+let tv_im = imag(tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+let a_re = real(gain)
+let a_im = imag(gain)
+wrdata loop_hold.dat tv_re tv_im ti_re ti_im a_re a_im
+
+* clocked transient of the same network: servo at zero gain so that the CMFB runs free, and the ties
+* at 1 kH, which move a summing node by about 1 mV in 16 cycles; at 1 GH with the servo on, the
+* transient stops at phase edges with 'timestep too small' at some corners
+alter iinj_p ac = 0
+alter iinj_n ac = 0
+alter esense_p gain = 0
+alter esense_n gain = 0
+alter ldc_p = 1k
+alter ldc_n = 1k
+alter lservo = 1k
+save v(ph1e) v(ph2e) v(outp) v(outn) v(xota.cmfb)
+tran $&tran_step $&tran_stop
+let cmfb = v(xota.cmfb)
+wrdata tran.dat v(ph1e) v(ph2e) cmfb v(outp) v(outn)
 .endc
 .end
