@@ -44,6 +44,7 @@ recorded: netlists
 	$(RECORDED) bias_check --corner tt,ss_cold,ff_hot --out build/recorded/bias_check
 	$(RECORDED) int2_check --corner tt --out build/recorded/int2_check
 	$(RECORDED) idle --corner tt --at rate=0,1 --out build/recorded/idle
+	$(RECORDED) conv_slow --corner tt --at rate=0 --at vin=0.5 --out build/recorded/conv_slow
 
 # xschem symbols of the leaves, made by xschem's own generator
 symbols: $(LEAVES:%=build/symbols/%.sym)

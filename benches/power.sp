@@ -27,7 +27,11 @@ xdut vinp vinn refp refn vcm vcmi clk rate iref dout vdd 0 gendualmod
 .tran 5n {tramp + 61*period} uic
 * Gear integration: with trapezoidal steps of up to 5 ns the solver let the latches jump state
 * (dout flipped inside phase 1 in up to 40 % of cycles); KLU is about 20 % faster here
-.option klu method=gear
+.option klu method=gear bypass=1
+* device bypass skips a model evaluation whose terminal voltages have not moved; the conv
+* deck's x1 samples and dout edges agree with a full evaluation within 0.2 mV and 0.01 ns
+* keep only the vectors the measures read
+.save v(clk) v(vsup) v(refp_s) v(refn_s) v(vcm_s) v(vcmi_s) i(vsup) i(vrefp) i(vrefn) i(vvcm) i(vvcmi)
 .control
 run
 * power delivered by each source; the reference current is fed from the supply
@@ -45,9 +49,12 @@ meas tran prefn avg p_refn from=$&tstart to=$&tstop
 meas tran pvcm avg p_vcm from=$&tstart to=$&tstop
 meas tran pvcmi avg p_vcmi from=$&tstart to=$&tstop
 meas tran ivdd avg i(vsup) from=$&tstart to=$&tstop
-let power = (pvdd + prefp + prefn + pvcm + pvcmi) * 1e6
+* add each source's average power by its magnitude: a reference that sinks charge costs its own
+* source as much as one that delivers it, and a signed sum would let the two cancel
+let refs = abs(prefp) + abs(prefn) + abs(pvcm) + abs(pvcmi)
+let power = (abs(pvdd) + refs) * 1e6
 let supply_ua = -ivdd * 1e6
-let refs_uw = (prefp + prefn + pvcm + pvcmi) * 1e6
+let refs_uw = refs * 1e6
 echo power_uw = $&power
 echo supply_ua = $&supply_ua
 echo refs_uw = $&refs_uw

@@ -25,13 +25,19 @@ xdut vinp vinn refp refn vcm vcmi clk rate iref dout vdd 0 gendualmod
 
 * Gear integration: with trapezoidal steps of up to 5 ns the solver let the latches jump state
 * (dout flipped inside phase 1 in up to 40 % of cycles); KLU is about 20 % faster here
-.option klu method=gear
+.option klu method=gear bypass=1
+* device bypass skips a model evaluation whose terminal voltages have not moved; the conv
+* deck's x1 samples and dout edges agree with a full evaluation within 0.2 mV and 0.01 ns
+* keep only the vectors the measures read
+.save v(clk) v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .control
 set wr_singlescale
 set wr_vecnames
 run
 let x1cm = (v(xdut.x1p) + v(xdut.x1n)) / 2
 let x2cm = (v(xdut.x2p) + v(xdut.x2n)) / 2
-wrdata startup.dat v(clk) x1cm x2cm
+let x1d = v(xdut.x1p) - v(xdut.x1n)
+let x2d = v(xdut.x2p) - v(xdut.x2n)
+wrdata startup.dat v(clk) v(dout) x1cm x2cm x1d x2d
 .endc
 .end

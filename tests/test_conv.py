@@ -88,3 +88,23 @@ def test_dout_delays_without_change_fails():
     clock = np.array([VDD, VDD, 0, 0])
     with pytest.raises(wave.MeasureError):
         conv.dout_delays(time, clock, np.zeros(4), VDD, 0.0, 200e-9)
+
+
+def delayed_record(path, late_cycle, step=0.25e-9):
+    """dout alternates, each change 1 ns after clk falls, except 4 ns after it in late_cycle."""
+    cycles = 221
+    time = np.arange(0, (cycles + 1) * PERIOD, step)
+    clock = np.where(np.mod(time, PERIOD) < PERIOD / 2, VDD, 0.0)
+    changes = np.arange(cycles) * PERIOD + PERIOD / 2 + 1e-9
+    changes[late_cycle] += 3e-9
+    count = np.searchsorted(changes, time, side="right")
+    dout = np.where(np.mod(count, 2) == 1, VDD, 0.0)
+    return write_record(path, ["time", "v(clk)", "v(dout)", "x1d"], [time, clock, dout, np.zeros_like(time)])
+
+
+def test_dout_delay_worst_in_either_order(tmp_path):
+    # the late change first in the window, then last: the same extremes either way
+    for late_cycle in (30, 210):
+        figures = conv.measure(delayed_record(tmp_path / f"d{late_cycle}.dat", late_cycle), 0.0, VDD)
+        assert figures["dout_delay_max_ns"] == pytest.approx(4.0, abs=0.2)
+        assert figures["dout_delay_min_ns"] == pytest.approx(1.0, abs=0.2)

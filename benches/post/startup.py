@@ -1,4 +1,4 @@
-"""Start-up figures: clock cycles until both integrator output common modes stay near vcm."""
+"""Start-up figures: common-mode settling, integrator peaks and the bitstream mean."""
 import os
 import sys
 
@@ -29,6 +29,25 @@ def settle_cycles(instants, common_modes, band=BAND, target=VCM):
     return 0 if outside.size == 0 else int(outside[-1] + 1)
 
 
+def peak(values):
+    """Largest magnitude of a differential state over its samples."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise wave.MeasureError("no samples for a peak")
+    return float(np.max(np.abs(values)))
+
+
+def bit_mean(levels, vdd):
+    """Mean of the bits as +1/-1; a level between the logic levels is an error."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size == 0:
+        raise wave.MeasureError("no dout samples")
+    undecided = np.abs(levels - vdd / 2) < 0.3 * vdd
+    if np.any(undecided):
+        raise wave.MeasureError(f"dout is between levels at sample {int(np.nonzero(undecided)[0][0])}")
+    return float(np.mean(np.where(levels > vdd / 2, 1.0, -1.0)))
+
+
 def measure(path, vdd):
     waves = wave.read(path)
     time = wave.column(waves, "time")
@@ -42,10 +61,21 @@ def measure(path, vdd):
     first = rising[0]
     cms = [wave.sample(time, wave.column(waves, name), instants) for name in ("x1cm", "x2cm")]
     cycles = settle_cycles(instants - first, cms)
+
+    # states at the sampling instants, from the first one on, start-up included
+    x1 = wave.sample(time, wave.column(waves, "x1d"), instants)
+    x2 = wave.sample(time, wave.column(waves, "x2d"), instants)
+
+    # dout is taken on clk rising, one bit for each sampling instant before it
+    takes = rising[rising > instants[0]]
+    bits = wave.sample(time, wave.column(waves, "v(dout)"), takes)
     return {
         "settle_cycles": cycles,
         "x1_cm_end_mv": (cms[0][-1] - VCM) * 1e3,
         "x2_cm_end_mv": (cms[1][-1] - VCM) * 1e3,
+        "x1_peak_mv": peak(x1) * 1e3,
+        "x2_peak_mv": peak(x2) * 1e3,
+        "dout_mean": bit_mean(bits, vdd),
     }
 
 
