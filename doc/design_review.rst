@@ -4,33 +4,37 @@ Design review
 The plan was reviewed twice before its circuits were built. The first review worked by hand calculation
 and short runs of the ideal loop's difference equations, the second by reading the plan and the
 requirements alone; neither simulated a circuit. Each row is a failing case that held for the plan, its
-severity, the fix taken, and the bench, row or recorded run that shows it in this project. Status per row
-is kept in ``doc/review.md``.
+severity, the fix taken, the bench, row or recorded run that shows it in this project, and its status.
+A third review was held on the first landing, by reading its netlists and decks and by hand calculation,
+with one finding (V10) from runs of its own conv deck at tt.
 
 First review
 ------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 8 27 25
+   :widths: 4 26 7 20 18 25
 
    * - #
      - failing case
      - severity
      - fix
      - test or run
+     - status
    * - R1
      - Phase-2 step with u = -0.5 and v = +1 moves 2.25 pC per side; at half of a 66 uA tail the OTA slews
        for about 70 ns and settles in 125 to 145 ns against 100 ns.
      - binding row missed
      - Cs1 cut to 2 pF; slew of at least 50 uA per side from a slew-enhanced folded cascode.
      - ``ota1_step`` (rows ota1_settle_fast, ota1_settle_slow), slew current printed.
+     - Settling rows met on the schematic at every corner: at most 85.9 ns fast and 283 ns slow, both at ss_hot (``ota1_step``, one run per corner and mode). Slew 48.1 to 58.5 uA per side fast; 48.1 uA at ss_cold is under the plan's 50 uA, which stands in ``signoff/pending``.
    * - R2
      - Folding current equal to the tail: in slew the driven cascode carries nothing and its folding node
        collapses.
      - binding row missed
      - Folding current at least 1.25 times the peak input current.
      - ``ota1_step`` prints the folding branch's minimum current.
+     - Met on the schematic: the folding branch carries at least 7.5 uA fast and 1.6 uA slow, and the n cascode keeps at least 87 mV (row ota1_fold_branch, ``ota1_step`` at every corner and mode). The drawn ota1 is judged by the same row on its extracted netlist.
    * - R3
      - A plain MOD2 gives 84.4 to 85.4 dB ideal SQNR at -6 dBFS and OSR 128, and 83.0 to 84.8 dB with
        kT/C at 125 C.
@@ -38,22 +42,26 @@ First review
      - Resonator g = 2e-4 (Cg of about 5 fF from x2 into int1) puts the NTF zeros at the in-band
        optimum; input feed-forward unchanged.
      - ``model`` bench (SNR and the g = 0 figure, not built yet); row resonator_g on transistor int1.
+     - resonator_g met at every corner and mode; resonator_g_mismatch holds g to 195 to 198 ppm over samples at tt. The SNR comes with the real-number model, not built yet (``signoff/pending``).
    * - R4
      - The settling budget left out the switch factor 1 + 2 gm Ron: 105 ns.
      - binding row missed
      - tau (1 + 2 gm Ron) of at most 6.5 ns.
      - ``ota1_step`` on int1 with its real switches.
+     - Met: the settling rows hold with sw_sum, sw_ref and sw_boot in the path.
    * - R5
      - A transmission gate at mid-rail at ss, -40 C, 1.7 V is nearly off (about 0.5 Mohm).
      - conversion fails at ss_cold
      - Bootstrapped input sampler; other mid-rail switches lvt and sized at ss_cold.
      - Recorded switch on-resistance run; ``conv`` and ``startup`` at ss_cold.
+     - Met: sw_boot 84 to 97 ohm at ss_cold; the worst mid-rail gate, sw_tg_lvt, 2.0 kohm at 0.9 V at ss_cold (recorded run ``ron``); conv and startup pass at ss_cold. ``ron`` at every corner is in ``doc/crossings.md``.
    * - R6
      - With a high-threshold PMOS pair vcmi must sit near 0.37 V at ss_cold; the phase-2 kick then takes
        the summing node below ground and junctions leak charge at ff_hot.
      - conversion error
      - vcmi - kick >= -0.25 V and vcmi + kick <= vdd at every corner; lvt PMOS pair at vcmi = 0.6 V.
      - ``ota1_step`` prints the summing node's minimum and maximum.
+     - Met: the summing nodes stay inside -0.25 V to vdd at every corner and mode (``ota1_step`` sum_min_v, sum_max_v).
    * - R7
      - A rule let the summer's top plate float only outside comparator reset, which the StrongARM's
        reset through phase 1 contradicts.
@@ -61,35 +69,40 @@ First review
      - phc falls only inside ph2e; no phc edge between ph2e falling and the strobe; strobe 0 to 0.5 ns
        after ph1e falling.
      - Recorded clock-generator run at tt, ff_cold and ss_cold.
+     - Edge order met at tt, ff_cold and ss_cold (recorded run ``clkgen_timing``); rows dout_window and dout_window_mismatch. Every corner is in ``doc/crossings.md``.
    * - R8
      - Port lists without supplies or complementary phases could not be wired.
      - netlist fails
      - Supplies and complementary phases added.
      - The top level netlists with every port connected; ``conv`` at tt.
+     - Met: the top level netlists with every port connected; conv at tt.
    * - R9
      - The agreement run compared the kicked phase-2 output with a model peak, with model noise on and a
        tone too slow for 200 cycles.
      - agreement row meaningless
      - x1 sampled at ph1e falling, model noise off, u = 0.5 cos(2 pi fs/50 t) from zero state.
      - ``agree`` bench (row model_agreement, not built yet).
+     - Comes with the model and the agree bench, not built yet (``signoff/pending``).
    * - R10
      - The whole-modulator benches at 1.5 to 4.5 s per cycle overrun CI.
      - CI over time
      - At most 0.5 s per simulated cycle at tt; lean clock generator and bias; mismatch at tt only.
      - Wall time of one ``conv`` run, in the README.
+     - Not met: ``conv`` at tt takes 1733 Newton iterations and 0.92 s a cycle against 1792 and 1.24 s for the first landing's deck, side by side on one core. Three attempts are recorded in ``doc/design-notes.md``; the budget stands in ``signoff/pending``. The CPU time of one whole ``.ci/run`` is in the README.
 
 Second review
 -------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 8 27 25
+   :widths: 4 26 7 20 18 25
 
    * - #
      - failing case
      - severity
      - fix
      - test or run
+     - status
    * - S1
      - The resonator path's sign and size reach no row. Crossing Cg at its bottom plate instead of its top
        plate adds +2g x2 in place of -g x2, and a plain sign slip raises in-band quantisation noise 2.7
@@ -100,6 +113,7 @@ Second review
        summing node); the signed g is measured on transistor int1 by stepping x2 both ways.
      - Project row resonator_g (bench ``int1_g``, every corner, both modes); the model will take its
        figure.
+     - Met at every corner and both modes, and under mismatch (rows resonator_g, resonator_g_mismatch). The planted fault cg_same_side reads -235 to -139 ppm and fails resonator_g.
    * - S2
      - A missing or swapped input feed-forward branch in the summer passes every row: x2 absorbs the
        constant error at DC, and the agreement run's x1 moves only 3.5 to 7 %.
@@ -107,6 +121,7 @@ Second review
      - The summer is stepped in u, x1 and x2 one at a time on transistors, and its signed weights must
        match 1 : 8 : 12.
      - Project row summer_weights (bench ``summer``, every corner).
+     - Met at every corner and under mismatch (rows summer_weights, summer_weights_mismatch).
    * - S3
      - No clk level was tied to phase 1, so the decimator could take dout while the comparator is still
        deciding, dropping or repeating bits.
@@ -115,3 +130,95 @@ Second review
        The decimator's flow will constrain bs from dout's simulated earliest and latest change.
      - Clock table in ``doc/blocks.md``; recorded clock-generator run; the decimator and its flow are
        not built yet and stand in ``signoff/pending``.
+     - dout changes 0.9 to 1.9 ns after clk falls (rows dout_window, dout_window_mismatch). The decimator and its flow, which take dout on clk rising, are not built yet (``signoff/pending``).
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 20 18 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - V1
+     - ota1's mirrors were single multi-finger devices, which carry 61 to 85 % of their intended unit
+       current in this kit.
+     - budgets unsupported
+     - Every ota1 mirror is repeated copies of its reference unit (tail, loads, folding sinks, recycling
+       mirror).
+     - ``ota1_step`` prints each branch current (schematic runs).
+     - Met: the recycling mirror carries 93 % of four times its diode, the loads 60.6 to 66.4 uA each over
+       the corners, fast (``ota1_step``).
+   * - V2
+     - The folding branch turned off at every phase-2 rising edge (0.0009 to 0.71 uA).
+     - settling and linearity at risk
+     - Less kick (input capacitors CDp, CDn), input wells on vdd, folding sink of 8 units.
+     - Row ota1_fold_branch (cascode drain-source voltage from labelled nets, both modes).
+     - Met on the schematic: at least 87 mV and 7.5 uA fast, 181 mV and 1.6 uA slow, every corner.
+   * - V3
+     - Slew was enhanced on one side only, 34.8 to 41.8 uA per side.
+     - settling margin
+     - The repeated-unit mirror and the lower kick; settling rows held with 10 % margin.
+     - ``ota1_step`` prints each side's slew.
+     - Slew 48.1 to 58.5 uA per side fast; settling at most 85.9 ns fast (ss_hot) and 283 ns slow, inside
+       the 10 % margin on the schematic. 48.1 uA at ss_cold is under the plan's 50 uA (``signoff/pending``).
+   * - V4
+     - ota2_ac loaded OTA2 in phase 2 with phase-1 loads and measured no hold phase.
+     - margin read high
+     - Phase 2 with its own load and the off switches; a phase-1 run.
+     - ``ota2_ac`` prints both margins; row ota2_pm on phase 2.
+     - Met: 87.9 to 95.6 degrees in phase 2, 87.5 to 96.9 in phase 1, every corner and mode.
+   * - V5
+     - ota2_ac's common-mode servo pinned vocm to vcm, and its guard could not fail.
+     - false operating point passes
+     - Servo about vbn2 with a gain of 1, as ota1_ac's about vbp1; each AC bench compares its levels with a
+       clocked transient of the same network.
+     - ``benches/post/loop_margin.py --levels 0.02``, with its tests in ``tests/test_loop_margin.py``.
+     - Met: AC and transient levels within 0.9 mV (cmfb) and 10 mV (output common mode) at every corner;
+       the guard refused a margin when an option moved the point by 323 mV.
+   * - V6
+     - The margin measure could not see the loop's sign, swept from 1 Hz, and the AC decks rebuilt the
+       integrator networks by hand.
+     - stability rows blind
+     - Sweep from 100 Hz, T real and positive at the first point, margin = 180 + phase at unity gain;
+       double injection; known-answer decks.
+     - ``tests/cases/loop_pm45.sp``, ``loop_pm70.sp``, ``loop_pm45_swapped.sp`` through
+       ``tests/test_loop_margin.py`` in ``make test``.
+     - Met for the measure. Open: the AC networks still copy int1 and int2 by hand, because the OTA
+       inputs are internal nets with no place for the injection source; both decks say so.
+   * - V7
+     - The pending list left out unmet items (crossings, overload, the RATE step, Ron at every corner).
+     - release with unrun items
+     - Run them or list them; the datasheet says only what is true.
+     - ``make crossings``, ``make recorded``; ``signoff/pending``.
+     - Crossings and Ron and clock edges at every corner run (``doc/crossings.md``). Overload and the RATE
+       step are listed in ``signoff/pending``.
+   * - V8
+     - ota1_step accepted any step, so a dp/dn slip passed on an easy step.
+     - settling row blind
+     - No figure unless the step is within 5 % of -0.375 V.
+     - ``ota1_step``; tests in ``tests/test_ota1_step.py``.
+     - Met: steps of -0.3737 to -0.3783 V at every corner and mode.
+   * - V9
+     - Verification gaps: one-way offset ramp, signed power sum, start-up without state peaks, no
+       slow-mode conversion, clock edges not at ss_hot, no both-order test of the latest dout change,
+       comments contradicted by data, no wire load for Ci1's plate, dacsel with q = qb = 0.
+     - figures unsupported
+     - Each mended as its finding says.
+     - ``cmp_offset`` (both ways, hysteresis), ``power`` (magnitudes), ``startup`` (x1, x2 peaks, bit
+       mean), ``conv_slow``, ``clkgen_timing`` at every corner, ``tests/test_conv.py``, ``int1.spice``
+       (Ccw_outp, Ccw_outn), ``doc/design-notes.md`` (dacsel).
+     - Mended. The dacsel case is argued, not simulated.
+   * - V10
+     - The whole-modulator decks cost more than CI can carry on a 2-core machine.
+     - CI over time
+     - At least three times fewer Newton iterations a cycle without an ideal element or an eased row.
+     - Old and new ``conv`` side by side with ngspice's ``rusage``; CPU time of one ``.ci/run`` in the
+       README.
+     - Not met: 3 % fewer iterations and 26 % less CPU time a cycle. Three attempts in
+       ``doc/design-notes.md``; listed in ``signoff/pending``.

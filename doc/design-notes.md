@@ -38,6 +38,16 @@ vcm, the gain is above 20 dB and the phase lag lies between 0 and 180 degrees (`
 the common-mode error, but the node needs a level other than vbn (0.69 V at tt, fast). Within the 50 mV of
 the start-up row, so left as it is (`int2_check` at tt, ss_cold, ff_hot).
 
+**ota2_ac loaded x2 with phase-1 loads in phase 2, and its servo pinned vocm to vcm.** The summer's Cx2
+and int1's Cg were wired straight onto x2 (1.25 pF against 0.53 pF), and the servo's gain of 100 held the
+output common mode at vcm, where int2's CMFB actually settles 12 to 16 mV above it. The phase-2 network now
+has its own load with the summer and Cg switches off, a phase-1 run has them on, and the servo holds the
+CMFB node at vbn2 plus the output common-mode error with a gain of 1. Each AC bench compares its cmfb and
+output levels with a clocked transient of the same network and prints no margin when they differ by more
+than 20 mV: the largest difference seen is 0.9 mV on cmfb and 10 mV on the output common mode (ota2,
+ff_hot, slow; the CMFB switches' charge injection). Runs: `signoff sim signoff/gendualmod.toml ota2_ac`
+at every corner.
+
 ## Integrator 1
 
 **Outputs railed at ss_cold.** With the p cascode at the reference density the loads kept only 45 mV of
@@ -62,10 +72,47 @@ ota1_ac --corner ss_cold`).
 dominates. The slew current is now the median over the interval where the summing nodes differ by more
 than 0.2 V (`ota1_step` at tt).
 
-**Folding branch nearly off at the phase-2 kick.** In steady slew the fixed folding sink keeps the
-branch on, but for about 2 ns after phase 2 rises it falls to 0.71 uA (fast) and 0.002 uA (slow) at tt,
-as the tail node discharges through the input units (`ota1_step` at tt). Settling still meets both rows.
-Open.
+**Folding branch nearly off at the phase-2 kick.** In steady slew the fixed folding sink kept the
+branch on, but for about 2 ns after phase 2 rose it fell to 0.71 uA (fast) and 0.002 uA (slow) at tt
+(`ota1_step` at tt, first landing). A run saving the n cascode's drain showed the cause: the summing node
+drops by about 0.8 of the reference step, and the output behind Ci1 follows it down onto its folding node
+(0.274 V against 0.280 V), so the cascode lost its drain-source voltage; the diode units then went into
+triode and the direct unit took up to 57 uA. The sink was not the short part. Two crossed 13.5 um MIM
+capacitors between the OTA inputs (CDp, CDn, 0.75 pF differential) cut the kick by about a third, the
+input wells moved from vtail to vdd for headroom, and the folding sink went to 8 units (18.6 uA) against
+the direct unit's 11 uA slew current. The cascode keeps at least 87 mV fast and 181 mV slow, and the
+branch carries at least 7.5 uA fast and 1.6 uA slow (`ota1_step`, every corner, both modes). Row
+ota1_fold_branch holds the cascode's drain-source voltage from labelled nets, so it also runs on the drawn
+ota1.
+
+**Multi-finger mirrors in ota1.** The tail, loads, sinks and recycling mirror were single wide or
+multi-finger devices, which the bias notes above show carry 61 to 85 % of their unit count. Every ota1
+mirror is now repeated copies of its reference device: tail 16, loads 20 + 10 per side, sinks 8 per side,
+recycling mirror 4 copies of MD. The mirror carries 93 % of four times the diode current, and the
+rising-side slew went from 42.1 to 54.0 uA at tt, fast (`ota1_step` at tt). ota1 now draws 167 uA fast and
+41 uA slow.
+
+**ota1_step accepted any step.** A dp/dn slip would have been measured on a +0.125 V step instead of
+-0.375 V, which settles sooner. The post script prints the initial value, the final value and the step,
+and gives no figure unless the step is within 5 % of -0.375 V. The measured steps are -0.3737 to -0.3783 V
+(`ota1_step`, every corner and mode).
+
+**ota1_ac read the margin about 25 degrees high.** With voltage injection alone pm_deg read 108 degrees
+where a gate-break check of the same network read 83 (tt, slow). The input pair with the new input
+capacitors is not small against the 2 to 10 pF network, which voltage injection assumes; the old sweep from
+1 Hz, near the resonance of the 1 GH ties, hid the error behind a phase offset. Both AC benches now inject
+voltage and current at the same break and combine them (Middlebrook's double injection), sweep from 100 Hz,
+and print no margin unless T is real and positive at the first point. The known-answer decks in
+tests/cases/ load their break, so voltage injection alone would miss them by 1.5 to 3.3 degrees; `make
+test` checks the combined figure within 1 degree (`signoff sim signoff/gendualmod.toml ota1_ac --corner
+tt`).
+
+**AC bench transients stopped with "timestep too small".** The clocked transient that each AC bench now
+runs to check its levels stopped at phase edges at some corners. The 1 GH ties with the servo gain on made
+the matrix ill-conditioned. The transient runs with Gear integration, the servo gain at 0 and the ties
+altered to 1 kH, which move a node by about 1 mV in 16 cycles. A 1e15 ohm rshunt was tried and dropped: it
+moved ota1's AC operating point at ff_hot by 323 mV, and the level check refused the margin ("323 mV
+apart"). Runs: ota1_ac and ota2_ac at ss_cold, ss_hot and ff_hot.
 
 ## Comparator, clocks and summer
 
@@ -114,8 +161,77 @@ ph1e the order is fixed by the logic. That change alone did not remove the flips
 mismatch samples, trapezoidal rule), which is how the solver was found to be the cause.
 
 **Simulation slower than its budget.** The first conv run took 1.55 s per clock cycle at tt, against the
-0.5 s budget, and 11 minutes for the three inputs. The deck's 1 ns step capped the solver at 250 points a
-cycle. A 5 ns cap with KLU gave 0.69 s per cycle (155 s for 224 cycles on one core), and Gear
-integration, which the latches need, raises it to 1.23 s per cycle (276 s, scratch copy of the conv deck
-at tt on one core). The whole signoff run takes 24 minutes on 8 cores. Open: a leaner clock generator
-(110 transistors) and bias bank (72) are the next places to look.
+0.5 s budget. The deck's 1 ns step capped the solver at 250 points a cycle; a 5 ns cap with KLU gave 0.69
+s per cycle, and Gear integration, which the latches need, raised it to 1.23 s per cycle (scratch copy of
+the conv deck at tt on one core). The plan asks for at least three times fewer Newton iterations per
+cycle than the first landing's 1584.
+
+The old deck (commit 879edd3) and the new one were run side by side, at the same time, one core each, at
+tt with vin = 0.5 on the same leaf netlists, each with `rusage all` after `run`:
+
+    cd build/cost/side/old && /usr/bin/time -v ngspice -b run.sp
+    cd build/cost/side/new && /usr/bin/time -v ngspice -b run.sp
+
+| deck | Newton iterations a cycle | time points a cycle | rejected | CPU s a cycle | peak memory |
+|---|---|---|---|---|---|
+| old (879edd3) | 1792 | 378 | 99 | 1.24 | 955 MB |
+| new | 1733 | 374 | 98 | 0.92 | 292 MB |
+
+Both give error 0, the same x1 (254.5 and 254.0 mV peak) and dout changes 0.91 to 1.11 ns after clk
+falls, with none inside phase 1. The iteration count fell by 3 % and the CPU time by 26 %, so the budget is
+not met and stays in signoff/pending. Three attempts are recorded:
+
+1. Tolerances. `chgtol=1e-13` cut iterations 1.8 times and `1e-12` 3.8 times on 28-cycle copies of the
+   deck at tt, but with `1e-13` one run had a dout change 130 ns after clk fell (inside phase 1), and with
+   `1e-12` the dout delays moved to 0.02 to 0.78 ns against 0.92 to 1.09 ns. chgtol is the charge floor of
+   the truncation-error test, and every gate node holds well under 100 fC, so the steps over the edges are
+   no longer controlled. `trtol=20` and `reltol=2e-3` loosen the same test. `itl4=40`, `abstol=1e-10`,
+   `vntol=1e-4`, `maxord=3` and a 10 ns maxstep changed iterations by 2 % or less. Rejected.
+2. Device bypass and saved vectors. `bypass=1` and a `.save` of the measured vectors give 0.92 s a cycle
+   and 292 MB against 1.24 s and 955 MB; x1 samples agree within 0.2 mV and dout edges within 0.01 ns.
+   Kept in every whole-modulator deck.
+3. A clock generator without its strobe latch. A scratch netlist with the z latch and one delay stage
+   removed (phc from a NAND3 of e1n, the delayed s_3 and clkb, 102 transistors instead of 110) cut
+   iterations by 8 % on a 28-cycle run at tt, with dout changes 0.96 to 1.14 ns after clk falls. It moves
+   phc's fall by about two gate delays and has not been run through clkgen_timing at the corners, so it is
+   not in xschem/clkgen.sch.
+
+About 85 % of the time points fall in the 15 ns after each clk edge, at 20 to 25 points per ns, and the
+rejections come from the truncation-error test, not from Newton failures (a histogram of accepted points
+within the cycle from the conv record). The remaining lever is fewer or slower digital edges in the clock
+generator, comparator latch and DAC select, which is a redesign of those leaves.
+
+**Power summed with signs.** The power bench added the signed average power of each bench source, so
+references that sink charge (refn, vcm, vcmi) lowered the total. Each source's average power is now added
+by its magnitude: 417.5 uW at tt, fast, against 414.8 uW signed (`signoff sim signoff/gendualmod.toml
+power --corner tt --at rate=1`, with the mended ota1).
+
+## Benches
+
+**int1_g read -1536 to +1336 ppm under mismatch.** The first int1_g bench ran two int1 instances, one for
+each x2 polarity, and took g from the difference of their x1 steps. Under mismatch the two instances
+differ in Cs1/Ci1 and OTA offset, which moves each 250 mV step by about 1 mV against a g signal of 0.36 mV
+(`signoff sim signoff/gendualmod.toml int1_g --corner tt --samples 2`). The bench now runs one int1 and
+flips x2 between two cycles that integrate the same decision from nearly the same x1, so only the Cg path
+remains in the difference: 195.2 to 197.8 ppm over 3 samples, 196.8 ppm nominal at rate 1 and 202.7 ppm at
+rate 0 (same command with --samples 3). Row resonator_g_mismatch holds it.
+
+**The offset ramp ran one way only.** A comparator that favoured its last decision would have read a
+shifted offset with no sign of it. The ramp now runs from -24 to +24 mV and back at 0.44 mV a strobe, and
+the post script prints the offset as the mean of the two flips and the hysteresis as their difference:
+0.005 mV of hysteresis at tt and two mismatch samples (`signoff sim signoff/gendualmod.toml cmp_offset
+--corner tt --samples 2`). The span was cut from +/-40 mV so that a sample still takes 38 s; an offset
+outside the ramp fails the row.
+
+**Planted circuit fault.** tests/faults/cg_same_side.patch moves both Cg top-plate switches to the
+same-side summing nodes. On the patched copy resonator_g reads -234.6 to -139.0 ppm over the five corners
+and both modes and fails (`signoff run signoff/gendualmod.toml --only faults`, stopped after the fault's
+own run).
+
+**DAC select with q = qb = 0.** The NOR SR latch gives q = qb = 0 only while both StrongARM outputs are
+low, that is while the comparator is still unresolved. dacsel then holds dp and dn low, both reference
+switches stay open, and Cs1 transfers nothing in that phase 2: int1 skips one step, an error no larger
+than one decision, which the loop shapes like any other quantization error. The comparator resolves in 0.9
+ns at tt and 1.3 ns at ss_cold with a 1 mV input (`cmp_decision`), against about 5 ns from the strobe to
+phase 2, so the case needs a metastable state lasting several regeneration time constants. This was
+argued and not simulated.
