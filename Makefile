@@ -10,9 +10,9 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 RECORDED := signoff sim benches/recorded.toml
 
-.PHONY: all setup netlists conv test unit signoff recorded symbols datasheet-tables clean
+.PHONY: all setup netlists layout png conv test unit signoff recorded crossings symbols datasheet-tables clean
 
-all: setup netlists conv
+all: setup netlists layout conv
 
 # python packages the measurement code and its tests import
 setup:
@@ -27,6 +27,19 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
+# drawn ota1 by Magic's device generators; rebuilt every time, since it takes a second
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/ota1.gds
+	cd build/layout && $(MAGIC) ../../layout/ota1.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s build/layout/ota1.gds || { tail -20 build/layout/magic.log; echo "layout: no ota1.gds written"; exit 1; }
+
+# picture of the drawn ota1 for the datasheet
+png: layout
+	$${PYTHON_EXE:-python3} tools/layout_png.py build/layout/ota1.gds doc/ota1_layout.png
+
 # modulator at typical: conversion at -0.5, 0 and +0.5 V
 conv: netlists
 	signoff sim $(CONFIG) conv --corner tt --samples 0 --out build/conv
@@ -38,13 +51,28 @@ datasheet-tables:
 
 # runs beyond the rows, whose figures the datasheet quotes
 recorded: netlists
-	$(RECORDED) ron --corner tt,ss_cold --out build/recorded/ron
-	$(RECORDED) clkgen_timing --corner tt,ff_cold,ss_cold --out build/recorded/clkgen_timing
+	$(RECORDED) ron --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --out build/recorded/ron
+	$(RECORDED) clkgen_timing --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --out build/recorded/clkgen_timing
 	$(RECORDED) cmp_decision --corner tt,ss_cold --out build/recorded/cmp_decision
 	$(RECORDED) bias_check --corner tt,ss_cold,ff_hot --out build/recorded/bias_check
 	$(RECORDED) int2_check --corner tt --out build/recorded/int2_check
 	$(RECORDED) idle --corner tt --at rate=0,1 --out build/recorded/idle
 	$(RECORDED) conv_slow --corner tt --at rate=0 --at vin=0.5 --out build/recorded/conv_slow
+
+# each block's shortest bench once at the crossing corners, outside CI; conv at vin = 0.5 V only
+CROSSINGS := signoff sim benches/crossings.toml
+CROSSING_CORNERS := x_ss_cold_1v7,x_ff_hot_1v7,x_ss_hot_1v9,x_ff_rchigh,x_ss_rclow
+CROSSING_BENCHES := ota1_step ota1_ac ota2_ac int1_g summer cmp_decision clkgen_timing bias_check ron
+
+# run every bench even after one fails, so that each miss is recorded, then fail; --samples 0 keeps
+# the mismatch rows at tt, since conv would otherwise run 5 samples at each crossing
+crossings: netlists
+	status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out build/crossings/$$bench || status=1; \
+	done; \
+	$(CROSSINGS) conv --corner $(CROSSING_CORNERS) --at vin=0.5 --samples 0 -j 2 --out build/crossings/conv || status=1; \
+	exit $$status
 
 # xschem symbols of the leaves, made by xschem's own generator
 symbols: $(LEAVES:%=build/symbols/%.sym)

@@ -170,6 +170,13 @@ Lservo servo xota.cmfb 1G
 
 .include ../spice/summer.spice
 
+* leaves that a drawn-block configuration does not list
+.include ../build/xschem/bias.spice
+.include ../build/xschem/sw_boot.spice
+.include ../build/xschem/sw_tg_lvt.spice
+.include ../build/xschem/sw_ref.spice
+.include ../build/xschem/sw_sum.spice
+
 .control
 set num_threads=1
 set wr_singlescale

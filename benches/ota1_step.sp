@@ -114,46 +114,7 @@ set wr_singlescale
 set wr_vecnames
 set filetype=ascii
 save v(x1p) v(x1n) v(xdut.sump) v(xdut.sumn) v(ph2) v(vbnc1) v(xdut.xota.fold_p) v(xdut.xota.fold_n)
-* ota1 unit currents exist only in the schematic netlist: ngspice drops a save of a missing device
-* without an error, and the post then prints the node figures alone
-save @m.xdut.xota.xmt1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt4.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xota.xmt5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt8.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xota.xmt9.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt10.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt11.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt12.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xota.xmt13.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt14.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt15.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmt16.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xota.xmap1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xota.xmap2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xota.xmap3.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xota.xman1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xota.xman2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xota.xman3.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xota.xmdp.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xdut.xota.xmdn.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xdut.xota.xmbp.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xota.xmbn.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xota.xmmp1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota.xmmp2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota.xmmp3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota.xmmp4.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xdut.xota.xmmn1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota.xmmn2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota.xmmn3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota.xmmn4.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xdut.xota.xmfp1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfp2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfp3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfp4.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xota.xmfp5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfp6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfp7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfp8.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xota.xmfn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfn2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfn3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfn4.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xota.xmfn5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfn6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfn7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmfn8.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xota.xmcp.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xdut.xota.xmcn.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xdut.xota.xmqp.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xota.xmqn.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xota.xmlp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp4.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xota.xmlp5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp8.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xota.xmlp9.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp10.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp11.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp12.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xota.xmlp13.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp14.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp15.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp16.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xota.xmlp17.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp18.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp19.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmlp20.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xota.xmln1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln4.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xota.xmln5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln8.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xota.xmln9.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln10.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln11.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln12.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xota.xmln13.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln14.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln15.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln16.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xota.xmln17.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln18.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln19.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmln20.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xota.xmkp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkp4.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xota.xmkp5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkp6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkp7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkp8.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xota.xmkp9.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkp10.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xota.xmkn1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkn2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkn3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkn4.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xota.xmkn5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkn6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkn7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkn8.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xota.xmkn9.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmkn10.msky130_fd_pr__pfet_01v8[id]
 run
 wrdata ota1_step.dat v(x1p) v(x1n) v(xdut.sump) v(xdut.sumn) v(ph2) v(vbnc1) v(xdut.xota.fold_p) v(xdut.xota.fold_n)
-write ota1_branches.raw
 .endc
 .end

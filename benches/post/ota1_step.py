@@ -210,7 +210,9 @@ def measure(waves, raw=None):
 def run():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     waves = wave.read(os.path.join(folder, "ota1_step.dat"))
-    raw = read_raw(os.path.join(folder, "ota1_branches.raw"))
+    # the deck writes device currents only where the devices exist (the schematic)
+    path = os.path.join(folder, "ota1_branches.raw")
+    raw = read_raw(path) if os.path.isfile(path) else None
     figures = measure(waves, raw)
     for name, value in figures.items():
         wave.emit(name, value)
