@@ -28,40 +28,46 @@ the references and the 5 uA reference current come from outside.
 
 ## Results
 
-Every figure below comes from transistors (schematic netlists with junction areas and estimated wire
-loads; no block is drawn yet) and names the run that made it. "signoff run" is the whole sign-off of
-`signoff/gendualmod.toml` on this tree (SIGNOFF OPEN: every measured row met, the rest pending; 24
-minutes on 8 cores). Per-corner figures are in [doc/datasheet-figures.md](doc/datasheet-figures.md),
-recorded runs in [doc/datasheet.md](doc/datasheet.md).
+Figures come from transistors: schematic netlists with junction areas and estimated wire loads, and the
+drawn integrator-1 OTA (ota1) as its extracted netlist wherever a bench uses it. "signoff run" is the whole
+sign-off of `signoff/gendualmod.toml` by the first landing's tree unless the row says otherwise; the rows
+run by this tree's benches name their command. Per-corner figures of the first landing are in
+[doc/datasheet-figures.md](doc/datasheet-figures.md), crossing runs in [doc/crossings.md](doc/crossings.md).
 
 | figure | typical (tt, 1.8 V, 27 C) | over corners and samples | limit | from |
 |---|---|---|---|---|
-| conversion error, vin = -0.5, 0, +0.5 V, fast mode | 0, 0.01, 0 | at most 0.01 (5 corners) | <= 0.02 | transistors, schematic; signoff run |
-| conversion error, 5 mismatch samples at tt | | at most 0.02 | <= 0.02 | transistors, schematic; signoff run |
-| OTA1 DC gain, fast / slow | 69.7 / 68.0 dB | 66.5 dB (ss_cold, slow) | >= 60 dB | transistors, schematic; signoff run |
-| OTA1 phase margin, integration phase, fast / slow | 86.0 / 83.5 deg | 82.3 deg (ff_hot, slow) | >= 60 deg | transistors, schematic; signoff run |
-| integrator-1 settling to 0.01 %, fast | 70.6 ns | 85.1 ns (ss_hot) | <= 100 ns | transistors, schematic; signoff run |
-| integrator-1 settling to 0.01 %, slow | 264 ns | 298 ns (ss_hot) | <= 400 ns | transistors, schematic; signoff run |
-| OTA2 phase margin, fast / slow | 89.0 / 89.1 deg | 88.8 deg (ff_hot, fast) | >= 60 deg | transistors, schematic; signoff run |
-| start-up from a supply ramp, cycles | 9 | 12 (ss_cold, slow) | <= 20 | transistors, schematic; signoff run |
-| comparator offset, mean + 3 sigma of 30 samples | 9.1 mV | | <= 20 mV | transistors, schematic; signoff run |
-| power, -6 dBFS, fast / slow | 370 / 93 uW | | <= 500 / 150 uW (slow stretch 75, missed) | transistors, schematic; signoff run |
-| resonator coefficient g (project row) | +200 ppm | +177 to +225 ppm | 100 to 300 ppm | transistors, schematic; signoff run |
-| summer weight error against 1 : 8 : 12 (project row) | 0.013 % | 0.53 % (ff_cold) | <= 5 % | transistors, schematic; signoff run |
-| latest dout change after clk falls (project row) | 1.22 ns | 1.87 ns (ss_cold); mismatch 1.33 ns | <= 10 ns | transistors, schematic; signoff run |
+| conversion error, vin = +0.5 V, fast mode | 0 | 0 to 0.01 over 5 mismatch samples | <= 0.02 | schematic with the mended ota1 schematic; `signoff sim ... conv --corner tt --at vin=0.5` |
+| OTA1 DC gain, fast / slow | 68.8 / 67.3 dB | 66.9 dB (ff_hot, slow) | >= 60 dB | extracted ota1; `signoff run signoff/ota1.toml` |
+| OTA1 phase margin, integration phase | 86.1 / 85.5 deg (schematic) | 82.3 deg (extracted, worst corner) | >= 60 deg | `signoff run signoff/ota1.toml` |
+| integrator-1 settling to 0.01 %, fast / slow | 69.2 / 241.5 ns | 85.9 / 283 ns (ss_hot, schematic) | <= 100 / 400 ns | extracted at tt (`signoff sim ... ota1_step --corner tt`); corners on the mended schematic |
+| ota1 folding cascode drain-source voltage (project row) | 153 mV | 87 mV (ss_hot, fast, schematic) | >= 75 mV | as above |
+| OTA2 phase margin, phase 2 | 90.0 / 88.3 deg | 87.9 deg (ff_hot, slow) | >= 60 deg | schematic; `signoff sim ... ota2_ac` at each corner |
+| comparator offset, mean + 3 sigma | 9.1 mV (first landing, 30 samples) | | <= 20 mV | schematic; signoff run |
+| power, -6 dBFS, fast / slow | 417.5 / 109.6 uW | | <= 500 / 150 uW (slow stretch 75, missed) | schematic with the mended ota1; `signoff sim ... power --corner tt` |
+| resonator coefficient g (project row) | +196.8 ppm fast, +202.7 slow | 195.2 to 197.8 ppm over 3 mismatch samples | 100 to 300 ppm | schematic; `signoff sim ... int1_g --corner tt --samples 3` |
+| ota1 area | 20058 um2 | | reported | drawn; `signoff run signoff/ota1.toml` |
 | SNR at -6 dBFS, OSR 128 | not built | | >= 84 dB | model, not built yet |
-| simulation cost of the whole modulator | 1.23 s per clock cycle | | budget 0.5 s | a conv deck at tt on one core, Gear integration: 276 s for 224 cycles |
+| simulation cost of `conv` at tt | 1733 Newton iterations, 0.92 s a cycle | | budget 528 iterations | side by side with the first landing's deck (1792, 1.24 s); doc/design-notes.md |
 
-Rows not yet met, and parts not yet built, stand in `signoff/pending`, which CI prints. The real-number
-model (SNR, SNDR, agreement), the sinc3 decimator and its flow, the drawn integrator-1 core and the planted
-faults are not built yet.
+The clean-clone CI of this tree prints every row's figure at every corner; its end prints `times`, the
+CPU time (user and sys) of the shell and of its children. On the first landing one whole `.ci/run` took
+606 CPU-minutes scaled to a machine on which its `conv` deck takes 3.7 s a cycle, against the budget of
+200; this tree's `conv` deck takes 26 % less CPU a cycle, so the budget is not met and stands in
+`signoff/pending` (simulation_cost).
+
+![ota1 layout](doc/ota1_layout.png)
+
+The drawn ota1 (`layout/ota1.tcl`, built by `make layout` with Magic's device generators) is DRC clean in
+KLayout's and Magic's rules and matches its schematic in LVS. Rows not yet met, and parts not yet built,
+stand in `signoff/pending`, which CI prints. The real-number model, the sinc3 decimator and its flow are
+not built yet.
 
 ## Use
 
 On a fresh machine of this project's kind (ngspice, xschem, the SKY130 kit under `$PDK_ROOT` and
 `signoff` on the PATH), from the project's root:
 
-    make          # netlists the leaf cells, then converts -0.5, 0 and +0.5 V at typical
+    make          # netlists the leaf cells, draws ota1, then converts -0.5, 0 and +0.5 V at typical
     make test     # the measurement code's tests; CI then runs signoff on every configuration
 
 `make` installs the Python packages that it needs. `.ci/run` is what CI runs: it installs, runs
@@ -79,9 +85,10 @@ xschem's own generator into `build/symbols`) and `make signoff`.
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells: ota1, ota2, cmp, clkgen, dacsel, bias, sw_boot and the switch leaves |
+| `layout/` | the ota1 layout script |
 | `spice/` | int1, int2, summer and the top level gendualmod |
 | `benches/` | ngspice benches, one per figure group, and their measurement scripts in `benches/post/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (gendualmod, ota1), the locked limits and the pending list |
 | `doc/` | ports and timing (`blocks.md`), design notes, review status |
-| `doc/` | the design review of the plan |
+| `doc/` | ports and timing, datasheet, design notes, review table, crossing runs, layout picture |
 | `tests/` | tests of the measurement code |

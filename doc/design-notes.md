@@ -235,3 +235,46 @@ than one decision, which the loop shapes like any other quantization error. The 
 ns at tt and 1.3 ns at ss_cold with a 1 mV input (`cmp_decision`), against about 5 ns from the strobe to
 phase 2, so the case needs a metastable state lasting several regeneration time constants. This was
 argued and not simulated.
+
+## Drawn ota1
+
+**Layout script grew on top of old runs.** LVS found top_p shorted to top_n after the script was
+corrected, because Magic's `load ota1` read the ota1.mag left in the build folder and each run painted over
+the last. The script deletes ota1.mag and ota1.gds before `load`, and `make layout` removes
+build/layout/*.mag (`signoff run signoff/ota1.toml --only drc,lvs`, LVS pass).
+
+**via1 end enclosure.** KLayout reported 695 and Magic 5560 via.5a/via.4a errors: Magic's 0.26 um via1
+leaves 0.055 um of metal1 around the cut, and via.5a needs 0.085 um on two adjacent edges. via1 areas are
+0.32 um now (same command, DRC pass).
+
+**Metal3 minimum area.** Stacked via2/via3 pads of 0.4 um and short trunks of single-track nets were under
+0.24 um2 (m3.6). via3 areas are 0.5 um and trunks at least 1 um long (same command, DRC pass).
+
+**Load pattern with unequal sides.** LVS read ML as W = 38 against 42, because the second ML row had 11 n
+units and 9 p units. The pattern is `nppnnppnnppnnppnnppn` (same command, LVS pass).
+
+**CMFB level moved by the drawn wiring.** On the first drawn version ota1_ac at ff_cold, slow, refused its
+figure: the transient's output common mode lay 20.5 mV from the AC operating point, against the bench's
+20 mV bound. Parasitic capacitance on CR's switched nodes (up to 44 fF) acts as an extra switched
+capacitor that moves where the CMFB settles. The CMFB switch rows moved next to the MIM block and the p
+and n trunks were mirrored, which brings those nets to 28 to 33 fF and the gap to 17.7 mV (`signoff sim
+signoff/ota1.toml ota1_ac --corner ff_cold --at rate=0 --samples 0`). The margin to the bound is thin.
+
+**ota1_step failed on the extracted netlist.** The step bench saved ota1's device currents by schematic
+name and wrote them to a raw file; on the extracted netlist those devices do not exist, `write` stopped
+with "no writable vector found", and signoff voided the run. The deck now saves node voltages alone, so
+CI prints no branch currents; the branch currents quoted above are from schematic runs before the layout
+(pending item ota1_branch_currents). Extracted at tt: 69.2 ns fast, 241.5 ns slow, cascode 153 mV
+(`signoff sim signoff/gendualmod.toml ota1_step --corner tt --at rate=1 --samples 0`).
+
+## Crossings
+
+**Early-phase advance below budget at ff, -40 C, 1.9 V with high passives.** ph1e falls 0.992 ns before
+ph1 against the plan's 1 to 2 ns (1.011 ns at ff_cold). The advance is a chain of static gate delays that
+spans 0.99 to 1.99 ns over all corners, the whole window, so shifting it cannot fix it; a delay with less
+than 2:1 spread (a stage starved from the bias cell) can. Listed in signoff/pending.
+
+**Input sampler Ron over budget at ss, 125 C, 1.7 V with low passives.** sw_boot reads 152.9 ohm at 1.4 V
+against 150 (146 ohm at ss_hot): the low-capacitor corner shrinks the bootstrap capacitor against the gate
+load. The effect is 0.31 ns on Cs1's time constant, and conversion is met there. Listed in
+signoff/pending; a larger bootstrap capacitor mends it.
