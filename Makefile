@@ -86,7 +86,7 @@ build/symbols/%.sym: xschem/%.sch
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: setup netlists unit
+test: setup netlists layout unit
 
 signoff: netlists
 	signoff run $(CONFIG)
