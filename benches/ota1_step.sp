@@ -10,7 +10,7 @@ ota1_step: integrator-1 settling for u = -0.5, v = +1
 * The next stages load x1 as in the modulator: int2's Cs2 and the summer's Cx1 on x1 in phase 1 and on
 * vcm in phase 2.
 * The folding branch is judged from labelled nets (outputs against fold_p and fold_n), which the drawn
-* ota1 keeps; the unit currents beside it are schematic figures.
+* ota1 keeps; device currents are not saved, since the extracted devices are renumbered.
 
 .param per = {1u - 0.75u*rate}
 .param hp = {per/2}
@@ -112,7 +112,6 @@ Cset2_n vbn2 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-set filetype=ascii
 save v(x1p) v(x1n) v(xdut.sump) v(xdut.sumn) v(ph2) v(vbnc1) v(xdut.xota.fold_p) v(xdut.xota.fold_n)
 run
 wrdata ota1_step.dat v(x1p) v(x1n) v(xdut.sump) v(xdut.sumn) v(ph2) v(vbnc1) v(xdut.xota.fold_p) v(xdut.xota.fold_n)
