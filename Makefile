@@ -56,13 +56,14 @@ recorded: netlists
 	$(RECORDED) cmp_decision --corner tt,ss_cold --out build/recorded/cmp_decision
 	$(RECORDED) bias_check --corner tt,ss_cold,ff_hot --out build/recorded/bias_check
 	$(RECORDED) int2_check --corner tt --out build/recorded/int2_check
+	$(RECORDED) ota1_branches --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --at rate=0,1 --out build/recorded/ota1_branches
 	$(RECORDED) idle --corner tt --at rate=0,1 --out build/recorded/idle
 	$(RECORDED) conv_slow --corner tt --at rate=0 --at vin=0.5 --out build/recorded/conv_slow
 
 # each block's shortest bench once at the crossing corners, outside CI; conv at vin = 0.5 V only
 CROSSINGS := signoff sim benches/crossings.toml
 CROSSING_CORNERS := x_ss_cold_1v7,x_ff_hot_1v7,x_ss_hot_1v9,x_ff_rchigh,x_ss_rclow
-CROSSING_BENCHES := ota1_step ota1_ac ota2_ac int1_g summer cmp_decision clkgen_timing bias_check ron
+CROSSING_BENCHES := ota1_step ota1_branches ota1_ac ota2_ac int1_g summer cmp_decision clkgen_timing bias_check ron
 
 # run every bench even after one fails, so that each miss is recorded, then fail; --samples 0 keeps
 # the mismatch rows at tt, since conv would otherwise run 5 samples at each crossing

@@ -1,119 +1,17 @@
 ota1_step: integrator-1 settling for u = -0.5, v = +1
-* int1 as built (switches, MIM capacitors, ota1) on the bias leaf, with phases from pulse sources through
-* 50 ohm and 1 ns edges in the order of the clock table: ph1e falls 1 ns after clk falls, ph1 0.5 ns
-* later, ph2 and ph2e rise 5 ns after that; ph2e falls 1 ns after clk rises, ph2 0.5 ns later, and ph1
-* and ph1e rise 5 ns after that. rate selects a 250 ns or 1 us period.
-* Seven cycles run with u = -0.5: the decision is v = -1 in cycles 1 to 3, 5 and 6 and v = +1 in
-* cycles 4 and 7, so x1 stays within +/-0.4 V differential while the CMFB and the references settle. The
-* last phase 2 is the measured step (x1 from +0.25 to -0.125 V differential).
-* Summing nodes, outputs and cmfb have no DC path: the operating point starts them from .ic.
-* The next stages load x1 as in the modulator: int2's Cs2 and the summer's Cx1 on x1 in phase 1 and on
-* vcm in phase 2.
-* The folding branch is judged from labelled nets (outputs against fold_p and fold_n), which the drawn
-* ota1 keeps; device currents are not saved, since the extracted devices are renumbered.
-
-.param per = {1u - 0.75u*rate}
-.param hp = {per/2}
-.option reltol=1e-5
-
-* supply and references through their pin impedances
-Vsup vsup 0 {vdd}
-Rsup vsup vdd 0.5
-Cdec vdd 0 1n
-Vrefp refp_s 0 1.4
-Rrefp refp_s refp 20
-Crefp refp 0 200p
-Vrefn refn_s 0 0.4
-Rrefn refn_s refn 20
-Crefn refn 0 200p
-Vvcm vcm_s 0 0.9
-Rvcm vcm_s vcm 20
-Cvcm vcm 0 200p
-Vvcmi vcmi_s 0 0.6
-Rvcmi vcmi_s vcmi 20
-Cvcmi vcmi 0 200p
-Iref vsup iref 5u
-Cref iref 0 1p
-Vrate rate_s 0 {rate*vdd}
-Rrate rate_s rate 1k
-
-* input u = -0.5: 1 kohm per side, 10 pF at the pins
-Vinp vinp_s 0 0.65
-Rinp vinp_s vinp 1k
-Cinp vinp 0 10p
-Vinn vinn_s 0 1.15
-Rinn vinn_s vinn 1k
-Cinn vinn 0 10p
-
-* phases, 50 ohm and 1 ns edges
-Vph1 ph1_s 0 pulse(0 {vdd} 7.5n 1n 1n {hp-6n} {per})
-Rph1 ph1_s ph1 50
-Vph1b ph1b_s 0 pulse({vdd} 0 7.5n 1n 1n {hp-6n} {per})
-Rph1b ph1b_s ph1b 50
-Vph1e ph1e_s 0 pulse(0 {vdd} 7.5n 1n 1n {hp-7.5n} {per})
-Rph1e ph1e_s ph1e 50
-Vph1eb ph1eb_s 0 pulse({vdd} 0 7.5n 1n 1n {hp-7.5n} {per})
-Rph1eb ph1eb_s ph1eb 50
-Vph2 ph2_s 0 pulse(0 {vdd} {hp+7.5n} 1n 1n {hp-6n} {per})
-Rph2 ph2_s ph2 50
-Vph2b ph2b_s 0 pulse({vdd} 0 {hp+7.5n} 1n 1n {hp-6n} {per})
-Rph2b ph2b_s ph2b 50
-Vph2e ph2e_s 0 pulse(0 {vdd} {hp+7.5n} 1n 1n {hp-7.5n} {per})
-Rph2e ph2e_s ph2e 50
-Vph2eb ph2eb_s 0 pulse({vdd} 0 {hp+7.5n} 1n 1n {hp-7.5n} {per})
-Rph2eb ph2eb_s ph2eb 50
-
-* decision: dp in phase 2 of cycles 4 and 7, dn in the others
-Vdp dp_s 0 pwl(0 0 {3*per+hp+7.5n} 0 {3*per+hp+8.5n} {vdd} {4*per+2.5n} {vdd} {4*per+3.5n} 0 {6*per+hp+7.5n} 0 {6*per+hp+8.5n} {vdd} {7*per+2.5n} {vdd} {7*per+3.5n} 0)
-Rdp dp_s dp 50
-Vdpb dpb_s 0 pwl(0 {vdd} {3*per+hp+7.5n} {vdd} {3*per+hp+8.5n} 0 {4*per+2.5n} 0 {4*per+3.5n} {vdd} {6*per+hp+7.5n} {vdd} {6*per+hp+8.5n} 0 {7*per+2.5n} 0 {7*per+3.5n} {vdd})
-Rdpb dpb_s dpb 50
-Vdn dn_s 0 pwl(0 0 {0*per+hp+7.5n} 0 {0*per+hp+8.5n} {vdd} {1*per+2.5n} {vdd} {1*per+3.5n} 0 {1*per+hp+7.5n} 0 {1*per+hp+8.5n} {vdd} {2*per+2.5n} {vdd} {2*per+3.5n} 0 {2*per+hp+7.5n} 0 {2*per+hp+8.5n} {vdd} {3*per+2.5n} {vdd} {3*per+3.5n} 0 {4*per+hp+7.5n} 0 {4*per+hp+8.5n} {vdd} {5*per+2.5n} {vdd} {5*per+3.5n} 0 {5*per+hp+7.5n} 0 {5*per+hp+8.5n} {vdd} {6*per+2.5n} {vdd} {6*per+3.5n} 0)
-Rdn dn_s dn 50
-Vdnb dnb_s 0 pwl(0 {vdd} {0*per+hp+7.5n} {vdd} {0*per+hp+8.5n} 0 {1*per+2.5n} 0 {1*per+3.5n} {vdd} {1*per+hp+7.5n} {vdd} {1*per+hp+8.5n} 0 {2*per+2.5n} 0 {2*per+3.5n} {vdd} {2*per+hp+7.5n} {vdd} {2*per+hp+8.5n} 0 {3*per+2.5n} 0 {3*per+3.5n} {vdd} {4*per+hp+7.5n} {vdd} {4*per+hp+8.5n} 0 {5*per+2.5n} 0 {5*per+3.5n} {vdd} {5*per+hp+7.5n} {vdd} {5*per+hp+8.5n} 0 {6*per+2.5n} 0 {6*per+3.5n} {vdd})
-Rdnb dnb_s dnb 50
-
-xbias iref rate vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vdd 0 bias
-xdut vinp vinn refp refn vcm vcm vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb dp dpb dn dnb
-+ vbp1 vbpc1 vbnc1 vbn1 x1p x1n vdd 0 int1
-
-* next stages on x1: int2 Cs2 0.5 pF (top plate on vcmi) and summer Cx1 480 fF (top plate on the
-* summer's 0.8 pF node, reset to vcm in phase 2)
-XCs2p cs2p vcmi sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-XCs2n cs2n vcmi sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-xl1p x1p cs2p ph1 ph1b vdd 0 sw_tg_lvt
-xl1n x1n cs2n ph1 ph1b vdd 0 sw_tg_lvt
-xl2p vcm cs2p ph2 ph2b vdd 0 sw_tg_lvt
-xl2n vcm cs2n ph2 ph2b vdd 0 sw_tg_lvt
-XCx1p cx1p sumtp sky130_fd_pr__cap_mim_m3_1 W=15.34 L=15.34
-XCx1n cx1n sumtn sky130_fd_pr__cap_mim_m3_1 W=15.34 L=15.34
-XCstp sumtp 0 sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85
-XCstn sumtn 0 sky130_fd_pr__cap_mim_m3_1 W=19.85 L=19.85
-xl3p x1p cx1p ph1 ph1b vdd 0 sw_tg_lvt
-xl3n x1n cx1n ph1 ph1b vdd 0 sw_tg_lvt
-xl4p vcm cx1p ph2 ph2b vdd 0 sw_tg_lvt
-xl4n vcm cx1n ph2 ph2b vdd 0 sw_tg_lvt
-xl5p vcm sumtp ph2e ph2eb vdd 0 sw_tg_lvt
-xl5n vcm sumtn ph2e ph2eb vdd 0 sw_tg_lvt
-Ccw_x1p x1p 0 20f
-Ccw_x1n x1n 0 20f
-Cset2_p vbp2 0 10f
-Cset2_n vbn2 0 10f
-
-* keep only the last cycle, which holds the measured step
-.tran 0.2n {7*per} {6*per}
-
-.ic v(xdut.sump)=0.6 v(xdut.sumn)=0.6 v(x1p)=0.9 v(x1n)=0.9 v(xdut.xota.cmfb)=0.6
-+ v(sumtp)=0.9 v(sumtn)=0.9
-
-.include ../spice/int1.spice
+.include int1_step.inc
 
 .control
+* use one thread and named columns
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* save the nodes the post script reads
+* Extracted devices are renumbered, so this deck saves node voltages alone; ota1_branches saves the
+* device currents on the schematic.
 save v(x1p) v(x1n) v(xdut.sump) v(xdut.sumn) v(ph2) v(vbnc1) v(xdut.xota.fold_p) v(xdut.xota.fold_n)
 run
+* write the step record
 wrdata ota1_step.dat v(x1p) v(x1n) v(xdut.sump) v(xdut.sumn) v(ph2) v(vbnc1) v(xdut.xota.fold_p) v(xdut.xota.fold_n)
 .endc
 .end

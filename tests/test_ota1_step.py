@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -5,6 +9,7 @@ import ota1_step
 import wave
 from conftest import write_record
 
+POST = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "post", "ota1_step.py")
 VDD = 1.8
 EDGE = 130e-9
 STOP = 340e-9
@@ -12,16 +17,28 @@ NAMES = ["time", "v(x1p)", "v(x1n)", "v(xdut.sump)", "v(xdut.sumn)", "v(ph2)", "
          "v(xdut.xota.fold_p)", "v(xdut.xota.fold_n)"]
 FOLD = 0.28
 
+# ota1's units in xschem/ota1.sch, by device name without its number, and their models
+SCHEMATIC = {
+    "mt": 16, "map": 3, "man": 3, "mbp": 1, "mbn": 1, "mdp": 1, "mdn": 1, "mmp": 4, "mmn": 4,
+    "mfp": 8, "mfn": 8, "mcp": 1, "mcn": 1, "mqp": 1, "mqn": 1, "mlp": 20, "mln": 20, "mkp": 10, "mkn": 10,
+}
+MODELS = {"mt": "pfet_01v8", "ma": "pfet_01v8_lvt", "mb": "pfet_01v8_lvt", "md": "nfet_01v8_lvt",
+          "mm": "nfet_01v8_lvt", "mf": "nfet_01v8", "mc": "nfet_01v8_lvt", "mq": "pfet_01v8",
+          "ml": "pfet_01v8", "mk": "pfet_01v8"}
+VBP1 = "@m.xbias.xmp_vbp1.msky130_fd_pr__pfet_01v8[id]"
+VBN1 = "@m.xbias.xmn_vbn1.msky130_fd_pr__nfet_01v8[id]"
+
 
 def timeline(step=0.05e-9):
     return np.arange(0.0, STOP + step / 2, step)
 
 
-def synthetic(path, tau=5e-9, start=0.25, final=-0.125, sums=((0.1, 0.7), (0.5, 1.1)),
-              fold_rise=(0.09, 0.05), out_dip=(0.0, 0.0)):
+def node_waves(tau=5e-9, start=0.25, final=-0.125, sums=((0.1, 0.7), (0.5, 1.1)), fold_rise=(0.09, 0.05),
+               out_dip=(0.0, 0.0)):
     """x1 settles exponentially from start to final (differential) after ph2 rises at EDGE.
 
-    Each folding node rises by fold_rise for 10 ns after the edge; each output dips by out_dip from 0.5 to 5 ns after it.
+    Each folding node rises by fold_rise for 10 ns after the edge; each output dips by out_dip from 0.5 to
+    5 ns after it.
     """
     time = timeline()
     after = time >= EDGE
@@ -41,50 +58,59 @@ def synthetic(path, tau=5e-9, start=0.25, final=-0.125, sums=((0.1, 0.7), (0.5, 
     out_p = 0.9 + diff / 2 - out_dip[0] * dip
     out_n = 0.9 - diff / 2 - out_dip[1] * dip
     columns = [time, out_p, out_n, sum_p, sum_n, phase2, np.full_like(time, 0.85), fold_p, fold_n]
-    return wave.read(write_record(path, NAMES, columns))
+    return dict(zip(NAMES, columns))
 
 
-def write_raw(path, vectors, points=None):
-    """Write vectors (name to array, time first) as an ngspice ASCII raw file."""
-    names = list(vectors)
-    count = len(names)
-    points = len(vectors[names[0]]) if points is None else points
-    with open(path, "w") as handle:
-        handle.write("Title: test\nPlotname: Transient Analysis\nFlags: real\n")
-        handle.write(f"No. Variables: {count}\nNo. Points: {points}\nVariables:\n")
-        for index, name in enumerate(names):
-            handle.write(f"\t{index}\t{name}\t{'time' if index == 0 else 'current'}\n")
-        handle.write("Values:\n")
-        for row in range(len(vectors[names[0]])):
-            handle.write(f" {row}\t{vectors[names[0]][row]:.9e}\n")
-            for name in names[1:]:
-                handle.write(f"\t{vectors[name][row]:.9e}\n")
-    return str(path)
+def write_waves(path, waves):
+    return write_record(path, list(waves), list(waves.values()))
 
 
-def device(unit, model):
-    return f"i(@m.xdut.xota.x{unit}.msky130_fd_pr__{model}[id])"
+def synthetic(path, **options):
+    return wave.read(write_waves(path, node_waves(**options)))
 
 
-def branch_vectors(time, direct=(20e-6, 12e-6), slew=(50e-6, 60e-6), fold=(3e-6, 7e-6)):
-    """Unit currents: every unit 2.5 uA at rest; in the 30 ns after EDGE the named branches move."""
+def device(name):
+    return f"@m.xdut.xota.x{name}.msky130_fd_pr__{MODELS[name[:2]]}[id]"
+
+
+def branch_vectors(time, direct=(20e-6, 12e-6), slew=(50e-6, 60e-6), fold=(3e-6, 7e-6), mirror_unit=2.5e-6,
+                   references=(2.5e-6, 2.5e-6)):
+    """Every unit 2.5 uA at rest (a recycling-mirror unit mirror_unit), each cascode 60 uA; in the 30 ns
+    after EDGE the direct units, the n cascodes (fold) and the p cascodes (fold + slew) move."""
     after = (time >= EDGE) & (time < EDGE + 30e-9)
-    models = {"mt": "pfet_01v8", "ma": "pfet_01v8_lvt", "mb": "pfet_01v8_lvt", "md": "nfet_01v8_lvt",
-              "mm": "nfet_01v8_lvt", "mf": "nfet_01v8", "mc": "nfet_01v8_lvt", "mq": "pfet_01v8",
-              "ml": "pfet_01v8", "mk": "pfet_01v8"}
-    vectors = {"time": time}
-    for group, units in ota1_step.UNITS.items():
-        model = models[group[:2]]
-        names = [group] if units == 1 and group[:2] in ("mb", "md", "mc", "mq") else \
-            [f"{group}{index}" for index in range(1, units + 1)]
-        for name in names:
-            vectors[device(name, model)] = np.full_like(time, 2.5e-6)
-    load = 60e-6
+    vectors = {}
+    for group, units in SCHEMATIC.items():
+        current = mirror_unit if group.startswith("mm") else 2.5e-6
+        for name in [group] if units == 1 else [f"{group}{index}" for index in range(1, units + 1)]:
+            vectors[device(name)] = np.full_like(time, current)
     for index, side in enumerate("pn"):
-        vectors[device(f"mb{side}", models["mb"])] = np.where(after, direct[index], 2.5e-6)
-        vectors[device(f"mc{side}", models["mc"])] = np.where(after, fold[index], load)
-        vectors[device(f"mq{side}", models["mq"])] = np.where(after, fold[index] + slew[index], load)
+        vectors[device(f"mb{side}")] = np.where(after, direct[index], 2.5e-6)
+        vectors[device(f"mc{side}")] = np.where(after, fold[index], 60e-6)
+        vectors[device(f"mq{side}")] = np.where(after, fold[index] + slew[index], 60e-6)
+    vectors[VBP1] = np.full_like(time, references[0])
+    vectors[VBN1] = np.full_like(time, references[1])
     return vectors
+
+
+def branch_record(path, **options):
+    """The record of the ota1_branches deck: the step's nodes and every unit's current."""
+    waves = node_waves()
+    waves.update(branch_vectors(waves["time"], **options))
+    return wave.read(write_waves(path, waves))
+
+
+def run_post(folder, *arguments):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, POST, *arguments], env=env, capture_output=True, text=True)
+
+
+def printed(output):
+    figures = {}
+    for line in output.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return figures
 
 
 def test_known_settling(tmp_path):
@@ -164,59 +190,120 @@ def test_summing_node_extremes_in_both_orders(tmp_path):
 
 def test_branch_currents_in_both_orders(tmp_path):
     print("slew, folding minimum and direct peak take the worse side, either way round")
-    waves = synthetic(tmp_path / "s.dat")
-    time = waves["time"]
-    first = ota1_step.read_raw(write_raw(tmp_path / "a.raw", branch_vectors(time)))
-    second = ota1_step.read_raw(write_raw(tmp_path / "b.raw", branch_vectors(
-        time, direct=(12e-6, 20e-6), slew=(60e-6, 50e-6), fold=(7e-6, 3e-6))))
-    for raw in (first, second):
-        figures = ota1_step.measure(waves, raw)
+    first = ota1_step.measure(branch_record(tmp_path / "a.dat"), branches=True)
+    second = ota1_step.measure(branch_record(tmp_path / "b.dat", direct=(12e-6, 20e-6), slew=(60e-6, 50e-6),
+                                             fold=(7e-6, 3e-6)), branches=True)
+    for figures in (first, second):
         assert figures["slew_ua"] == pytest.approx(50, abs=0.01)
         assert figures["fold_min_ua"] == pytest.approx(3, abs=0.01)
         assert figures["direct_peak_ua"] == pytest.approx(20, abs=0.01)
-        assert figures["tail_ua"] == pytest.approx(16 * 2.5, abs=0.01)
-        assert figures["load_p_ua"] == pytest.approx(30 * 2.5, abs=0.01)
+    assert (first["slew_p_ua"], first["slew_n_ua"]) == pytest.approx((50, 60), abs=0.01)
+    assert (second["slew_p_ua"], second["slew_n_ua"]) == pytest.approx((60, 50), abs=0.01)
 
 
-def test_missing_unit_fails(tmp_path):
-    print("a record with one tail unit missing must fail")
-    waves = synthetic(tmp_path / "s.dat")
+def test_branch_sums_and_minima(tmp_path):
+    print("each branch is its units' sum at rest, and its least over the record")
+    figures = ota1_step.measure(branch_record(tmp_path / "s.dat"), branches=True)
+    rest = {"tail": 40, "input_p": 7.5, "direct_n": 2.5, "diode_p": 2.5, "mirror_n": 10, "sink_p": 20,
+            "ncascode_n": 60, "pcascode_p": 60, "fixed_load_n": 50, "cmfb_load_p": 25}
+    for name, value in rest.items():
+        assert figures[f"{name}_ua"] == pytest.approx(value, abs=0.01), name
+    assert figures["ncascode_p_min_ua"] == pytest.approx(3, abs=0.01)
+    assert figures["ncascode_n_min_ua"] == pytest.approx(7, abs=0.01)
+    assert figures["pcascode_n_min_ua"] == pytest.approx(60, abs=0.01)
+    assert figures["direct_n_min_ua"] == pytest.approx(2.5, abs=0.01)
+
+
+def test_mirror_ratios(tmp_path):
+    print("each mirror against its unit count times the unit it copies")
+    figures = ota1_step.measure(branch_record(tmp_path / "s.dat", mirror_unit=2e-6, references=(2e-6, 5e-6)),
+                                branches=True)
+    assert figures["ref_vbp1_ua"] == pytest.approx(2, abs=0.001)
+    assert figures["ref_vbn1_ua"] == pytest.approx(5, abs=0.001)
+    # 16, 20 and 10 units of 2.5 uA against 2 uA, 8 units against 5 uA, 4 units of 2 uA against the 2.5 uA diode
+    for name in ("tail", "fixed_load_p", "fixed_load_n", "cmfb_load_p", "cmfb_load_n"):
+        assert figures[f"{name}_ratio"] == pytest.approx(1.25, abs=1e-4), name
+    for side in "pn":
+        assert figures[f"sink_{side}_ratio"] == pytest.approx(0.5, abs=1e-4)
+        assert figures[f"mirror_{side}_ratio"] == pytest.approx(0.8, abs=1e-4)
+    assert "direct_p_ratio" not in figures and "ncascode_p_ratio" not in figures
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda vectors: vectors.pop(device("mt16")), "units"),
+    (lambda vectors: vectors.pop(device("mqn")), "units"),
+    (lambda vectors: vectors.update({device("mkp11"): vectors[device("mkp1")]}), "units"),
+    (lambda vectors: vectors.update({"@m.xdut.xota.xmxp1.msky130_fd_pr__pfet_01v8[id]": vectors[VBP1]}), "unknown"),
+    (lambda vectors: vectors.update({VBN1: np.zeros_like(vectors[VBN1])}), "vbn1 reference"),
+    (lambda vectors: vectors.pop(VBP1), "xmp_vbp1"),
+])
+def test_wrong_device_set_fails(tmp_path, change, message):
+    print("a missing or extra unit, an unknown device or a dead or missing reference must fail")
+    waves = node_waves()
     vectors = branch_vectors(waves["time"])
-    del vectors[device("mt16", "pfet_01v8")]
-    with pytest.raises(wave.MeasureError, match="units"):
-        ota1_step.measure(waves, ota1_step.read_raw(write_raw(tmp_path / "m.raw", vectors)))
+    change(vectors)
+    waves.update(vectors)
+    with pytest.raises(wave.MeasureError, match=message):
+        ota1_step.measure(wave.read(write_waves(tmp_path / "s.dat", waves)), branches=True)
 
 
-def test_no_device_currents_gives_node_figures_only(tmp_path):
-    print("an extracted record without device currents keeps the node figures")
-    waves = synthetic(tmp_path / "s.dat")
-    raw = ota1_step.read_raw(write_raw(tmp_path / "e.raw", {"time": waves["time"], "v(x1p)": waves["v(x1p)"]}))
-    figures = ota1_step.measure(waves, raw)
-    assert "fold_vds_min_mv" in figures and "tail_ua" not in figures
+def test_phase2_fall_ends_the_window(tmp_path):
+    print("a folding-node rise after ph2 falls is not counted")
+    waves = node_waves()
+    time = waves["time"]
+    waves["v(ph2)"] = np.where(time > EDGE + 150e-9, 0.0, waves["v(ph2)"])
+    late = (time > EDGE + 160e-9) & (time < EDGE + 170e-9)
+    waves["v(xdut.xota.fold_p)"] = waves["v(xdut.xota.fold_p)"] + 0.2 * late
+    figures = ota1_step.measure(wave.read(write_waves(tmp_path / "s.dat", waves)))
+    assert figures["fold_rise_mv"] == pytest.approx(90, abs=0.5)
 
 
-def test_short_raw_fails(tmp_path):
-    print("a raw file with fewer values than its header promises must fail")
-    waves = synthetic(tmp_path / "s.dat")
-    path = write_raw(tmp_path / "s.raw", {"time": waves["time"], "x": waves["v(x1p)"]},
-                     points=len(waves["time"]) + 1)
-    with pytest.raises(wave.MeasureError):
-        ota1_step.read_raw(path)
+def test_script_with_branches_prints_every_branch(tmp_path):
+    print("--branches reads ota1_branches.dat and prints every branch with the node figures")
+    waves = node_waves()
+    waves.update(branch_vectors(waves["time"]))
+    write_waves(tmp_path / "ota1_branches.dat", waves)
+    result = run_post(tmp_path, "--branches")
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = printed(result.stdout)
+    assert figures["tail_ua"] == pytest.approx(40, abs=0.01)
+    assert figures["fixed_load_p_ua"] == pytest.approx(50, abs=0.01)
+    assert figures["settle_ns"] == pytest.approx(5 * np.log(1e4), abs=0.1)
+    for name in ota1_step.GROUPS:
+        assert f"{name}_min_ua" in figures
 
 
-def test_garbled_raw_fails(tmp_path):
-    print("a raw file with text in its values must fail")
-    path = tmp_path / "g.raw"
-    path.write_text("No. Variables: 2\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\n\t1\tx\tcurrent\n"
-                    "Values:\n 0\t0.0\n\tnonsense\n")
-    with pytest.raises(wave.MeasureError):
-        ota1_step.read_raw(str(path))
+def test_script_without_branches_never_reads_them(tmp_path):
+    print("without --branches a garbled ota1_branches.dat beside the record is not read")
+    write_waves(tmp_path / "ota1_step.dat", node_waves())
+    (tmp_path / "ota1_branches.dat").write_text("nonsense\n")
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = printed(result.stdout)
+    assert figures["step_v"] == pytest.approx(-0.375, abs=1e-4)
+    assert not any(name.endswith("_ua") for name in figures)
 
 
-def test_missing_raw_fails(tmp_path):
-    print("no raw file must fail")
-    with pytest.raises(wave.MeasureError):
-        ota1_step.read_raw(str(tmp_path / "none.raw"))
+@pytest.mark.parametrize("arguments, files, message", [
+    (["--branches"], {"ota1_step.dat": "nodes"}, "ota1_branches.dat: no such file"),
+    (["--branches"], {"ota1_branches.dat": "nodes"}, "no ota1 device currents"),
+    (["--branches"], {"ota1_branches.dat": "garbled"}, "ota1_branches.dat"),
+    ([], {"ota1_branches.dat": "branches"}, "ota1_step.dat: no such file"),
+    ([], {"ota1_step.dat": "garbled"}, "ota1_step.dat"),
+])
+def test_script_fails_on_a_missing_or_garbled_record(tmp_path, arguments, files, message):
+    print("the record the flag asks for must be there, whole, with what it should hold")
+    for name, content in files.items():
+        waves = node_waves()
+        if content == "garbled":
+            (tmp_path / name).write_text("time v(x1p)\n0 0.9\n1e-9 nonsense\n")
+            continue
+        if content == "branches":
+            waves.update(branch_vectors(waves["time"]))
+        write_waves(tmp_path / name, waves)
+    result = run_post(tmp_path, *arguments)
+    assert result.returncode != 0
+    assert message in result.stdout
 
 
 def test_unsettled_record_fails(tmp_path):
@@ -231,20 +318,6 @@ def test_missing_phase_fails(tmp_path):
     waves["v(ph2)"] = np.zeros_like(waves["v(ph2)"])
     with pytest.raises(wave.MeasureError):
         ota1_step.measure(waves)
-
-
-def test_missing_file_fails(tmp_path):
-    print("no record must fail")
-    with pytest.raises(wave.MeasureError):
-        wave.read(str(tmp_path / "none.dat"))
-
-
-def test_garbled_file_fails(tmp_path):
-    print("a garbled record must fail")
-    path = tmp_path / "g.dat"
-    path.write_text("time v(x1p)\n0 0.9\n1e-9 nonsense\n")
-    with pytest.raises(wave.MeasureError):
-        wave.read(str(path))
 
 
 def test_missing_vector_fails(tmp_path):

@@ -1,4 +1,9 @@
-"""ota1_step: settling, step, folding-branch and slew figures of the integrator-1 step."""
+"""ota1_step: settling, step, folding-branch and slew figures of the integrator-1 step.
+
+With --branches it reads ota1_branches.dat, which must also hold the drain current of every ota1 unit
+(the schematic's device names), and prints every branch current as well.
+"""
+import argparse
 import os
 import re
 
@@ -13,85 +18,44 @@ INTENDED_STEP = -0.375
 STEP_TOLERANCE = 0.05
 QUIET_BEFORE = (5e-9, 1e-9)
 
-# units of each ota1 branch in the schematic, by instance name without its number
-UNITS = {
-    "mt": 16, "map": 3, "man": 3, "mbp": 1, "mbn": 1, "mdp": 1, "mdn": 1, "mmp": 4, "mmn": 4,
-    "mfp": 8, "mfn": 8, "mcp": 1, "mcn": 1, "mqp": 1, "mqn": 1, "mlp": 20, "mln": 20,
-    "mkp": 10, "mkn": 10,
+# ota1's branches in the schematic: name, device name without its side and number, units a side
+SIDED = [
+    ("input", "ma", 3), ("direct", "mb", 1), ("diode", "md", 1), ("mirror", "mm", 4), ("sink", "mf", 8),
+    ("ncascode", "mc", 1), ("pcascode", "mq", 1), ("fixed_load", "ml", 20), ("cmfb_load", "mk", 10),
+]
+GROUPS = {"tail": ("mt", 16)}
+GROUPS.update({f"{name}_{side}": (device + side, units) for name, device, units in SIDED for side in "pn"})
+
+# what each mirror copies: a bias line's reference device, the size of one unit, or the diode of its side
+MIRRORS = {"tail": "vbp1", "fixed_load": "vbp1", "cmfb_load": "vbp1", "sink": "vbn1", "mirror": "diode"}
+REFERENCES = {
+    "vbp1": "@m.xbias.xmp_vbp1.msky130_fd_pr__pfet_01v8[id]",
+    "vbn1": "@m.xbias.xmn_vbn1.msky130_fd_pr__nfet_01v8[id]",
 }
 
-# branches printed, each a sum of unit groups
-BRANCHES = {
-    "tail": (["mt"], 1),
-    "diode_p": (["mdp"], 1),
-    "diode_n": (["mdn"], 1),
-    "direct_p": (["mbp"], 1),
-    "direct_n": (["mbn"], 1),
-    "mirror_p": (["mmp"], 1),
-    "mirror_n": (["mmn"], 1),
-    "sink_p": (["mfp"], 1),
-    "sink_n": (["mfn"], 1),
-    "ncascode_p": (["mcp"], 1),
-    "ncascode_n": (["mcn"], 1),
-    "pcascode_p": (["mqp"], 1),
-    "pcascode_n": (["mqn"], 1),
-    "load_p": (["mlp", "mkp"], 1),
-    "load_n": (["mln", "mkn"], 1),
-}
-
-DEVICE = re.compile(r"^i\(@m\.xdut\.xota\.x([a-z]+?)(\d*)\.m[a-z0-9_]+\[id\]\)$")
+DEVICE = re.compile(r"^@m\.xdut\.xota\.x([a-z]+?)(\d*)\.msky130_fd_pr__[a-z0-9_]+\[id\]$")
 
 
-def read_raw(path):
-    """Read an ngspice ASCII raw file into a dictionary of vectors by lower-case name."""
-    if not os.path.isfile(path):
-        raise wave.MeasureError(f"{path}: no such file")
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise wave.MeasureError(f"{path}: not an ASCII raw file") from None
-    names = []
-    for line in lines[start:start + count]:
-        words = line.split()
-        if len(words) < 2:
-            raise wave.MeasureError(f"{path}: garbled variable line: {line}")
-        names.append(words[1].lower())
-    words = " ".join(lines[values:]).split()
-    if len(words) != points * (count + 1):
-        raise wave.MeasureError(f"{path}: {len(words)} values, header promises {points} points of {count}")
-    try:
-        table = np.array(words, dtype=float).reshape(points, count + 1)[:, 1:]
-    except ValueError:
-        raise wave.MeasureError(f"{path}: a value is not a number") from None
-    if not np.all(np.isfinite(table)):
-        raise wave.MeasureError(f"{path}: non-finite values")
-    return {name: table[:, index] for index, name in enumerate(names)}
-
-
-def unit_groups(raw):
-    """Sum the drain currents of ota1's repeated units by group; checks each group's unit count."""
-    groups, counts = {}, {}
-    for name, values in raw.items():
+def unit_groups(waves):
+    """Sum the drain currents of ota1's units by branch; each branch must have its schematic's unit count."""
+    sums, counts = {}, {}
+    for name, values in waves.items():
         match = DEVICE.match(name)
         if match is None:
             continue
-        group = match.group(1)
-        groups[group] = groups.get(group, 0.0) + values
-        counts[group] = counts.get(group, 0) + 1
-    if not groups:
-        return None
-    for group, units in UNITS.items():
-        if counts.get(group, 0) != units:
-            raise wave.MeasureError(f"group {group}: {counts.get(group, 0)} units in the record, schematic has {units}")
-    extra = sorted(set(counts) - set(UNITS))
+        device = match.group(1)
+        sums[device] = sums.get(device, 0.0) + values
+        counts[device] = counts.get(device, 0) + 1
+    if not counts:
+        raise wave.MeasureError("no ota1 device currents in the record; they exist only in the schematic")
+    for device, units in GROUPS.values():
+        if counts.get(device, 0) != units:
+            raise wave.MeasureError(
+                f"devices {device}: {counts.get(device, 0)} units in the record, schematic has {units}")
+    extra = sorted(set(counts) - {device for device, _ in GROUPS.values()})
     if extra:
-        raise wave.MeasureError(f"unknown device groups in the record: {', '.join(extra)}")
-    return groups
+        raise wave.MeasureError(f"unknown ota1 devices in the record: {', '.join(extra)}")
+    return {name: sums[device] for name, (device, _) in GROUPS.items()}
 
 
 def phase2_window(waves):
@@ -107,7 +71,7 @@ def phase2_window(waves):
     start = float(rising[-1])
     if start - QUIET_BEFORE[0] < time[0]:
         raise wave.MeasureError("the record starts too close to the phase-2 edge")
-    falling = wave.crossings(time, phase2, level, 1)
+    falling = wave.crossings(time, phase2, level, -1)
     falling = falling[falling > start]
     stop = float(falling[0]) if falling.size else float(time[-1])
     return start, stop
@@ -167,16 +131,32 @@ def summing_range(waves):
     }
 
 
-def branch_figures(waves, groups, start, stop):
-    """Branch currents before the edge, the folding minimum, the direct peak and each side's slew."""
+def branch_figures(waves, start, stop):
+    """Each branch before the edge and its least over the record, each mirror against what it copies,
+    the folding minimum, the direct peak and each side's slew."""
     time = wave.column(waves, "time")
-    if len(time) != len(next(iter(groups.values()))):
-        raise wave.MeasureError("the raw record and the node record have different time points")
+    branch = unit_groups(waves)
     quiet = (time >= start - QUIET_BEFORE[0]) & (time <= start - QUIET_BEFORE[1])
     during = (time >= start) & (time <= stop)
-    branch = {name: sign * sum(groups[group] for group in members)
-              for name, (members, sign) in BRANCHES.items()}
-    figures = {f"{name}_ua": float(np.mean(values[quiet])) * 1e6 for name, values in branch.items()}
+    rest = {name: float(np.mean(values[quiet])) for name, values in branch.items()}
+
+    # bias references, each the size of one unit
+    figures, reference = {}, {}
+    for line, vector in REFERENCES.items():
+        reference[line] = float(np.mean(wave.column(waves, vector)[quiet]))
+        if not reference[line] > 0:
+            raise wave.MeasureError(f"the {line} reference carries {reference[line]:.3g} A")
+        figures[f"ref_{line}_ua"] = reference[line] * 1e6
+
+    # every branch, and each mirror against its unit count times what it copies
+    for name, values in branch.items():
+        figures[f"{name}_ua"] = rest[name] * 1e6
+        figures[f"{name}_min_ua"] = float(np.min(values)) * 1e6
+        kind, side = (name, "") if name == "tail" else name.rsplit("_", 1)
+        copies = MIRRORS.get(kind)
+        if copies is not None:
+            unit = reference[copies] if copies in reference else rest[f"{copies}_{side}"]
+            figures[f"{name}_ratio"] = rest[name] / (GROUPS[name][1] * unit)
 
     # folding branch and direct units through phase 2
     figures["fold_min_ua"] = min(float(np.min(branch[name][during])) for name in ("ncascode_p", "ncascode_n")) * 1e6
@@ -195,32 +175,28 @@ def branch_figures(waves, groups, start, stop):
     return figures
 
 
-def measure(waves, raw=None):
+def measure(waves, branches=False):
+    """Node figures of the step; with branches also the branch currents, which the record must hold."""
     start, stop = phase2_window(waves)
     figures = step_figures(waves, start)
     figures["fold_vds_min_mv"] = cascode_vds(waves, start, stop)
     figures["fold_rise_mv"] = fold_rise(waves, start, stop)
     figures.update(summing_range(waves))
-    groups = unit_groups(raw) if raw is not None else None
-    if groups is not None:
-        figures.update(branch_figures(waves, groups, start, stop))
+    if branches:
+        figures.update(branch_figures(waves, start, stop))
     return figures
 
 
-def run():
+def run(arguments):
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    waves = wave.read(os.path.join(folder, "ota1_step.dat"))
-    # the deck writes device currents only where the devices exist (the schematic)
-    path = os.path.join(folder, "ota1_branches.raw")
-    raw = read_raw(path) if os.path.isfile(path) else None
-    figures = measure(waves, raw)
+    record = "ota1_branches.dat" if arguments.branches else "ota1_step.dat"
+    figures = measure(wave.read(os.path.join(folder, record)), arguments.branches)
     for name, value in figures.items():
         wave.emit(name, value)
 
-    # an extracted netlist has renumbered devices, so only the node figures exist
-    if not any(name.endswith("_ua") for name in figures):
-        print("note: no ota1 device currents in this netlist; branch currents are schematic figures")
-
 
 if __name__ == "__main__":
-    wave.main(run)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--branches", action="store_true",
+                        help="read ota1_branches.dat in place of ota1_step.dat and print every ota1 branch current")
+    wave.main(lambda: run(parser.parse_args()))
