@@ -1,15 +1,16 @@
-cmp decision: 1 mV input, strobe to q settled against the strobe to phase 2, and dacsel's break before make
+cmp decision: 1 mV decision time and dacsel break before make
 
+* drive the supply
 vsup vdd 0 {vdd}
-* the comparator on its own supply, for its current
+* feed the comparator alone, to read its current
 vcmp vddc 0 {vdd}
 
-* 4 MHz clock, 50 ohm, 1 ns edges
+* clock the clock generator at 4 MHz
 vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 124n 250n)
 rclk clk_s clk 50
 xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc vdd 0 clkgen
 
-* clkgen loads of the modulator: 0.5 pF main phases, 0.3 pF early phases, the strobe's wire
+* load the phases as in the modulator: 0.5 pF main, 0.3 pF early phases and strobe
 xl1 ph1 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 xl2 ph1b 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 xl3 ph2 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
@@ -20,8 +21,8 @@ xl7 ph2e 0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
 xl8 ph2eb 0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
 xl9 phc 0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
 
-* +-1 mV differential, sign alternating every cycle, changed at the start of phase 1; summer source
-* impedance as 1 kohm and 1.26 pF per side
+* alternate the input between +1 and -1 mV
+* change its sign at the start of phase 1, from the summer's impedance: 1 kohm and 1.26 pF per side
 vinp inp_s 0 pulse(0.8995 0.9005 10n 1n 1n 249n 500n)
 rinp inp_s inp 1k
 xcinp inp 0 sky130_fd_pr__cap_mim_m3_1 W=24.95 L=24.95
@@ -29,19 +30,20 @@ vinn inn_s 0 pulse(0.9005 0.8995 10n 1n 1n 249n 500n)
 rinn inn_s inn 1k
 xcinn inn 0 sky130_fd_pr__cap_mim_m3_1 W=24.95 L=24.95
 
+* strobe the comparator into dacsel
 xcmp inp inn phc q qb vddc 0 cmp
 Cw_q q 0 10f
 Cw_qb qb 0 10f
 xdac q qb ph2 dp dpb dn dnb vdd 0 dacsel
 
-* a second dacsel with q flipping inside phase 2, both ways
+* flip q inside phase 2 on a second dacsel, both ways
 vqt qt_s 0 pulse(0 {vdd} 200n 1n 1n 249n 500n)
 rqt qt_s qt 50
 vqtb qtb_s 0 pulse({vdd} 0 200n 1n 1n 249n 500n)
 rqtb qtb_s qtb 50
 xdact qt qtb ph2 tdp tdpb tdn tdnb vdd 0 dacsel
 
-* int1 reference-switch loads: 0.2 pF a line
+* load each select like int1's reference switches, 0.2 pF
 xd1 dp 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 xd2 dpb 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 xd3 dn 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
@@ -51,13 +53,15 @@ xt2 tdpb 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 xt3 tdn 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 xt4 tdnb 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 
-* the SR latch starts with q low; the first strobe decides +1 mV
+* start the SR latch with q low; the first strobe decides +1 mV
 .ic v(q)=0
 
-* 1e-5: the default reltol resolves only about 1 mV at 0.9 V
+* tighten reltol to 1e-5: the default resolves only about 1 mV at 0.9 V
 .options reltol=1e-5
+* run five cycles
 .tran 0.05n 1.26u
 .control
+* write the decisions, selects and comparator current
 set wr_singlescale
 set wr_vecnames
 run

@@ -1,17 +1,13 @@
 int1_g: signed resonator coefficient g of integrator 1
-* One int1 runs with u = 0 and decisions v = -1, +1, -1, +1, -1, +1. x2 is +0.3 V differential while
-* Cg samples it in cycle 3 and -0.3 V in cycle 5, each from 1 kohm with 10 pF at the pins. Both cycles
-* integrate v = +1 from nearly the same x1, so everything but the Cg path cancels in the difference of
-* their x1 steps, the OTA offset and the instance's capacitor mismatch included. The post script gives
-* g = -b2 (dx1(+) - dx1(-)) / (2 X) with b2 = 1/3 and X = 0.3 V. The loop wants +200 ppm; a Cg crossed
-* to the wrong summing node gives -200 ppm.
-* Phases follow the clock table as in ota1_step; summing nodes, outputs and cmfb start from .ic.
 
+* set the period by rate
 .param per = {1u - 0.75u*rate}
 .param hp = {per/2}
+* tighten reltol to 1e-5: the Cg signal is about 0.36 mV, and the default resolves only about
+* 1 mV at 0.9 V
 .option reltol=1e-5
 
-* supply and references through their pin impedances
+* drive the supply and references
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
 Cdec vdd 0 1n
@@ -32,7 +28,7 @@ Cref iref 0 1p
 Vrate rate_s 0 {rate*vdd}
 Rrate rate_s rate 1k
 
-* input u = 0: 1 kohm per side, 10 pF at the pins
+* hold the input at u = 0
 Vinp vinp_s 0 0.9
 Rinp vinp_s vinp 1k
 Cinp vinp 0 10p
@@ -40,7 +36,7 @@ Vinn vinn_s 0 0.9
 Rinn vinn_s vinn 1k
 Cinn vinn 0 10p
 
-* phases, 50 ohm and 1 ns edges
+* clock the phases in the clock table's order
 Vph1 ph1_s 0 pulse(0 {vdd} 7.5n 1n 1n {hp-6n} {per})
 Rph1 ph1_s ph1 50
 Vph1b ph1b_s 0 pulse({vdd} 0 7.5n 1n 1n {hp-6n} {per})
@@ -58,7 +54,7 @@ Rph2e ph2e_s ph2e 50
 Vph2eb ph2eb_s 0 pulse({vdd} 0 {hp+7.5n} 1n 1n {hp-7.5n} {per})
 Rph2eb ph2eb_s ph2eb 50
 
-* decisions alternate from v = -1
+* alternate the decision from v = -1
 Vdp dp_s 0 pwl(0 0 {1*per+hp+7.5n} 0 {1*per+hp+8.5n} {vdd} {2*per+2.5n} {vdd} {2*per+3.5n} 0 {3*per+hp+7.5n} 0 {3*per+hp+8.5n} {vdd} {4*per+2.5n} {vdd} {4*per+3.5n} 0 {5*per+hp+7.5n} 0 {5*per+hp+8.5n} {vdd} {6*per+2.5n} {vdd} {6*per+3.5n} 0)
 Rdp dp_s dp 50
 Vdpb dpb_s 0 pwl(0 {vdd} {1*per+hp+7.5n} {vdd} {1*per+hp+8.5n} 0 {2*per+2.5n} 0 {2*per+3.5n} {vdd} {3*per+hp+7.5n} {vdd} {3*per+hp+8.5n} 0 {4*per+2.5n} 0 {4*per+3.5n} {vdd} {5*per+hp+7.5n} {vdd} {5*per+hp+8.5n} 0 {6*per+2.5n} 0 {6*per+3.5n} {vdd})
@@ -68,7 +64,7 @@ Rdn dn_s dn 50
 Vdnb dnb_s 0 pwl(0 {vdd} {0*per+hp+7.5n} {vdd} {0*per+hp+8.5n} 0 {1*per+2.5n} 0 {1*per+3.5n} {vdd} {2*per+hp+7.5n} {vdd} {2*per+hp+8.5n} 0 {3*per+2.5n} 0 {3*per+3.5n} {vdd} {4*per+hp+7.5n} {vdd} {4*per+hp+8.5n} 0 {5*per+2.5n} 0 {5*per+3.5n} {vdd})
 Rdnb dnb_s dnb 50
 
-* x2 = +0.3 V differential, then -0.3 V from phase 2 of cycle 3, while Cg's bottom plate is on vcm
+* flip x2 from +0.3 to -0.3 V in phase 2 of cycle 3, while Cg's bottom plate is on vcm
 Vx2p x2p_s 0 pwl(0 1.05 {3*per+hp+20n} 1.05 {3*per+hp+21n} 0.75)
 Rx2p x2p_s x2p 1k
 Cx2p x2p 0 10p
@@ -76,28 +72,36 @@ Vx2n x2n_s 0 pwl(0 0.75 {3*per+hp+20n} 0.75 {3*per+hp+21n} 1.05)
 Rx2n x2n_s x2n 1k
 Cx2n x2n 0 10p
 
+* run one int1 on the bias cell
 xbias iref rate vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vdd 0 bias
 xdut vinp vinn refp refn x2p x2n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb dp dpb dn dnb
 + vbp1 vbpc1 vbnc1 vbn1 x1p x1n vdd 0 int1
 
-* next stages, lumped: int2 Cs2 and summer Cx1 on each output
+* load x1 with int2's Cs2 and the summer's Cx1, lumped
 XClp x1p vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCln x1n vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
+* load the idle int2 bias lines
 Ccw_vbp2 vbp2 0 10f
 Ccw_vbn2 vbn2 0 10f
 
+* run six and a half cycles
 .tran 0.2n {6*per+hp+10n}
 
+* start the summing nodes, outputs and cmfb from .ic: they have no DC path
 .ic v(xdut.sump)=0.6 v(xdut.sumn)=0.6 v(x1p)=0.9 v(x1n)=0.9 v(xdut.xota.cmfb)=0.6
 
+* include int1
 .include ../spice/int1.spice
 
 .control
+* use one thread and named columns
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* save x1 and the sampling phase
 save v(x1p) v(x1n) v(ph1e)
 run
+* write x1 for the post script
 let x1 = v(x1p) - v(x1n)
 wrdata int1_g.dat v(ph1e) x1
 .endc

@@ -1,22 +1,9 @@
 ota1_ac: integrator-1 OTA loop gain in the integration and hold phases
-* The network is that of spice/int1.spice, rebuilt here because the loop must be broken at the OTA
-* inputs, which are inner nets of int1 wired straight to Ci1, Cg and the Cs1 switches: no series source
-* fits there without editing int1.spice. Keep the two alike, element for element.
-* Break: a source in series between each summing node (fbp, fbn) and the OTA input, driven first as a
-* voltage and then, shorted, with a current into the OTA input; loop_margin.py combines the two ratios
-* (Middlebrook's double injection). Voltage injection alone reads the margin about 25 degrees high at tt,
-* since the input pair and its cross-coupled capacitors are not small against the network's 2 to 10 pF.
-* DC: the summing nodes are tied to vcmi through 1 GH, and a servo outside the IP holds the CMFB node at
-* vbp1 + (output mean - vcm) through 1 GH, the level the switched CMFB rests at since its refresh
-* capacitors carry vcm - vbp1. The inductors are open at every analysed frequency.
-* Transient: the same network clocked for 16 cycles, starting in phase 2 with the CMFB node at vbp1,
-* with u = v = +1 (vin at refp and refn, dp closed every phase 2), so no charge moves and the CMFB
-* settles alone.
-* loop_margin.py compares its settled CMFB and output levels with the AC operating points.
 
-* Gear integration: trapezoidal integration stops at a phase edge with 'timestep too small'
+* use Gear integration: the trapezoidal rule stops at a phase edge with 'timestep too small'
 .option method=gear
 
+* time the phases, period by rate
 .param period = {1u - 750n * rate}
 .param gap = 4n
 .param early = 1.5n
@@ -24,7 +11,7 @@ ota1_ac: integrator-1 OTA loop gain in the integration and hold phases
 .csparam tran_stop = {16 * period}
 .csparam tran_step = {period / 200}
 
-* supply and references through their pin impedances
+* drive the supply and references
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
 Cdec vdd 0 1n
@@ -45,17 +32,20 @@ Cref iref 0 1p
 Vrate rate_s 0 {rate * vdd}
 Rrate rate_s rate 1k
 
-* input at full scale, equal to the references, and x2 at vcm, through their pin impedances
+* hold the input at full scale
 Vinp vinp_s 0 1.4
 Rinp vinp_s vinp 1k
 Cinp vinp 0 10p
 Vinn vinn_s 0 0.4
 Rinn vinn_s vinn 1k
 Cinn vinn 0 10p
+* tie x2 to vcm through 1 kohm
 Rx2p vcm x2p 1k
 Rx2n vcm x2n 1k
 
-* phases: dc levels hold phase 2 for the AC runs; the pulses clock the transient, phase 2 first
+* clock the phases, phase 2 first
+* give each source the phase-2 level as its dc value: the AC runs use the dc values, the transient
+* the pulses
 Vph1 ph1_s 0 dc 0 pulse(0 {vdd} {t0 + gap} 1n 1n {period / 2 - gap - 1n} {period})
 Rph1 ph1_s ph1 50
 Vph1b ph1b_s 0 dc {vdd} pulse({vdd} 0 {t0 + gap} 1n 1n {period / 2 - gap - 1n} {period})
@@ -73,7 +63,7 @@ Rph2e ph2e_s ph2e 50
 Vph2eb ph2eb_s 0 dc 0 pulse(0 {vdd} {t0 - early} 1n 1n {period / 2 + gap - 1n + early} {period})
 Rph2eb ph2eb_s ph2eb 50
 
-* decision v = +1: dp follows phase 2, dn stays open
+* hold the decision at v = +1
 Vdp dp_s 0 dc {vdd} pulse({vdd} 0 {t0} 1n 1n {period / 2 + gap - 1n} {period})
 Rdp dp_s dp 50
 Vdpb dpb_s 0 dc 0 pulse(0 {vdd} {t0} 1n 1n {period / 2 + gap - 1n} {period})
@@ -83,6 +73,7 @@ Rdn dn_s dn 50
 Vdnb dnb_s 0 {vdd}
 Rdnb dnb_s dnb 50
 
+* bias ota1 and load the idle ota2 lines
 xbias iref rate vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vdd 0 bias
 xota inp inn outp outn vcm ph1 ph1b ph2 ph2b vbp1 vbpc1 vbnc1 vbn1 vdd 0 ota1
 Ccw_vbp2 vbp2 0 10f
@@ -90,7 +81,9 @@ Ccw_vbpc2 vbpc2 0 10f
 Ccw_vbnc2 vbnc2 0 10f
 Ccw_vbn2 vbn2 0 10f
 
-* int1 network: outp returns to fbn, outn to fbp
+* rebuild int1's network, outp back to fbn and outn to fbp
+* keep it equal to spice/int1.spice element for element: it is copied because the loop breaks at
+* inner nets of int1
 XCip fbn outp sky130_fd_pr__cap_mim_m3_1 W=63.1 L=63.1
 XCin fbp outn sky130_fd_pr__cap_mim_m3_1 W=63.1 L=63.1
 XCsp topp botp sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
@@ -115,6 +108,7 @@ xsgvp vcm gbotp ph2 ph2b vdd 0 sw_tg_lvt
 xsgvn vcm gbotn ph2 ph2b vdd 0 sw_tg_lvt
 xsgsp gtopp fbp ph2e ph2eb vdd 0 sw_tg_lvt
 xsgsn gtopn fbn ph2e ph2eb vdd 0 sw_tg_lvt
+* add int1's wire loads
 Ccw_outp outp 0 50f
 Ccw_outn outn 0 50f
 Ccw_botp botp 0 20f
@@ -128,14 +122,16 @@ Ccw_gbotn gbotn 0 5f
 Ccw_gtopp gtopp 0 5f
 Ccw_gtopn gtopn 0 5f
 
-* next stages on x1: the summer, with the comparator input on its top plates
+* load x1 with the summer and comparator
 xsum vinp vinn outp outn x2p x2n ph1 ph1b ph2 ph2b ph2e ph2eb vcm sump sumn vdd 0 summer
 Csum_p sump 0 10f
 Csum_n sumn 0 10f
 Ccw_x1p outp 0 20f
 Ccw_x1n outn 0 20f
 
-* next stages on x1: int2's sampling branch as in spice/int2.spice, its summing node a virtual ground
+* load x1 with int2's sampling branch
+* copy the branch from spice/int2.spice and put its top plates on vcmi in phase 2, where int2's
+* summing node is a virtual ground
 XCs2p cs2tp cs2bp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 XCs2n cs2tn cs2bn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 xl1p outp cs2bp ph1 ph1b vdd 0 sw_tg_lvt
@@ -151,26 +147,30 @@ Ccw_cs2bn cs2bn 0 5f
 Ccw_cs2tp cs2tp 0 5f
 Ccw_cs2tn cs2tn 0 5f
 
-* loop break: voltage injection in series with each OTA input, current injection into it
+* break the loop at the OTA inputs
 Vinj_p inp fbp dc 0 ac 0.5
 Vinj_n inn fbn dc 0 ac 0.5 180
+* add current injection, off until its run
 Iinj_p 0 inp dc 0 ac 0
 Iinj_n inn 0 dc 0 ac 0
 
-* summing-node DC level, open in AC
+* tie the summing nodes to vcmi, open in AC
 Ldc_p fbp vcmi 1G
 Ldc_n fbn vcmi 1G
 
-* common-mode servo for the operating point only: cmfb = vbp1 + (output mean - vcm)
+* servo the CMFB node for the operating point only
+* hold cmfb at vbp1 + (output mean - vcm) through 1 GH, the level where the switched CMFB rests
 Esense_p servo_mid vbp1 outp vcm 0.5
 Esense_n servo servo_mid outn vcm 0.5
 Lservo servo xota.cmfb 1G
 
+* start near the design levels
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.6 v(inn)=0.6 v(fbn)=0.6 v(fbp)=0.6 v(xota.cmfb)=0.6
 
+* include the summer
 .include ../spice/summer.spice
 
-* leaves that a drawn-block configuration does not list
+* include the leaves a drawn-block configuration omits
 .include ../build/xschem/bias.spice
 .include ../build/xschem/sw_boot.spice
 .include ../build/xschem/sw_tg_lvt.spice
@@ -178,11 +178,12 @@ Lservo servo xota.cmfb 1G
 .include ../build/xschem/sw_sum.spice
 
 .control
+* use one thread and named columns
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* integration phase: levels, then voltage and current injection
+* record the integration-phase levels
 op
 let supply_v = v(vsup)
 set vdd_value = "$&supply_v"
@@ -190,12 +191,15 @@ let cmfb_level = v(xota.cmfb)
 let vocm_level = (v(outp) + v(outn)) / 2
 echo "cmfb = $&cmfb_level" > levels.txt
 echo "vocm = $&vocm_level" >> levels.txt
+* print the supply current
 let supply = -1e6 * i(vsup)
 echo "i_supply_ua = $&supply"
+* sweep with voltage injection
 ac dec 40 100 3e9
 let tv = -(v(fbp) - v(fbn)) / (v(inp) - v(inn))
 let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
 set voltage_run = $curplot
+* sweep with current injection
 alter vinj_p ac = 0
 alter vinj_n ac = 0
 alter iinj_p ac = 0.5
@@ -203,6 +207,7 @@ alter iinj_n ac = 0.5
 ac dec 40 100 3e9
 let return_current = i(vinj_p) - i(vinj_n)
 let ti = return_current / (1 - return_current)
+* write both ratios and the OTA gain
 let tv = {$voltage_run}.tv
 let gain = {$voltage_run}.gain
 let tv_re = real(tv)
@@ -213,7 +218,7 @@ let a_re = real(gain)
 let a_im = imag(gain)
 wrdata loop.dat tv_re tv_im ti_re ti_im a_re a_im
 
-* hold phase: ph1 and ph1e closed, ph2 and the references open
+* switch to the hold phase
 alter vph1 dc = $vdd_value
 alter vph1b dc = 0
 alter vph1e dc = $vdd_value
@@ -224,19 +229,23 @@ alter vph2e dc = 0
 alter vph2eb dc = $vdd_value
 alter vdp dc = 0
 alter vdpb dc = $vdd_value
+* restore voltage injection
 alter vinj_p ac = 0.5
 alter vinj_n ac = 0.5
 alter iinj_p ac = 0
 alter iinj_n ac = 0
+* record the hold-phase levels
 op
 let hold_cmfb_level = v(xota.cmfb)
 let hold_vocm_level = (v(outp) + v(outn)) / 2
 echo "hold_cmfb = $&hold_cmfb_level" >> levels.txt
 echo "hold_vocm = $&hold_vocm_level" >> levels.txt
+* sweep with voltage injection
 ac dec 40 100 3e9
 let tv = -(v(fbp) - v(fbn)) / (v(inp) - v(inn))
 let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
 set voltage_run = $curplot
+* sweep with current injection
 alter vinj_p ac = 0
 alter vinj_n ac = 0
 alter iinj_p ac = 0.5
@@ -244,6 +253,7 @@ alter iinj_n ac = 0.5
 ac dec 40 100 3e9
 let return_current = i(vinj_p) - i(vinj_n)
 let ti = return_current / (1 - return_current)
+* write both ratios and the OTA gain
 let tv = {$voltage_run}.tv
 let gain = {$voltage_run}.gain
 let tv_re = real(tv)
@@ -254,9 +264,10 @@ let a_re = real(gain)
 let a_im = imag(gain)
 wrdata loop_hold.dat tv_re tv_im ti_re ti_im a_re a_im
 
-* clocked transient of the same network: servo at zero gain so that the CMFB runs free, and the ties
-* at 1 kH, which move a summing node by about 1 mV in 16 cycles; at 1 GH with the servo on, the
-* transient stops at phase edges with 'timestep too small' at some corners
+* clock the same network for 16 cycles
+* turn the servo off and the ties down to 1 kH: at 1 GH with the servo on, the transient stops at
+* phase edges with 'timestep too small' at some corners; 1 kH moves a summing node by only about
+* 1 mV in 16 cycles
 alter iinj_p ac = 0
 alter iinj_n ac = 0
 alter esense_p gain = 0
@@ -264,8 +275,10 @@ alter esense_n gain = 0
 alter ldc_p = 1k
 alter ldc_n = 1k
 alter lservo = 1k
+* save only what the post script reads
 save v(ph1e) v(ph2e) v(outp) v(outn) v(xota.cmfb)
 tran $&tran_step $&tran_stop
+* write the phases, cmfb and outputs
 let cmfb = v(xota.cmfb)
 wrdata tran.dat v(ph1e) v(ph2e) cmfb v(outp) v(outn)
 .endc

@@ -1,23 +1,9 @@
 ota2_ac: integrator-2 OTA loop gain in the integration and hold phases
-* The network is that of spice/int2.spice, rebuilt here because the loop must be broken at the OTA
-* inputs, which are inner nets of int2 wired straight to Ci2 and the Cs2 switches: no series source fits
-* there without editing int2.spice. Keep the two alike, element for element.
-* Phase 2 (integration, the row): Cs2 joins the summing node and x2 sees only the off switches of the
-* summer and of int1's Cg, about 0.5 pF in all with Ci2. Phase 1 (hold): Ci2 alone feeds back, and x2
-* drives the summer's Cx2 and Cg through their closed switches.
-* Break: a source in series between each summing node (fbp, fbn) and the OTA input, driven first as a
-* voltage and then, shorted, with a current into the OTA input; loop_margin.py combines the two ratios
-* (Middlebrook's double injection), which holds whatever the impedances on either side.
-* DC: the summing nodes are tied to vcmi through 1 GH, and a servo outside the IP holds the CMFB node at
-* vbn2 + (output mean - vcm) through 1 GH, the level the switched CMFB rests at since its sampling
-* capacitors carry vcm - vbn2. The inductors are open at every analysed frequency.
-* Transient: the same network clocked for 16 cycles, starting in phase 2 with the CMFB node at vbn2 and
-* x1 at vcm, so no charge moves and the CMFB settles alone. loop_margin.py compares its settled CMFB and
-* output levels with the AC operating points.
 
-* Gear integration: trapezoidal integration stops at a phase edge with 'timestep too small'
+* use Gear integration: the trapezoidal rule stops at a phase edge with 'timestep too small'
 .option method=gear
 
+* time the phases, period by rate
 .param period = {1u - 750n * rate}
 .param gap = 4n
 .param early = 1.5n
@@ -25,7 +11,7 @@ ota2_ac: integrator-2 OTA loop gain in the integration and hold phases
 .csparam tran_stop = {16 * period}
 .csparam tran_step = {period / 200}
 
-* supply and references through their pin impedances
+* drive the supply and common modes
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
 Cdec vdd 0 1n
@@ -40,7 +26,7 @@ Cref iref 0 1p
 Vrate rate_s 0 {rate * vdd}
 Rrate rate_s rate 1k
 
-* x1 and the input at vcm through their pin impedances
+* hold x1 and the input at vcm
 Vx1p x1p_s 0 0.9
 Rx1p x1p_s x1p 1k
 Cx1p x1p 0 10p
@@ -54,7 +40,9 @@ Vinn vinn_s 0 0.9
 Rinn vinn_s vinn 1k
 Cinn vinn 0 10p
 
-* phases: dc levels hold phase 2 for the AC runs; the pulses clock the transient, phase 2 first
+* clock the phases, phase 2 first
+* give each source the phase-2 level as its dc value: the AC runs use the dc values, the transient
+* the pulses
 Vph1 ph1_s 0 dc 0 pulse(0 {vdd} {t0 + gap} 1n 1n {period / 2 - gap - 1n} {period})
 Rph1 ph1_s ph1 50
 Vph1b ph1b_s 0 dc {vdd} pulse({vdd} 0 {t0 + gap} 1n 1n {period / 2 - gap - 1n} {period})
@@ -72,6 +60,7 @@ Rph2e ph2e_s ph2e 50
 Vph2eb ph2eb_s 0 dc 0 pulse(0 {vdd} {t0 - early} 1n 1n {period / 2 + gap - 1n + early} {period})
 Rph2eb ph2eb_s ph2eb 50
 
+* bias ota2 and load the idle ota1 lines
 xbias iref rate vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vdd 0 bias
 xota inp inn outp outn vcm ph1 ph1b ph2 ph2b vbp2 vbpc2 vbnc2 vbn2 vdd 0 ota2
 Ccw_vbp1 vbp1 0 10f
@@ -79,7 +68,9 @@ Ccw_vbpc1 vbpc1 0 10f
 Ccw_vbnc1 vbnc1 0 10f
 Ccw_vbn1 vbn1 0 10f
 
-* int2 network: outp returns to fbn, outn to fbp
+* rebuild int2's network, outp back to fbn and outn to fbp
+* keep it equal to spice/int2.spice element for element: it is copied because the loop breaks at
+* inner nets of int2
 XCi2p fbn outp sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24
 XCi2n fbp outn sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24
 XCs2p topp botp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
@@ -92,6 +83,7 @@ xs2bp vcm botp ph2 ph2b vdd 0 sw_tg_lvt
 xs2bn vcm botn ph2 ph2b vdd 0 sw_tg_lvt
 xs2tp fbn topp ph2 ph2b vdd 0 sw_tg_lvt
 xs2tn fbp topn ph2 ph2b vdd 0 sw_tg_lvt
+* add int2's wire loads
 Ccw_botp botp 0 5f
 Ccw_botn botn 0 5f
 Ccw_topp topp 0 5f
@@ -99,14 +91,16 @@ Ccw_topn topn 0 5f
 Ccw_fbp fbp 0 5f
 Ccw_fbn fbn 0 5f
 
-* next stages on x2: the summer, with the comparator input on its top plates
+* load x2 with the summer and comparator
 xsum vinp vinn x1p x1n outp outn ph1 ph1b ph2 ph2b ph2e ph2eb vcm sump sumn vdd 0 summer
 Csum_p sump 0 10f
 Csum_n sumn 0 10f
 Ccw_x2p outp 0 20f
 Ccw_x2n outn 0 20f
 
-* next stages on x2: int1's Cg branch as in spice/int1.spice, int1's summing node a virtual ground
+* load x2 with int1's Cg branch
+* copy the branch from spice/int1.spice and put its top plates on vcmi in phase 2, where int1's
+* summing node is a virtual ground
 XCgp gtopp gbotp sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
 XCgn gtopn gbotn sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
 xsgbp outp gbotp ph1 ph1b vdd 0 sw_tg_lvt
@@ -122,31 +116,36 @@ Ccw_gbotn gbotn 0 5f
 Ccw_gtopp gtopp 0 5f
 Ccw_gtopn gtopn 0 5f
 
-* loop break: voltage injection in series with each OTA input, current injection into it
+* break the loop at the OTA inputs
 Vinj_p inp fbp dc 0 ac 0.5
 Vinj_n inn fbn dc 0 ac 0.5 180
+* add current injection, off until its run
 Iinj_p 0 inp dc 0 ac 0
 Iinj_n inn 0 dc 0 ac 0
 
-* summing-node DC level, open in AC
+* tie the summing nodes to vcmi, open in AC
 Ldc_p fbp vcmi 1G
 Ldc_n fbn vcmi 1G
 
-* common-mode servo for the operating point only: cmfb = vbn2 + (output mean - vcm)
+* servo the CMFB node for the operating point only
+* hold cmfb at vbn2 + (output mean - vcm) through 1 GH, the level where the switched CMFB rests
 Esense_p servo_mid vbn2 outp vcm 0.5
 Esense_n servo servo_mid outn vcm 0.5
 Lservo servo xota.cmfb 1G
 
+* start near the design levels: gmin stepping otherwise finds a false solution at ss_hot
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.6 v(inn)=0.6 v(fbn)=0.6 v(fbp)=0.6 v(xota.cmfb)=0.69
 
+* include the summer
 .include ../spice/summer.spice
 
 .control
+* use one thread and named columns
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* integration phase: levels, then voltage and current injection
+* record the integration-phase levels
 op
 let supply_v = v(vsup)
 set vdd_value = "$&supply_v"
@@ -154,12 +153,15 @@ let cmfb_level = v(xota.cmfb)
 let vocm_level = (v(outp) + v(outn)) / 2
 echo "cmfb = $&cmfb_level" > levels.txt
 echo "vocm = $&vocm_level" >> levels.txt
+* print the supply current
 let supply = -1e6 * i(vsup)
 echo "i_supply_ua = $&supply"
+* sweep with voltage injection
 ac dec 40 100 3e9
 let tv = -(v(fbp) - v(fbn)) / (v(inp) - v(inn))
 let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
 set voltage_run = $curplot
+* sweep with current injection
 alter vinj_p ac = 0
 alter vinj_n ac = 0
 alter iinj_p ac = 0.5
@@ -167,6 +169,7 @@ alter iinj_n ac = 0.5
 ac dec 40 100 3e9
 let return_current = i(vinj_p) - i(vinj_n)
 let ti = return_current / (1 - return_current)
+* write both ratios and the OTA gain
 let tv = {$voltage_run}.tv
 let gain = {$voltage_run}.gain
 let tv_re = real(tv)
@@ -177,7 +180,7 @@ let a_re = real(gain)
 let a_im = imag(gain)
 wrdata loop.dat tv_re tv_im ti_re ti_im a_re a_im
 
-* hold phase: ph1 and ph1e closed, ph2 and the references open
+* switch to the hold phase
 alter vph1 dc = $vdd_value
 alter vph1b dc = 0
 alter vph1e dc = $vdd_value
@@ -186,19 +189,23 @@ alter vph2 dc = 0
 alter vph2b dc = $vdd_value
 alter vph2e dc = 0
 alter vph2eb dc = $vdd_value
+* restore voltage injection
 alter vinj_p ac = 0.5
 alter vinj_n ac = 0.5
 alter iinj_p ac = 0
 alter iinj_n ac = 0
+* record the hold-phase levels
 op
 let hold_cmfb_level = v(xota.cmfb)
 let hold_vocm_level = (v(outp) + v(outn)) / 2
 echo "hold_cmfb = $&hold_cmfb_level" >> levels.txt
 echo "hold_vocm = $&hold_vocm_level" >> levels.txt
+* sweep with voltage injection
 ac dec 40 100 3e9
 let tv = -(v(fbp) - v(fbn)) / (v(inp) - v(inn))
 let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
 set voltage_run = $curplot
+* sweep with current injection
 alter vinj_p ac = 0
 alter vinj_n ac = 0
 alter iinj_p ac = 0.5
@@ -206,6 +213,7 @@ alter iinj_n ac = 0.5
 ac dec 40 100 3e9
 let return_current = i(vinj_p) - i(vinj_n)
 let ti = return_current / (1 - return_current)
+* write both ratios and the OTA gain
 let tv = {$voltage_run}.tv
 let gain = {$voltage_run}.gain
 let tv_re = real(tv)
@@ -216,9 +224,10 @@ let a_re = real(gain)
 let a_im = imag(gain)
 wrdata loop_hold.dat tv_re tv_im ti_re ti_im a_re a_im
 
-* clocked transient of the same network: servo at zero gain so that the CMFB runs free, and the ties
-* at 1 kH, which move a summing node by about 1 mV in 16 cycles; at 1 GH with the servo on, the
-* transient stops at phase edges with 'timestep too small' at some corners
+* clock the same network for 16 cycles
+* turn the servo off and the ties down to 1 kH: at 1 GH with the servo on, the transient stops at
+* phase edges with 'timestep too small' at some corners; 1 kH moves a summing node by only about
+* 1 mV in 16 cycles
 alter iinj_p ac = 0
 alter iinj_n ac = 0
 alter esense_p gain = 0
@@ -226,8 +235,10 @@ alter esense_n gain = 0
 alter ldc_p = 1k
 alter ldc_n = 1k
 alter lservo = 1k
+* save only what the post script reads
 save v(ph1e) v(ph2e) v(outp) v(outn) v(xota.cmfb)
 tran $&tran_step $&tran_stop
+* write the phases, cmfb and outputs
 let cmfb = v(xota.cmfb)
 wrdata tran.dat v(ph1e) v(ph2e) cmfb v(outp) v(outn)
 .endc

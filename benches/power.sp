@@ -1,12 +1,13 @@
 gendualmod power: -6 dBFS tone, average over 40 cycles after 20 of start-up
+* include the modulator and the bench sources
 .include ../spice/gendualmod.spice
 .include sources.inc
 
-* clock period by mode: 250 ns fast, 1 us slow
+* set the period by mode, 250 ns fast and 1 us slow, and the tone at clock / 128
 .param period = {1u - 0.75u*rate}
 .param fin = {1/(128*period)}
 
-* -6 dBFS differential tone, 1 kohm per side, 10 pF at the pin
+* drive a -6 dBFS tone through 1 kohm, 10 pF at the pin
 vinp_m vinp_m 0 pwl(0 0 {tramp} 0.9)
 vinp_s vinp_s vinp_m sin(0 0.25 {fin} {tramp})
 rinp vinp_s vinp 1k
@@ -16,33 +17,37 @@ vinn_s vinn_s vinn_m sin(0 -0.25 {fin} {tramp})
 rinn vinn_s vinn 1k
 Cinn vinn 0 10p
 
+* start the clock after the supply ramp
 vclk clk_s 0 pulse(0 {vdd} {tramp} 1n 1n {period/2 - 1n} {period})
 rclk clk_s clk 50
 vrate rate_s 0 pwl(0 0 {tramp} {rate*vdd})
 rrate rate_s rate 1k
 
+* run the whole modulator
 xdut vinp vinn refp refn vcm vcmi clk rate iref dout vdd 0 gendualmod
 
-* every node starts at 0 V, as in the startup bench
+* start every node at 0 V, as in the startup bench
 .tran 5n {tramp + 61*period} uic
-* Gear integration: with trapezoidal steps of up to 5 ns the solver let the latches jump state
+
+* use Gear integration: with trapezoidal steps of up to 5 ns the solver let the latches jump state
 * (dout flipped inside phase 1 in up to 40 % of cycles); KLU is about 20 % faster here
+* bypass devices whose terminal voltages have not moved: the conv deck's x1 samples and dout
+* edges agree with a full evaluation within 0.2 mV and 0.01 ns
 .option klu method=gear bypass=1
-* device bypass skips a model evaluation whose terminal voltages have not moved; the conv
-* deck's x1 samples and dout edges agree with a full evaluation within 0.2 mV and 0.01 ns
-* keep only the vectors the measures read
+* save only the vectors the measures read
 .save v(clk) v(vsup) v(refp_s) v(refn_s) v(vcm_s) v(vcmi_s) i(vsup) i(vrefp) i(vrefn) i(vvcm) i(vvcmi)
 .control
 run
-* power delivered by each source; the reference current is fed from the supply
-* the window: cycles 21 to 60, from the clock itself
+* find the window, cycles 21 to 60, from the clock itself
 meas tran tstart when v(clk)=0.9 rise=21
 meas tran tstop when v(clk)=0.9 rise=61
+* compute the power each source delivers; the supply also feeds the reference current
 let p_vdd = -v(vsup) * i(vsup)
 let p_refp = -v(refp_s) * i(vrefp)
 let p_refn = -v(refn_s) * i(vrefn)
 let p_vcm = -v(vcm_s) * i(vvcm)
 let p_vcmi = -v(vcmi_s) * i(vvcmi)
+* average each power over the window
 meas tran pvdd avg p_vdd from=$&tstart to=$&tstop
 meas tran prefp avg p_refp from=$&tstart to=$&tstop
 meas tran prefn avg p_refn from=$&tstart to=$&tstop
@@ -55,6 +60,7 @@ let refs = abs(prefp) + abs(prefn) + abs(pvcm) + abs(pvcmi)
 let power = (abs(pvdd) + refs) * 1e6
 let supply_ua = -ivdd * 1e6
 let refs_uw = refs * 1e6
+* print the power, supply current and reference power
 echo power_uw = $&power
 echo supply_ua = $&supply_ua
 echo refs_uw = $&refs_uw

@@ -1,16 +1,15 @@
 ron: on-resistance of every switch type over its signal range
-* Each switch is closed by a phase from a 50 ohm source with 1 ns edges and carries 10 uA into 2 pF
-* from its own level source: the input sampler from 1 kohm with 10 pF at the pin (vin 0.4, 0.9, 1.4 V),
-* the others from 20 ohm with 200 pF (vcmi 0.6 V; summing node 0.1, 0.6, 1.2 V, the ends of the phase-2
-* kick; refn 0.4 V and refp 1.4 V; the Cg bottom plate over the x2 range 0.65 to 1.15 V). Ron is the
-* voltage across the switch over the current, 190 ns after it closes, when the bootstrap has settled.
 
+* drive the supply
 Vsup vdd 0 {vdd}
+* close every switch at 10 ns
 Vph ph_s 0 pulse(0 {vdd} 10n 1n 1n 1u 2u)
 Rph ph_s ph 50
 Vphb phb_s 0 pulse({vdd} 0 10n 1n 1n 1u 2u)
 Rphb phb_s phb 50
 
+* load each switch with 10 uA into 2 pF
+* test the input sampler at 0.4, 0.9 and 1.4 V
 V1 s1 0 0.4
 R1 s1 a1 1k
 C1 a1 0 10p
@@ -32,6 +31,7 @@ Cb3 b3 0 2p
 I3 b3 0 10u
 x3 a3 b3 ph phb vdd 0 sw_boot
 
+* test the vcmi switch at 0.6 V
 V4 s4 0 0.6
 R4 s4 a4 20
 C4 a4 0 200p
@@ -39,6 +39,7 @@ Cb4 b4 0 2p
 I4 b4 0 10u
 x4 a4 b4 ph phb vdd 0 sw_tg_lvt
 
+* test sw_sum at 0.1, 0.6 and 1.2 V, the ends of the phase-2 kick
 V5 s5 0 0.1
 R5 s5 a5 20
 C5 a5 0 200p
@@ -60,6 +61,7 @@ Cb7 b7 0 2p
 I7 b7 0 10u
 x7 a7 b7 ph phb vdd 0 sw_sum
 
+* test the reference switches at refn and refp
 V8 s8 0 0.4
 R8 s8 a8 20
 C8 a8 0 200p
@@ -74,6 +76,7 @@ Cb9 b9 0 2p
 I9 b9 0 10u
 x9 a9 b9 ph phb vdd 0 sw_ref
 
+* test the Cg bottom-plate switch over the x2 range
 V10 s10 0 0.65
 R10 s10 a10 20
 C10 a10 0 200p
@@ -95,7 +98,7 @@ Cb12 b12 0 2p
 I12 b12 0 10u
 x12 a12 b12 ph phb vdd 0 sw_tg_lvt
 
-* summer bottom-plate switch (sw_tg_lvt) over the state range 0.4 to 1.4 V
+* test the summer bottom-plate switch over the state range
 V13 s13 0 0.4
 R13 s13 a13 20
 C13 a13 0 200p
@@ -117,6 +120,7 @@ Cb15 b15 0 2p
 I15 b15 0 10u
 x15 a15 b15 ph phb vdd 0 sw_tg_lvt
 
+* measure Ron at 200 ns, 190 ns after closing, once the bootstrap has settled
 .meas tran ron_boot_0v4_ohm find par('(v(a1) - v(b1)) / 10u') at=200n
 .meas tran ron_boot_0v9_ohm find par('(v(a2) - v(b2)) / 10u') at=200n
 .meas tran ron_boot_1v4_ohm find par('(v(a3) - v(b3)) / 10u') at=200n
@@ -133,9 +137,11 @@ x15 a15 b15 ph phb vdd 0 sw_tg_lvt
 .meas tran ron_summer_0v9_ohm find par('(v(a14) - v(b14)) / 10u') at=200n
 .meas tran ron_summer_1v4_ohm find par('(v(a15) - v(b15)) / 10u') at=200n
 
+* run to 220 ns
 .tran 0.5n 220n
 
 .control
+* run on one thread
 set num_threads=1
 run
 .endc

@@ -1,11 +1,12 @@
 gendualmod start-up: supply ramp from 0 V with every node at 0 V
+* include the modulator and the bench sources
 .include ../spice/gendualmod.spice
 .include sources.inc
 
-* clock period by mode: 250 ns fast, 1 us slow
+* set the period by mode, 250 ns fast and 1 us slow
 .param period = {1u - 0.75u*rate}
 
-* zero input at mid-scale, through the source impedance
+* hold the input at zero, mid-scale
 vinp_s vinp_s 0 pwl(0 0 {tramp} 0.9)
 rinp vinp_s vinp 1k
 Cinp vinp 0 10p
@@ -13,24 +14,27 @@ vinn_s vinn_s 0 pwl(0 0 {tramp} 0.9)
 rinn vinn_s vinn 1k
 Cinn vinn 0 10p
 
-* the clock starts once the supply is up; rate is a static level
+* start the clock once the supply is up; rate is a static level
 vclk clk_s 0 pulse(0 {vdd} {tramp} 1n 1n {period/2 - 1n} {period})
 rclk clk_s clk 50
 vrate rate_s 0 pwl(0 0 {tramp} {rate*vdd})
 rrate rate_s rate 1k
 
+* run the whole modulator
 xdut vinp vinn refp refn vcm vcmi clk rate iref dout vdd 0 gendualmod
 
+* run 30 cycles, every node from 0 V
 .tran 5n {tramp + 30*period} uic
 
-* Gear integration: with trapezoidal steps of up to 5 ns the solver let the latches jump state
+* use Gear integration: with trapezoidal steps of up to 5 ns the solver let the latches jump state
 * (dout flipped inside phase 1 in up to 40 % of cycles); KLU is about 20 % faster here
+* bypass devices whose terminal voltages have not moved: the conv deck's x1 samples and dout
+* edges agree with a full evaluation within 0.2 mV and 0.01 ns
 .option klu method=gear bypass=1
-* device bypass skips a model evaluation whose terminal voltages have not moved; the conv
-* deck's x1 samples and dout edges agree with a full evaluation within 0.2 mV and 0.01 ns
-* keep only the vectors the measures read
+* save only the vectors the measures read
 .save v(clk) v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .control
+* write clk, dout and the levels of x1 and x2
 set wr_singlescale
 set wr_vecnames
 run
