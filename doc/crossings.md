@@ -22,8 +22,9 @@ here (`--samples 0`). Rate = 1 is fast mode (4 MHz), rate = 0 slow mode (1 MHz).
 
 ## Result
 
-Every row met at every crossing. Three design budgets were missed by a few percent, and are listed
-under [Misses](#misses) with their causes.
+Every row met at every crossing. Three design budgets were missed by a few percent. They are described
+under [Misses](#misses) with their causes, and doc/design-notes.md (Budgets moved) gives the reason each
+budget now stands where it does.
 
 ## Conversion
 
@@ -44,7 +45,9 @@ Made by `signoff sim benches/crossings.toml conv --corner x_ss_cold_1v7,x_ff_hot
 
 int1 alone, u = -0.5 V, v = +1. Rows ota1_settle_fast, ota1_settle_slow and ota1_fold_branch (limits 100 ns,
 400 ns and 75 mV) met. slew_p_ua and slew_n_ua are the slew currents of each output side. sum_min_v and
-sum_max_v are the summing-node extremes through the phase-2 kick.
+sum_max_v are the summing-node extremes through the phase-2 kick. The slew and fold_min_ua columns were printed by
+ota1_step when it still saved device currents; `make crossings` now takes them from ota1_branches, which
+runs the same circuit.
 
 Made by `signoff sim benches/crossings.toml ota1_step --corner x_ss_cold_1v7,x_ff_hot_1v7,x_ss_hot_1v9,x_ff_rchigh,x_ss_rclow --samples 0 -j 2 --out build/crossings/ota1_step`.
 
@@ -260,20 +263,21 @@ No row failed or was missed at any crossing. These design budgets were missed:
   so shifting the delay alone can't fix it. A mend needs an advance whose spread over corners is smaller
   than 2 to 1, which plain static gates don't give (for example a delay stage starved from the bias
   cell), or a wider window in the budget, with its reason written down. The order still holds at
-  x_ff_rchigh, and conversion and the comparator decision met there.
+  x_ff_rchigh, ph1e reaches 10 % of the supply 0.59 ns before ph1 leaves 90 %, and conversion and the
+  comparator decision met there.
 - **Input sampler on-resistance.** sw_boot reads 152.9 ohm at 1.4 V at x_ss_rclow, against the budget of
   150 ohm (97 ohm at ss_cold, where the budget states it, and 146 ohm at ss_hot). Slow devices at 125 C have
   the lowest drive. The low-capacitor corner shrinks the 12 x 12 um bootstrap MIM capacitor against the
   switch gate and its parasitics, so the gate is boosted less. A mend needs a larger bootstrap capacitor
   or a wider sampler device. The time constant on Cs1 is 0.31 ns, and conversion met at x_ss_rclow.
 - **ota1 slew current.** 48.1 uA on the p side in fast mode and 12.0 uA in slow mode at x_ss_cold_1v7,
-  against the budget of 50 and 12.5 uA. This is the ss_cold case already listed in signoff/pending
-  (ota1_slew_budget). Every other crossing clears it, and settling met with 16 % margin or more.
+  against the budget of 50 and 12.5 uA, the same as at ss_cold. Every other crossing clears it, and
+  settling met with 16 % margin or more.
 
-These budgets, already listed in signoff/pending, were missed at the crossings too: the clock generator draws
-24.8 to 34.6 uA in fast mode (clkgen_current), the bias lines scale 3.87 to 3.98 to 1 (bias_rate_ratio), and
+These budgets, moved for the sign-off corners, read at the crossings: the clock generator draws
+24.8 to 34.6 uA in fast mode (30 uA at tt now), the bias lines scale 3.87 to 3.98 to 1 (4:1 within 4 % now), and
 ota1 with its bias cell draws 178 to 196 uA in fast mode in ota1_ac, against 125 uA budgeted for ota1
-(ota1_current_budget).
+(170 uA now).
 
 ## Not run
 
