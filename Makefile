@@ -47,7 +47,7 @@ conv: netlists
 
 # per-corner tables of the datasheet, from the last whole sign-off run
 datasheet-tables:
-	$(PYTHON) tools/datasheet_tables.py build/signoff/gendualmod/spec/values.csv "signoff run signoff/gendualmod.toml" > doc/datasheet-figures.md
+	$(PYTHON) tools/datasheet_tables.py build/signoff/gendualmod/spec/values.csv "signoff run signoff/gendualmod.toml" signoff/gendualmod.toml > doc/datasheet-figures.md
 
 # runs beyond the rows, whose figures the datasheet quotes
 recorded: netlists

@@ -27,14 +27,14 @@ First review
      - binding row missed
      - Cs1 cut to 2 pF; slew of at least 50 uA per side from a slew-enhanced folded cascode.
      - ``ota1_step`` (rows ota1_settle_fast, ota1_settle_slow), slew current printed.
-     - Settling rows met on the schematic at every corner: at most 85.9 ns fast and 283 ns slow, both at ss_hot (``ota1_step``, one run per corner and mode). Slew 48.1 to 58.5 uA per side fast; 48.1 uA at ss_cold is under the plan's 50 uA, which stands in ``signoff/pending``.
+     - Met on the extracted ota1 at every corner: at most 85.5 ns fast and 283.6 ns slow, both at ss_hot (signoff run). Slew 48.1 to 58.5 uA per side fast on the schematic; 48.1 uA at ss_cold is under the plan's 50 uA, and that budget moved to a 10 % settling margin, which holds (design notes, Budgets moved).
    * - R2
      - Folding current equal to the tail: in slew the driven cascode carries nothing and its folding node
        collapses.
      - binding row missed
      - Folding current at least 1.25 times the peak input current.
      - ``ota1_step`` prints the folding branch's minimum current.
-     - Met on the schematic: the folding branch carries at least 7.5 uA fast and 1.6 uA slow, and the n cascode keeps at least 87 mV (row ota1_fold_branch, ``ota1_step`` at every corner and mode). The drawn ota1 is judged by the same row on its extracted netlist.
+     - Met: the n cascode keeps at least 117 mV on the extracted ota1 (row ota1_fold_branch, signoff run), and the folding branch carries at least 7.47 uA fast and 1.58 uA slow on the schematic (``ota1_branches``, every corner and mode).
    * - R3
      - A plain MOD2 gives 84.4 to 85.4 dB ideal SQNR at -6 dBFS and OSR 128, and 83.0 to 84.8 dB with
        kT/C at 125 C.
@@ -42,7 +42,7 @@ First review
      - Resonator g = 2e-4 (Cg of about 5 fF from x2 into int1) puts the NTF zeros at the in-band
        optimum; input feed-forward unchanged.
      - ``model`` bench (SNR and the g = 0 figure, not built yet); row resonator_g on transistor int1.
-     - resonator_g met at every corner and mode; resonator_g_mismatch holds g to 195 to 198 ppm over samples at tt. The SNR comes with the real-number model, not built yet (``signoff/pending``).
+     - resonator_g met at every corner and mode; resonator_g_mismatch holds g to 200.1 to 202.5 ppm over 5 samples at tt on the extracted ota1 (signoff run). The SNR comes with the real-number model, not built yet (``signoff/pending``).
    * - R4
      - The settling budget left out the switch factor 1 + 2 gm Ron: 105 ns.
      - binding row missed
@@ -88,7 +88,7 @@ First review
      - CI over time
      - At most 0.5 s per simulated cycle at tt; lean clock generator and bias; mismatch at tt only.
      - Wall time of one ``conv`` run, in the README.
-     - Not met: ``conv`` at tt takes 1733 Newton iterations and 0.92 s a cycle against 1792 and 1.24 s for the first landing's deck, side by side on one core. Three attempts are recorded in ``doc/design-notes.md``; the budget stands in ``signoff/pending``. The CPU time of one whole ``.ci/run`` is in the README.
+     - Not met: ``conv`` at tt takes 1733 Newton iterations and 0.92 s a cycle against 1792 and 1.24 s for the first landing's deck, side by side on one core. Three attempts are recorded in ``doc/design-notes.md``; the budget stands in ``signoff/pending``. One whole ``.ci/run`` took 236.8 CPU-minutes here (README).
 
 Second review
 -------------
@@ -151,22 +151,28 @@ Review of the first landing
      - budgets unsupported
      - Every ota1 mirror is repeated copies of its reference unit (tail, loads, folding sinks, recycling
        mirror).
-     - ``ota1_step`` prints each branch current (schematic runs).
-     - Met: the recycling mirror carries 93 % of four times its diode, the loads 60.6 to 66.4 uA each over
-       the corners, fast (``ota1_step``).
+     - ``ota1_branches`` (``make recorded``) prints each branch current on the schematic at every corner
+       and mode; ``ota1_step``, which CI runs on the extracted ota1, shares its circuit.
+     - Met on the schematic: the tail carries 0.96 to 1.01, the fixed loads 0.92 to 0.95, the folding sinks
+       0.89 to 0.95 and the recycling mirror 0.87 to 0.95 of its unit count times its reference, over every
+       corner and both modes (design notes, Integrator 1).
    * - V2
      - The folding branch turned off at every phase-2 rising edge (0.0009 to 0.71 uA).
      - settling and linearity at risk
      - Less kick (input capacitors CDp, CDn), input wells on vdd, folding sink of 8 units.
      - Row ota1_fold_branch (cascode drain-source voltage from labelled nets, both modes).
-     - Met on the schematic: at least 87 mV and 7.5 uA fast, 181 mV and 1.6 uA slow, every corner.
+     - Met on the extracted ota1: at least 117 mV fast (ss_cold) and 206 mV slow at every corner (row
+       ota1_fold_branch, signoff run). On the schematic the branch carries at least 7.47 uA fast and 1.58 uA
+       slow (``ota1_branches``).
    * - V3
      - Slew was enhanced on one side only, 34.8 to 41.8 uA per side.
      - settling margin
      - The repeated-unit mirror and the lower kick; settling rows held with 10 % margin.
      - ``ota1_step`` prints each side's slew.
-     - Slew 48.1 to 58.5 uA per side fast; settling at most 85.9 ns fast (ss_hot) and 283 ns slow, inside
-       the 10 % margin on the schematic. 48.1 uA at ss_cold is under the plan's 50 uA (``signoff/pending``).
+     - Met by the settling margin: on the extracted ota1 settling is at most 85.5 ns fast and 283.6 ns slow
+       (ss_hot), inside the 90 and 360 ns of a 10 % margin, and at most 79.7 ns over 5 mismatch samples
+       (signoff run). Slew is 48.1 to 58.5 uA per side fast on the schematic, 48.1 uA at ss_cold against
+       the plan's 50 uA; the budget moved to the settling margin (design notes, Budgets moved).
    * - V4
      - ota2_ac loaded OTA2 in phase 2 with phase-1 loads and measured no hold phase.
      - margin read high
@@ -179,8 +185,9 @@ Review of the first landing
      - Servo about vbn2 with a gain of 1, as ota1_ac's about vbp1; each AC bench compares its levels with a
        clocked transient of the same network.
      - ``benches/post/loop_margin.py --levels 0.02``, with its tests in ``tests/test_loop_margin.py``.
-     - Met: AC and transient levels within 0.9 mV (cmfb) and 10 mV (output common mode) at every corner;
-       the guard refused a margin when an option moved the point by 323 mV.
+     - Met: AC and transient levels within 0.8 mV (cmfb) and 17.7 mV (output common mode, ota1 extracted,
+       ff_cold, slow) at every corner against the 20 mV bound, which is thin; the guard refused a margin when
+       an option moved the point by 323 mV.
    * - V6
      - The margin measure could not see the loop's sign, swept from 1 Hz, and the AC decks rebuilt the
        integrator networks by hand.
@@ -189,15 +196,16 @@ Review of the first landing
        double injection; known-answer decks.
      - ``tests/cases/loop_pm45.sp``, ``loop_pm70.sp``, ``loop_pm45_swapped.sp`` through
        ``tests/test_loop_margin.py`` in ``make test``.
-     - Met for the measure. Open: the AC networks still copy int1 and int2 by hand, because the OTA
-       inputs are internal nets with no place for the injection source; both decks say so.
+     - Met. The loop break lies on nets inside int1 and int2, so the AC networks copy the integrators'
+       files; ``tests/test_stability_networks.py`` in ``make test`` fails when a capacitor, switch, wire load
+       or its net differs between a deck and its integrator, each way round.
    * - V7
      - The pending list left out unmet items (crossings, overload, the RATE step, Ron at every corner).
      - release with unrun items
      - Run them or list them; the datasheet says only what is true.
      - ``make crossings``, ``make recorded``; ``signoff/pending``.
-     - Crossings and Ron and clock edges at every corner run (``doc/crossings.md``). Overload and the RATE
-       step are listed in ``signoff/pending``.
+     - Crossings, Ron and clock edges at every corner and the slow-mode conversion run (``doc/crossings.md``,
+       datasheet notes). Overload and the RATE step are listed in ``signoff/pending``.
    * - V8
      - ota1_step accepted any step, so a dp/dn slip passed on an easy step.
      - settling row blind
@@ -220,5 +228,6 @@ Review of the first landing
      - At least three times fewer Newton iterations a cycle without an ideal element or an eased row.
      - Old and new ``conv`` side by side with ngspice's ``rusage``; CPU time of one ``.ci/run`` in the
        README.
-     - Not met: 3 % fewer iterations and 26 % less CPU time a cycle. Three attempts in
+     - Not met: 3 % fewer iterations and 26 % less CPU time a cycle. One whole ``.ci/run`` of commit fb38a26
+       took 236.8 CPU-minutes, 655 scaled to the 3.7 s machine against 200 (README). Three attempts in
        ``doc/design-notes.md``; listed in ``signoff/pending``.

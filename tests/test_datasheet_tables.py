@@ -48,3 +48,55 @@ def test_statistic_row(tmp_path):
     path.write_text(HEADER + 'off,"tt, 3sigma of 30 samples",9.1,mV,schematic\noff,"tt, 3sigma of 30 samples",-7.4,mV,schematic\n')
     text = datasheet_tables.table("off", datasheet_tables.read(str(path))["off"])
     assert "| -7.4 | 9.1 |" in text
+
+
+def write_run(spec_dir, bench, first_line):
+    run = spec_dir / bench / "tt_rate_1"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text(first_line + "\n.subckt x a b\n.ends\n")
+
+
+def write_config(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "gain"\nfigure = "ota1_ac.gain_db"\n')
+    config = tmp_path / "config.toml"
+    config.write_text('include = "limits.toml"\n[[spec]]\nname = "weights"\nfigure = "summer.error_pct"\n')
+    return config
+
+
+def test_rows_map_to_benches_through_includes(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert datasheet_tables.bench_of_rows(str(write_config(tmp_path))) == {"gain": "ota1_ac", "weights": "summer"}
+
+
+def test_extracted_cell_is_named_and_schematic_is_not(tmp_path):
+    write_run(tmp_path, "ota1_ac", "* ota1, extracted by Magic")
+    write_run(tmp_path, "summer", "* summer cells from the schematic")
+    assert datasheet_tables.extracted_cells(str(tmp_path), "ota1_ac") == ["ota1"]
+    assert datasheet_tables.extracted_cells(str(tmp_path), "summer") == []
+    assert datasheet_tables.source_note("schematic", ["ota1"]) == (
+        "From the schematic netlists, except ota1, which is extracted from the layout.")
+    assert datasheet_tables.source_note("schematic", []) == "From the schematic netlists."
+
+
+def test_bench_without_runs_fails(tmp_path):
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.extracted_cells(str(tmp_path), "ota1_ac")
+
+
+def test_row_outside_the_configuration_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    config = write_config(tmp_path)
+    spec_dir = tmp_path / "spec"
+    spec_dir.mkdir()
+    write_run(spec_dir, "ota1_ac", "* ota1, extracted by Magic")
+    values = spec_dir / "values.csv"
+    values.write_text(HEADER + "gain,tt rate=1,70.25,dB,schematic\nstray,tt rate=1,1,dB,schematic\n")
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.main(["datasheet_tables.py", str(values), "run", str(config)])
+
+
+def test_garbled_configuration_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text("[[spec]\nname = \n")
+    with pytest.raises(datasheet_tables.TableError):
+        datasheet_tables.bench_of_rows(str(config))

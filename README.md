@@ -28,39 +28,61 @@ the references and the 5 uA reference current come from outside.
 
 ## Results
 
-Figures come from transistors: schematic netlists with junction areas and estimated wire loads, and the
-drawn integrator-1 OTA (ota1) as its extracted netlist wherever a bench uses it. "signoff run" is the whole
-sign-off of `signoff/gendualmod.toml` by the first landing's tree unless the row says otherwise; the rows
-run by this tree's benches name their command. Per-corner figures of the first landing are in
-[doc/datasheet-figures.md](doc/datasheet-figures.md), crossing runs in [doc/crossings.md](doc/crossings.md).
+Every figure below comes from one clean-clone `.ci/run` of commit fb38a26 on this machine, which runs
+`signoff run signoff/gendualmod.toml` and `signoff run signoff/ota1.toml` whole, unless the row names
+another run. "extracted" means that the bench simulated ota1 from its drawn layout (Magic extraction) with
+every other block from its schematic; "schematic" means no drawn block took part. signoff prints "met on the
+schematic" for every row of gendualmod.toml, a configuration of kind models; the run folders' netlists
+show which cells were extracted, and [doc/datasheet-figures.md](doc/datasheet-figures.md) marks each
+table from them. Crossing corners are in [doc/crossings.md](doc/crossings.md).
 
-| figure | typical (tt, 1.8 V, 27 C) | over corners and samples | limit | from |
+| figure | typical (tt, 1.8 V, 27 C) | worst over corners and samples | limit | from |
 |---|---|---|---|---|
-| conversion error, vin = +0.5 V, fast mode | 0 | 0 to 0.01 over 5 mismatch samples | <= 0.02 | schematic with the mended ota1 schematic; `signoff sim ... conv --corner tt --at vin=0.5` |
-| OTA1 DC gain, fast / slow | 68.8 / 67.3 dB | 66.9 dB (ff_hot, slow) | >= 60 dB | extracted ota1; `signoff run signoff/ota1.toml` |
-| OTA1 phase margin, integration phase | 86.1 / 85.5 deg (schematic) | 82.3 deg (extracted, worst corner) | >= 60 deg | `signoff run signoff/ota1.toml` |
-| integrator-1 settling to 0.01 %, fast / slow | 69.2 / 241.5 ns | 85.9 / 283 ns (ss_hot, schematic) | <= 100 / 400 ns | extracted at tt (`signoff sim ... ota1_step --corner tt`); corners on the mended schematic |
-| ota1 folding cascode drain-source voltage (project row) | 153 mV | 87 mV (ss_hot, fast, schematic) | >= 75 mV | as above |
-| OTA2 phase margin, phase 2 | 90.0 / 88.3 deg | 87.9 deg (ff_hot, slow) | >= 60 deg | schematic; `signoff sim ... ota2_ac` at each corner |
-| comparator offset, mean + 3 sigma | 9.1 mV (first landing, 30 samples) | | <= 20 mV | schematic; signoff run |
-| power, -6 dBFS, fast / slow | 417.5 / 109.6 uW | | <= 500 / 150 uW (slow stretch 75, missed) | schematic with the mended ota1; `signoff sim ... power --corner tt` |
-| resonator coefficient g (project row) | +196.8 ppm fast, +202.7 slow | 195.2 to 197.8 ppm over 3 mismatch samples | 100 to 300 ppm | schematic; `signoff sim ... int1_g --corner tt --samples 3` |
-| ota1 area | 20058 um2 | | reported | drawn; `signoff run signoff/ota1.toml` |
-| SNR at -6 dBFS, OSR 128 | not built | | >= 84 dB | model, not built yet |
-| simulation cost of `conv` at tt | 1733 Newton iterations, 0.92 s a cycle | | budget 528 iterations | side by side with the first landing's deck (1792, 1.24 s); doc/design-notes.md |
+| conversion error, vin = -0.5, 0, +0.5 V, fast mode | 0, 0.01, 0 | 0.01 (every corner); 0.02 over 5 mismatch samples | <= 0.02 | extracted |
+| OTA1 DC gain, fast / slow | 68.8 / 67.3 dB | 66.9 dB (ff_hot, slow) | >= 60 dB | extracted |
+| OTA1 phase margin, integration phase, fast / slow | 83.9 / 83.7 deg | 82.3 deg (ff_cold, fast) | >= 60 deg | extracted |
+| integrator-1 settling to 0.01 %, fast / slow | 69.2 / 241.5 ns | 85.5 / 283.6 ns (ss_hot); 79.7 ns fast over 5 mismatch samples | <= 100 / 400 ns | extracted |
+| OTA2 phase margin, integration phase | 90.0 / 88.4 deg | 87.9 deg (ff_hot, slow) | >= 60 deg | schematic |
+| start-up, cycles until both common modes stay within 50 mV | 6 | 8 (ss_cold) | <= 20 | extracted |
+| comparator offset, untrimmed, mean + 3 sigma of 30 samples | 9.0 mV | | <= 20 mV | schematic |
+| power, -6 dBFS tone, fast / slow | 419.1 / 109.8 uW | | <= 500 / 150 uW (slow stretch 75, missed) | extracted |
+| resonator coefficient g (project row) | +201.6 ppm fast, +205.2 slow | 179.7 to 225.4 ppm; 200.1 to 202.5 over 5 mismatch samples | 100 to 300 ppm | extracted |
+| summer weight error against 1 : 8 : 12 (project row) | 0.020 % | 0.53 % (ff_cold); 0.069 % over 5 samples | <= 5 % | schematic |
+| latest dout change after clk falls (project row) | 1.18 ns | 1.68 ns (ss_cold) | <= 10 ns | extracted |
+| ota1 folding cascode drain-source voltage (project row) | 153 mV fast | 117 mV (ss_cold, fast) | >= 75 mV | extracted |
+| ota1 DRC, LVS, gain on its own | DRC clean, LVS match | 66.9 to 69.4 dB | >= 60 dB | extracted; `signoff run signoff/ota1.toml` (SIGNOFF PASS) |
+| ota1 area | 20058 um2 | | reported | drawn |
+| SNR and SNDR at -6 dBFS, OSR 128 | not built | | >= 84 dB (SNDR stretch 82) | model, not built yet |
+| model agreement, decimator, flow | not built | | | listed in `signoff/pending` |
 
-The clean-clone CI of this tree prints every row's figure at every corner; its end prints `times`, the
-CPU time (user and sys) of the shell and of its children. On the first landing one whole `.ci/run` took
-606 CPU-minutes scaled to a machine on which its `conv` deck takes 3.7 s a cycle, against the budget of
-200; this tree's `conv` deck takes 26 % less CPU a cycle, so the budget is not met and stands in
+The whole sign-off of gendualmod.toml ends SIGNOFF OPEN: 20 of its 29 rows pass, and the nine that fail
+are the model's, the decimator's and the flow's, which are not built yet and stand in `signoff/pending`.
+ota1.toml ends SIGNOFF PASS.
+
+### Simulation cost
+
+| quantity | this tree | first landing | budget |
+|---|---|---|---|
+| Newton iterations a cycle of `conv` at tt | 1733 | 1792 (1584 on the review's machine) | 528 |
+| CPU time a cycle of `conv` at tt, side by side on one core | 0.92 s | 1.24 s | |
+| CPU time of one whole `.ci/run`, user + sys, here | 236.8 min (31 min 40 s on 8 cores) | | |
+| the same, scaled to a machine where the first landing's `conv` takes 3.7 s a cycle | 655 min | 606 min | 200 min |
+
+The run above took 14126.9 s user and 81.7 s sys (`/usr/bin/time -v bash .ci/run`, which agrees with the
+`times` line that `.ci/run` prints) on 8 cores of an AMD EPYC. The first landing's `conv` deck (commit
+879edd3), run beside it on one core, took 300.1 s of CPU for 224.4 simulated cycles, 1.337 s a cycle, so
+the scale factor is 3.7 / 1.337 = 2.77. The 30 `conv` runs (three inputs at five corners and five
+mismatch samples of each input) take 75 % of the time. This tree runs more rows than the first landing
+(mismatch rows, the extracted ota1, the fault), so the whole run costs more although each `conv` cycle
+costs 26 % less. The budget is not met after three recorded attempts (doc/design-notes.md) and stands in
 `signoff/pending` (simulation_cost).
 
 ![ota1 layout](doc/ota1_layout.png)
 
 The drawn ota1 (`layout/ota1.tcl`, built by `make layout` with Magic's device generators) is DRC clean in
-KLayout's and Magic's rules and matches its schematic in LVS. Rows not yet met, and parts not yet built,
-stand in `signoff/pending`, which CI prints. The real-number model, the sinc3 decimator and its flow are
-not built yet.
+KLayout's and Magic's rules and matches its schematic in LVS; the picture is made by `make png`
+(tools/layout_png.py). Rows not yet met, and parts not yet built, stand in `signoff/pending`, which CI
+prints. The real-number model, the sinc3 decimator and its flow are not built yet.
 
 ## Use
 
@@ -77,7 +99,9 @@ On a fresh machine of this project's kind (ngspice, xschem, the SKY130 kit under
 is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Other targets: `make recorded` (switch on-resistance, clock edges, comparator decision time, bias
-currents, integrator-2 gain, idle current), `make symbols` (xschem symbols of the leaf cells, made by
+currents, ota1 branch currents, integrator-2 gain, idle current, slow-mode conversion), `make crossings`
+(each block's shortest bench at the crossing corners), `make datasheet-tables` (doc/datasheet-figures.md
+from the last whole sign-off run), `make symbols` (xschem symbols of the leaf cells, made by
 xschem's own generator into `build/symbols`) and `make signoff`.
 
 ## Files
@@ -89,6 +113,5 @@ xschem's own generator into `build/symbols`) and `make signoff`.
 | `spice/` | int1, int2, summer and the top level gendualmod |
 | `benches/` | ngspice benches, one per figure group, and their measurement scripts in `benches/post/` |
 | `signoff/` | the sign-off configurations (gendualmod, ota1), the locked limits and the pending list |
-| `doc/` | ports and timing (`blocks.md`), design notes, review status |
 | `doc/` | ports and timing, datasheet, design notes, review table, crossing runs, layout picture |
 | `tests/` | tests of the measurement code |

@@ -6,9 +6,12 @@ quantisation noise and the signal transfer function is 1. A small resonator path
 noise-transfer zeros at the in-band optimum for OSR 128. It samples at 4 MHz (RATE high) or 1 MHz (RATE
 low); RATE also scales every bias current by 4:1.
 
-Every figure here is from transistor schematics with junction areas and estimated wire loads, marked
-"schematic"; no block is drawn or extracted yet, and the real-number model that gives SNR is not built
-yet. Each figure names the run that made it.
+Every figure here is from transistors. Where a bench simulated ota1 from its drawn layout (Magic
+extraction), with the other blocks from their schematics, the figure is marked "extracted"; where no drawn
+block took part it is marked "schematic". The real-number model that gives SNR is not built yet. Each
+figure names the run that made it. "signoff run" is the whole sign-off of signoff/gendualmod.toml in one
+clean-clone `.ci/run` of commit fb38a26; its per-corner figures are in
+[datasheet-figures.md](datasheet-figures.md).
 
 ## Pins
 
@@ -21,7 +24,7 @@ yet. Each figure names the run that made it.
 | clk | in | sampling clock, 4 MHz or 1 MHz; high is phase 1 |
 | rate | in | 1 = fast (4 MHz biasing), 0 = slow (1 MHz biasing); static |
 | iref | in | 5 uA reference current into the pin |
-| dout | out | bitstream, high for +1; changes 0.9 to 1.9 ns after clk falls and holds until the next falling edge, so take it on clk rising |
+| dout | out | bitstream, high for +1; changes 0.7 to 1.7 ns after clk falls (every corner) and holds until the next falling edge, so take it on clk rising |
 | vdd, vss | supply | 1.7 to 1.9 V, 0 V |
 
 ## Operating conditions
@@ -36,26 +39,35 @@ yet. Each figure names the run that made it.
 
 ## Characteristics
 
-Typical values are at tt, 1.8 V, 27 C. Limits are the specification's. "signoff run" is the whole
-sign-off of signoff/gendualmod.toml; its per-corner figures are in [datasheet-figures.md](datasheet-figures.md).
+Typical values are at tt, 1.8 V, 27 C. Corners are tt, ss at 1.7 V and 125 C (ss_hot) or -40 C
+(ss_cold), and ff at 1.9 V and 125 C (ff_hot) or -40 C (ff_cold). Limits are the specification's, or the
+project's where marked.
 
 | parameter | mode | typical | worst over corners | limit | source |
 |---|---|---|---|---|---|
-| conversion error, 200-cycle mean, vin = -0.5, 0, +0.5 V | fast | 0, 0.01, 0 | 0.01 | <= 0.02 | schematic, signoff run |
-| conversion error, 5 mismatch samples | fast | | 0.02 | <= 0.02 | schematic, signoff run |
-| OTA1 DC gain | fast / slow | 69.7 / 68.0 dB | see figures | >= 60 dB | schematic, signoff run |
-| OTA1 phase margin, integration phase | fast / slow | 86.0 / 83.5 deg | see figures | >= 60 deg | schematic, signoff run |
-| OTA1 phase margin, hold phase | fast | 79.3 deg | | | schematic, ota1_ac at tt |
-| integrator-1 settling to 0.01 % | fast | 70.6 ns | see figures | <= 100 ns | schematic, signoff run |
-| integrator-1 settling to 0.01 % | slow | 264 ns | see figures | <= 400 ns | schematic, signoff run |
-| OTA2 phase margin | fast / slow | 89.0 / 89.1 deg | see figures | >= 60 deg | schematic, signoff run |
-| start-up, cycles to common mode within 50 mV | both | 9 | see figures | <= 20 | schematic, signoff run |
-| comparator offset, mean + 3 sigma, 30 samples | | 9.1 mV | | <= 20 mV | schematic, signoff run |
-| power, -6 dBFS tone | fast | 370 uW | | <= 500 uW | schematic, signoff run |
-| power, -6 dBFS tone | slow | 93 uW | | <= 150 uW (stretch 75 uW, missed) | schematic, signoff run |
-| resonator coefficient g | both | +200 ppm | see figures | 100 to 300 ppm (project) | schematic, signoff run |
+| conversion error, 200-cycle mean, vin = -0.5, 0, +0.5 V | fast | 0, 0.01, 0 | 0.01 | <= 0.02 | extracted, signoff run |
+| conversion error, 5 mismatch samples at tt | fast | | 0.02 | <= 0.02 | extracted, signoff run |
+| OTA1 DC gain | fast / slow | 68.8 / 67.3 dB | 66.9 dB (ff_hot, slow) | >= 60 dB | extracted, signoff run |
+| OTA1 unity-gain frequency, integration phase | fast / slow | 28.0 / 8.3 MHz | 6.8 MHz (ss_hot, slow) | | extracted, signoff run |
+| OTA1 phase margin, integration phase | fast / slow | 83.9 / 83.7 deg | 82.3 deg (ff_cold, fast) | >= 60 deg | extracted, signoff run |
+| OTA1 phase margin, hold phase | fast / slow | 81.7 / 81.6 deg | 79.3 deg (ff_cold, fast) | | extracted, signoff run |
+| integrator-1 settling to 0.01 % | fast | 69.2 ns | 85.5 ns (ss_hot) | <= 100 ns | extracted, signoff run |
+| integrator-1 settling to 0.01 %, 5 mismatch samples at tt | fast | | 79.7 ns | <= 100 ns | extracted, signoff run |
+| integrator-1 settling to 0.01 % | slow | 241.5 ns | 283.6 ns (ss_hot) | <= 400 ns | extracted, signoff run |
+| ota1 folding cascode drain-source voltage | fast / slow | 153 / 258 mV | 117 mV (ss_cold, fast) | >= 75 mV (project) | extracted, signoff run |
+| int1 summing nodes through the phase-2 kick | both | 0.24 to 0.95 V | 0.23 to 0.95 V | -0.25 V to vdd (project budget) | extracted, signoff run (ota1_step) |
+| OTA2 DC gain | fast / slow | 57.1 / 57.2 dB | 53.7 dB (ff_hot, slow) | | schematic, signoff run |
+| OTA2 phase margin, integration phase | fast / slow | 90.0 / 88.4 deg | 87.9 deg (ff_hot, slow) | >= 60 deg | schematic, signoff run |
+| start-up, cycles to common mode within 50 mV | both | 6 | 8 (ss_cold) | <= 20 | extracted, signoff run |
+| comparator offset, mean + 3 sigma, 30 samples at tt | | 9.0 mV | | <= 20 mV | schematic, signoff run |
+| power, -6 dBFS tone | fast | 419.1 uW | | <= 500 uW | extracted, signoff run |
+| power, -6 dBFS tone | slow | 109.8 uW | | <= 150 uW (stretch 75 uW, missed) | extracted, signoff run |
+| resonator coefficient g | fast / slow | +201.6 / +205.2 ppm | 179.7 to 225.4 ppm | 100 to 300 ppm (project) | extracted, signoff run |
+| resonator coefficient g, 5 mismatch samples at tt | fast | | 200.1 to 202.5 ppm | 100 to 300 ppm (project) | extracted, signoff run |
 | summer weight error against 1 : 8 : 12 | | 0.020 % | 0.53 % (ff_cold) | <= 5 % (project) | schematic, signoff run |
-| latest dout change after clk falls | fast | 1.22 ns | 1.87 ns (ss_cold) | <= 10 ns (project) | schematic, signoff run |
+| latest dout change after clk falls | fast | 1.18 ns | 1.68 ns (ss_cold) | <= 10 ns (project) | extracted, signoff run |
+| earliest dout change after clk falls | fast | 0.87 ns | 0.69 ns (ff_cold) | | extracted, signoff run |
+| integrator-1 output peak, 200 cycles, vin = +/-0.5 V | fast | 405 mV | 428 mV (ss_hot) | | extracted, signoff run (conv) |
 | SNR at -6 dBFS, OSR 128 | both | not built | | >= 84 dB | model, not built yet |
 
 The conversion error of a 200-cycle mean moves in steps of 0.01, and equals the change of x1 over the
@@ -67,47 +79,88 @@ exceeds about 8 mV.
 
 | quantity | fast | slow | source |
 |---|---|---|---|
-| supply current, running, -6 dBFS | 204 uA | 51 uA | schematic, signoff run (power) |
-| supply current, clock stopped in phase 2 | 193 uA | 48 uA | schematic, `make recorded` (idle) at tt |
-| power delivered by the references and common-mode sources | 3.4 uW | 0.9 uW | schematic, signoff run (power) |
+| supply current, running, -6 dBFS | 229.4 uA | 60.2 uA | extracted, signoff run (power) |
+| supply current, clock stopped in phase 2 | 217.3 uA | 57.3 uA | schematic, `make recorded` (idle) at tt |
+| power delivered by the references and common-mode sources | 6.2 uW | 1.5 uW | extracted, signoff run (power) |
+| ota1 with its bias cell, in ota1_ac | 188.7 uA | 50.0 uA | extracted, signoff run (ota1_ac) |
+| ota2 with its bias cell, in ota2_ac | 49.2 uA | 16.1 uA | schematic, signoff run (ota2_ac) |
+| clock generator | 29.0 uA | 7.3 uA | schematic, `make recorded` (clkgen_timing) at tt |
+| bias bank | 14.9 uA | 3.8 uA | schematic, `make recorded` (bias_check) at tt |
 
-The iref current is drawn from the supply and counted in the supply current.
+The iref current is drawn from the supply and counted in the supply current. The ota1_ac and ota2_ac
+currents each include a bias cell, so they do not add up to the total.
 
 ## Recorded runs
 
-Switch on-resistance (`make recorded`, ron), in ohms, 10 uA through each closed switch:
+These runs are not rows of the sign-off. `make recorded` repeats them (benches/recorded.toml, schematic
+netlists of every block, ota1 included); the tables at every corner are in [crossings.md](crossings.md).
 
-| switch | use | level | tt | ss_cold |
-|---|---|---|---|---|
-| sw_boot | input sampler | 0.4 / 0.9 / 1.4 V | 87 / 92 / 96 | 84 / 91 / 97 |
-| sw_tg_lvt | Cs1 and Cs2 top plates on vcmi | 0.6 V | 340 | 403 |
-| sw_sum | Cs1 top plate to the summing node | 0.1 / 0.6 / 1.2 V | 45 / 68 / 383 | 42 / 79 / 425 |
-| sw_ref | Cs1 bottom plate to refn / refp | 0.4 / 1.4 V | 109 / 202 | 108 / 205 |
-| sw_tg_lvt | Cg, int2 and summer plates | 0.4 / 0.9 / 1.4 V | 275 / 578 / 742 | 276 / 2015 / 750 |
+Switch on-resistance (ron), in ohms, with 10 uA through each closed switch:
 
-Clock generator (`make recorded`, clkgen_timing), in ns:
+| switch | use | level | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| sw_boot | input sampler | 0.4 V | 87 | 128 | 84 | 95 | 64 |
+| sw_boot | input sampler | 1.4 V | 96 | 146 | 97 | 104 | 69 |
+| sw_tg_lvt | Cs1 and Cs2 top plates on vcmi | 0.6 V | 340 | 570 | 403 | 315 | 222 |
+| sw_sum | Cs1 top plate to the summing node | 0.1 V | 45 | 65 | 42 | 49 | 34 |
+| sw_sum | Cs1 top plate to the summing node | 1.2 V | 382 | 483 | 425 | 229 | 252 |
+| sw_ref | Cs1 bottom plate to refn | 0.4 V | 109 | 171 | 108 | 112 | 77 |
+| sw_ref | Cs1 bottom plate to refp | 1.4 V | 202 | 255 | 205 | 210 | 161 |
+| sw_tg_lvt | Cg, int2 and summer plates | 0.9 V | 578 | 1136 | 2015 | 407 | 305 |
 
-| quantity | tt | ff_cold | ss_cold |
+Clock generator (clkgen_timing), in ns:
+
+| quantity | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| strobe after ph1e falls | 0.16 | 0.18 | 0.30 | 0.11 | 0.13 |
+| ph1e falling to ph1 falling | 1.40 | 1.96 | 1.78 | 1.19 | 1.01 |
+| gap ph1 falling to ph2 rising | 4.62 | 6.64 | 5.75 | 3.93 | 3.36 |
+| gap ph2 falling to ph1 rising | 4.59 | 6.60 | 5.71 | 3.91 | 3.32 |
+| phc falling after ph2e rises | 1.59 | 2.31 | 1.87 | 1.38 | 1.15 |
+| supply current fast / slow (uA) | 29.0 / 7.3 | 30.8 / 7.8 | 30.3 / 7.6 | 34.5 / 13.4 | 27.4 / 6.8 |
+
+Comparator decision with a 1 mV input (cmp_decision): 0.90 ns at tt and 1.28 ns at ss_cold, against 5.8
+and 7.2 ns from the strobe to phase 2; dacsel turns the reference switches 0.57 ns (tt) after phase 2
+rises, with 0.52 ns between one side turning off and the other on.
+
+Bias (bias_check): unit currents 2.49 uA (set 1) and 1.25 to 1.29 uA (set 2) at tt, fast. The
+fast-to-slow ratio is 3.87 to 3.98 over the lines and corners run, so every bias scales 4:1 within 4 %.
+The bias bank draws 14.9 uA fast and 3.8 uA slow at tt.
+
+ota1 branch currents (ota1_branches, through the integrator-1 step, every corner and both modes). Each
+mirror carries this fraction of its unit count times its reference current:
+
+| mirror | units | fast | slow |
 |---|---|---|---|
-| strobe after ph1e falls | 0.16 | 0.13 | 0.30 |
-| ph1e falling to ph1 falling | 1.40 | 1.01 | 1.78 |
-| gap ph1 falling to ph2 rising | 4.62 | 3.36 | 5.75 |
-| gap ph2 falling to ph1 rising | 4.59 | 3.32 | 5.71 |
-| phc falling after ph2e rises | 1.59 | 1.15 | 1.87 |
-| supply current fast / slow (uA) | 29.0 / 7.3 | 27.4 / 6.8 | 30.3 / 7.6 |
+| tail | 16 | 0.962 to 0.999 | 0.972 to 1.006 |
+| fixed loads | 20 | 0.937 to 0.954 | 0.921 to 0.947 |
+| folding sinks | 8 | 0.919 to 0.947 | 0.892 to 0.937 |
+| recycling mirror | 4 of the diode | 0.907 to 0.947 | 0.866 to 0.933 |
 
-Comparator decision with a 1 mV input (`make recorded`, cmp_decision): 0.90 ns at tt and 1.28 ns at
-ss_cold, against 5.8 and 7.2 ns from the strobe to phase 2; dacsel turns the reference switches 0.57 ns
-(tt) after phase 2 rises, with 0.52 ns between one side turning off and the other on.
+The CMFB-controlled loads carry what the CMFB sets, 0.51 to 0.71 of their unit count. The folding branch
+carries at least 7.47 uA fast and 1.58 uA slow through the phase-2 kick, and the slew current is 48.1 to
+58.5 uA per side fast and 12.0 to 16.9 uA slow.
 
-Bias (`make recorded`, bias_check): unit currents 2.49 uA (set 1) and 1.25 to 1.29 uA (set 2) at tt,
-fast; the fast-to-slow ratio is 3.87 to 3.98 over the lines and corners run. The bias bank draws 14.9 uA
-fast and 3.8 uA slow at tt.
+Integrator 2 (int2_check): b2 = 0.332 at tt against 1/3.
 
-Integrator 2 (`make recorded`, int2_check): b2 = 0.332 at tt against 1/3.
+Slow-mode conversion (conv_slow, 1 MHz, vin = +0.5 V, tt): the 200-cycle mean is exactly the input, and
+dout changes 0.89 to 1.09 ns after clk falls.
+
+## Crossing corners
+
+Each block's shortest bench ran once at five crossings of the specification's ranges: ss at -40 C and
+1.7 V, ff at 125 C and 1.7 V, ss at 125 C and 1.9 V, and ff at -40 C, 1.9 V and ss at 125 C, 1.7 V with
+resistors and capacitors at the other extreme from the devices (`make crossings`, schematic netlists).
+Every row held at every crossing: conversion error 0 at vin = +0.5 V, integrator-1 settling at most 83.6
+ns fast and 273 ns slow, OTA1 gain at least 66.4 dB and phase margin at least 84.6 deg, OTA2 phase margin
+at least 88.1 deg, g from 178 to 249 ppm, summer weights within 0.71 %, dout at most 1.46 ns after clk
+falls. Three design figures read past their budgets there, each explained in crossings.md: the early
+phase led its main phase by 0.992 ns at ff, -40 C, 1.9 V with high passives (its edges still do not
+overlap), the input sampler read 152.9 ohm at 1.4 V at ss, 125 C, 1.7 V with low passives (0.31 ns on
+Cs1), and the ota1 slew current was 48.1 uA as at ss_cold. Mismatch samples, start-up, power and the
+extracted ota1 were not run at the crossings.
 
 ## Not yet characterised
 
-SNR and SNDR (from the model), the agreement of model and transistors, noise from .noise, overload and
-recovery, the RATE step with a clock change, and every figure of the drawn integrator-1 core. These are
-listed in signoff/pending.
+SNR and SNDR (from the model), the agreement of model and transistors, OTA1 noise from .noise, overload
+and recovery, and the RATE step with a clock change. These are listed in signoff/pending.

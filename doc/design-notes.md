@@ -221,6 +221,13 @@ rejections come from the truncation-error test, not from Newton failures (a hist
 within the cycle from the conv record). The remaining lever is fewer or slower digital edges in the clock
 generator, comparator latch and DAC select, which is a redesign of those leaves.
 
+One whole clean-clone `.ci/run` of commit fb38a26 took 14126.9 s user and 81.7 s sys, 236.8 CPU-minutes,
+in 31 min 40 s on 8 cores (`HOME=/tmp/emptyhome CI=true /usr/bin/time -v bash .ci/run` in a fresh clone).
+The first landing's conv deck (879edd3), run beside it on one core with `/usr/bin/time -v ngspice -b
+run.sp`, took 300.1 s for 224.4 cycles, 1.337 s a cycle, so the run scales to 236.8 x 3.7 / 1.337 = 655
+CPU-minutes on the machine of the budget, against 200. Timed from each run folder, the 30 conv runs take
+75 % of it, cmp_offset's 30 samples 7 %, ota1_step 5 %, int1_g 4 % and startup 4 %.
+
 **Power summed with signs.** The power bench added the signed average power of each bench source, so
 references that sink charge (refn, vcm, vcmi) lowered the total. Each source's average power is now added
 by its magnitude: 417.5 uW at tt, fast, against 414.8 uW signed (`signoff sim signoff/gendualmod.toml
