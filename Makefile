@@ -10,9 +10,9 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 RECORDED := signoff sim benches/recorded.toml
 
-.PHONY: all setup netlists layout png conv test unit signoff recorded crossings symbols datasheet-tables clean
+.PHONY: all setup netlists layout extracted decimator decimator-lint decimator-cases flow png conv test unit signoff recorded crossings symbols datasheet-tables clean
 
-all: setup netlists layout conv
+all: setup netlists layout extracted conv
 
 # python packages the measurement code and its tests import
 setup:
@@ -36,12 +36,17 @@ layout:
 	cd build/layout && $(MAGIC) ../../layout/ota1.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s build/layout/ota1.gds || { tail -20 build/layout/magic.log; echo "layout: no ota1.gds written"; exit 1; }
 
+# the drawn ota1 as the benches simulate it: Magic's extraction through signoff, parallel units merged
+extracted: netlists layout
+	signoff extract signoff/ota1.toml ota1
+	$(PYTHON) tools/merge_parallel.py build/extracted/ota1.spice ota1 build/extracted/ota1_merged.spice
+
 # picture of the drawn ota1 for the datasheet
 png: layout
 	$${PYTHON_EXE:-python3} tools/layout_png.py build/layout/ota1.gds doc/ota1_layout.png
 
 # modulator at typical: conversion at -0.5, 0 and +0.5 V
-conv: netlists
+conv: netlists extracted
 	signoff sim $(CONFIG) conv --corner tt --samples 0 --out build/conv
 	@cat build/conv/spec/table.md
 
@@ -84,12 +89,28 @@ build/symbols/%.sym: xschem/%.sch
 	awk -f $$(dirname $$(dirname $$(command -v xschem)))/share/xschem/make_sym.awk 150 build/symbols/$*.sch >/dev/null
 	rm build/symbols/$*.sch
 
+# sinc3 decimator: lint, synthesis read, then both Icarus benches over every case and the model's bitstream
+decimator-lint:
+	verilator --lint-only -Wall rtl/sinc3.sv
+	yosys -q -p "read_verilog -sv rtl/sinc3.sv; synth -top sinc3"
+
+decimator: decimator-lint build/model/bitstream.txt
+	$(PYTHON) rtl/tb/decimator_bench.py
+
+# decimator through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	bash flow/run.sh
+
+# the decimator's test inputs, written by their generator
+decimator-cases:
+	$(PYTHON) rtl/tb/decimator_cases.py tests/cases
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: setup netlists layout unit
+test: setup netlists layout extracted unit
 
-signoff: netlists
+signoff: netlists extracted
 	signoff run $(CONFIG)
 
 clean:

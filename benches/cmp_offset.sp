@@ -56,7 +56,8 @@ Cw_qb qb 0 15f
 * tighten reltol to 1e-5: the default resolves only about 1 mV at 0.9 V
 .options reltol=1e-5
 * run the ramp up and down
-.tran 0.5n 54.1u
+* cap steps at 5 ns: the solver refines each strobe itself, and against 0.5 ns the offset moves by 0.05 uV
+.tran 5n 54.1u
 .control
 * write the strobe, q and the input
 set wr_singlescale

@@ -85,7 +85,8 @@ Ccw_vbp2 vbp2 0 10f
 Ccw_vbn2 vbn2 0 10f
 
 * run six and a half cycles
-.tran 0.2n {6*per+hp+10n}
+* cap steps at 1 ns: reltol sets the accuracy, and against 0.2 ns g moves by 0.08 ppm at tt
+.tran 1n {6*per+hp+10n}
 
 * start the summing nodes, outputs and cmfb from .ic: they have no DC path
 .ic v(xdut.sump)=0.6 v(xdut.sumn)=0.6 v(x1p)=0.9 v(x1n)=0.9 v(xdut.xota.cmfb)=0.6

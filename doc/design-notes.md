@@ -228,6 +228,29 @@ run.sp`, took 300.1 s for 224.4 cycles, 1.337 s a cycle, so the run scales to 23
 CPU-minutes on the machine of the budget, against 200. Timed from each run folder, the 30 conv runs take
 75 % of it, cmp_offset's 30 samples 7 %, ota1_step 5 %, int1_g 4 % and startup 4 %.
 
+**Simulation cost, second round.** Two more attempts were run, each side by side with the deck it
+replaces, at tt, one core each, while other runs shared the machine:
+
+4. Parallel units of the drawn ota1 merged. Magic extracts each of ota1's 210 transistor units as its
+   own device, and ngspice evaluates each one. `make extracted` takes signoff's own extraction
+   (`signoff extract signoff/ota1.toml ota1`) and merges the units that share model, size, gate, bulk
+   and drain-source nets into one instance with m = N and mult = N (tools/merge_parallel.py; the kit's
+   models spread mismatch by 1/sqrt(w l mult)), which leaves 35. Every bench of the sign-off now
+   simulates that netlist (`extracted` in signoff/gendualmod.toml). On a 28-cycle copy of conv at tt,
+   vin = 0.5, CPU time fell from 55.8 s to 40.3 s (28 %) with the same 51.6k Newton iterations; x1 agrees
+   within 1.6 mV and dout within 0.1 uV at the sampling instants. ota1_ac at tt, fast, reads the same
+   gain and phase margin to the printed digits (68.8226 dB, 83.8871 deg). Kept.
+5. Shorter clock-generator delay chains. The 4-stage and 6-stage chains cut to 2 stages with longer
+   channels cut Newton iterations by 10 % and CPU time by 5 % on the same 28-cycle copy. Not kept: the
+   saving does not pay for a clock generator whose gaps would have to be timed again at every corner.
+
+The block benches were capped at a fixed print step that also capped the solver's step: 0.2 ns in
+ota1_step and int1_g (35,000 steps for a slow-mode cycle set), and 0.5 ns in cmp_offset's 54 us ramp.
+With 1 ns and 5 ns caps (reltol 1e-5 unchanged) ota1_step took 15.7 s against 41.8 s at tt, slow, with
+settling 241.67 against 241.69 ns (69.21 against 69.14 ns fast), int1_g 13.6 s against 35.7 s with g
+205.25 against 205.33 ppm, and cmp_offset 25.7 s against 43.0 s with the same offset within 0.05 uV
+(sample 1: 0.93815 mV). The caps are in the decks.
+
 **Power summed with signs.** The power bench added the signed average power of each bench source, so
 references that sink charge (refn, vcm, vcmi) lowered the total. Each source's average power is now added
 by its magnitude: 417.5 uW at tt, fast, against 414.8 uW signed (`signoff sim signoff/gendualmod.toml
@@ -327,6 +350,13 @@ from its own level source: the input sampler from 1 kohm with 10 pF at the pin, 
 with 200 pF. The summing-node switch is read at 0.1, 0.6 and 1.2 V, the ends of the phase-2 kick, and the
 Cg bottom-plate switch over the x2 range of 0.65 to 1.15 V. Ron is the voltage across the switch over the
 current, 190 ns after it closes, when the bootstrap has settled.
+
+## Logic
+
+**Reset test read 2787 unknown outputs.** The first reset test asked `$isunknown({dout, dvalid})`. In
+Icarus 13 that call stays 1 once the concatenation has held an x, even after both values are known again
+(a minimal case reproduced it). The test now checks each signal with `^signal === 1'bx`, and it still
+finds the faults it must: a comb register or dvalid left out of the reset gives 256 and 7 unknown edges.
 
 ## Budgets moved
 
