@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 RECORDED := signoff sim benches/recorded.toml
 
-.PHONY: all setup netlists layout extracted decimator decimator-lint decimator-cases flow png conv test unit signoff recorded crossings symbols datasheet-tables clean
+.PHONY: all setup netlists layout extracted model-records model-plots plot-setup decimator decimator-lint decimator-cases flow png conv test unit signoff recorded crossings symbols datasheet-tables clean
 
 all: setup netlists layout extracted conv
 
@@ -89,6 +89,20 @@ build/symbols/%.sym: xschem/%.sch
 	awk -f $$(dirname $$(dirname $$(command -v xschem)))/share/xschem/make_sym.awk 150 build/symbols/$*.sch >/dev/null
 	rm build/symbols/$*.sch
 
+# the model's long records (doc/model-records.md), its bitstream for the decimator, and its plots
+model-records: netlists extracted
+	$(PYTHON) model/records.py records --config $(CONFIG) --out build/model/records --page doc/model-records.md
+
+build/model/bitstream.txt: netlists extracted
+	$(PYTHON) model/records.py bitstream --config $(CONFIG) --out build/model/bitstream-run --bitstream build/model/bitstream.txt
+
+model-plots: plot-setup
+	$(PYTHON) tools/plot_model.py --records build/model/records --out doc
+
+# matplotlib, which only the plot scripts import
+plot-setup:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+
 # sinc3 decimator: lint, synthesis read, then both Icarus benches over every case and the model's bitstream
 decimator-lint:
 	verilator --lint-only -Wall rtl/sinc3.sv
@@ -108,7 +122,7 @@ decimator-cases:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: setup netlists layout extracted unit
+test: setup netlists layout extracted build/model/bitstream.txt unit
 
 signoff: netlists extracted
 	signoff run $(CONFIG)

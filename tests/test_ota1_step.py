@@ -328,3 +328,96 @@ def test_missing_vector_fails(tmp_path):
                         [time, 0.9 + diff / 2, 0.9 - diff / 2, np.where(time > EDGE, VDD, 0.0)])
     with pytest.raises(wave.MeasureError, match="fold"):
         ota1_step.measure(wave.read(path))
+
+
+def slew_waves(tau=5e-9, slew=40e6, kick=0.6, start=0.25, final=-0.125):
+    """x1 kicks by kick against the step 0.5 ns after ph2 rises at EDGE, slews at slew (V/s) until it is
+    within slew * tau of final, then settles with tau; the summing nodes differ by 0.5 V while it slews."""
+    waves = node_waves(start=start, final=final)
+    time = waves["time"]
+    step = final - start
+    direction = np.sign(step)
+    behind = abs(step) + kick
+    kicked = EDGE + 0.5e-9
+    slewing_end = kicked + (behind - slew * tau) / slew
+    error = np.where(time < slewing_end, behind - slew * (time - kicked),
+                     slew * tau * np.exp(-(time - slewing_end) / tau))
+    diff = np.where(time >= kicked, final - direction * error, start)
+    steered = (time >= kicked) & (time < slewing_end)
+    waves["v(x1p)"] = 0.9 + diff / 2
+    waves["v(x1n)"] = 0.9 - diff / 2
+    waves["v(xdut.sump)"] = np.where(steered, 0.35, 0.6)
+    waves["v(xdut.sumn)"] = np.where(steered, 0.85, 0.6)
+    return waves
+
+
+def test_settling_terms_known(tmp_path):
+    print("kick, slew rate and time constant of a slew-then-settle step read back")
+    waves = wave.read(write_waves(tmp_path / "s.dat", slew_waves(tau=5e-9, slew=40e6, kick=0.6)))
+    figures = ota1_step.measure(waves)
+    assert figures["tau_ns"] == pytest.approx(5.0, rel=0.02)
+    assert figures["slew_v_per_us"] == pytest.approx(40.0, rel=0.02)
+    assert figures["kick_ratio"] == pytest.approx(0.6 / 0.375, rel=0.02)
+
+
+def test_settling_terms_factor_of_two(tmp_path):
+    print("twice the time constant and half the slew rate read as such")
+    waves = wave.read(write_waves(tmp_path / "s.dat", slew_waves(tau=10e-9, slew=20e6, kick=0.3)))
+    figures = ota1_step.measure(waves)
+    assert figures["tau_ns"] == pytest.approx(10.0, rel=0.02)
+    assert figures["slew_v_per_us"] == pytest.approx(20.0, rel=0.02)
+    assert figures["kick_ratio"] == pytest.approx(0.3 / 0.375, rel=0.02)
+
+
+def test_settling_terms_of_a_step_the_other_way(tmp_path):
+    print("a rising step gives the same terms: the kick is measured against the step's own direction")
+    waves = slew_waves(tau=5e-9, slew=40e6, kick=0.6, start=-0.25, final=0.125)
+    figures = ota1_step.settling_terms(wave.read(write_waves(tmp_path / "s.dat", waves)), EDGE, STOP)
+    assert figures["tau_ns"] == pytest.approx(5.0, rel=0.02)
+    assert figures["slew_v_per_us"] == pytest.approx(40.0, rel=0.02)
+    assert figures["kick_ratio"] == pytest.approx(1.6, rel=0.02)
+
+
+def test_kick_towards_the_final_value_is_no_kick(tmp_path):
+    print("a jump towards the final value is not read as a kick")
+    waves = slew_waves(kick=0.6)
+    diff = waves["v(x1p)"] - waves["v(x1n)"]
+    # mirror the kick: jump 0.2 V towards final and slew from there
+    time = waves["time"]
+    diff = np.where((time >= EDGE + 0.5e-9) & (diff > 0.05), 0.05, diff)
+    waves["v(x1p)"], waves["v(x1n)"] = 0.9 + diff / 2, 0.9 - diff / 2
+    figures = ota1_step.settling_terms(wave.read(write_waves(tmp_path / "s.dat", waves)), EDGE, STOP)
+    assert figures["kick_ratio"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_ringing_in_the_fitting_band_fails(tmp_path):
+    print("an approach that rings through the final value gives no time constant")
+    waves = node_waves(tau=5e-9)
+    time = waves["time"]
+    diff = waves["v(x1p)"] - waves["v(x1n)"]
+    after = time >= EDGE
+    diff = np.where(after, -0.125 + 0.375 * np.exp(-(time - EDGE) / 5e-9) * np.cos(2 * np.pi * (time - EDGE) / 8e-9), diff)
+    waves["v(x1p)"], waves["v(x1n)"] = 0.9 + diff / 2, 0.9 - diff / 2
+    with pytest.raises(wave.MeasureError, match="rings"):
+        ota1_step.settling_terms(wave.read(write_waves(tmp_path / "s.dat", waves)), EDGE, STOP)
+
+
+def test_no_slewing_fails(tmp_path):
+    print("summing nodes that never part give no slew rate")
+    waves = slew_waves()
+    waves["v(xdut.sump)"] = np.full_like(waves["time"], 0.6)
+    waves["v(xdut.sumn)"] = np.full_like(waves["time"], 0.6)
+    with pytest.raises(wave.MeasureError, match="slew"):
+        ota1_step.settling_terms(wave.read(write_waves(tmp_path / "s.dat", waves)), EDGE, STOP)
+
+
+def test_coarse_record_fails(tmp_path):
+    print("a record with too few samples in the fitting band gives no time constant")
+    waves = slew_waves()
+    keep = np.zeros(waves["time"].size, dtype=bool)
+    keep[::200] = True
+    keep[waves["time"] < EDGE + 20e-9] = True
+    keep[-100:] = True
+    thinned = {name: values[keep] for name, values in waves.items()}
+    with pytest.raises(wave.MeasureError, match="fitting band"):
+        ota1_step.settling_terms(wave.read(write_waves(tmp_path / "s.dat", thinned)), EDGE, STOP)

@@ -1,5 +1,9 @@
 """ota1_step: settling, step, folding-branch and slew figures of the integrator-1 step.
 
+The settling terms of the real-number model come from the node record too: the kick of x1 against
+the step at the start of phase 2 (kick_ratio), its slew rate (slew_v_per_us) and the linear time
+constant of its last approach (tau_ns).
+
 With --branches it reads ota1_branches.dat, which must also hold the drain current of every ota1 unit
 (the schematic's device names), and prints every branch current as well.
 """
@@ -17,6 +21,9 @@ SLEW_INPUT = 0.2
 INTENDED_STEP = -0.375
 STEP_TOLERANCE = 0.05
 QUIET_BEFORE = (5e-9, 1e-9)
+# band of the error, against the step, where the approach is fitted as one exponential
+TAU_BAND = (1e-2, 3e-4)
+TAU_POINTS = 5
 
 # ota1's branches in the schematic: name, device name without its side and number, units a side
 SIDED = [
@@ -93,6 +100,54 @@ def step_figures(waves, start):
             f"{STEP_TOLERANCE:.0%} of the intended {INTENDED_STEP} V: no settling figure")
     figures["settle_ns"] = wave.settle_time(time, diff, start, TOLERANCE, FINAL_WINDOW) * 1e9
     return figures
+
+
+def settling_terms(waves, start, stop):
+    """Kick, slew rate and linear time constant of x1 in phase 2.
+
+    The kick is how far x1 first moves against the step, over the step. The slew rate is the median
+    of |dx1/dt| from the kick's extreme while the summing nodes differ by more than SLEW_INPUT. The
+    time constant is fitted to log|x1 - final| where the error lies inside TAU_BAND of the step.
+    """
+    time = wave.column(waves, "time")
+    diff = wave.column(waves, "v(x1p)") - wave.column(waves, "v(x1n)")
+    final = float(np.mean(diff[time >= time[-1] - FINAL_WINDOW]))
+    initial = float(np.interp(start, time, diff))
+    step = final - initial
+    if step == 0:
+        raise wave.MeasureError("no step to settle")
+    during = np.nonzero((time >= start) & (time <= stop))[0]
+    if during.size < 3:
+        raise wave.MeasureError("no samples in phase 2")
+
+    # kick: distance from the final value on the initial side, beyond the step
+    behind = -np.sign(step) * (diff[during] - final)
+    peak = during[int(np.argmax(behind))]
+    kick = max(float(np.max(behind)) - abs(step), 0.0)
+
+    # slew: median rate after the kick's extreme while the input pair is steered
+    sums = wave.column(waves, "v(xdut.sump)") - wave.column(waves, "v(xdut.sumn)")
+    rate = np.gradient(diff, time)
+    slewing = during[(during > peak) & (np.abs(sums[during]) > SLEW_INPUT)]
+    if slewing.size < 3:
+        raise wave.MeasureError("x1 does not slew after the phase-2 kick")
+    slew = float(np.median(np.abs(rate[slewing])))
+
+    # time constant: fit the error inside the band, after the last sample above its top
+    error = np.abs(diff - final)
+    high, low = (bound * abs(step) for bound in TAU_BAND)
+    above = during[error[during] > high]
+    if above.size == 0:
+        raise wave.MeasureError("the error never exceeds the top of the fitting band")
+    fit = during[(during > above[-1]) & (error[during] >= low)]
+    if fit.size < TAU_POINTS:
+        raise wave.MeasureError(f"{fit.size} samples in the fitting band, need {TAU_POINTS}")
+    if np.any(np.sign(diff[fit] - final) != np.sign(diff[fit[0]] - final)):
+        raise wave.MeasureError("x1 rings through its final value in the fitting band")
+    slope = np.polyfit(time[fit], np.log(error[fit]), 1)[0]
+    if not slope < 0:
+        raise wave.MeasureError("the error does not decay in the fitting band")
+    return {"kick_ratio": kick / abs(step), "slew_v_per_us": slew * 1e-6, "tau_ns": float(-1e9 / slope)}
 
 
 def fold_rise(waves, start, stop):
@@ -181,6 +236,7 @@ def measure(waves, branches=False):
     figures = step_figures(waves, start)
     figures["fold_vds_min_mv"] = cascode_vds(waves, start, stop)
     figures["fold_rise_mv"] = fold_rise(waves, start, stop)
+    figures.update(settling_terms(waves, start, stop))
     figures.update(summing_range(waves))
     if branches:
         figures.update(branch_figures(waves, start, stop))

@@ -1,0 +1,49 @@
+gendualmod agreement run: -6 dBFS cosine at fs/50 from zero state, 200 cycles
+* include the modulator and the bench sources
+.include ../spice/gendualmod.spice
+.include sources.inc
+
+* run fast mode, 250 ns
+.param rate = 1
+.param period = {1u - 0.75u*rate}
+.param ftone = {1 / (50*period)}
+
+* drive u = 0.5 cos(2 pi ftone (t - tramp)) differentially through 1 kohm, 10 pF at the pin
+* the common mode ramps with the supply; the tone's phase puts its peak at the first sampling instant
+vinp_cm vinp_cm 0 pwl(0 0 {tramp} 0.9)
+vinp_ac vinp_s vinp_cm sin(0 0.25 {ftone} 0 0 {90 - 360*ftone*tramp})
+rinp vinp_s vinp 1k
+Cinp vinp 0 10p
+vinn_cm vinn_cm 0 pwl(0 0 {tramp} 0.9)
+vinn_ac vinn_s vinn_cm sin(0 -0.25 {ftone} 0 0 {90 - 360*ftone*tramp})
+rinn vinn_s vinn 1k
+Cinn vinn 0 10p
+
+* hold clk high (phase 1) through the supply ramp, so that nothing integrates before the first
+* sampling instant: the first clk edge is a fall at tramp, and x1 starts from zero there
+vclk_hold clk_r 0 pwl(0 0 {tramp} {vdd})
+vclk clk_s clk_r pulse(0 {-vdd} {tramp} 1n 1n {period/2 - 1n} {period})
+rclk clk_s clk 50
+vrate rate_s 0 pwl(0 0 {tramp} {rate*vdd})
+rrate rate_s rate 1k
+
+* run the whole modulator
+xdut vinp vinn refp refn vcm vcmi clk rate iref dout vdd 0 gendualmod
+
+* run 200 cycles and a little, every node from 0 V
+.tran 5n {tramp + 200.8*period} uic
+
+* use Gear integration and device bypass, as in conv
+.option klu method=gear bypass=1
+* save only the vectors the measures read
+.save v(xdut.ph1e) v(dout) v(xdut.x1p) v(xdut.x1n) v(vinp) v(vinn)
+.control
+* write ph1e, dout, x1 and the input
+set wr_singlescale
+set wr_vecnames
+run
+let x1d = v(xdut.x1p) - v(xdut.x1n)
+let ud = v(vinp) - v(vinn)
+wrdata agree.dat v(xdut.ph1e) v(dout) x1d ud
+.endc
+.end

@@ -1,0 +1,102 @@
+# Real-number model
+
+model/gendualmod_model.sv is the loop of the architecture in volts at the circuit's nodes, one clock
+cycle a step, with each non-ideality a named term whose value comes from a block run at the same
+corner and mode. The `model` command bench (model/bench.py) simulates the blocks, writes the terms
+into its run folder as model.params, runs the model in Icarus for 2000 + 2^18 cycles at -6 dBFS with
+a fixed seed, runs it again with g = 0, and prints `snr_db`, `sndr_db`, `snr_g0_db` and every figure
+behind them. model/measure.py measures the bits.
+
+## Equations
+
+x1 and x2 are the differential integrator outputs sampled at the falling edge of ph1e, so
+x1 = b1 x1_loop and x2 = b1 b2 x2_loop of the normalised loop, and full scale is +-1 V.
+
+    v[n]    = sign(g_u u[n] + g_x1 x1[n] + g_x2 x2[n] - v_os)
+    d[n]    = gain1 (b1 (u[n] + e1[n] - v[n]) - (g / b2) x2[n])
+    x1[n+1] = clip(pole1 x1[n] + d[n] - loss(d[n]), swing1)
+    x2[n+1] = clip(pole2 x2[n] + gain2 b2 (x1[n] + e2[n]), swing2)
+
+The settling loss follows the output of integrator 1 through phase 2. It must cover the step plus
+the kick that phase 2's start gives it the other way, |d| (1 + kick). It slews at `slew` until it is
+within slew tau of its final value, then settles with tau, for t_int. Cs1 leaves with the charge of
+the residual r on the summing node, so x1 loses loss = b1 beta1 r.
+
+A finite OTA gain A (a = 1/A) makes each integrator lossy. Charge conservation at the summing node
+gives pole = (1 + a / beta_hold) / (1 + a / beta) and gain = 1 / (1 + a / beta), where beta is the
+feedback factor in the integration phase and 1 / beta_hold = 1 / beta - (Cs + Cg) / Ci. The leak
+1 - pole is about (Cs / Ci) / A, as in the MOD2 example-design lecture.
+
+## Terms and where they come from
+
+| term | meaning | source |
+|---|---|---|
+| b1, b2 | Cs1 / Ci1 = 1/4, Cs2 / Ci2 = 1/3 | capacitors as drawn (spice/int1.spice, int2.spice) |
+| g | resonator coefficient | `int1_g` deck, g_ppm |
+| g_u, g_x1, g_x2 | gains from u, x1 and x2 to the comparator input | `summer` deck: w_u, w_x1, w_x2 times gain_total, steps capped at 1 ns with reltol 1e-4 |
+| v_os | comparator offset at the summer output | `cmp_offset` deck, nominal sample, on a +-2 mV ramp at 0.2 mV a strobe |
+| pole1, gain1 | leak and gain error of integrator 1 | `ota1_ac` deck, integration phase only: OTA gain at 100 Hz and beta1 = -v(fb) / v(out) |
+| pole2, gain2 | the same for integrator 2 | `ota2_ac` deck, integration phase only |
+| tau, slew, kick | linear time constant, slew rate and kick of x1 | `ota1_step` deck: tau_ns, slew_v_per_us, kick_ratio |
+| t_int | settling time in phase 2 | half the clock period less two 4 ns gaps |
+| beta1 | feedback factor of integrator 1 | `ota1_ac` deck |
+| swing1, swing2 | differential clipping level | hand estimate: 0.35 V inside either rail on each side, 1.1 V at 1.8 V; not simulated |
+| sigma_kt1 | kT/C of Cs1, 2 pF a side, two phases, two sides: 4 kT / Cs1 | the corner's temperature |
+| sigma_ota_band | OTA1 input noise in band, 1/f included: estimate from .noise | `ota1_noise` deck: noise_band_uv over 4 fs / 2^18 to fs / 256, as a white sequence of variance noise_band^2 OSR |
+| sigma_ota_wide | OTA1 white noise sampled at the end of phase 2: estimate from .noise | density at the loop's unity-gain frequency f_u (`ota1_noise`, `ota1_ac`), variance density^2 (pi/2 f_u - fs/2); the subtracted part is its share inside sigma_ota_band |
+| sigma_kt2 | kT/C of Cs2, 0.5 pF a side, at int2's input | the corner's temperature |
+
+ngspice has no periodic noise analysis and its devices make no noise in a transient, so both OTA
+noise terms are estimates from .noise on ota1 in an ideal-capacitor copy of int1's integration-phase
+network (benches/ota1_noise.sp), on the ota1_ac operating point: summing nodes tied to vcmi through
+1 GH and the CMFB node held by a servo. Ideal capacitors make no noise, so the deck reads the OTA's
+and its bias cell's noise alone, and the switches' noise is the kT/C terms. In an integrator without
+correlated double sampling, noise at the OTA input reaches x1 as input noise does, through Cs1, so
+both terms add to u.
+
+The bench refuses an AC operating point whose output common mode lies more than 0.1 V from vcm or
+whose OTA gain is under 40 dB, and a `cmp_offset` ramp that the offset lies outside.
+
+## Results
+
+`signoff sim CONFIG model --corner C --at rate=R --samples 0`, where CONFIG is signoff/gendualmod.toml
+with the `model` bench added, gives at -6 dBFS (doc/model-records.md has every corner):
+
+| corner, mode | SNR (dB) | SNR, g = 0 (dB) | OTA1 1/f and white in band (uV rms) | OTA1 sampled white (uV) | kT/C of Cs1 (uV) |
+|---|---|---|---|---|---|
+| tt, fast | 79.4 | 78.7 | 30.7 | 14.0 | 8.0 |
+| tt, slow | 79.6 | 78.9 | 30.3 | 13.7 | 8.0 |
+| ss_hot, fast | 78.2 | 77.6 | 35.9 | 15.9 | 9.3 |
+| ss_hot, slow | 78.7 | 77.8 | 33.7 | 15.3 | 9.3 |
+
+Every corner and mode misses the 84 dB row, by 3.2 to 5.8 dB. OTA1's noise in band is the cause:
+30 to 36 uV rms, 0.9 to 1.3e-9 V^2, against the plan's budget of 3e-11 V^2 for its 1/f part. At
+100 Hz its input-referred density is 1.5 uV/sqrt(Hz) and its white floor 24.5 nV/sqrt(Hz) (tt, fast);
+.noise puts 99.5 % of the output noise at 1 kHz in ota1's 1/f terms, most of it in the recycling
+mirror (MD and its MM copies, lvt W 3 L 0.5), the folding sinks MF (W 1 L 1) and the input units. With
+quantisation (87.9 dB ideal), kT/C and the sampled white noise alone the model would give about 84.3
+dB at tt, fast, so the white floor also needs to come down for margin. g gains 0.4 to 1.2 dB at every
+corner. The comparator offset at +-3 sigma (9.03 mV) moves the SNR by 0.4 dB or less.
+
+![spectrum](model_spectrum.png)
+
+![SNR against level](model_snr_levels.png)
+
+## Running it
+
+    python3 model/model.py PARAMS [--noise 0] [--cycles N] [--cosine A P | --input FILE] [--bits F] [--trace F]
+
+PARAMS is the model.params of a bench run. For the agreement run, `--noise 0 --cycles 200
+--cosine 0.5 50 --trace x1.txt` runs from zero state and writes, one line a cycle, n, u, x1 and x2
+(volts differential, sampled at the end of phase 1) and v; `--input FILE` takes u[n] from a file of
+one value a line instead. From Python, `model.run(terms, cycles, noise=False, input_path=...,
+trace=...)` does the same. `python3 model/records.py records` writes doc/model-records.md, `python3
+model/records.py bitstream` the bits at tt, fast mode, -6 dBFS to build/model/bitstream.txt, and
+`python3 tools/plot_model.py` the two plots above from the records run.
+
+## Cost
+
+One bench run at a corner and mode takes 35 to 51 s of CPU here: ota1_step 7 to 14 s, int1_g 6 to 13
+s, summer 8 to 11 s, cmp_offset 4 to 5 s, the AC and noise decks 2 to 3 s together, and the two model
+runs in Icarus 7 to 9 s. The ten runs of a sign-off take about 7.5 CPU-minutes. The records take
+about 11 CPU-minutes.
