@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 RECORDED := signoff sim benches/recorded.toml
 
-.PHONY: all setup netlists layout extracted model-records model-plots plot-setup decimator decimator-lint decimator-cases flow png conv test unit signoff recorded crossings symbols datasheet-tables clean
+.PHONY: all setup netlists layout extracted model-records model-plots plot-setup fault-summer-model overload rate_step decimator decimator-lint decimator-cases flow png conv test unit signoff recorded crossings symbols datasheet-tables clean
 
 all: setup netlists layout extracted conv
 
@@ -65,6 +65,14 @@ recorded: netlists
 	$(RECORDED) idle --corner tt --at rate=0,1 --out build/recorded/idle
 	$(RECORDED) conv_slow --corner tt --at rate=0 --at vin=0.5 --out build/recorded/conv_slow
 
+# overload recovery at typical: -6 dBFS tone, 1.2 times full scale for 50 cycles, the tone again
+overload: netlists
+	$(RECORDED) overload --corner tt --out build/recorded/overload
+
+# rate step at typical: fast to slow and back, with the clock and the rate pin from the generated include
+rate_step: netlists
+	$(RECORDED) rate_step --corner tt --out build/recorded/rate_step
+
 # each block's shortest bench once at the crossing corners, outside CI; conv at vin = 0.5 V only
 CROSSINGS := signoff sim benches/crossings.toml
 CROSSING_CORNERS := x_ss_cold_1v7,x_ff_hot_1v7,x_ss_hot_1v9,x_ff_rchigh,x_ss_rclow
@@ -98,6 +106,18 @@ build/model/bitstream.txt: netlists extracted
 
 model-plots: plot-setup
 	$(PYTHON) tools/plot_model.py --records build/model/records --out doc
+
+# the summer's x2 capacitor at half size, planted in a copy: the model bench at tt, fast, whose
+# figures move with the summer bench's weights, and the summer bench; both miss rows, which a leading
+# dash lets make record (a recorded run: the snr row fails without the fault)
+FAULT_COPY := build/fault_summer_x2
+fault-summer-model: netlists extracted
+	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)/build
+	git ls-files -z | xargs -0 cp --parents -t $(FAULT_COPY)
+	cp -r build/xschem build/extracted build/layout $(FAULT_COPY)/build/
+	cd $(FAULT_COPY) && patch -p1 --batch < ../../tests/faults/summer_x2_half.patch
+	-cd $(FAULT_COPY) && signoff sim signoff/gendualmod.toml model --corner tt --samples 0 --at rate=1 --out build/run
+	-cd $(FAULT_COPY) && signoff sim signoff/gendualmod.toml summer --corner tt --samples 0 --out build/summer
 
 # matplotlib, which only the plot scripts import
 plot-setup:
