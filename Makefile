@@ -142,7 +142,7 @@ decimator-cases:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: setup netlists layout extracted build/model/bitstream.txt unit
+test: setup netlists layout extracted decimator-lint build/model/bitstream.txt unit
 
 signoff: netlists extracted
 	signoff run $(CONFIG)

@@ -351,6 +351,81 @@ with 200 pF. The summing-node switch is read at 0.1, 0.6 and 1.2 V, the ends of 
 Cg bottom-plate switch over the x2 range of 0.65 to 1.15 V. Ron is the voltage across the switch over the
 current, 190 ns after it closes, when the bootstrap has settled.
 
+## Model
+
+**SNR row missed by 3.2 to 5.8 dB.** The model bench reads 78.2 to 80.8 dB at -6 dBFS against the 84 dB
+row at every corner and mode. OTA1's input-referred noise in band is 30 to 36 uV rms, 99 % of it 1/f
+(an estimate from .noise, as every OTA noise figure here). A copy of ota1_noise that prints each
+generator's share (schematic, tt, fast) puts 57 % of it in the recycling diode MD, 17 % in its copies
+MM, 15 % in the folding sinks MF and 9 % in the input units MA. Three attempts were run on scratch copies,
+each beside the unmodified schematic or deck through the same scratch configuration (`signoff sim CONFIG
+BENCH --corner tt,ss_hot --at rate=1 --samples 0`, and `model/model.py PARAMS --set ...` with
+model/measure.py on a bench run's model.params):
+
+1. Larger devices. MD, MM and MF scaled in W and L by 4 (area x16), with their vbn1 reference scaled too
+   (scaling MF alone made it carry 1.70 times its share), cut the in-band noise to 14.0 uV at tt and 15.4
+   uV at ss_hot. The model gives 82.3 and 81.6 dB. The mirror pole moves down near the unity-gain
+   frequency: the phase margin falls from 86 to 60 degrees (54 in the hold phase), x1 overshoots by 11 %,
+   and settling grows from 70 to 82 ns at tt and from 86 to 96 ns at ss_hot. A factor of 2 gives 81.7 and
+   80.6 dB at 80 degrees. Scaling the input units by 4 as well gives 82.8 dB, but 55 degrees and 111 ns
+   at ss_hot.
+2. OTA1 without 1/f noise, the best that chopping or correlated double sampling could give. With the
+   white floor's in-band share alone (2.2 to 3.9 uV) the model gives 84.5 dB at tt and 83.1 to 83.6 dB at
+   ss_hot and ff_hot in both modes. A 1/f cure alone does not meet the row at the hot corners, where the
+   quantisation noise, kT/C of Cs1 (9.3 uV) and OTA1's sampled white noise (15 to 17.5 uV) remain. MD and
+   MM give 64 % of that white floor (3 to 30 MHz), and larger devices do not lower it.
+3. Attempt 2 with Cs1 and Ci1 doubled to 4 and 16 pF (Cg doubled too, so b1 and g stay). kT/C of Cs1
+   falls by sqrt(2); the sampled white noise follows the measured loop unity-gain frequency, which falls
+   only to 0.69 of its value because OTA1's own load does not scale. The model gives 84.8 to 86.8 dB at
+   every corner and mode, 84.9 dB at ff_hot, fast (84.7 to 84.9 over five seeds). On transistors the slew
+   rate falls from 32-36 to 21-27 V/us: integrator 1 settles in 112 ns at tt, fast, and not within phase
+   2 at ss_hot, fast (0.6 % off at 100 ns); slow mode needs 420 to 469 ns against 400, and the larger
+   kick leaves the n cascode 12 to 44 mV of drain voltage against the 75 mV row.
+
+The best figure is 84.9 dB at the worst corner, in the model only, with changes that fail three
+transistor rows. Meeting the row takes a 1/f cure in OTA1 (chopping or correlated double sampling)
+together with lower sampled white noise and kT/C: the doubled capacitors, or a recycling mirror that
+adds less white noise, with about twice OTA1's slew current to settle in 100 ns at ss_hot (some 300 uW
+more, an estimate that was not simulated). That is a redesign of the drawn OTA1 and of integrator 1, so
+the row stays unmet in signoff/pending with its best figure. The scratch copies were not committed.
+
+**Agreement run read 15.8 % and then 69.7 %.** The first agree deck started the clock with a rising
+edge after the supply ramp, so phase 2 was on through the ramp and integrator 1 integrated a full
+reference step before the first sampling instant: x1 read -0.30 V there against the model's zero. The
+deck now holds clk high (phase 1) through the ramp, and the first clk edge is the first sampling instant,
+where x1 reads 5 mV. The run then read 670 mV of x1 peak against the model's 395 mV. Driving the model's
+integrator 1 with the transistors' own bits and input reproduced the transistors' x1 within 18 mV rms a
+step after the first cycle, and the summer's weights fitted from the loop's own samples were the summer
+bench's (0.0468 : 0.374 : 0.562), so the loop was the same. The comparator was not: in 5 of 200 cycles it
+decided against inputs of 47 to 65 mV. A record of the comparator's inner nodes showed the solver taking
+one 0.5 ns step across the strobe in those cycles (11 time points in the 1.5 ns around the strobe against
+31 in a cycle that decided right), with device bypass on or off. The internal nodes hold a few fF, so
+their charge lies under the truncation test's charge floor. With reltol 1e-4 (2.3 times the time points)
+or chgtol 1e-16 (2.8 times) no decision in the first 41 cycles went against an input over 5 mV; the agree
+deck runs at reltol 1e-4. The conv, startup and power decks keep the default, where such wrong decisions
+are a quantiser error that the loop shapes: their conversion rows pass, but their bitstreams can differ
+from the circuit's in a few cycles.
+
+**Agreement row missed at three corners.** With the start in phase 1 and reltol 1e-4, the agree bench
+reads 1.9 % at tt and 1.5 % at ss_cold, but 12.4 % at ss_hot, 15.4 % at ff_cold and 18.4 % at ff_hot
+(`signoff sim signoff/gendualmod.toml agree --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0`):
+the transistors' x1 peaks at 400 to 456 mV, the model's at 369 to 395 mV. The two bit sequences part
+within a few cycles, as a one-bit loop's do from any small difference, so the row compares the peaks of
+two different sequences. The model's own 200-cycle peak, on the transistors' sampled input at tt, reads
+374 to 423 mV when that input moves by 0.1 to 2 mV, and 353 to 436 mV when its first six samples carry a
+start-up disturbance (0.5 V rms, twelve seeds): the statistic spreads by about as much as the row allows.
+Three attempts are recorded above: the start in phase 1 (15.8 to 69.7 % at tt, the second from the
+wrong decisions), reltol 1e-4 for the comparator's decisions (1.9 % at tt), and the open-loop check that
+the model's integrator 1, summer and integrator 2 match the transistors step by step. The transistors'
+peak lies above the model's at all five corners, by 1.5 to 18.4 %, which may also hold a systematic part
+that these runs do not separate. The row stays open with its best figure, 1.5 %.
+
+**The planted summer fault moves the model's SNR but cannot fail its row.** With the summer's x2
+capacitor at half size (tests/faults/summer_x2_half.patch, `make fault-summer-model`), the model at tt,
+fast, takes the x2 weight 0.400 from the summer bench against 0.571 and reads 78.8 dB against 79.4 dB; the
+summer_weights row catches it. Since the snr row fails without the fault, no fault can be shown to fail
+it, and the circuit-model fault stands in signoff/pending.
+
 ## Logic
 
 **Reset test read 2787 unknown outputs.** The first reset test asked `$isunknown({dout, dvalid})`. In
