@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 RECORDED := signoff sim benches/recorded.toml
 
-.PHONY: all setup netlists layout extracted model-records model-plots plot-setup fault-summer-model overload rate_step decimator decimator-lint decimator-cases flow png conv test unit signoff recorded crossings symbols datasheet-tables clean
+.PHONY: all setup netlists layout extracted model-records model-plots plot-setup datasheet-plots fault-summer-model overload rate_step decimator decimator-lint decimator-cases flow png conv test unit signoff recorded crossings symbols datasheet-tables clean
 
 all: setup netlists layout extracted conv
 
@@ -53,6 +53,12 @@ conv: netlists extracted
 # per-corner tables of the datasheet, from the last whole sign-off run
 datasheet-tables:
 	$(PYTHON) tools/datasheet_tables.py build/signoff/gendualmod/spec/values.csv "signoff run signoff/gendualmod.toml" signoff/gendualmod.toml > doc/datasheet-figures.md
+
+# the datasheet's loop-gain and agreement plots, from the last whole sign-off run
+SIGNOFF_RUNS := build/signoff/gendualmod/spec
+datasheet-plots: plot-setup
+	$(PYTHON) tools/plot_loop.py doc/ota1_loop.png "signoff run, ota1_ac at tt, extracted ota1" "fast=$(SIGNOFF_RUNS)/ota1_ac/tt_rate_1" "slow=$(SIGNOFF_RUNS)/ota1_ac/tt_rate_0"
+	$(PYTHON) tools/plot_agree.py doc/agree_x1.png "signoff run, agree at tt" $(SIGNOFF_RUNS)/agree/tt
 
 # runs beyond the rows, whose figures the datasheet quotes
 recorded: netlists

@@ -41,8 +41,8 @@ First review
      - binding row missed
      - Resonator g = 2e-4 (Cg of about 5 fF from x2 into int1) puts the NTF zeros at the in-band
        optimum; input feed-forward unchanged.
-     - ``model`` bench (SNR and the g = 0 figure, not built yet); row resonator_g on transistor int1.
-     - resonator_g met at every corner and mode; resonator_g_mismatch holds g to 200.1 to 202.5 ppm over 5 samples at tt on the extracted ota1 (signoff run). The SNR comes with the real-number model, not built yet (``signoff/pending``).
+     - ``model`` bench (SNR and the g = 0 figure); row resonator_g on transistor int1.
+     - resonator_g met at every corner and mode, and over 5 mismatch samples (198.3 to 203.5 ppm). The model bench reads 78.2 to 80.8 dB against 84 (79.4 dB at tt, fast; 78.7 dB there with g = 0, so g gains 0.4 to 1.2 dB): OTA1's 1/f noise, not the loop, misses the row. Three attempts in ``doc/design-notes.md`` (Model); listed in ``signoff/pending``.
    * - R4
      - The settling budget left out the switch factor 1 + 2 gm Ron: 105 ns.
      - binding row missed
@@ -81,8 +81,8 @@ First review
        tone too slow for 200 cycles.
      - agreement row meaningless
      - x1 sampled at ph1e falling, model noise off, u = 0.5 cos(2 pi fs/50 t) from zero state.
-     - ``agree`` bench (row model_agreement, not built yet).
-     - Comes with the model and the agree bench, not built yet (``signoff/pending``).
+     - ``agree`` bench (row model_agreement).
+     - Built as the fix says, with clk held high through the supply ramp so that the transistors start from zero state, and reltol 1e-4 so that the comparator's decisions are resolved. Met at tt (1.9 %) and ss_cold (1.5 %), not at ss_hot, ff_hot and ff_cold (12.4 to 18.4 %): the two loops' bit sequences part within a few cycles. Three attempts in ``doc/design-notes.md`` (Model); listed in ``signoff/pending``.
    * - R10
      - The whole-modulator benches at 1.5 to 4.5 s per cycle overrun CI.
      - CI over time
@@ -111,9 +111,9 @@ Second review
      - binding SNR missed unseen
      - Cg's phase-2 connections are fixed plate by plate (bottom plate to vcm, top plate to the opposite
        summing node); the signed g is measured on transistor int1 by stepping x2 both ways.
-     - Project row resonator_g (bench ``int1_g``, every corner, both modes); the model will take its
+     - Project row resonator_g (bench ``int1_g``, every corner, both modes); the model takes its
        figure.
-     - Met at every corner and both modes, and under mismatch (rows resonator_g, resonator_g_mismatch). The planted fault cg_same_side reads -235 to -139 ppm and fails resonator_g.
+     - Met at every corner and both modes, and under mismatch (rows resonator_g, resonator_g_mismatch). The planted fault cg_same_side fails resonator_g (caught in the signoff run of commit 92642ee). The model bench runs int1_g at each corner and takes its g.
    * - S2
      - A missing or swapped input feed-forward branch in the summer passes every row: x2 absorbs the
        constant error at DC, and the agreement run's x1 moves only 3.5 to 7 %.
@@ -121,16 +121,16 @@ Second review
      - The summer is stepped in u, x1 and x2 one at a time on transistors, and its signed weights must
        match 1 : 8 : 12.
      - Project row summer_weights (bench ``summer``, every corner).
-     - Met at every corner and under mismatch (rows summer_weights, summer_weights_mismatch).
+     - Met at every corner and under mismatch (rows summer_weights, summer_weights_mismatch). The model takes the weights from the summer bench at each corner.
    * - S3
      - No clk level was tied to phase 1, so the decimator could take dout while the comparator is still
        deciding, dropping or repeating bits.
      - decimator output wrong
      - Phase 1 is clk high; the strobe follows clk falling and dout is taken on the next clk rising edge.
        The decimator's flow will constrain bs from dout's simulated earliest and latest change.
-     - Clock table in ``doc/blocks.md``; recorded clock-generator run; the decimator and its flow are
-       not built yet and stand in ``signoff/pending``.
-     - dout changes 0.9 to 1.9 ns after clk falls (rows dout_window, dout_window_mismatch). The decimator and its flow, which take dout on clk rising, are not built yet (``signoff/pending``).
+     - Clock table in ``doc/blocks.md``; recorded clock-generator run; ``decimator`` bench; ``flow`` bench
+       with bs constrained from 0.69 to 1.89 ns after clk falls.
+     - Met: dout changes 0.69 to 1.88 ns after clk falls (rows dout_window, dout_window_mismatch); the decimator takes it on clk rising with every word equal to the reference, and its routed flow has setup and hold slack at both corners (rows decimator_bitexact, decimator_reset, flow_*).
 
 Review of the first landing
 ---------------------------
@@ -205,7 +205,7 @@ Review of the first landing
      - Run them or list them; the datasheet says only what is true.
      - ``make crossings``, ``make recorded``; ``signoff/pending``.
      - Crossings, Ron and clock edges at every corner and the slow-mode conversion run (``doc/crossings.md``,
-       datasheet notes). Overload and the RATE step are listed in ``signoff/pending``.
+       datasheet notes). Overload (``make overload``: back inside the normal peaks 25 cycles after 1.2 times full scale) and the RATE step (``make rate_step``: 0 cycles both ways) run at tt, on schematics; the datasheet says so.
    * - V8
      - ota1_step accepted any step, so a dp/dn slip passed on an easy step.
      - settling row blind
@@ -228,6 +228,6 @@ Review of the first landing
      - At least three times fewer Newton iterations a cycle without an ideal element or an eased row.
      - Old and new ``conv`` side by side with ngspice's ``rusage``; CPU time of one ``.ci/run`` in the
        README.
-     - Not met: 3 % fewer iterations and 26 % less CPU time a cycle. One whole ``.ci/run`` of commit fb38a26
-       took 236.8 CPU-minutes, 655 scaled to the 3.7 s machine against 200 (README). Three attempts in
+     - Not met: about 3 % fewer iterations a cycle, and 26 % and then a further 28 % (merged ota1 units) less CPU time a cycle. One whole ``.ci/run`` of commit 92642ee, which adds the model, agreement, decimator and flow benches,
+       took 267.1 CPU-minutes, 639 scaled to the 3.7 s machine against 200 (README). Five attempts in
        ``doc/design-notes.md``; listed in ``signoff/pending``.

@@ -8,11 +8,11 @@ set_clock_transition 0.5 [get_clocks clk]
 
 # Take bs from the modulator's dout, which changes after clk falls
 # The conv bench prints dout's earliest and latest change after clk falls as dout_delay_min_ns and
-# dout_delay_max_ns. The whole sign-off run of commit fb38a26 read 0.69 to 1.68 ns (conv at every corner
-# and its mismatch samples); an earlier whole run read 1.87 ns at the latest, which is kept as the bound.
+# dout_delay_max_ns. The whole sign-off run of commit 92642ee read 0.694 to 1.881 ns (conv at every
+# corner and its mismatch samples; the latest at ss_cold, vin = 0), so the bounds are 0.69 and 1.89 ns.
 # Capture on clk rising leaves about 123 ns either way.
 set_input_delay -clock clk -clock_fall -min 0.69 [get_ports bs]
-set_input_delay -clock clk -clock_fall -max 1.87 [get_ports bs]
+set_input_delay -clock clk -clock_fall -max 1.89 [get_ports bs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports bs]
 
 # Release rst_n from a register on clk rising elsewhere in the chip

@@ -100,3 +100,11 @@ def test_garbled_configuration_fails(tmp_path):
     config.write_text("[[spec]\nname = \n")
     with pytest.raises(datasheet_tables.TableError):
         datasheet_tables.bench_of_rows(str(config))
+
+
+def test_notes_name_the_model_and_the_logic():
+    assert datasheet_tables.source_note("schematic", ["ota1"], "model").startswith("The real-number model")
+    assert "ota1, which is extracted" in datasheet_tables.source_note("schematic", ["ota1"], "agree")
+    assert datasheet_tables.source_note("configured", [], "decimator") == "The RTL in Icarus; no netlist."
+    assert "OpenROAD" in datasheet_tables.source_note("configured", [], "flow")
+    assert datasheet_tables.source_note("schematic", [], "conv") == "From the schematic netlists."

@@ -100,15 +100,28 @@ def extracted_cells(spec_dir, bench):
     return sorted(cells)
 
 
-def source_note(netlist, extracted):
-    note = f"From the {netlist} netlists"
+# benches whose figures are not a transistor circuit's alone, and what made them
+MADE_BY = {
+    "model": "The real-number model, with its terms from block runs at the corner: ",
+    "agree": "Transistors against the real-number model, both simulated here: ",
+}
+LOGIC = {
+    "decimator": "The RTL in Icarus; no netlist.",
+    "flow": "The RTL through the stock OpenROAD flow on sky130hd; no netlist.",
+}
+
+
+def source_note(netlist, extracted, bench=None):
+    if bench in LOGIC:
+        return LOGIC[bench]
+    note = f"from the {netlist} netlists" if bench in MADE_BY else f"From the {netlist} netlists"
     if extracted:
         note += ", except " + ", ".join(extracted) + ", which " + ("is" if len(extracted) == 1 else "are")
         note += " extracted from the layout"
-    return note + "."
+    return MADE_BY.get(bench, "") + note + "."
 
 
-def table(name, entries, extracted=()):
+def table(name, entries, extracted=(), bench=None):
     unit = entries[0][4]
     netlist = entries[0][5]
     lines = [f"### {name}" + (f" ({unit})" if unit else ""), ""]
@@ -119,7 +132,7 @@ def table(name, entries, extracted=()):
         lines.append("|---|---|---|---|")
         lines.append(f"| {samples[0][0]} | {samples[0][1]} (mean - 3 sigma to mean + 3 sigma for 3sigma) | "
                      f"{min(values):.4g} | {max(values):.4g} |")
-        lines += ["", source_note(netlist, extracted), ""]
+        lines += ["", source_note(netlist, extracted, bench), ""]
         return "\n".join(lines)
     if samples:
         lines.append("| corner | parameters | samples | least | greatest |")
@@ -140,7 +153,7 @@ def table(name, entries, extracted=()):
                 found = [entry[3] for entry in entries if entry[0] == corner and entry[1] == parameter]
                 cells.append(f"{found[0]:.4g}" if found else "")
             lines.append(f"| {parameter or '-'} | " + " | ".join(cells) + " |")
-    lines += ["", source_note(netlist, extracted), ""]
+    lines += ["", source_note(netlist, extracted, bench), ""]
     return "\n".join(lines)
 
 
@@ -154,7 +167,7 @@ def main(argv):
     for name, entries in rows.items():
         if name not in benches:
             raise TableError(f"row {name} is in no [[spec]] entry of {argv[3]}")
-        print(table(name, entries, extracted_cells(spec_dir, benches[name])))
+        print(table(name, entries, extracted_cells(spec_dir, benches[name]), benches[name]))
 
 
 if __name__ == "__main__":

@@ -6,12 +6,18 @@ quantisation noise and the signal transfer function is 1. A small resonator path
 noise-transfer zeros at the in-band optimum for OSR 128. It samples at 4 MHz (RATE high) or 1 MHz (RATE
 low); RATE also scales every bias current by 4:1.
 
-Every figure here is from transistors. Where a bench simulated ota1 from its drawn layout (Magic
-extraction), with the other blocks from their schematics, the figure is marked "extracted"; where no drawn
-block took part it is marked "schematic". The real-number model that gives SNR is not built yet. Each
-figure names the run that made it. "signoff run" is the whole sign-off of signoff/gendualmod.toml in one
-clean-clone `.ci/run` of commit fb38a26; its per-corner figures are in
-[datasheet-figures.md](datasheet-figures.md).
+Each figure is marked by what made it: "extracted" where a transistor bench simulated ota1 from its
+drawn layout (Magic's extraction, parallel units merged) with the other blocks from their schematics,
+"schematic" where no drawn block took part, and "model" where the real-number model (model/, doc/model.md)
+made it from block runs at the same corner. OTA noise is always an estimate from .noise: ngspice has no
+periodic noise analysis, and its devices make no noise in a transient. Each figure names the run that made
+it. "signoff run" is the whole sign-off of signoff/gendualmod.toml in one clean-clone `.ci/run` of commit
+92642ee; its per-corner figures are in [datasheet-figures.md](datasheet-figures.md).
+
+**Read first.** The SNR row (84 dB at -6 dBFS) is not met: the model reads 78.2 to 80.8 dB, because
+OTA1's 1/f noise in band is 30 to 36 uV rms (estimate from .noise). The agreement of model and transistors
+is within 10 % at tt and ss_cold only. Both stand open in signoff/pending, with three recorded attempts
+each in [design-notes.md](design-notes.md).
 
 ## Pins
 
@@ -24,7 +30,7 @@ clean-clone `.ci/run` of commit fb38a26; its per-corner figures are in
 | clk | in | sampling clock, 4 MHz or 1 MHz; high is phase 1 |
 | rate | in | 1 = fast (4 MHz biasing), 0 = slow (1 MHz biasing); static |
 | iref | in | 5 uA reference current into the pin |
-| dout | out | bitstream, high for +1; changes 0.7 to 1.7 ns after clk falls (every corner) and holds until the next falling edge, so take it on clk rising |
+| dout | out | bitstream, high for +1; changes 0.69 to 1.88 ns after clk falls (every corner) and holds until the next falling edge, so take it on clk rising |
 | vdd, vss | supply | 1.7 to 1.9 V, 0 V |
 
 ## Operating conditions
@@ -45,35 +51,140 @@ project's where marked.
 
 | parameter | mode | typical | worst over corners | limit | source |
 |---|---|---|---|---|---|
-| conversion error, 200-cycle mean, vin = -0.5, 0, +0.5 V | fast | 0, 0.01, 0 | 0.01 | <= 0.02 | extracted, signoff run |
+| conversion error, 200-cycle mean, vin = -0.5, 0, +0.5 V | fast | 0, 0, 0 | 0.01 | <= 0.02 | extracted, signoff run |
 | conversion error, 5 mismatch samples at tt | fast | | 0.02 | <= 0.02 | extracted, signoff run |
 | OTA1 DC gain | fast / slow | 68.8 / 67.3 dB | 66.9 dB (ff_hot, slow) | >= 60 dB | extracted, signoff run |
 | OTA1 unity-gain frequency, integration phase | fast / slow | 28.0 / 8.3 MHz | 6.8 MHz (ss_hot, slow) | | extracted, signoff run |
 | OTA1 phase margin, integration phase | fast / slow | 83.9 / 83.7 deg | 82.3 deg (ff_cold, fast) | >= 60 deg | extracted, signoff run |
 | OTA1 phase margin, hold phase | fast / slow | 81.7 / 81.6 deg | 79.3 deg (ff_cold, fast) | | extracted, signoff run |
-| integrator-1 settling to 0.01 % | fast | 69.2 ns | 85.5 ns (ss_hot) | <= 100 ns | extracted, signoff run |
-| integrator-1 settling to 0.01 %, 5 mismatch samples at tt | fast | | 79.7 ns | <= 100 ns | extracted, signoff run |
-| integrator-1 settling to 0.01 % | slow | 241.5 ns | 283.6 ns (ss_hot) | <= 400 ns | extracted, signoff run |
+| integrator-1 settling to 0.01 % | fast | 69.2 ns | 85.9 ns (ss_hot) | <= 100 ns | extracted, signoff run |
+| integrator-1 settling to 0.01 %, 5 mismatch samples at tt | fast | | 73.7 ns | <= 100 ns | extracted, signoff run |
+| integrator-1 settling to 0.01 % | slow | 241.7 ns | 284.4 ns (ss_hot) | <= 400 ns | extracted, signoff run |
 | ota1 folding cascode drain-source voltage | fast / slow | 153 / 258 mV | 117 mV (ss_cold, fast) | >= 75 mV (project) | extracted, signoff run |
 | int1 summing nodes through the phase-2 kick | both | 0.24 to 0.95 V | 0.23 to 0.95 V | -0.25 V to vdd (project budget) | extracted, signoff run (ota1_step) |
 | OTA2 DC gain | fast / slow | 57.1 / 57.2 dB | 53.7 dB (ff_hot, slow) | | schematic, signoff run |
 | OTA2 phase margin, integration phase | fast / slow | 90.0 / 88.4 deg | 87.9 deg (ff_hot, slow) | >= 60 deg | schematic, signoff run |
-| start-up, cycles to common mode within 50 mV | both | 6 | 8 (ss_cold) | <= 20 | extracted, signoff run |
+| start-up, cycles to common mode within 50 mV | fast / slow | 5 / 6 | 8 (ss_cold) | <= 20 | extracted, signoff run |
 | comparator offset, mean + 3 sigma, 30 samples at tt | | 9.0 mV | | <= 20 mV | schematic, signoff run |
 | power, -6 dBFS tone | fast | 419.1 uW | | <= 500 uW | extracted, signoff run |
 | power, -6 dBFS tone | slow | 109.8 uW | | <= 150 uW (stretch 75 uW, missed) | extracted, signoff run |
-| resonator coefficient g | fast / slow | +201.6 / +205.2 ppm | 179.7 to 225.4 ppm | 100 to 300 ppm (project) | extracted, signoff run |
-| resonator coefficient g, 5 mismatch samples at tt | fast | | 200.1 to 202.5 ppm | 100 to 300 ppm (project) | extracted, signoff run |
+| resonator coefficient g | fast / slow | +201.4 / +205.3 ppm | 179.7 to 225.3 ppm | 100 to 300 ppm (project) | extracted, signoff run |
+| resonator coefficient g, 5 mismatch samples at tt | fast | | 198.3 to 203.5 ppm | 100 to 300 ppm (project) | extracted, signoff run |
 | summer weight error against 1 : 8 : 12 | | 0.020 % | 0.53 % (ff_cold) | <= 5 % (project) | schematic, signoff run |
-| latest dout change after clk falls | fast | 1.18 ns | 1.68 ns (ss_cold) | <= 10 ns (project) | extracted, signoff run |
-| earliest dout change after clk falls | fast | 0.87 ns | 0.69 ns (ff_cold) | | extracted, signoff run |
-| integrator-1 output peak, 200 cycles, vin = +/-0.5 V | fast | 405 mV | 428 mV (ss_hot) | | extracted, signoff run (conv) |
-| SNR at -6 dBFS, OSR 128 | both | not built | | >= 84 dB | model, not built yet |
+| latest dout change after clk falls | fast | 1.22 ns | 1.88 ns (ss_cold); 1.34 ns over 5 mismatch samples | <= 10 ns (project) | extracted, signoff run |
+| earliest dout change after clk falls | fast | 0.88 ns | 0.69 ns (ff_cold) | | extracted, signoff run (conv) |
+| integrator-1 output peak, 200 cycles, vin = +/-0.5 V | fast | 393 / 403 mV | 428 mV (ss_hot) | | extracted, signoff run (conv) |
+| SNR at -6 dBFS, OSR 128 | fast / slow | 79.4 / 79.6 dB | 78.2 dB (ss_hot and ff_hot, fast) | >= 84 dB, not met | model, signoff run |
+| SNDR at -6 dBFS, OSR 128 | fast / slow | 79.4 / 79.6 dB | 78.2 dB (ss_hot, fast) | >= 82 dB stretch, missed | model, signoff run |
+| integrator-1 output peak, model against transistors | fast | 1.9 % | 18.4 % (ff_hot) | <= 10 %, not met at ss_hot, ff_hot, ff_cold | extracted and model, signoff run (agree) |
+
+![OTA1 loop gain](ota1_loop.png)
 
 The conversion error of a 200-cycle mean moves in steps of 0.01, and equals the change of x1 over the
 200 cycles divided by 200, plus g times the mean of x2 and the input-referred offset of integrator 1. x1
 stays within about 1.7 (0.43 V differential), so the error stays at 0.02 or below unless that offset
 exceeds about 8 mV.
+
+## Timing
+
+| event | when | source |
+|---|---|---|
+| clock | 250 ns (rate = 1) or 1 us (rate = 0), 50 % duty; clk high is phase 1 | benches |
+| sampling instant | ph1e falls, shortly after clk falls; the comparator strobes 0.11 to 0.30 ns later | schematic, `make recorded` (clkgen_timing), every corner |
+| non-overlap gaps | 3.3 to 6.6 ns between ph1 and ph2 | schematic, `make recorded` (clkgen_timing), every corner |
+| dout changes | 0.69 to 1.88 ns after clk falls, then holds to the next fall | extracted, signoff run (conv, every corner and 5 mismatch samples) |
+| take dout | on clk rising, half a period after it changed | |
+
+## Decimator
+
+rtl/sinc3.sv is a sinc3 (CIC) decimator by 128 with 22-bit registers, in synthesisable SystemVerilog;
+[decimator.md](decimator.md) is its user page. It takes the bitstream on clk rising and gives an unsigned
+word, 0 to 2^21, at fs/128, where the modulator's input u (over 1 V full scale) reads 2^20 (1 + u) on
+average.
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| clk | in | 1 | the modulator's clock |
+| rst_n | in | 1 | reset, active low |
+| bs | in | 1 | the modulator's dout; 1 counts +1, 0 counts 0 |
+| dout | out | 22 | the word |
+| dvalid | out | 1 | high for one clock when dout holds a new word |
+
+| register | width | rate | purpose |
+|---|---|---|---|
+| integrator1..3 | 22 | fs | running sums, modular |
+| phase | 7 | fs | counts 0 to 127; the combs run at 127 |
+| comb1_delay..comb3_delay | 22 | fs / 128 | the combs' previous values |
+| dout | 22 | fs / 128 | the word |
+| dvalid | 1 | fs | the strobe |
+
+| figure | value | source |
+|---|---|---|
+| words equal to the reference sinc3 (direct convolution), over the project's cases and the model's bitstream | every word (failures 0) | signoff run, decimator bench (Icarus) |
+| unknown outputs after reset | none (reset_failures 0) | signoff run, decimator bench (Icarus) |
+| group delay, settling after reset | 190.5 input clocks, 3 words | decimator.md |
+| flip-flops (Yosys) | 162 | `make decimator-lint` |
+| routed on sky130hd (stock OpenROAD flow), violations after detailed routing | 0 | signoff run, flow bench |
+| setup / hold slack, slow corner (ss, 100 C, 1.60 V), 5 % derate | 100.4 / 0.30 ns | `signoff sim signoff/gendualmod.toml flow` with the bs bound at 1.89 ns; the signoff run, at 1.87 ns, read the same to these digits |
+| setup / hold slack, fast corner (ff, -40 C, 1.95 V), 5 % derate | 117.0 / 0.09 ns | the same two runs |
+
+The flow's constraints ([flow.md](flow.md)): clk at 250 ns, bs arriving 0.69 to 1.89 ns after clk falls.
+The kit's sky130hd library has no 125 C view; its slow view at 100 C and 1.60 V, 0.1 V under the supply's
+minimum, stands for the hot corner. That is an assumption, not a simulation.
+
+![routed decimator](decimator_layout.png)
+
+## Signal-to-noise ratio (model)
+
+The model runs 2000 + 2^18 cycles at -6 dBFS (tone at bin 67, Hann window, band fs/256, OSR 128), with
+every term from block runs at the same corner and mode: OTA1 and OTA2 gain and feedback factor
+(ota1_ac, ota2_ac), integrator-1 time constant, slew and kick (ota1_step), g (int1_g), the summer's
+weights (summer), the comparator's offset (cmp_offset, nominal sample), kT/C of Cs1 and Cs2 at the
+corner's temperature, and OTA1's input noise (ota1_noise, estimate from .noise). Source: signoff run
+(model bench) for the row; `make model-records` (doc/model-records.md) for the sweeps, on the same terms.
+
+| corner | SNR fast (dB) | SNR slow (dB) | SNR with g = 0, fast / slow (dB) | SNR with the comparator offset at +3 / -3 sigma, fast (dB) |
+|---|---|---|---|---|
+| tt | 79.4 | 79.6 | 78.7 / 78.9 | 79.6 / 79.4 |
+| ss_hot | 78.2 | 78.7 | 77.6 / 77.8 | 78.2 / 78.2 |
+| ss_cold | 80.4 | 80.5 | 79.6 / 79.2 | 80.5 / 80.4 |
+| ff_hot | 78.2 | 78.8 | 77.8 / 78.4 | 78.2 / 78.2 |
+| ff_cold | 80.8 | 80.5 | 79.8 / 79.7 | 80.7 / 80.7 |
+| limit | 84 | 84 | | |
+
+SNDR equals SNR within 0.1 dB at -6 dBFS (harmonics 97 dB below the tone at tt, fast); the 82 dB SNDR stretch
+goal is missed too. Peak SNR at tt is 80.4 dB (fast) and 80.5 dB (slow) at -5 dBFS; at 0 dBFS the loop
+overloads and SNR falls to 50.4 dB.
+
+What limits it, in band and referred to the input, at tt, fast (model bench): OTA1 noise 30.7 uV rms,
+nearly all 1/f (estimate from .noise); OTA1's white noise sampled at the end of phase 2, 14.0 uV (estimate
+from .noise); kT/C of Cs1, 8.0 uV; shaped quantisation noise, 87.9 dB below the tone in the ideal loop.
+The resonator gains 0.4 to 1.2 dB at every corner.
+
+![model spectrum](model_spectrum.png)
+
+![SNR and SNDR against input level](model_snr_levels.png)
+
+## Agreement of model and transistors
+
+The agree bench runs the whole modulator in fast mode from zero state for 200 cycles with u = 0.5
+cos(2 pi fs/50 t) through the input's source impedance, and the model on the same sampled input with its
+noise off; it compares the peaks of x1 sampled at each ph1e fall (signoff run, agree bench, reltol 1e-4).
+
+| corner | x1 peak, transistors (mV) | x1 peak, model (mV) | error (%) |
+|---|---|---|---|
+| tt | 402.1 | 394.8 | 1.9 |
+| ss_hot | 443.8 | 394.8 | 12.4 |
+| ss_cold | 400.7 | 394.8 | 1.5 |
+| ff_hot | 437.2 | 369.4 | 18.4 |
+| ff_cold | 455.5 | 394.7 | 15.4 |
+| limit | | | 10 |
+
+The two loops' bit sequences part within a few cycles, as any two one-bit loops do, so the peaks are of
+different sequences; the model's own 200-cycle peak spreads from 353 to 436 mV under small start-up
+disturbances (design-notes.md, Model).
+
+![x1 of model and transistors](agree_x1.png)
 
 ## Supply current and power
 
@@ -89,6 +200,38 @@ exceeds about 8 mV.
 
 The iref current is drawn from the supply and counted in the supply current. The ota1_ac and ota2_ac
 currents each include a bias cell, so they do not add up to the total.
+
+## Figure of merit
+
+Schreier's figure of merit, FoM = SNDR + 10 log10(bandwidth / power), with the model's SNDR at -6 dBFS
+and the transistors' power at tt (both from the signoff run), bandwidth fs/256:
+
+| mode | SNDR (model) | bandwidth | power (extracted) | FoM |
+|---|---|---|---|---|
+| fast | 79.4 dB | 15.6 kHz | 419.1 uW | 155.1 dB |
+| slow | 79.6 dB | 3.9 kHz | 109.8 uW | 155.1 dB |
+
+The SNDR is at -6 dBFS, not at the peak (80.4 and 80.5 dB at -5 dBFS), and it carries OTA1's noise as
+an estimate from .noise.
+
+## Area by block
+
+Only ota1 is drawn; every other figure is an estimate from the netlists: the sum of MIM capacitor areas
+(W x L) times 1.3 for spacing, plus the sum of transistor gate areas (W x L) times 15, the ratio of the
+drawn ota1's area to its own device areas (20058 um2 against 1310 um2). The decimator's figure is the
+flow's die. None of the estimates comes from a drawing.
+
+| block | MIM area (um2) | gate area (um2) | area (um2) | source |
+|---|---|---|---|---|
+| ota1 with its CMFB capacitors | 581 | 729 | 20058 | drawn (layout/ota1.tcl), `signoff run signoff/ota1.toml` |
+| int1 capacitors and switches | 10236 | 106 | 14900 | estimate |
+| int2 with ota2 | 2117 | 167 | 5300 | estimate |
+| summer | 1193 | 42 | 2200 | estimate |
+| comparator and dacsel | 0 | 20 | 300 | estimate |
+| clock generator | 0 | 45 | 700 | estimate |
+| bias bank | 1947 | 200 | 5500 | estimate |
+| modulator | | | 48900 | sum of the above |
+| sinc3 decimator | | | 24300 | flow's die, 156 um square (not placed beside the modulator) |
 
 ## Recorded runs
 
@@ -146,6 +289,20 @@ Integrator 2 (int2_check): b2 = 0.332 at tt against 1/3.
 Slow-mode conversion (conv_slow, 1 MHz, vin = +0.5 V, tt): the 200-cycle mean is exactly the input, and
 dout changes 0.89 to 1.09 ns after clk falls.
 
+Overload and recovery (`signoff sim benches/recorded.toml overload --corner tt`, which `make overload` runs;
+schematic netlists, fast): with a -6 dBFS tone at fs/50, then
++1.2 V differential (1.2 times full scale) for 50 cycles, then the tone again, the loop kept converting
+through the overload (bit mean 1.0). x1 reached 1693 mV and x2 1720 mV (x2 at its rail) against normal
+peaks of 376 and 134 mV, and both were back inside their normal peaks 25 cycles after the overload
+ended. After that the loop's pattern reaches up to 1.09 (x1) and 1.27 (x2) times the earlier peaks;
+recovery_cycles, 25, counts to the first cycle from which both stay within 1.5 times them.
+
+RATE step (`signoff sim benches/recorded.toml rate_step --corner tt`, which `make rate_step` runs; schematic
+netlists, vin = 0.5 V): from fast mode to slow mode with the
+clock changing from 250 ns to 1 us on a cycle boundary, and back, the mean of the next 200 bits was within
+0.02 of the input from the first cycle after each step (0 cycles both ways). The shortest phase pulses
+were 120.8 ns fast and 495.8 ns slow, and the two phases never overlapped.
+
 ## Crossing corners
 
 Each block's shortest bench ran once at five crossings of the specification's ranges: ss at -40 C and
@@ -160,7 +317,14 @@ overlap), the input sampler read 152.9 ohm at 1.4 V at ss, 125 C, 1.7 V with low
 Cs1), and the ota1 slew current was 48.1 uA as at ss_cold. Mismatch samples, start-up, power and the
 extracted ota1 were not run at the crossings.
 
-## Not yet characterised
+## Open items
 
-SNR and SNDR (from the model), the agreement of model and transistors, OTA1 noise from .noise, overload
-and recovery, and the RATE step with a clock change. These are listed in signoff/pending.
+signoff/pending lists what is not met, each with its reason; the closing figures are above.
+
+| item | figure | status |
+|---|---|---|
+| SNR at -6 dBFS, both modes, every corner | 78.2 to 80.8 dB (model) | limit 84 dB not met; three attempts recorded, best 84.9 dB at the worst corner in the model only, with changes that fail transistor rows |
+| model agreement, x1 peak | 1.5 to 18.4 % | limit 10 % met at tt and ss_cold only; three attempts recorded |
+| planted circuit fault that fails a model row | | the summer x2 fault moves the model's SNR (79.4 to 78.8 dB at tt, fast) but the SNR row fails without it |
+| simulation cost | see the README | budget not met |
+| OTA2 noise, overload and RATE step at other corners, the crossings of the model | | not run |

@@ -433,6 +433,34 @@ Icarus 13 that call stays 1 once the concatenation has held an x, even after bot
 (a minimal case reproduced it). The test now checks each signal with `^signal === 1'bx`, and it still
 finds the faults it must: a comb register or dvalid left out of the reset gives 256 and 7 unknown edges.
 
+**model.** The command bench simulates, at the corner and mode that signoff gives, the decks ota1_ac and
+ota2_ac (integration-phase operating point and sweeps only), ota1_noise, ota1_step, int1_g, summer (1 ns
+steps, reltol 1e-4) and cmp_offset (a +-2 mV ramp), each composed from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST in its own folder, writes the model's terms to model.params, and runs the model for 2000 +
+2^18 cycles at -6 dBFS and again with g = 0 (doc/model.md).
+
+**agree.** The whole modulator runs in fast mode from the supply ramp with clk held high, so the first
+clk edge is the first sampling instant, and u = 0.5 cos(2 pi fs/50 t) through 1 kohm and 10 pF per side;
+x1 and u are sampled at each ph1e fall for 200 cycles. The bench then simulates the model's blocks at the
+same corner and runs the model from zero state on the sampled u with its noise off, and prints the
+difference of the two x1 peaks over the model's, with agree_x1.csv for the datasheet's plot.
+
+**overload.** The whole modulator runs in fast mode from the supply ramp with a -6 dBFS tone at fs/50.
+After 150 cycles the input is +1.2 V differential, 1.2 times full scale, for 50 cycles, and then the tone
+continues in phase; each change falls in the middle of phase 2 and on a zero crossing of the tone. The
+input is three sine sources in series with a level source, because a behavioural source cost 5.8 times
+the Newton iterations. The post script takes x1's and x2's normal peaks from cycle 20 to the overload and
+prints first_return_cycles, the first cycle after the overload with both inside those peaks, and
+recovery_cycles, the first from which both stay within 1.5 times them to the end of the record: the
+loop's pattern after the overload reaches up to 27 % above the earlier peaks. A run that does not recover
+fails.
+
+**rate_step.** The whole modulator converts vin = 0.5 V for 20 fast cycles, 250 slow cycles with a 1 us
+clock, then 250 fast cycles. The clock and the rate pin come from benches/rate_step_clock.inc, which
+tools/clock_pwl.py writes; each step starts on the rising clock edge that opens the first cycle at the new
+period. For each direction the post script counts the cycles until the mean of the next 200 bits is
+within 0.02 of vin (it fails beyond 50), and prints the shortest ph1 and ph2 pulses and any overlap.
+
 ## Budgets moved
 
 The plan lets a designer move a budget with a written reason. The budgets below moved once the circuits

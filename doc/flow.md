@@ -25,7 +25,7 @@ it first, so a stale result never stands in for a step that failed, and it write
 | port | constraint | where it comes from |
 |---|---|---|
 | clk | 250 ns period, 50 % duty cycle, 0.25 ns uncertainty, 0.5 ns transition | fast mode, fs = 4 MHz; slow mode's 1 us is looser; the benches' clock is high for half the period |
-| bs | input delay after clk falls: 0.69 ns earliest (`-min`), 1.87 ns latest (`-max`); driven by a buf_2 | the conv bench's `dout_delay_min_ns` and `dout_delay_max_ns`, the earliest and latest dout change after clk falls in whole sign-off runs (rows dout_window and dout_window_mismatch): 0.69 to 1.68 ns in the run of commit fb38a26, and 1.87 ns at the latest in an earlier one, kept as the bound |
+| bs | input delay after clk falls: 0.69 ns earliest (`-min`), 1.89 ns latest (`-max`); driven by a buf_2 | the conv bench's `dout_delay_min_ns` and `dout_delay_max_ns`, the earliest and latest dout change after clk falls in the whole sign-off run of commit 92642ee (rows dout_window and dout_window_mismatch): 0.694 to 1.881 ns, the latest at ss_cold with vin = 0 |
 | rst_n | input delay after clk rises: 0.5 ns earliest, 50 ns latest; driven by a buf_2 | assumed to be released by a register on clk rising elsewhere in the chip: a fast corner's clock-to-output time, and a fifth of the period |
 | dout[21:0], dvalid | output delay against clk rising: 50 ns for setup, 0 ns for hold; 20 fF load | assumed to be taken by a register on clk rising, with a fifth of the period for its wiring and setup |
 
@@ -47,12 +47,12 @@ both corners.
 
 ## What it prints
 
-| figure | meaning | last run |
+| figure | meaning | `signoff sim signoff/gendualmod.toml flow`, bs bound 1.89 ns |
 |---|---|---|
 | route_violations | violations left after detailed routing; the router's metric and its marker file must agree | 0 |
-| setup_slack_slow_ns | worst setup or recovery slack at the slow corner | 100.445 |
-| hold_slack_slow_ns | worst hold or removal slack at the slow corner | 0.304 |
-| setup_slack_fast_ns | worst setup or recovery slack at the fast corner | 116.989 |
+| setup_slack_slow_ns | worst setup or recovery slack at the slow corner | 100.428 |
+| hold_slack_slow_ns | worst hold or removal slack at the slow corner | 0.303 |
+| setup_slack_fast_ns | worst setup or recovery slack at the fast corner | 116.967 |
 | hold_slack_fast_ns | worst hold or removal slack at the fast corner | 0.091 |
 
 The worst setup path starts at bs and runs through the three integrators and the three combs into dout.
