@@ -6,6 +6,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wave  # noqa: E402
+from startup import bit_mean, peak  # noqa: E402,F401
 
 SETTLE_CYCLES = 20
 NORMAL_CYCLES = 100
@@ -34,14 +35,6 @@ def split(u_samples, settle=SETTLE_CYCLES, normal=NORMAL_CYCLES, level=OVERLOAD_
     if end >= len(over):
         raise wave.MeasureError("the record ends inside the overload")
     return range(settle, first), range(first, end), range(end, len(over))
-
-
-def peak(values):
-    """Largest magnitude of a differential state over its samples."""
-    values = np.asarray(values, dtype=float)
-    if values.size == 0:
-        raise wave.MeasureError("no samples for a peak")
-    return float(np.max(np.abs(values)))
 
 
 def recovery_cycles(states, bounds, stay=STAY_CYCLES):
@@ -81,17 +74,6 @@ def first_return(states, bounds):
     if not np.any(inside):
         raise wave.MeasureError("the states never return inside their normal peaks together")
     return int(np.flatnonzero(inside)[0])
-
-
-def bit_mean(levels, vdd):
-    """Mean of the bits as +1/-1; a level between the logic levels is an error."""
-    levels = np.asarray(levels, dtype=float)
-    if levels.size == 0:
-        raise wave.MeasureError("no dout samples")
-    undecided = np.abs(levels - vdd / 2) < 0.3 * vdd
-    if np.any(undecided):
-        raise wave.MeasureError(f"dout is between levels at sample {int(np.flatnonzero(undecided)[0])}")
-    return float(np.mean(np.where(levels > vdd / 2, 1.0, -1.0)))
 
 
 def measure(path, vdd):

@@ -59,8 +59,8 @@ whose OTA gain is under 40 dB, and a `cmp_offset` ramp that the offset lies outs
 
 ## Results
 
-`signoff sim CONFIG model --corner C --at rate=R --samples 0`, where CONFIG is signoff/gendualmod.toml
-with the `model` bench added, gives at -6 dBFS (doc/model-records.md has every corner):
+`signoff sim signoff/gendualmod.toml model --corner C --at rate=R --samples 0` gives at -6 dBFS, as the
+whole sign-off run of commit 92642ee did (doc/model-records.md has every corner):
 
 | corner, mode | SNR (dB) | SNR, g = 0 (dB) | OTA1 1/f and white in band (uV rms) | OTA1 sampled white (uV) | kT/C of Cs1 (uV) |
 |---|---|---|---|---|---|
