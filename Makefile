@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 RECORDED := signoff sim benches/recorded.toml
 
-.PHONY: all setup netlists layout extracted model-records model-plots plot-setup datasheet-plots fault-summer-model overload rate_step decimator decimator-lint decimator-cases flow png conv test unit signoff recorded crossings symbols datasheet-tables clean
+.PHONY: all setup netlists layout extracted model-records model-plots plot-setup datasheet-plots fault-summer-model offset overload rate_step decimator decimator-lint decimator-cases flow png conv test unit signoff recorded crossings symbols datasheet-tables clean
 
 all: setup netlists layout extracted conv
 
@@ -70,6 +70,10 @@ recorded: netlists
 	$(RECORDED) ota1_branches --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --at rate=0,1 --out build/recorded/ota1_branches
 	$(RECORDED) idle --corner tt --at rate=0,1 --out build/recorded/idle
 	$(RECORDED) conv_slow --corner tt --at rate=0 --at vin=0.5 --out build/recorded/conv_slow
+
+# integrator-1 offset at typical, chopper running and held, nominal and five fixed-seed mismatch samples
+offset: netlists
+	$(RECORDED) int1_offset --corner tt --at rate=1 --samples 5 --out build/recorded/int1_offset
 
 # overload recovery at typical: -6 dBFS tone, 1.2 times full scale for 50 cycles, the tone again
 overload: netlists

@@ -8,7 +8,10 @@ vcmp vddc 0 {vdd}
 * clock the clock generator at 4 MHz
 vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 124n 250n)
 rclk clk_s clk 50
-xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc vdd 0 clkgen
+xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc chop chopb vdd 0 clkgen
+* load the chopper clocks with ota1's switch gates, 0.45 pF each
+xlchop chop 0 sky130_fd_pr__cap_mim_m3_1 W=14.6 L=14.6
+xlchopb chopb 0 sky130_fd_pr__cap_mim_m3_1 W=14.6 L=14.6
 
 * load the phases as in the modulator: 0.5 pF main, 0.3 pF early phases and strobe
 xl1 ph1 0 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66

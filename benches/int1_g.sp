@@ -72,9 +72,15 @@ Vx2n x2n_s 0 pwl(0 0.75 {3*per+hp+20n} 0.75 {3*per+hp+21n} 1.05)
 Rx2n x2n_s x2n 1k
 Cx2n x2n 0 10p
 
+* chop at fs/2, swapping just after phase 1 rises
+Vchop chop_s 0 pulse(0 {vdd} 9n 1n 1n {per-1n} {2*per})
+Rchop chop_s chop 50
+Vchopb chopb_s 0 pulse({vdd} 0 9n 1n 1n {per-1n} {2*per})
+Rchopb chopb_s chopb 50
+
 * run one int1 on the bias cell
 xbias iref rate vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vdd 0 bias
-xdut vinp vinn refp refn x2p x2n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb dp dpb dn dnb
+xdut vinp vinn refp refn x2p x2n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb chop chopb dp dpb dn dnb
 + vbp1 vbpc1 vbnc1 vbn1 x1p x1n vdd 0 int1
 
 * load x1 with int2's Cs2 and the summer's Cx1, lumped

@@ -63,9 +63,15 @@ Rdn dn_s dn 50
 Vdnb dnb_s 0 pwl(0 {vdd} {0*per+hp+7.5n} {vdd} {0*per+hp+8.5n} 0 {1*per+2.5n} 0 {1*per+3.5n} {vdd} {1*per+hp+7.5n} {vdd} {1*per+hp+8.5n} 0 {2*per+2.5n} 0 {2*per+3.5n} {vdd} {2*per+hp+7.5n} {vdd} {2*per+hp+8.5n} 0 {3*per+2.5n} 0 {3*per+3.5n} {vdd} {4*per+hp+7.5n} {vdd} {4*per+hp+8.5n} 0 {5*per+2.5n} 0 {5*per+3.5n} {vdd} {5*per+hp+7.5n} {vdd} {5*per+hp+8.5n} 0 {6*per+2.5n} 0 {6*per+3.5n} {vdd})
 Rdnb dnb_s dnb 50
 
+* chop at fs/2, swapping just after phase 1 rises
+Vchop chop_s 0 pulse(0 {vdd} 9n 1n 1n {per-1n} {2*per})
+Rchop chop_s chop 50
+Vchopb chopb_s 0 pulse({vdd} 0 9n 1n 1n {per-1n} {2*per})
+Rchopb chopb_s chopb 50
+
 * run one int1 on the bias cell
 xbias iref rate vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vdd 0 bias
-xdut vinp vinn refp refn vcm vcm vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb dp dpb dn dnb
+xdut vinp vinn refp refn vcm vcm vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb chop chopb dp dpb dn dnb
 + vbp1 vbpc1 vbnc1 vbn1 x1p x1n vdd 0 int1
 
 * load x1 with int2's Cs2, 0.5 pF on vcmi

@@ -29,7 +29,10 @@ Rx1n x1n_src x1n 1k
 Cx1n x1n 0 10p
 
 * run int2 on the clock generator and bias cell
-xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc vdd 0 clkgen
+xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc chop chopb vdd 0 clkgen
+* load the chopper clocks with ota1's switch gates, 0.45 pF each
+xlchop chop 0 sky130_fd_pr__cap_mim_m3_1 W=14.6 L=14.6
+xlchopb chopb 0 sky130_fd_pr__cap_mim_m3_1 W=14.6 L=14.6
 xbias iref rate vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vdd 0 bias
 xint2 x1p x1n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbp2 vbpc2 vbnc2 vbn2 x2p x2n vdd 0 int2
 

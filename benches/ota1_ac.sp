@@ -75,7 +75,12 @@ Rdnb dnb_s dnb 50
 
 * bias ota1 and load the idle ota2 lines
 xbias iref rate vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vdd 0 bias
-xota inp inn outp outn vcm ph1 ph1b ph2 ph2b vbp1 vbpc1 vbnc1 vbn1 vdd 0 ota1
+* hold the chopper in state 1 (straight), each line through 1 kohm from a bench source
+Vchop chop_s 0 {vdd}
+Rchop chop_s chop 1k
+Vchopb chopb_s 0 0
+Rchopb chopb_s chopb 1k
+xota inp inn outp outn vcm ph1 ph1b ph2 ph2b chop chopb vbp1 vbpc1 vbnc1 vbn1 vdd 0 ota1
 Ccw_vbp2 vbp2 0 10f
 Ccw_vbpc2 vbpc2 0 10f
 Ccw_vbnc2 vbnc2 0 10f

@@ -1,8 +1,9 @@
-ota1_noise: integrator-1 OTA input-referred noise in the integration phase, 1/f included
+ota1_noise: integrator-1 OTA input-referred noise in the integration phase, each device's share
 
 * set the signal band by rate: fs / 256 (OSR 128), from the first bin of the model's 2^18-point
 * spectrum that its measurement counts (bins 0 to 3 hold DC)
 .param fs = {1e6 + 3e6 * rate}
+.csparam fs_hz = {fs}
 .csparam band_low = {4 * fs / 262144}
 .csparam band_high = {fs / 256}
 
@@ -27,25 +28,37 @@ Vph1b ph1b 0 {vdd}
 Vph2 ph2 0 {vdd}
 Vph2b ph2b 0 0
 
+* hold the chopper in one state: .noise is a small-signal analysis and cannot swap it
+Vchop chop_s 0 {vdd}
+Rchop chop_s chop 1k
+Vchopb chopb_s 0 0
+Rchopb chopb_s chopb 1k
+
 * bias ota1 and load the idle ota2 lines
 xbias iref rate vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vdd 0 bias
-xota inp inn outp outn vcm ph1 ph1b ph2 ph2b vbp1 vbpc1 vbnc1 vbn1 vdd 0 ota1
+xota inp inn outp outn vcm ph1 ph1b ph2 ph2b chop chopb vbp1 vbpc1 vbnc1 vbn1 vdd 0 ota1
 Ccw_vbp2 vbp2 0 10f
 Ccw_vbpc2 vbpc2 0 10f
 Ccw_vbnc2 vbnc2 0 10f
 Ccw_vbn2 vbn2 0 10f
 
-* close int1's integration-phase network with ideal capacitors, outp back to fbn and outn to fbp
-* Ideal capacitors make no noise, so the figure is the OTA's and its bias cell's alone; the switches'
+* close int1's integration-phase network with its own capacitors, outp back to fbn and outn to fbp
+* The kit's capacitors make no noise, so the figure is the OTA's and its bias cell's; the switches'
 * noise is the model's kT/C term.
-Cip fbn outp 8p
-Cin fbp outn 8p
-* load each summing node with Cs1 (2 pF), Cg (5 fF) and 0.15 pF of wiring and switches
-Csp fbp vcmi 2.15p
-Csn fbn vcmi 2.15p
-* load x1 with int2's Cs2, the summer's Cx1 and the wire, 1 pF a side
-Cloadp outp vcm 1p
-Cloadn outn vcm 1p
+xcip fbn outp sky130_fd_pr__cap_mim_m3_1 W=63.1 L=63.1
+xcin fbp outn sky130_fd_pr__cap_mim_m3_1 W=63.1 L=63.1
+* Cs1 on each summing node, its bottom plate on a reference through the closed switches
+xcsp fbp vcmi sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+xcsn fbn vcmi sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+* Cg of the opposite side, dumping into each summing node
+xcgp fbp vcm sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+xcgn fbn vcm sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+* load x1 as phase 2 does: int2's Cs2 and the summer's Cx1 reach it only in phase 1, so the outputs
+* carry int1's own wire loads alone
+Ccw_outp outp 0 50f
+Ccw_outn outn 0 50f
+Ccw_sump fbp 0 20f
+Ccw_sumn fbn 0 20f
 
 * refer the noise to the OTA input through a source in series with inp
 Vnoise inp fbp dc 0 ac 1
@@ -73,21 +86,21 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* record the operating point
+* record the operating point and the band
 op
 let vocm_level = (v(outp) + v(outn)) / 2
 echo "vocm_v = $&vocm_level"
+echo "fs_hz = $&fs_hz"
+echo "band_low_hz = $&band_low"
+echo "band_high_hz = $&band_high"
 
-* integrate over the signal band
-noise v(outp, outn) vnoise dec 50 $&band_low $&band_high
-setplot noise2
-let band_uv = 1e6 * inoise_total
-echo "noise_band_uv = $&band_uv"
-
-* write the input-referred spectrum up to 1 GHz
-noise v(outp, outn) vnoise dec 20 1 1e9
-setplot noise3
+* write the input-referred spectrum and every device's output spectrum, 1 Hz to 1 GHz
+noise v(outp, outn) vnoise dec 10 1 1e9 1
+setplot noise1
 let density = inoise_spectrum
-wrdata ota1_noise.dat density
+let gain = onoise_spectrum / inoise_spectrum
+wrdata ota1_noise.dat density gain
+set filetype=ascii
+write ota1_noise_devices.raw
 .endc
 .end

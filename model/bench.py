@@ -10,7 +10,8 @@ non-zero when a simulation or a measurement fails.
 Blocks and what the model takes from each:
   ota1_ac     OTA1 gain and feedback factor at 100 Hz, unity-gain frequency
   ota2_ac     OTA2 gain and feedback factor at 100 Hz
-  ota1_noise  OTA1 input-referred noise in band, 1/f included, and its white density (estimate from .noise)
+  ota1_noise  OTA1 input-referred noise in band with the chopper, its white density at the unity-gain
+              frequency and each device group's share (estimate from .noise, benches/post/ota1_noise.py)
   ota1_step   kick, slew rate and time constant of integrator 1
   int1_g      signed resonator coefficient g
   summer      weights of u, x1 and x2 at the comparator and their total gain
@@ -26,7 +27,6 @@ import subprocess
 import sys
 import time
 
-import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -38,6 +38,7 @@ import int1_g  # noqa: E402
 import loop_margin  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
+import ota1_noise  # noqa: E402
 import ota1_step  # noqa: E402
 import params  # noqa: E402
 import summer  # noqa: E402
@@ -232,16 +233,6 @@ def ac_figures(folder, prefix):
     }
 
 
-def white_density(folder, frequency):
-    """Input-referred noise density of the .noise spectrum at a frequency, V/sqrt(Hz)."""
-    waves = wave.read(os.path.join(folder, "ota1_noise.dat"))
-    spectrum_frequency = wave.column(waves, "frequency")
-    density = wave.column(waves, "density")
-    if not spectrum_frequency[0] < frequency < spectrum_frequency[-1]:
-        raise BenchError(f"{frequency:.3g} Hz lies outside the noise spectrum")
-    return float(np.exp(np.interp(np.log(frequency), np.log(spectrum_frequency), np.log(density))))
-
-
 def block_figures(env):
     """Simulate every block and collect the figures the model takes; returns figures and CPU seconds."""
     figures, cost = {}, {}
@@ -252,8 +243,6 @@ def block_figures(env):
         cost[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         if name in ("ota1_ac", "ota2_ac"):
             figures.update(ac_figures(folder, name[:4]))
-        elif name == "ota1_noise":
-            figures["noise_band_uv"] = echoed(folder, "noise_band_uv")
         elif name == "ota1_step":
             step = ota1_step.measure(wave.read(os.path.join(folder, "ota1_step.dat")))
             figures.update({key: step[key] for key in ("tau_ns", "slew_v_per_us", "kick_ratio", "settle_ns")})
@@ -265,9 +254,13 @@ def block_figures(env):
         elif name == "cmp_offset":
             figures["offset_mv"] = cmp_offset.measure(os.path.join(folder, "cmp_offset.dat"),
                                                       env["SIGNOFF_VDD"])["offset_mv"]
-    # take the white density where the loop's noise bandwidth lies, at its unity-gain frequency
-    figures["noise_white_nv"] = white_density(os.path.join(env["SIGNOFF_DIR"], "ota1_noise"),
-                                              figures["ota1_ugf_mhz"] * 1e6) * 1e9
+    # estimate the chopped in-band noise, and take the white density where the loop's noise bandwidth
+    # lies, at its unity-gain frequency
+    try:
+        figures.update(ota1_noise.figures_of(os.path.join(env["SIGNOFF_DIR"], "ota1_noise"),
+                                             env["SIGNOFF_NETLIST"], figures["ota1_ugf_mhz"] * 1e6))
+    except wave.MeasureError as error:
+        raise BenchError(f"ota1_noise: {error}") from None
     return figures, cost
 
 

@@ -6,12 +6,12 @@
 .subckt gendualmod vinp vinn refp refn vcm vcmi clk rate iref dout vdd vss
 
 * clocks and bias
-xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc vdd vss clkgen
+xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc chop chopb vdd vss clkgen
 xbias iref rate vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vdd vss bias
 
 * loop filter
-xint1 vinp vinn refp refn x2p x2n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb dp dpb dn dnb
-+ vbp1 vbpc1 vbnc1 vbn1 x1p x1n vdd vss int1
+xint1 vinp vinn refp refn x2p x2n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb chop chopb dp dpb
++ dn dnb vbp1 vbpc1 vbnc1 vbn1 x1p x1n vdd vss int1
 xint2 x1p x1n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbp2 vbpc2 vbnc2 vbn2 x2p x2n vdd vss int2
 
 * passive input feed-forward sum and quantiser
@@ -41,6 +41,8 @@ Ccw_ph2b ph2b vss 30f
 Ccw_ph2e ph2e vss 30f
 Ccw_ph2eb ph2eb vss 30f
 Ccw_phc phc vss 10f
+Ccw_chop chop vss 20f
+Ccw_chopb chopb vss 20f
 Ccw_vbp1 vbp1 vss 10f
 Ccw_vbpc1 vbpc1 vss 10f
 Ccw_vbnc1 vbnc1 vss 10f

@@ -1,7 +1,7 @@
 * integrator 1
 
-.subckt int1 vinp vinn refp refn x2p x2n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb dp dpb dn dnb
-+ vbp vbpc vbnc vbn outp outn vdd vss
+.subckt int1 vinp vinn refp refn x2p x2n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb chop chopb dp dpb
++ dn dnb vbp vbpc vbnc vbn outp outn vdd vss
 
 * sampling capacitors Cs1, 2 pF per side, top plate on the OTA side
 xcsp topp botp sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
@@ -39,7 +39,7 @@ xsgvn vcm gbotn ph2 ph2b vdd vss sw_tg_lvt
 xsgsp gtopp sump ph2e ph2eb vdd vss sw_tg_lvt
 xsgsn gtopn sumn ph2e ph2eb vdd vss sw_tg_lvt
 
-xota sump sumn outp outn vcm ph1 ph1b ph2 ph2b vbp vbpc vbnc vbn vdd vss ota1
+xota sump sumn outp outn vcm ph1 ph1b ph2 ph2b chop chopb vbp vbpc vbnc vbn vdd vss ota1
 
 * estimated wire loads: Cs1 plates run across the capacitor array, summing nodes to the OTA; Ci1's
 * bottom plate (metal3, 63 um square, about 0.012 fF/um2 to substrate) lies on each output

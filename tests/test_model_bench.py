@@ -87,16 +87,6 @@ def test_environment_must_be_whole(monkeypatch, tmp_path, change, message):
         bench.environment()
 
 
-def test_white_density_interpolated(tmp_path):
-    print("the density is read at a frequency between the spectrum's points, in log-log")
-    frequency = np.logspace(0, 9, 181)
-    density = 1e-8 * np.sqrt(1 + 1e4 / frequency)
-    write_record(tmp_path / "ota1_noise.dat", ["frequency", "density"], [frequency, density])
-    assert bench.white_density(str(tmp_path), 3.3e6) == pytest.approx(1e-8 * np.sqrt(1 + 1e4 / 3.3e6), rel=1e-4)
-    with pytest.raises(bench.BenchError, match="outside"):
-        bench.white_density(str(tmp_path), 3e9)
-
-
 def test_echoed_figure_must_be_there_once(tmp_path):
     print("an echoed figure is read once; missing or repeated fails")
     (tmp_path / "run.log").write_text("noise_band_uv = 12.5\nother = 1\n")

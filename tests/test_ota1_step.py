@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -14,17 +15,17 @@ VDD = 1.8
 EDGE = 130e-9
 STOP = 340e-9
 NAMES = ["time", "v(x1p)", "v(x1n)", "v(xdut.sump)", "v(xdut.sumn)", "v(ph2)", "v(vbnc1)",
-         "v(xdut.xota.fold_p)", "v(xdut.xota.fold_n)"]
-FOLD = 0.28
+         "v(xdut.xota.casp)", "v(xdut.xota.casn)"]
+CAS = 0.38
+SHEET = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "xschem", "ota1.sch")
 
-# ota1's units in xschem/ota1.sch, by device name without its number, and their models
+# ota1's branch devices in xschem/ota1.sch, each one instance with mult units, and their models
 SCHEMATIC = {
-    "mt": 16, "map": 3, "man": 3, "mbp": 1, "mbn": 1, "mdp": 1, "mdn": 1, "mmp": 4, "mmn": 4,
-    "mfp": 8, "mfn": 8, "mcp": 1, "mcn": 1, "mqp": 1, "mqn": 1, "mlp": 20, "mln": 20, "mkp": 10, "mkn": 10,
+    "mt": 32, "mpp": 40, "mpn": 40, "mfp": 40, "mfn": 40, "mcp": 1, "mcn": 1, "mqp": 1, "mqn": 1,
+    "mlp": 16, "mln": 16, "mkp": 8, "mkn": 8,
 }
-MODELS = {"mt": "pfet_01v8", "ma": "pfet_01v8_lvt", "mb": "pfet_01v8_lvt", "md": "nfet_01v8_lvt",
-          "mm": "nfet_01v8_lvt", "mf": "nfet_01v8", "mc": "nfet_01v8_lvt", "mq": "pfet_01v8",
-          "ml": "pfet_01v8", "mk": "pfet_01v8"}
+MODELS = {"mt": "pfet_01v8", "mp": "pfet_01v8_lvt", "mf": "nfet_01v8", "mc": "nfet_01v8_lvt",
+          "mq": "pfet_01v8", "ml": "pfet_01v8", "mk": "pfet_01v8"}
 VBP1 = "@m.xbias.xmp_vbp1.msky130_fd_pr__pfet_01v8[id]"
 VBN1 = "@m.xbias.xmn_vbn1.msky130_fd_pr__nfet_01v8[id]"
 
@@ -33,12 +34,12 @@ def timeline(step=0.05e-9):
     return np.arange(0.0, STOP + step / 2, step)
 
 
-def node_waves(tau=5e-9, start=0.25, final=-0.125, sums=((0.1, 0.7), (0.5, 1.1)), fold_rise=(0.09, 0.05),
+def node_waves(tau=5e-9, start=0.25, final=-0.125, sums=((0.1, 0.7), (0.5, 1.1)), cas_rise=(0.09, 0.05),
                out_dip=(0.0, 0.0)):
     """x1 settles exponentially from start to final (differential) after ph2 rises at EDGE.
 
-    Each folding node rises by fold_rise for 10 ns after the edge; each output dips by out_dip from 0.5 to
-    5 ns after it.
+    Each n cascode's source rises by cas_rise for 10 ns after the edge; each output dips by out_dip from
+    0.5 to 5 ns after it.
     """
     time = timeline()
     after = time >= EDGE
@@ -53,11 +54,11 @@ def node_waves(tau=5e-9, start=0.25, final=-0.125, sums=((0.1, 0.7), (0.5, 1.1))
     sum_n = np.where(after & (time > EDGE + 40e-9) & (time < EDGE + 41e-9), low_n, sum_n)
     kick = after & (time < EDGE + 10e-9)
     dip = (time >= EDGE + 0.5e-9) & (time < EDGE + 5e-9)
-    fold_p = FOLD + fold_rise[0] * kick
-    fold_n = FOLD + fold_rise[1] * kick
+    cas_p = CAS + cas_rise[0] * kick
+    cas_n = CAS + cas_rise[1] * kick
     out_p = 0.9 + diff / 2 - out_dip[0] * dip
     out_n = 0.9 - diff / 2 - out_dip[1] * dip
-    columns = [time, out_p, out_n, sum_p, sum_n, phase2, np.full_like(time, 0.85), fold_p, fold_n]
+    columns = [time, out_p, out_n, sum_p, sum_n, phase2, np.full_like(time, 0.85), cas_p, cas_n]
     return dict(zip(NAMES, columns))
 
 
@@ -73,18 +74,15 @@ def device(name):
     return f"@m.xdut.xota.x{name}.msky130_fd_pr__{MODELS[name[:2]]}[id]"
 
 
-def branch_vectors(time, direct=(20e-6, 12e-6), slew=(50e-6, 60e-6), fold=(3e-6, 7e-6), mirror_unit=2.5e-6,
+def branch_vectors(time, pair=(300e-6, 120e-6), slew=(50e-6, 60e-6), fold=(3e-6, 7e-6), unit=2.5e-6,
                    references=(2.5e-6, 2.5e-6)):
-    """Every unit 2.5 uA at rest (a recycling-mirror unit mirror_unit), each cascode 60 uA; in the 30 ns
-    after EDGE the direct units, the n cascodes (fold) and the p cascodes (fold + slew) move."""
+    """Each mirror its units times unit at rest, the pair 40 uA a side, each cascode 60 uA; in the 30 ns
+    after EDGE the pair, the n cascodes (fold) and the p cascodes (fold + slew) move."""
     after = (time >= EDGE) & (time < EDGE + 30e-9)
-    vectors = {}
-    for group, units in SCHEMATIC.items():
-        current = mirror_unit if group.startswith("mm") else 2.5e-6
-        for name in [group] if units == 1 else [f"{group}{index}" for index in range(1, units + 1)]:
-            vectors[device(name)] = np.full_like(time, current)
+    vectors = {name: np.full_like(time, units * unit) for name, units in
+               ((device(group), units) for group, units in SCHEMATIC.items())}
     for index, side in enumerate("pn"):
-        vectors[device(f"mb{side}")] = np.where(after, direct[index], 2.5e-6)
+        vectors[device(f"mp{side}")] = np.where(after, pair[index], 40e-6)
         vectors[device(f"mc{side}")] = np.where(after, fold[index], 60e-6)
         vectors[device(f"mq{side}")] = np.where(after, fold[index] + slew[index], 60e-6)
     vectors[VBP1] = np.full_like(time, references[0])
@@ -161,22 +159,29 @@ def test_step_of_the_other_sign_fails(tmp_path):
 
 
 def test_cascode_voltage_in_both_orders(tmp_path):
-    print("least cascode drain-source voltage, worst side either way round")
-    first = ota1_step.measure(synthetic(tmp_path / "a.dat", fold_rise=(0.0, 0.0), out_dip=(0.5, 0.1)))
-    second = ota1_step.measure(synthetic(tmp_path / "b.dat", fold_rise=(0.0, 0.0), out_dip=(0.1, 0.5)))
+    print("least cascode drain-source voltage (output to cascode source), worst side either way round")
+    first = ota1_step.measure(synthetic(tmp_path / "a.dat", cas_rise=(0.0, 0.0), out_dip=(0.4, 0.1)))
+    second = ota1_step.measure(synthetic(tmp_path / "b.dat", cas_rise=(0.0, 0.0), out_dip=(0.1, 0.4)))
     # p side lowest at the dip's last sample (4.95 ns), n side at its first (0.5 ns)
     late = -0.125 + 0.375 * np.exp(-0.99)
     early = -0.125 + 0.375 * np.exp(-0.1)
-    assert first["fold_vds_min_mv"] == pytest.approx((0.9 + late / 2 - 0.5 - FOLD) * 1e3, abs=1)
-    assert second["fold_vds_min_mv"] == pytest.approx((0.9 - early / 2 - 0.5 - FOLD) * 1e3, abs=1)
+    assert first["fold_vds_min_mv"] == pytest.approx((0.9 + late / 2 - 0.4 - CAS) * 1e3, abs=1)
+    assert second["fold_vds_min_mv"] == pytest.approx((0.9 - early / 2 - 0.4 - CAS) * 1e3, abs=1)
 
 
-def test_fold_rise_in_both_orders(tmp_path):
-    print("folding-node rise, worst side either way round")
-    first = ota1_step.measure(synthetic(tmp_path / "a.dat", fold_rise=(0.09, 0.05)))
-    second = ota1_step.measure(synthetic(tmp_path / "b.dat", fold_rise=(0.05, 0.09)))
+def test_cascode_voltage_follows_the_source(tmp_path):
+    print("a cascode source that rises with the kick lowers the drain-source voltage by as much")
+    flat = ota1_step.measure(synthetic(tmp_path / "a.dat", cas_rise=(0.0, 0.0), out_dip=(0.0, 0.3)))
+    risen = ota1_step.measure(synthetic(tmp_path / "b.dat", cas_rise=(0.0, 0.1), out_dip=(0.0, 0.3)))
+    assert flat["fold_vds_min_mv"] - risen["fold_vds_min_mv"] == pytest.approx(100, abs=1)
+
+
+def test_cas_rise_in_both_orders(tmp_path):
+    print("cascode-source rise, worst side either way round")
+    first = ota1_step.measure(synthetic(tmp_path / "a.dat", cas_rise=(0.09, 0.05)))
+    second = ota1_step.measure(synthetic(tmp_path / "b.dat", cas_rise=(0.05, 0.09)))
     for figures in (first, second):
-        assert figures["fold_rise_mv"] == pytest.approx(90, abs=0.5)
+        assert figures["cas_rise_mv"] == pytest.approx(90, abs=0.5)
 
 
 def test_summing_node_extremes_in_both_orders(tmp_path):
@@ -189,56 +194,72 @@ def test_summing_node_extremes_in_both_orders(tmp_path):
 
 
 def test_branch_currents_in_both_orders(tmp_path):
-    print("slew, folding minimum and direct peak take the worse side, either way round")
+    print("slew, folding minimum and input peak take the worse side, either way round")
     first = ota1_step.measure(branch_record(tmp_path / "a.dat"), branches=True)
-    second = ota1_step.measure(branch_record(tmp_path / "b.dat", direct=(12e-6, 20e-6), slew=(60e-6, 50e-6),
+    second = ota1_step.measure(branch_record(tmp_path / "b.dat", pair=(120e-6, 300e-6), slew=(60e-6, 50e-6),
                                              fold=(7e-6, 3e-6)), branches=True)
     for figures in (first, second):
         assert figures["slew_ua"] == pytest.approx(50, abs=0.01)
         assert figures["fold_min_ua"] == pytest.approx(3, abs=0.01)
-        assert figures["direct_peak_ua"] == pytest.approx(20, abs=0.01)
+        assert figures["input_peak_ua"] == pytest.approx(300, abs=0.01)
     assert (first["slew_p_ua"], first["slew_n_ua"]) == pytest.approx((50, 60), abs=0.01)
     assert (second["slew_p_ua"], second["slew_n_ua"]) == pytest.approx((60, 50), abs=0.01)
 
 
 def test_branch_sums_and_minima(tmp_path):
-    print("each branch is its units' sum at rest, and its least over the record")
+    print("each branch is its device's current at rest, and its least over the record")
     figures = ota1_step.measure(branch_record(tmp_path / "s.dat"), branches=True)
-    rest = {"tail": 40, "input_p": 7.5, "direct_n": 2.5, "diode_p": 2.5, "mirror_n": 10, "sink_p": 20,
-            "ncascode_n": 60, "pcascode_p": 60, "fixed_load_n": 50, "cmfb_load_p": 25}
+    rest = {"tail": 80, "input_p": 40, "input_n": 40, "sink_p": 100, "sink_n": 100,
+            "ncascode_n": 60, "pcascode_p": 60, "fixed_load_n": 40, "cmfb_load_p": 20}
     for name, value in rest.items():
         assert figures[f"{name}_ua"] == pytest.approx(value, abs=0.01), name
     assert figures["ncascode_p_min_ua"] == pytest.approx(3, abs=0.01)
     assert figures["ncascode_n_min_ua"] == pytest.approx(7, abs=0.01)
     assert figures["pcascode_n_min_ua"] == pytest.approx(60, abs=0.01)
-    assert figures["direct_n_min_ua"] == pytest.approx(2.5, abs=0.01)
+    assert figures["input_n_min_ua"] == pytest.approx(40, abs=0.01)
+
+
+def test_supply_current(tmp_path):
+    print("ota1 draws the tail and the four loads from vdd")
+    figures = ota1_step.measure(branch_record(tmp_path / "s.dat", unit=2e-6), branches=True)
+    # 32 + 2 x (16 + 8) units of 2 uA
+    assert figures["ota1_ua"] == pytest.approx(160, abs=0.01)
+
+
+def test_unit_counts_match_the_schematic():
+    print("the post script's unit counts are the mult of each branch device in xschem/ota1.sch")
+    sheet = open(SHEET).read()
+    for name, (device, units) in ota1_step.GROUPS.items():
+        match = re.search(r"\{name=" + device + r" [^}]*?\bmult=(\d+)", sheet, re.IGNORECASE)
+        assert match is not None, device
+        assert int(match.group(1)) == units, (name, match.group(1), units)
+    assert set(SCHEMATIC) == {device for device, _ in ota1_step.GROUPS.values()}
 
 
 def test_mirror_ratios(tmp_path):
-    print("each mirror against its unit count times the unit it copies")
-    figures = ota1_step.measure(branch_record(tmp_path / "s.dat", mirror_unit=2e-6, references=(2e-6, 5e-6)),
-                                branches=True)
+    print("each mirror against its unit count times the reference it copies")
+    figures = ota1_step.measure(branch_record(tmp_path / "s.dat", references=(2e-6, 5e-6)), branches=True)
     assert figures["ref_vbp1_ua"] == pytest.approx(2, abs=0.001)
     assert figures["ref_vbn1_ua"] == pytest.approx(5, abs=0.001)
-    # 16, 20 and 10 units of 2.5 uA against 2 uA, 8 units against 5 uA, 4 units of 2 uA against the 2.5 uA diode
+    # 32, 16 and 8 units of 2.5 uA against 2 uA, 40 units of 2.5 uA against 5 uA
     for name in ("tail", "fixed_load_p", "fixed_load_n", "cmfb_load_p", "cmfb_load_n"):
         assert figures[f"{name}_ratio"] == pytest.approx(1.25, abs=1e-4), name
     for side in "pn":
         assert figures[f"sink_{side}_ratio"] == pytest.approx(0.5, abs=1e-4)
-        assert figures[f"mirror_{side}_ratio"] == pytest.approx(0.8, abs=1e-4)
-    assert "direct_p_ratio" not in figures and "ncascode_p_ratio" not in figures
+    assert "input_p_ratio" not in figures and "ncascode_p_ratio" not in figures
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda vectors: vectors.pop(device("mt16")), "units"),
-    (lambda vectors: vectors.pop(device("mqn")), "units"),
-    (lambda vectors: vectors.update({device("mkp11"): vectors[device("mkp1")]}), "units"),
-    (lambda vectors: vectors.update({"@m.xdut.xota.xmxp1.msky130_fd_pr__pfet_01v8[id]": vectors[VBP1]}), "unknown"),
+    (lambda vectors: vectors.pop(device("mt")), "missing"),
+    (lambda vectors: vectors.pop(device("mqn")), "missing"),
+    (lambda vectors: vectors.update({"@m.xdut.xota.xmkp.msky130_fd_pr__nfet_01v8[id]": vectors[device("mkp")]}),
+     "twice"),
+    (lambda vectors: vectors.update({"@m.xdut.xota.xmxp.msky130_fd_pr__pfet_01v8[id]": vectors[VBP1]}), "unknown"),
     (lambda vectors: vectors.update({VBN1: np.zeros_like(vectors[VBN1])}), "vbn1 reference"),
     (lambda vectors: vectors.pop(VBP1), "xmp_vbp1"),
 ])
 def test_wrong_device_set_fails(tmp_path, change, message):
-    print("a missing or extra unit, an unknown device or a dead or missing reference must fail")
+    print("a missing or doubled device, an unknown device or a dead or missing reference must fail")
     waves = node_waves()
     vectors = branch_vectors(waves["time"])
     change(vectors)
@@ -248,14 +269,14 @@ def test_wrong_device_set_fails(tmp_path, change, message):
 
 
 def test_phase2_fall_ends_the_window(tmp_path):
-    print("a folding-node rise after ph2 falls is not counted")
+    print("a cascode-source rise after ph2 falls is not counted")
     waves = node_waves()
     time = waves["time"]
     waves["v(ph2)"] = np.where(time > EDGE + 150e-9, 0.0, waves["v(ph2)"])
     late = (time > EDGE + 160e-9) & (time < EDGE + 170e-9)
-    waves["v(xdut.xota.fold_p)"] = waves["v(xdut.xota.fold_p)"] + 0.2 * late
+    waves["v(xdut.xota.casp)"] = waves["v(xdut.xota.casp)"] + 0.2 * late
     figures = ota1_step.measure(wave.read(write_waves(tmp_path / "s.dat", waves)))
-    assert figures["fold_rise_mv"] == pytest.approx(90, abs=0.5)
+    assert figures["cas_rise_mv"] == pytest.approx(90, abs=0.5)
 
 
 def test_script_with_branches_prints_every_branch(tmp_path):
@@ -266,8 +287,8 @@ def test_script_with_branches_prints_every_branch(tmp_path):
     result = run_post(tmp_path, "--branches")
     assert result.returncode == 0, result.stdout + result.stderr
     figures = printed(result.stdout)
-    assert figures["tail_ua"] == pytest.approx(40, abs=0.01)
-    assert figures["fixed_load_p_ua"] == pytest.approx(50, abs=0.01)
+    assert figures["tail_ua"] == pytest.approx(80, abs=0.01)
+    assert figures["fixed_load_p_ua"] == pytest.approx(40, abs=0.01)
     assert figures["settle_ns"] == pytest.approx(5 * np.log(1e4), abs=0.1)
     for name in ota1_step.GROUPS:
         assert f"{name}_min_ua" in figures
@@ -321,12 +342,12 @@ def test_missing_phase_fails(tmp_path):
 
 
 def test_missing_vector_fails(tmp_path):
-    print("a record without the folding nodes must fail")
+    print("a record without the cascode sources must fail")
     time = np.linspace(0, STOP, 2000)
     diff = np.where(time > EDGE + 2e-9, -0.125, 0.25)
     path = write_record(tmp_path / "m.dat", ["time", "v(x1p)", "v(x1n)", "v(ph2)"],
                         [time, 0.9 + diff / 2, 0.9 - diff / 2, np.where(time > EDGE, VDD, 0.0)])
-    with pytest.raises(wave.MeasureError, match="fold"):
+    with pytest.raises(wave.MeasureError, match="cas"):
         ota1_step.measure(wave.read(path))
 
 

@@ -112,7 +112,7 @@ def test_deck_addition_or_loss_is_caught(tmp_path, name, old, new, named):
 
 
 def test_other_ota_is_caught(tmp_path):
-    old = "xota sump sumn outp outn vcm ph1 ph1b ph2 ph2b vbp vbpc vbnc vbn vdd vss ota1"
+    old = "xota sump sumn outp outn vcm ph1 ph1b ph2 ph2b chop chopb vbp vbpc vbnc vbn vdd vss ota1"
     with pytest.raises(networks.NetworkMismatch, match="ota1b"):
         networks.check(mutated(tmp_path, INT1, old, old + "b"), "int1", OTA1_AC)
 

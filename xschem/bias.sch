@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: mirror bank for both OTAs. Supply 1.7 to 1.9 V. iref (5 uA into the pin) is sunk by MN0_0 to MN0_15, 16 units of nfet W 1 L 4 at 0.31 uA each (L 4 keeps the sinks insensitive to their drain level). Each p line is a diode-connected reference (pfet W 2, L 1 or L 4) fed by an nfet sink of four equal units built of the same W 1 L 4 device; each n line is a diode-connected reference (nfet W 1, L 1 or L 4) fed by a pfet of the reference size on vbp1 or vbp2. Unit currents: set 1 2.5 uA fast, 0.625 uA slow; set 2 1.25 uA fast, 0.3125 uA slow. rate high closes the series switches of three units of every sink, so every line scales by four units to one; bias_check reads 3.87 to 3.98 over the corners, the n lines lowest because their pfet sources sit at other drain levels at the two rates. Branch currents: 15 uA fast, 3.75 uA slow, plus iref. rate is squared up by two small inverters (rate_b, rate_buf); they draw no static current. No start-up circuit is needed: every branch is a plain mirror of the external current. Each line carries 0.5 pF of MIM decoupling to its rail against switching kicks from the OTAs. Assumes: iref from a high-impedance source, the OTAs mirror each line with devices of the reference length.} -1200 -600 0 0 0.3 0.3 {}
+T {bias: mirror bank for both OTAs. Supply 1.7 to 1.9 V. iref (5 uA into the pin) is sunk by MN0_0 to MN0_15, 16 units of nfet W 1 L 4 at 0.31 uA each (L 4 keeps the sinks insensitive to their drain level). Each p line is a diode-connected reference (set 1: pfet W 1 L 2 for vbp1, W 1 L 4 for vbpc1; set 2: pfet W 2 L 1 and W 2 L 4) fed by an nfet sink of four equal units built of the same W 1 L 4 device; each n line is a diode-connected reference (set 1: nfet W 1 L 6 for vbn1, W 1 L 8 for vbnc1; set 2: nfet W 1 L 1 and W 1 L 4) fed by a unit of vbp1 or vbp2. Unit currents: set 1 2.5 uA fast, 0.625 uA slow; set 2 1.25 uA fast, 0.3125 uA slow. rate high closes the series switches of three units of every sink, so every line scales by four units to one; bias_check reads 3.87 to 3.98 over the corners, the n lines lowest because their pfet sources sit at other drain levels at the two rates. Branch currents: 15 uA fast, 3.75 uA slow, plus iref. rate is squared up by two small inverters (rate_b, rate_buf); they draw no static current. No start-up circuit is needed: every branch is a plain mirror of the external current. Each line carries 0.5 pF of MIM decoupling to its rail against switching kicks from the OTAs. Assumes: iref from a high-impedance source, the OTAs mirror each line with devices of the reference length.} -1200 -600 0 0 0.3 0.3 {}
 C {ipin.sym} -1400 0 0 0 {name=p1 lab=iref}
 C {ipin.sym} -1400 100 0 0 {name=p2 lab=rate}
 C {opin.sym} -1400 200 0 0 {name=p3 lab=vbp1}
@@ -120,12 +120,12 @@ C {lab_pin.sym} 1420 -930 0 1 {name=l77 lab=iref}
 C {lab_pin.sym} 1380 -900 0 0 {name=l78 lab=iref}
 C {lab_pin.sym} 1420 -870 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1420 -900 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP_vbp1 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP_vbp1 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l81 lab=vbp1}
 C {lab_pin.sym} -20 300 0 0 {name=l82 lab=vbp1}
 C {lab_pin.sym} 20 270 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 20 300 0 1 {name=l84 lab=vdd}
-T {MP_vbp1: vbp1 reference: pfet W 2 L 1, diode at 2.5 uA fast} 40 240 0 0 0.2 0.2 {}
+T {MP_vbp1: vbp1 reference: pfet W 1 L 2, diode at 2.5 uA fast; the unit of ota1's tail and loads, L 2 for gm/Id 4 at ss_hot} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MS_vbp1_0 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 270 0 1 {name=l85 lab=vbp1}
 C {lab_pin.sym} 280 300 0 0 {name=l86 lab=vdd}
@@ -188,12 +188,12 @@ C {lab_pin.sym} 2520 270 0 1 {name=l129 lab=vbp1_u3}
 C {lab_pin.sym} 2480 300 0 0 {name=l130 lab=iref}
 C {lab_pin.sym} 2520 330 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 2520 300 0 1 {name=l132 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MP_vbpc1 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MP_vbpc1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l133 lab=vbpc1}
 C {lab_pin.sym} -20 500 0 0 {name=l134 lab=vbpc1}
 C {lab_pin.sym} 20 470 0 1 {name=l135 lab=vdd}
 C {lab_pin.sym} 20 500 0 1 {name=l136 lab=vdd}
-T {MP_vbpc1: vbpc1 reference: pfet W 2 L 4, diode at 2.5 uA fast} 40 440 0 0 0.2 0.2 {}
+T {MP_vbpc1: vbpc1 reference: pfet W 1 L 4, diode at 2.5 uA fast; 1.46 to 1.58 V below vdd puts 0.42 to 0.5 V across ota1's loads} 40 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MS_vbpc1_0 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 470 0 1 {name=l137 lab=vbpc1}
 C {lab_pin.sym} 280 500 0 0 {name=l138 lab=vdd}
@@ -352,30 +352,30 @@ C {lab_pin.sym} 2320 870 0 1 {name=l253 lab=vbpc2_u3}
 C {lab_pin.sym} 2280 900 0 0 {name=l254 lab=iref}
 C {lab_pin.sym} 2320 930 0 1 {name=l255 lab=vss}
 C {lab_pin.sym} 2320 900 0 1 {name=l256 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MP_vbn1 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MP_vbn1 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 1 {name=l257 lab=vbn1}
 C {lab_pin.sym} -20 1100 0 0 {name=l258 lab=vbp1}
 C {lab_pin.sym} 20 1070 0 1 {name=l259 lab=vdd}
 C {lab_pin.sym} 20 1100 0 1 {name=l260 lab=vdd}
-T {MP_vbn1: source: reference pfet W 2 L 1 on vbp1, 2.5 uA fast} 40 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1100 0 0 {name=MN_vbn1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MP_vbn1: source: a vbp1 unit (pfet W 1 L 2), 2.5 uA fast} 40 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1100 0 0 {name=MN_vbn1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 1 {name=l261 lab=vbn1}
 C {lab_pin.sym} 280 1100 0 0 {name=l262 lab=vbn1}
 C {lab_pin.sym} 320 1130 0 1 {name=l263 lab=vss}
 C {lab_pin.sym} 320 1100 0 1 {name=l264 lab=vss}
-T {MN_vbn1: vbn1 reference: nfet W 1 L 1, diode at 2.5 uA fast} 340 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MP_vbnc1 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MN_vbn1: vbn1 reference: nfet W 1 L 6, diode at 2.5 uA fast; the unit of ota1's sinks, L 6 for low gm} 340 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MP_vbnc1 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1330 0 1 {name=l265 lab=vbnc1}
 C {lab_pin.sym} -20 1300 0 0 {name=l266 lab=vbp1}
 C {lab_pin.sym} 20 1270 0 1 {name=l267 lab=vdd}
 C {lab_pin.sym} 20 1300 0 1 {name=l268 lab=vdd}
-T {MP_vbnc1: source: reference pfet W 2 L 1 on vbp1, 2.5 uA fast} 40 1240 0 0 0.2 0.2 {}
+T {MP_vbnc1: source: a vbp1 unit (pfet W 1 L 2), 2.5 uA fast} 40 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=MN_vbnc1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1270 0 1 {name=l269 lab=vbnc1}
 C {lab_pin.sym} 280 1300 0 0 {name=l270 lab=vbnc1}
 C {lab_pin.sym} 320 1330 0 1 {name=l271 lab=vss}
 C {lab_pin.sym} 320 1300 0 1 {name=l272 lab=vss}
-T {MN_vbnc1: vbnc1 reference: nfet W 1 L 4, diode at 2.5 uA fast} 340 1240 0 0 0.2 0.2 {}
+T {MN_vbnc1: vbnc1 reference: nfet W 1 L 8, diode at 2.5 uA fast; puts ota1's cascode sources at 0.37 to 0.41 V} 340 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MP_vbn2 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l273 lab=vbn2}
 C {lab_pin.sym} -20 1500 0 0 {name=l274 lab=vbp2}

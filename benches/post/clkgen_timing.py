@@ -1,4 +1,4 @@
-"""Edge order, gaps and supply current of the clock generator from the clkgen_timing record."""
+"""Edge order, gaps, chopper clock and supply current of the clock generator from the clkgen_timing record."""
 import os
 import sys
 
@@ -10,6 +10,12 @@ import wave  # noqa: E402
 PHASES = ("ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e", "ph2eb", "phc")
 STROBE_WINDOW = 5e-9
 COMPLEMENTS = (("ph1", "ph1b"), ("ph1e", "ph1eb"), ("ph2", "ph2b"), ("ph2e", "ph2eb"))
+# a period after the last phase-1 rise counts only if the record runs this long past it
+LAST_SPAN = 10e-9
+# the ramped supply has settled once it is this close to vdd
+RAMP_SETTLED = 0.999
+# the clock generators of the record, by the prefix of their nets
+GENERATORS = {"": "fast", "s": "slow", "r": "ramped-supply"}
 
 
 def edges(time, value, vdd, direction):
@@ -68,6 +74,86 @@ def average(time, value):
     return float(area / (time[-1] - time[0]))
 
 
+def transition(time, value, vdd, at, direction):
+    """10 to 90 % time of the edge whose mid-supply crossing is at."""
+    low = wave.crossings(time, value, 0.1 * vdd, direction)
+    high = wave.crossings(time, value, 0.9 * vdd, direction)
+    start, end = (low, high) if direction == 1 else (high, low)
+    before, after = start[start <= at], end[end >= at]
+    if before.size == 0 or after.size == 0:
+        raise wave.MeasureError(f"edge at {at * 1e9:.1f} ns does not run from rail to rail")
+    return float(after[0] - before[-1])
+
+
+def chop_timing(waves, vdd, prefix, settled=None, sampled=True):
+    """Chopper-clock edges of one clock generator against its phase-1 rises.
+
+    Every period, from one phase-1 rise to the next, must hold one chop and one chopb edge, in
+    opposite directions; each missing, extra or same-direction edge is one toggle error, and so is any
+    edge between the start (or settled) and the first phase-1 rise. Delays, skew, edge time and the
+    distance to the sampling instants (ph1e, ph2e and ph2 falling, when sampled) come from the periods
+    that toggle.
+    """
+    time = wave.column(waves, "time")
+    start = time[0] if settled is None else settled
+    rise = edges(time, wave.column(waves, f"v({prefix}ph1)"), vdd, +1)
+    rise = rise[rise >= start]
+    ends = np.append(rise[1:], time[-1])
+    whole = ends - rise >= LAST_SPAN
+    rise, ends = rise[whole], ends[whole]
+    if rise.size < 2:
+        raise wave.MeasureError(f"fewer than two phase-1 periods of the {GENERATORS[prefix]} clock generator")
+    signals = {}
+    for name in ("chop", "chopb"):
+        value = wave.column(waves, f"v({prefix}{name})")
+        up, down = edges(time, value, vdd, +1), edges(time, value, vdd, -1)
+        moments = np.concatenate([up, down])
+        signs = np.concatenate([np.ones(up.size), -np.ones(down.size)])
+        order = np.argsort(moments)
+        signals[name] = (value, moments[order], signs[order])
+    errors = 0
+    for _, times, _ in signals.values():
+        errors += int(np.count_nonzero((times >= start) & (times < rise[0])))
+    delays, skews, transitions, moments = [], [], [], []
+    for begin, end in zip(rise, ends):
+        found = {}
+        for name, (value, times, signs) in signals.items():
+            inside = (times >= begin) & (times < end)
+            errors += abs(int(np.count_nonzero(inside)) - 1)
+            if np.count_nonzero(inside) == 1:
+                found[name] = (float(times[inside][0]), float(signs[inside][0]), value)
+        if len(found) < 2:
+            continue
+        if found["chop"][1] == found["chopb"][1]:
+            errors += 1
+            continue
+        for at, sign, value in found.values():
+            delays.append(at - begin)
+            transitions.append(transition(time, value, vdd, at, int(sign)))
+            moments.append(at)
+        skews.append(abs(found["chop"][0] - found["chopb"][0]))
+    if not delays:
+        raise wave.MeasureError(f"no period of the {GENERATORS[prefix]} clock generator toggles chop and chopb")
+    margin = None
+    if sampled:
+        sampling = np.concatenate([edges(time, wave.column(waves, f"v({prefix}{name})"), vdd, -1)
+                                   for name in ("ph1e", "ph2e", "ph2")])
+        if sampling.size == 0:
+            raise wave.MeasureError("no sampling edge in the record")
+        margin = min(float(np.min(np.abs(sampling - at))) for at in moments)
+    return {"delay_min": min(delays), "delay_max": max(delays), "skew": max(skews), "margin": margin,
+            "edge": max(transitions), "errors": errors}
+
+
+def ramp_settled(waves, vdd):
+    """First moment the ramped supply is within RAMP_SETTLED of vdd."""
+    time = wave.column(waves, "time")
+    up = np.nonzero(wave.column(waves, "v(vddr)") >= RAMP_SETTLED * vdd)[0]
+    if up.size == 0:
+        raise wave.MeasureError("the ramped supply never reaches vdd")
+    return float(time[up[0]])
+
+
 def measure(path, vdd):
     waves = wave.read(path)
     time = wave.column(waves, "time")
@@ -107,6 +193,17 @@ def measure(path, vdd):
             raise wave.MeasureError(f"fewer than two {clock_name} cycles for {name}")
         window = (time >= starts[-2]) & (time <= starts[-1])
         figures[name] = average(time[window], wave.column(waves, current)[window]) * 1e6
+    # chopper clock of each rate from the operating point, and after the supply ramp
+    for rate, prefix in (("fast", ""), ("slow", "s")):
+        chop = chop_timing(waves, vdd, prefix)
+        figures[f"chop_delay_min_{rate}_ns"] = chop["delay_min"] * ns
+        figures[f"chop_delay_max_{rate}_ns"] = chop["delay_max"] * ns
+        figures[f"chop_skew_{rate}_ns"] = chop["skew"] * ns
+        figures[f"chop_margin_{rate}_ns"] = chop["margin"] * ns
+        figures[f"chop_edge_{rate}_ns"] = chop["edge"] * ns
+        figures[f"chop_toggle_errors_{rate}"] = chop["errors"]
+    ramp = chop_timing(waves, vdd, "r", ramp_settled(waves, vdd), sampled=False)
+    figures["chop_toggle_errors_ramp"] = ramp["errors"]
     return figures
 
 

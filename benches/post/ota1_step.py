@@ -4,8 +4,8 @@ The settling terms of the real-number model come from the node record too: the k
 the step at the start of phase 2 (kick_ratio), its slew rate (slew_v_per_us) and the linear time
 constant of its last approach (tau_ns).
 
-With --branches it reads ota1_branches.dat, which must also hold the drain current of every ota1 unit
-(the schematic's device names), and prints every branch current as well.
+With --branches it reads ota1_branches.dat, which must also hold the drain current of every ota1 branch
+device (the schematic's device names, one instance a mirror), and prints every branch current as well.
 """
 import argparse
 import os
@@ -25,44 +25,46 @@ QUIET_BEFORE = (5e-9, 1e-9)
 TAU_BAND = (1e-2, 3e-4)
 TAU_POINTS = 5
 
-# ota1's branches in the schematic: name, device name without its side and number, units a side
+# ota1's branches in the schematic: name, device name without its side, units a side. Each mirror is one
+# instance of the kit's device with mult = its unit count, so each name is one device whose current is
+# the whole branch.
 SIDED = [
-    ("input", "ma", 3), ("direct", "mb", 1), ("diode", "md", 1), ("mirror", "mm", 4), ("sink", "mf", 8),
-    ("ncascode", "mc", 1), ("pcascode", "mq", 1), ("fixed_load", "ml", 20), ("cmfb_load", "mk", 10),
+    ("input", "mp", 40), ("sink", "mf", 40), ("ncascode", "mc", 1), ("pcascode", "mq", 1),
+    ("fixed_load", "ml", 16), ("cmfb_load", "mk", 8),
 ]
-GROUPS = {"tail": ("mt", 16)}
+GROUPS = {"tail": ("mt", 32)}
 GROUPS.update({f"{name}_{side}": (device + side, units) for name, device, units in SIDED for side in "pn"})
 
-# what each mirror copies: a bias line's reference device, the size of one unit, or the diode of its side
-MIRRORS = {"tail": "vbp1", "fixed_load": "vbp1", "cmfb_load": "vbp1", "sink": "vbn1", "mirror": "diode"}
+# what each mirror copies: a bias line's reference device, the size of one unit
+MIRRORS = {"tail": "vbp1", "fixed_load": "vbp1", "cmfb_load": "vbp1", "sink": "vbn1"}
 REFERENCES = {
     "vbp1": "@m.xbias.xmp_vbp1.msky130_fd_pr__pfet_01v8[id]",
     "vbn1": "@m.xbias.xmn_vbn1.msky130_fd_pr__nfet_01v8[id]",
 }
 
-DEVICE = re.compile(r"^@m\.xdut\.xota\.x([a-z]+?)(\d*)\.msky130_fd_pr__[a-z0-9_]+\[id\]$")
+DEVICE = re.compile(r"^@m\.xdut\.xota\.x(m[a-z]+)\.msky130_fd_pr__[a-z0-9_]+\[id\]$")
 
 
 def unit_groups(waves):
-    """Sum the drain currents of ota1's units by branch; each branch must have its schematic's unit count."""
-    sums, counts = {}, {}
+    """Drain current of each ota1 branch device; each must be in the record exactly once."""
+    found = {}
     for name, values in waves.items():
         match = DEVICE.match(name)
         if match is None:
             continue
         device = match.group(1)
-        sums[device] = sums.get(device, 0.0) + values
-        counts[device] = counts.get(device, 0) + 1
-    if not counts:
+        if device in found:
+            raise wave.MeasureError(f"device {device} is in the record twice")
+        found[device] = values
+    if not found:
         raise wave.MeasureError("no ota1 device currents in the record; they exist only in the schematic")
-    for device, units in GROUPS.values():
-        if counts.get(device, 0) != units:
-            raise wave.MeasureError(
-                f"devices {device}: {counts.get(device, 0)} units in the record, schematic has {units}")
-    extra = sorted(set(counts) - {device for device, _ in GROUPS.values()})
+    missing = sorted(device for device, _ in GROUPS.values() if device not in found)
+    if missing:
+        raise wave.MeasureError(f"devices missing from the record: {', '.join(missing)}")
+    extra = sorted(set(found) - {device for device, _ in GROUPS.values()})
     if extra:
         raise wave.MeasureError(f"unknown ota1 devices in the record: {', '.join(extra)}")
-    return {name: sums[device] for name, (device, _) in GROUPS.items()}
+    return {name: found[device] for name, (device, _) in GROUPS.items()}
 
 
 def phase2_window(waves):
@@ -150,29 +152,30 @@ def settling_terms(waves, start, stop):
     return {"kick_ratio": kick / abs(step), "slew_v_per_us": slew * 1e-6, "tau_ns": float(-1e9 / slope)}
 
 
-def fold_rise(waves, start, stop):
-    """Largest rise of either folding node above its level before the edge, in phase 2, in mV."""
+def cas_rise(waves, start, stop):
+    """Largest rise of either n cascode's source above its level before the edge, in phase 2, in mV."""
     time = wave.column(waves, "time")
     quiet = (time >= start - QUIET_BEFORE[0]) & (time <= start - QUIET_BEFORE[1])
     during = (time >= start) & (time <= stop)
     if not np.any(quiet) or not np.any(during):
         raise wave.MeasureError("no samples before or after the phase-2 edge")
     rises = []
-    for name in ("v(xdut.xota.fold_p)", "v(xdut.xota.fold_n)"):
+    for name in ("v(xdut.xota.casp)", "v(xdut.xota.casn)"):
         node = wave.column(waves, name)
         rises.append(float(np.max(node[during]) - np.mean(node[quiet])))
     return max(rises) * 1e3
 
 
 def cascode_vds(waves, start, stop):
-    """Smallest drain-source voltage of either n cascode (output to folding node) in phase 2, in mV."""
+    """Smallest drain-source voltage of either n cascode (output to its source, behind the folding
+    chopper) in phase 2, in mV."""
     time = wave.column(waves, "time")
     during = (time >= start) & (time <= stop)
     if not np.any(during):
         raise wave.MeasureError("no samples after the phase-2 edge")
     drops = []
-    for out, fold in (("v(x1p)", "v(xdut.xota.fold_p)"), ("v(x1n)", "v(xdut.xota.fold_n)")):
-        drops.append(float(np.min((wave.column(waves, out) - wave.column(waves, fold))[during])))
+    for out, source in (("v(x1p)", "v(xdut.xota.casp)"), ("v(x1n)", "v(xdut.xota.casn)")):
+        drops.append(float(np.min((wave.column(waves, out) - wave.column(waves, source))[during])))
     return min(drops) * 1e3
 
 
@@ -188,7 +191,7 @@ def summing_range(waves):
 
 def branch_figures(waves, start, stop):
     """Each branch before the edge and its least over the record, each mirror against what it copies,
-    the folding minimum, the direct peak and each side's slew."""
+    the folding minimum, the input pair's peak and each side's slew."""
     time = wave.column(waves, "time")
     branch = unit_groups(waves)
     quiet = (time >= start - QUIET_BEFORE[0]) & (time <= start - QUIET_BEFORE[1])
@@ -207,15 +210,18 @@ def branch_figures(waves, start, stop):
     for name, values in branch.items():
         figures[f"{name}_ua"] = rest[name] * 1e6
         figures[f"{name}_min_ua"] = float(np.min(values)) * 1e6
-        kind, side = (name, "") if name == "tail" else name.rsplit("_", 1)
+        kind = name if name == "tail" else name.rsplit("_", 1)[0]
         copies = MIRRORS.get(kind)
         if copies is not None:
-            unit = reference[copies] if copies in reference else rest[f"{copies}_{side}"]
-            figures[f"{name}_ratio"] = rest[name] / (GROUPS[name][1] * unit)
+            figures[f"{name}_ratio"] = rest[name] / (GROUPS[name][1] * reference[copies])
 
-    # folding branch and direct units through phase 2
+    # ota1's supply current: the tail and the loads are all it draws from vdd
+    supplied = ("tail", "fixed_load_p", "fixed_load_n", "cmfb_load_p", "cmfb_load_n")
+    figures["ota1_ua"] = sum(rest[name] for name in supplied) * 1e6
+
+    # folding branch and input pair through phase 2
     figures["fold_min_ua"] = min(float(np.min(branch[name][during])) for name in ("ncascode_p", "ncascode_n")) * 1e6
-    figures["direct_peak_ua"] = max(float(np.max(branch[name][during])) for name in ("direct_p", "direct_n")) * 1e6
+    figures["input_peak_ua"] = max(float(np.max(branch[name][during])) for name in ("input_p", "input_n")) * 1e6
 
     # slew: output current of each side while the input pair is fully steered
     sum_p = wave.column(waves, "v(xdut.sump)")
@@ -235,7 +241,7 @@ def measure(waves, branches=False):
     start, stop = phase2_window(waves)
     figures = step_figures(waves, start)
     figures["fold_vds_min_mv"] = cascode_vds(waves, start, stop)
-    figures["fold_rise_mv"] = fold_rise(waves, start, stop)
+    figures["cas_rise_mv"] = cas_rise(waves, start, stop)
     figures.update(settling_terms(waves, start, stop))
     figures.update(summing_range(waves))
     if branches:
