@@ -73,7 +73,8 @@ recorded: netlists
 
 # integrator-1 offset at typical, chopper running and held, nominal and five fixed-seed mismatch samples
 offset: netlists
-	$(RECORDED) int1_offset --corner tt --at rate=1 --samples 5 --out build/recorded/int1_offset
+	$(RECORDED) int1_offset --corner tt --at rate=1 --samples 0 --out build/recorded/int1_offset
+	$(RECORDED) int1_offset --corner tt --at rate=1 --samples 5 --out build/recorded/int1_offset_mismatch
 
 # overload recovery at typical: -6 dBFS tone, 1.2 times full scale for 50 cycles, the tone again
 overload: netlists

@@ -1,5 +1,47 @@
 # ota1 layout
 
+# Unit counts and sizes, as in the schematic
+set N_TAIL 32
+set N_PAIR 40
+set N_SINK 40
+set N_LOAD 16
+set N_CMFB 8
+set PAIR_W 10
+set PAIR_L 0.5
+set TAIL_W 1
+set TAIL_L 2
+set SINK_W 1
+set SINK_L 6
+set LOAD_W 1
+set LOAD_L 2
+set CHOP_IN_W 16
+set CHOP_IN_L 0.15
+set CHOP_FOLD_W 20
+set CHOP_FOLD_L 0.15
+set CHOP_LOAD_W 40
+set CHOP_LOAD_L 0.35
+set NCAS_W 60
+set NCAS_L 1.5
+set PCAS_W 200
+set PCAS_L 1
+set SWITCH_W 0.42
+set SWITCH_NL 0.15
+set SWITCH_PL 0.35
+set CB_SIZE 20
+set CC_SIZE 8.5
+set CR_SIZE 6
+# kick capacitors CDp and CDn: 0 leaves them out
+set CD_SIZE 0
+
+# Placement: fingers per generated device, devices per row, input array rows
+set FINGER_W 10
+set PAIR_NF 2
+set PAIR_ROWS 2
+set MIRROR_NF 8
+set SINKS_PER_ROW 1
+set TAILS_PER_ROW 3
+set LOADS_PER_ROW 3
+
 # Work in units of 5 nm (magscale 1 2) throughout
 snap internal
 drc off
@@ -13,6 +55,8 @@ set TRACK_P 180
 set MARGIN 140
 set TRUNK_W 80
 set TRUNK_P 200
+set TRUNK_GAP 200
+set RING_GAP 140
 # via1 areas of 0.32 um: Magic's 0.26 um minimum leaves the cut short of via.5a's 0.085 um end enclosure
 set VIA1 64
 set VIA2 64
@@ -25,8 +69,8 @@ array set track_x1 {}
 array set track_x0 {}
 set right_edge 0
 set left_edge 0
-set left_first {dia_p fold_p outp crpo top_p crpb inp}
-set right_nets {dia_n fold_n outn crno top_n crnb inn}
+# MIM top plates reach their tracks from the left, so the nets on MIM top plates keep left trunks
+set right_nets {fold_n gn casn top_n pcas_n crno crnb inn vbn vbnc chopb ph2 ph2b vss}
 
 proc paint_rect {layer x0 y0 x1 y1} {
     box $x0 $y0 $x1 $y1
@@ -135,17 +179,39 @@ proc gencell_args {type w l nf} {
 
 # Place a row of MOS units {type w l nf s d g b}, abutted and centred on x = 0, their bounding boxes at y
 proc place_mos_row {y units} {
+    # separate unequal neighbours: their guard-ring contacts would not line up
+    set spaced {}
+    set previous {}
+    foreach u $units {
+        if {[lindex $u 0] ne "gap"} {
+            set def [lindex [device {*}[lrange $u 0 0] {*}[gencell_args {*}[lrange $u 0 3]]] 0]
+            if {$previous ne {} && $previous ne $def} { lappend spaced [list gap $::RING_GAP join] }
+            set previous $def
+        } else {
+            set previous {}
+        }
+        lappend spaced $u
+    }
+    set units $spaced
     set width 0
     foreach u $units {
         lassign $u type w l nf
+        if {$type eq "gap"} { set width [expr {$width + $w}]; continue }
         lassign [lindex [device $type {*}[gencell_args $type $w $l $nf]] 1] fx0 fy0 fx1 fy1
         set width [expr {$width + $fx1 - $fx0}]
     }
     set x [expr {-$width / 2}]
     set ::left_edge [expr {min($::left_edge, $x)}]
     set placed {}
+    set join {}
+    set last_box {}
     foreach u $units {
         lassign $u type w l nf
+        if {$type eq "gap"} {
+            if {$l eq "join" && [string match *pfet* [lindex $last_box 0]]} { set join $last_box }
+            set x [expr {$x + $w}]
+            continue
+        }
         set dev [device $type {*}[gencell_args $type $w $l $nf]]
         lassign $dev def fbox terms
         lassign $fbox fx0 fy0 fx1 fy1
@@ -154,6 +220,14 @@ proc place_mos_row {y units} {
         box $ox $oy $ox $oy
         getcell $def child 0 0
         lappend placed [list $u $ox $oy $dev]
+        # fill the well across a gap between two p devices, up to the taller one
+        if {$join ne {} && [string match *pfet* $type]} {
+            lassign $join - jx0 jtop
+            paint_rect nwell [expr {$jx0 - 265}] [expr {$y - 265}] [expr {$x + $fx1 - $fx0 + 265}] \
+                [expr {max($jtop, $y + $fy1 - $fy0) + 265}]
+        }
+        set join {}
+        set last_box [list $type $x [expr {$y + $fy1 - $fy0}]]
         set x [expr {$x + $fx1 - $fx0}]
     }
     set ::right_edge [expr {max($::right_edge, $x)}]
@@ -203,13 +277,16 @@ proc row_terminals {placed} {
         set i 0
         foreach st $t(strips) {
             lassign $st a bb c dd
-            set net [expr {$i % 2 == 0 ? $s : $d}]
+            set k [expr {$i / 2}]
+            set net [expr {$i % 2 == 0 ? [lindex $s [expr {$k % [llength $s]}]] : [lindex $d [expr {$k % [llength $d]}]]}]
             lappend out [list $net up [expr {$ox + ($a + $c) / 2}] [expr {$oy + $dd}] metal1]
             incr i
         }
+        set i 0
         foreach pd $t(pads) {
             lassign $pd a bb c dd
-            lappend out [list $g down [expr {$ox + ($a + $c) / 2}] [expr {$oy + $bb}] metal1]
+            lappend out [list [lindex $g [expr {$i % [llength $g]}]] down [expr {$ox + ($a + $c) / 2}] [expr {$oy + $bb}] metal1]
+            incr i
         }
         lassign [lindex $t(bars) 0] a bb c dd
         lappend out [list $b up [expr {$ox + ($a + $c) / 2}] [expr {$oy + $dd}] metal1]
@@ -233,7 +310,8 @@ proc unit_nets {units side} {
             if {$bottomside eq $side} { lappend candidates $bottom }
         } else {
             lassign $u type w l nf s d g b
-            set candidates [expr {$side eq "down" ? [list $g] : [list $s $d $b]}]
+            if {$type eq "gap"} continue
+            set candidates [expr {$side eq "down" ? $g : [concat $s $d [list $b]]}]
         }
         foreach n $candidates {
             if {$n ne "-" && [lsearch $nets $n] < 0} { lappend nets $n }
@@ -297,16 +375,8 @@ proc build_row {y units {slot 0}} {
     set ytop [expr {$ybottom + $height}]
     draw_channel $terms $up up [expr {$ytop + $MARGIN + $TRACK_P / 2}] 1
     set ::last_placed $placed
+    puts "ROW y [expr {$y / 200.0}] to [expr {($ytop + $MARGIN + [llength $up] * $TRACK_P) / 200.0}] um, width [expr {($::right_edge - $::left_edge) / 200.0}] um"
     return [expr {$ytop + $MARGIN + [llength $up] * $TRACK_P}]
-}
-
-# Repeat a unit pattern over side p and side n, the unit names in order
-proc mirror_units {pattern unit netsp netsn} {
-    set out {}
-    foreach side [split $pattern ""] {
-        if {$side eq "p"} { lappend out [concat $unit $netsp] } else { lappend out [concat $unit $netsn] }
-    }
-    return $out
 }
 
 # Tie a MIM dummy's plates together on metal4 and return its plate
@@ -326,80 +396,149 @@ set NF sky130_fd_pr__nfet_01v8
 set NL sky130_fd_pr__nfet_01v8_lvt
 set CM sky130_fd_pr__cap_mim_m3_1
 set NWELL_GAP 400
+# well spacing 1.27 um plus 0.27 um of well beyond each device's box
+set WELL_SPLIT 400
+
+# One large device as fingers of about FINGER_W each
+proc fingered {type w l s d g b} {
+    set nf [expr {max(1, int(round($w / double($::FINGER_W))))}]
+    if {$l >= 0.3 || $nf == 1} { return [list [list $type $w $l $nf $s $d $g $b]] }
+    # under 0.3 um the generator staggers gate contacts top and bottom: draw single fingers instead
+    return [lrepeat $nf [list $type [expr {$w / double($nf)}] $l 1 $s $d $g $b]]
+}
+
+# A two-sided mirror as multi-finger devices whose drain strips, two fingers each, go p n n p; an odd
+# count puts one single unit of each side at the middle
+proc interdigitated {type w l count s dp dn g b} {
+    set sides {}
+    for {set k 0} {$k < 2 * ($count / 2)} {incr k} {
+        lappend sides [expr {[string index pnnp [expr {$k % 4}]] eq "p" ? $dp : $dn}]
+    }
+    set per [expr {$::MIRROR_NF / 2}]
+    set devices {}
+    for {set k 0} {$k < [llength $sides]} {incr k $per} {
+        set drains [lrange $sides $k [expr {$k + $per - 1}]]
+        lappend devices [list $type [expr {$w * 2 * [llength $drains]}] $l [expr {2 * [llength $drains]}] $s $drains $g $b]
+    }
+    if {$count % 2} {
+        set half [expr {[llength $devices] / 2}]
+        set devices [linsert $devices $half [list $type $w $l 1 $s $dp $g $b] [list $type $w $l 1 $s $dn $g $b]]
+    }
+    return $devices
+}
+
+# One-sided mirror as multi-finger devices
+proc repeated {type w l count s d g b} {
+    set devices {}
+    for {set k 0} {$k < $count} {incr k $::MIRROR_NF} {
+        set nf [expr {min($::MIRROR_NF, $count - $k)}]
+        lappend devices [list $type [expr {$w * $nf}] $l $nf $s $d $g $b]
+    }
+    return $devices
+}
+
+# Build rows of at most per devices each, a dummy unit at both ends of every row
+proc mirror_rows {y devices per dummy} {
+    for {set k 0} {$k < [llength $devices]} {incr k $per} {
+        set y [build_row $y [concat [list $dummy] [lrange $devices $k [expr {$k + $per - 1}]] [list $dummy]]]
+    }
+    return $y
+}
 
 set y 0
 
-# Draw the folding sinks MF, 8 units a side, interleaved p n n p
-set y [build_row $y [mirror_units pnnppnnppnnppnnp [list $NF 1 1 1] {vss fold_p vbn vss} {vss fold_n vbn vss}]]
+# Draw the folding sinks MF, both sides interleaved
+set y [mirror_rows $y [interdigitated $NF $SINK_W $SINK_L $N_SINK vss fold_p fold_n vbn vss] $SINKS_PER_ROW \
+    [list $NF $SINK_W $SINK_L 1 vss vss vss vss]]
 
-# Draw the diode MD and its recycling copies MM around the row centre
-set mp [list vss fold_p dia_p vss]
-set mn [list vss fold_n dia_n vss]
-set y [build_row $y [list [concat $NL 3 0.5 1 $mp] [concat $NL 3 0.5 1 $mn] [concat $NL 3 0.5 1 $mp] \
-    [concat $NL 3 0.5 1 $mn] [list $NL 3 0.5 1 vss dia_p dia_p vss] [list $NL 3 0.5 1 vss dia_n dia_n vss] \
-    [concat $NL 3 0.5 1 $mn] [concat $NL 3 0.5 1 $mp] [concat $NL 3 0.5 1 $mn] [concat $NL 3 0.5 1 $mp]]]
+# Draw the input and folding choppers
+set y [build_row $y [concat \
+    [fingered $NL $CHOP_IN_W $CHOP_IN_L gp inp chop vss] [fingered $NL $CHOP_IN_W $CHOP_IN_L gn inp chopb vss] \
+    [fingered $NF $CHOP_FOLD_W $CHOP_FOLD_L casp fold_p chop vss] [fingered $NF $CHOP_FOLD_W $CHOP_FOLD_L casn fold_p chopb vss] \
+    [fingered $NF $CHOP_FOLD_W $CHOP_FOLD_L casp fold_n chopb vss] [fingered $NF $CHOP_FOLD_W $CHOP_FOLD_L casn fold_n chop vss] \
+    [fingered $NL $CHOP_IN_W $CHOP_IN_L gp inn chopb vss] [fingered $NL $CHOP_IN_W $CHOP_IN_L gn inn chop vss]]]
 
-# Draw the n cascodes MC
-set y [build_row $y [list [list $NL 84 1 12 fold_p outp vbnc vss] [list $NL 84 1 12 fold_n outn vbnc vss]]]
+# Draw the n cascodes MC with the CMFB switches' n halves between them
+set sw [list $NL $SWITCH_W $SWITCH_NL 1]
+set y [build_row $y [concat [fingered $NL $NCAS_W $NCAS_L casp outp vbnc vss] \
+    [list [concat $sw outp crpo ph1 vss]] [list [concat $sw vcm crpo ph2 vss]] [list [concat $sw cmfb crpb ph1 vss]] [list [concat $sw vbp crpb ph2 vss]] \
+    [list [concat $sw vbp crnb ph2 vss]] [list [concat $sw cmfb crnb ph1 vss]] [list [concat $sw vcm crno ph2 vss]] [list [concat $sw outn crno ph1 vss]] \
+    [fingered $NL $NCAS_W $NCAS_L casn outn vbnc vss]]]
 
-# Draw the p cascodes MQ
-set y [build_row [expr {$y + $NWELL_GAP}] [list [list $PF 168 1 24 top_p outp vbpc vdd] [list $PF 168 1 24 top_n outn vbpc vdd]]]
+# Draw the load chopper MU with the CMFB switches' p halves between them
+set sw [list $PL $SWITCH_W $SWITCH_PL 1]
+set y [build_row [expr {$y + $NWELL_GAP}] [concat \
+    [fingered $PL $CHOP_LOAD_W $CHOP_LOAD_L top_p pcas_p chopb vdd] [fingered $PL $CHOP_LOAD_W $CHOP_LOAD_L top_p pcas_n chop vdd] \
+    [list [concat $sw outp crpo ph1b vdd]] [list [concat $sw vcm crpo ph2b vdd]] [list [concat $sw cmfb crpb ph1b vdd]] [list [concat $sw vbp crpb ph2b vdd]] \
+    [list [concat $sw vbp crnb ph2b vdd]] [list [concat $sw cmfb crnb ph1b vdd]] [list [concat $sw vcm crno ph2b vdd]] [list [concat $sw outn crno ph1b vdd]] \
+    [fingered $PL $CHOP_LOAD_W $CHOP_LOAD_L top_n pcas_p chop vdd] [fingered $PL $CHOP_LOAD_W $CHOP_LOAD_L top_n pcas_n chopb vdd]]]
 
-# Draw the input units in one common-centroid row: inp units at 1 4 6 7, inn units at 2 3 5 8, with
-# the direct units MBp and MBn side by side at the centre and a dummy at each end
-set ap [list vtail dia_p inp vdd]
-set an [list vtail dia_n inn vdd]
-set dummy [list $PL 10 0.5 2 vdd vdd vdd vdd]
-set y [build_row $y [list $dummy [concat $PL 10 0.5 2 $ap] [concat $PL 10 0.5 2 $an] [concat $PL 10 0.5 2 $an] \
-    [list $PL 10 0.5 2 vtail fold_n inp vdd] [list $PL 10 0.5 2 vtail fold_p inn vdd] \
-    [concat $PL 10 0.5 2 $ap] [concat $PL 10 0.5 2 $ap] [concat $PL 10 0.5 2 $an] $dummy]]
+# Draw the p cascodes MQ, each in its own well on its source
+set y [build_row $y [concat [fingered $PF $PCAS_W $PCAS_L pcas_p outp vbpc pcas_p] [list [list gap $WELL_SPLIT]] \
+    [fingered $PF $PCAS_W $PCAS_L pcas_n outn vbpc pcas_n]]]
 
-# Draw the input cross capacitors CDp and CDn just above the input units
-set cd [list $CM 13.5 13.5]
-set y [build_row $y [list [concat $cd inp inn up down] [concat $cd inn inp up down]] 3600]
+# Draw the input pair as a common-centroid array: rows of the pattern a b b a ..., the middle rows
+# mirrored, so both sides' centroids fall on the array centre; dummy units close every row and a dummy
+# row lies above and below
+set pair_w [expr {$PAIR_W * $PAIR_NF}]
+set unit_a [list $PL $pair_w $PAIR_L $PAIR_NF vtail fold_n gp vdd]
+set unit_b [list $PL $pair_w $PAIR_L $PAIR_NF vtail fold_p gn vdd]
+set dummy [list $PL $pair_w $PAIR_L $PAIR_NF vdd vdd vdd vdd]
+set per_row [expr {2 * $N_PAIR / $PAIR_NF / $PAIR_ROWS}]
+if {$per_row * $PAIR_ROWS * $PAIR_NF != 2 * $N_PAIR || $per_row % 2} {
+    error "input pair: $N_PAIR units a side do not fill $PAIR_ROWS rows of $PAIR_NF-finger devices evenly"
+}
+set pattern {}
+for {set k 0} {$k < $per_row} {incr k} { lappend pattern [string index abba [expr {$k % 4}]] }
+set dummies [lrepeat [expr {$per_row + 2}] $dummy]
+set y [build_row $y $dummies]
+for {set r 0} {$r < $PAIR_ROWS} {incr r} {
+    set order [expr {($r % 4 == 1 || $r % 4 == 2) ? [lreverse $pattern] : $pattern}]
+    set units [list $dummy]
+    foreach side $order { lappend units [expr {$side eq "a" ? $unit_a : $unit_b}] }
+    lappend units $dummy
+    set y [build_row $y $units]
+}
+set y [build_row $y $dummies]
 
 # Draw the tail MT
-set tail {}
-for {set i 0} {$i < 16} {incr i} { lappend tail [list $PF 2 1 1 vdd vtail vbp vdd] }
-set y [build_row $y $tail]
+set y [mirror_rows $y [repeated $PF $TAIL_W $TAIL_L $N_TAIL vdd vtail vbp vdd] $TAILS_PER_ROW \
+    [list $PF $TAIL_W $TAIL_L 1 vdd vdd vdd vdd]]
 
-# Draw the loads ML, 20 units a side over two rows, and the controlled loads MK, interleaved p n n p
-set y [build_row $y [mirror_units pnnppnnppnnppnnppnnp [list $PF 2 1 1] {vdd top_p vbp vdd} {vdd top_n vbp vdd}]]
-set y [build_row $y [mirror_units nppnnppnnppnnppnnppn [list $PF 2 1 1] {vdd top_p vbp vdd} {vdd top_n vbp vdd}]]
-set y [build_row $y [mirror_units pnnppnnppnnppnnppnnp [list $PF 2 1 1] {vdd top_p cmfb vdd} {vdd top_n cmfb vdd}]]
+# Draw the loads ML and the controlled loads MK, both sides interleaved
+set loads [concat [interdigitated $PF $LOAD_W $LOAD_L $N_LOAD vdd top_p top_n vbp vdd] \
+    [interdigitated $PF $LOAD_W $LOAD_L $N_CMFB vdd top_p top_n cmfb vdd]]
+set y [mirror_rows $y $loads $LOADS_PER_ROW [list $PF $LOAD_W $LOAD_L 1 vdd vdd vdd vdd]]
 
-# Draw the CMFB switches next to their capacitors, p side first
-set y [build_row $y [list \
-    [list $PL 0.42 0.35 1 outp crpo ph1b vdd] [list $PL 0.42 0.35 1 vcm crpo ph2b vdd] \
-    [list $PL 0.42 0.35 1 cmfb crpb ph1b vdd] [list $PL 0.42 0.35 1 vbp crpb ph2b vdd] \
-    [list $PL 0.42 0.35 1 outn crno ph1b vdd] [list $PL 0.42 0.35 1 vcm crno ph2b vdd] \
-    [list $PL 0.42 0.35 1 cmfb crnb ph1b vdd] [list $PL 0.42 0.35 1 vbp crnb ph2b vdd]]]
+# Draw the cascode capacitors CB
+set cb [list $CM $CB_SIZE $CB_SIZE]
+set y [build_row $y [list [concat $cb outp casp down down] [concat $cb outn casn down down]] \
+    [expr {int($CB_SIZE * 200) + 900}]]
 
-# Draw the CMFB switches, n side
-set y [build_row [expr {$y + $NWELL_GAP}] [list \
-    [list $NL 0.42 0.15 1 outp crpo ph1 vss] [list $NL 0.42 0.15 1 vcm crpo ph2 vss] \
-    [list $NL 0.42 0.15 1 cmfb crpb ph1 vss] [list $NL 0.42 0.15 1 vbp crpb ph2 vss] \
-    [list $NL 0.42 0.15 1 outn crno ph1 vss] [list $NL 0.42 0.15 1 vcm crno ph2 vss] \
-    [list $NL 0.42 0.15 1 cmfb crnb ph1 vss] [list $NL 0.42 0.15 1 vbp crnb ph2 vss]]]
+# Draw the input cross capacitors CDp and CDn
+if {$CD_SIZE > 0} {
+    set cd [list $CM $CD_SIZE $CD_SIZE]
+    set y [build_row $y [list [concat $cd inp inn down down] [concat $cd inn inp down down]] \
+        [expr {int($CD_SIZE * 200) + 900}]]
+}
 
 # Draw the CMFB capacitors as a cross-coupled quad (CCp and CCn on one diagonal, CRp and CRn on the other)
-# in a ring of 8.5 um dummies tied to vss; slots of 12.5 um leave 2 um between the 10.4 um bottom plates
-set MIM_SLOT 2500
-set cc [list $CM 8.5 8.5]
-set cr [list $CM 6 6]
+# in a ring of dummies as large as CC, tied to vdd; slots leave 2 um between the bottom plates
+set MIM_SLOT [expr {int($CC_SIZE * 200) + 800}]
+set cc [list $CM $CC_SIZE $CC_SIZE]
+set cr [list $CM $CR_SIZE $CR_SIZE]
 set dummy_mim [concat $cc - - up up]
 set mim_bottom [build_row [expr {$y + 200}] [list $dummy_mim $dummy_mim $dummy_mim $dummy_mim] $MIM_SLOT]
 set ring [list]
 foreach p $last_placed { lappend ring [tie_dummy $p] }
 set y $mim_bottom
-set y [build_row $y [list [concat $cc - vss up down] [concat $cr crpo crpb down down] \
+set y [build_row $y [list [concat $cc - vdd up down] [concat $cr crpo crpb down down] \
     [concat $cc outn cmfb down down] $dummy_mim] $MIM_SLOT]
 set core_low $last_placed
 set y [build_row $y [list $dummy_mim [concat $cc outp cmfb up up] [concat $cr crno crnb up up] $dummy_mim] $MIM_SLOT]
 set core_high $last_placed
 set y [build_row $y [list $dummy_mim $dummy_mim $dummy_mim $dummy_mim] $MIM_SLOT]
 set top_row $last_placed
-
 # Join the ring's plates on metal3
 set plates {}
 foreach p [concat [list [lindex $core_low 0] [lindex $core_low 3] [lindex $core_high 0] [lindex $core_high 3]] $top_row] {
@@ -426,23 +565,34 @@ foreach column {0 3} index {0 1} {
     }
 }
 
-# Draw a metal3 trunk per net beside the rows and join its tracks with via2. The n-side nets go right
-# and the p-side nets left in the same order, so both sides see the same wire lengths and neighbours
-# and the inp and inn trunks never run side by side.
-set order $left_first
+# Pack the metal3 trunks into columns beside the rows: nets whose spans do not overlap share a column.
+# A net with a single track needs no trunk and is labelled on its track.
+set spans {}
 foreach net $trunk_nets {
-    if {[lsearch $left_first $net] < 0 && [lsearch $right_nets $net] < 0} { lappend order $net }
-}
-foreach net $trunk_nets {
-    if {[lsearch $right_nets $net] >= 0} {
-        set xt [expr {$right_edge + 400 + [lsearch $right_nets $net] * $TRUNK_P}]
-    } else {
-        set xt [expr {$left_edge - 400 - [lsearch $order $net] * $TRUNK_P}]
-    }
-    set side [expr {[lsearch $right_nets $net] >= 0 ? "right" : "left"}]
     set ys [lsort -integer $track_y($net)]
-    set y0 [expr {[lindex $ys 0] - $TRACK_W / 2}]
-    set y1 [expr {max([lindex $ys end] + $TRACK_W / 2, $y0 + 200)}]
+    if {[llength $ys] < 2} {
+        set yt [lindex $ys 0]
+        set x0 [expr {[lindex $track_x0($net) 0] - 40}]
+        set x1 [expr {[lindex $track_x1($net) 0] + 40}]
+        paint_rect metal2 $x0 [expr {$yt - $TRACK_W / 2}] $x1 [expr {$yt + $TRACK_W / 2}]
+        box $x0 [expr {$yt - $TRACK_W / 2}] [expr {$x0 + $TRACK_W}] [expr {$yt + $TRACK_W / 2}]
+        label $net c metal2
+        continue
+    }
+    lappend spans [list $net [expr {[lindex $ys 0] - $TRACK_W / 2}] [expr {[lindex $ys end] + $TRACK_W / 2}]]
+}
+array set column_end {}
+foreach span [lsort -integer -index 1 $spans] {
+    lassign $span net y0 y1
+    set side [expr {[lsearch $right_nets $net] >= 0 ? "right" : "left"}]
+    set column 0
+    while {[info exists column_end($side,$column)] && $column_end($side,$column) + $TRUNK_GAP > $y0} { incr column }
+    set column_end($side,$column) $y1
+    if {$side eq "right"} {
+        set xt [expr {$right_edge + 400 + $column * $TRUNK_P}]
+    } else {
+        set xt [expr {$left_edge - 400 - $column * $TRUNK_P}]
+    }
     paint_rect metal3 [expr {$xt - $TRUNK_W / 2}] $y0 [expr {$xt + $TRUNK_W / 2}] $y1
     foreach yt $track_y($net) x0 $track_x0($net) x1 $track_x1($net) {
         if {$side eq "left"} {
@@ -458,7 +608,7 @@ foreach net $trunk_nets {
 
 # Mark the ports in the subcircuit's order
 set index 1
-foreach net {inp inn outp outn vcm ph1 ph1b ph2 ph2b vbp vbpc vbnc vbn vdd vss} {
+foreach net {inp inn outp outn vcm ph1 ph1b ph2 ph2b chop chopb vbp vbpc vbnc vbn vdd vss} {
     select clear
     findlabel $net
     port make $index

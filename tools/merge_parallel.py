@@ -21,6 +21,19 @@ class NetlistError(Exception):
     pass
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (Magic writes 3.1338k); ValueError otherwise."""
+    match = NUMBER.match(text)
+    if not match:
+        raise ValueError(text)
+    suffix = (match.group(2) or "").lower()
+    return float(match.group(1)) * SCALE.get(suffix, 1.0)
+
+
 def parse_device(line):
     """Name, the four terminals, the model and its parameters of one transistor line."""
     fields = line.split()
@@ -32,7 +45,7 @@ def parse_device(line):
         if not value:
             raise NetlistError(f"parameter without a value in: {line}")
         try:
-            parameters[key.lower()] = float(value)
+            parameters[key.lower()] = spice_number(value)
         except ValueError:
             raise NetlistError(f"parameter {key} is not a number in: {line}") from None
     for key in ("w", "l", *JUNCTION):

@@ -358,7 +358,7 @@ C {lab_pin.sym} -20 1100 0 0 {name=l258 lab=vbp1}
 C {lab_pin.sym} 20 1070 0 1 {name=l259 lab=vdd}
 C {lab_pin.sym} 20 1100 0 1 {name=l260 lab=vdd}
 T {MP_vbn1: source: a vbp1 unit (pfet W 1 L 2), 2.5 uA fast} 40 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1100 0 0 {name=MN_vbn1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1100 0 0 {name=MN_vbn1 W=1 L=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 1 {name=l261 lab=vbn1}
 C {lab_pin.sym} 280 1100 0 0 {name=l262 lab=vbn1}
 C {lab_pin.sym} 320 1130 0 1 {name=l263 lab=vss}
@@ -370,7 +370,7 @@ C {lab_pin.sym} -20 1300 0 0 {name=l266 lab=vbp1}
 C {lab_pin.sym} 20 1270 0 1 {name=l267 lab=vdd}
 C {lab_pin.sym} 20 1300 0 1 {name=l268 lab=vdd}
 T {MP_vbnc1: source: a vbp1 unit (pfet W 1 L 2), 2.5 uA fast} 40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=MN_vbnc1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=MN_vbnc1 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1270 0 1 {name=l269 lab=vbnc1}
 C {lab_pin.sym} 280 1300 0 0 {name=l270 lab=vbnc1}
 C {lab_pin.sym} 320 1330 0 1 {name=l271 lab=vss}

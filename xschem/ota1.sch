@@ -98,12 +98,12 @@ N -280 450 520 450 {lab=fold_n}
 C {lab_wire.sym} 370 150 0 1 {name=l24 lab=fold_p}
 C {lab_wire.sym} 520 450 0 1 {name=l25 lab=fold_n}
 T {MOp, MOn straight on chop, MOpx, MOnx crossed on chopb: folding chopper, nfet W 20 L 0.15, 60 ohm: 3 mV at 56 uA} 200 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 650 0 0 {name=MFp W=1 L=4 nf=1 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 650 0 0 {name=MFp W=1 L=6 nf=1 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 650 0 0 {name=l26 lab=vbn}
 C {lab_pin.sym} 20 650 0 1 {name=l27 lab=vss}
 N 20 620 20 150 {}
 N 20 680 20 800 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 650 0 0 {name=MFn W=1 L=4 nf=1 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 650 0 0 {name=MFn W=1 L=6 nf=1 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -220 650 0 0 {name=l28 lab=vbn}
 C {lab_pin.sym} -180 650 0 1 {name=l29 lab=vss}
 N -180 620 -180 450 {}
