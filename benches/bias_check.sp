@@ -31,13 +31,13 @@ xslow iref_slow rate_slow vbp1_slow vbpc1_slow vbnc1_slow vbn1_slow vbp2_slow vb
 * load each fast line with a reference device
 * read its unit current in the 0 V source on the drain
 Vm_vbp1_fast dt_vbp1_fast vtest 0
-Xt_vbp1_fast dt_vbp1_fast vbp1_fast vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xt_vbp1_fast dt_vbp1_fast vbp1_fast vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Vm_vbpc1_fast dt_vbpc1_fast vtest 0
-Xt_vbpc1_fast dt_vbpc1_fast vbpc1_fast vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xt_vbpc1_fast dt_vbpc1_fast vbpc1_fast vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Vm_vbn1_fast vtest dt_vbn1_fast 0
-Xt_vbn1_fast dt_vbn1_fast vbn1_fast 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xt_vbn1_fast dt_vbn1_fast vbn1_fast 0 0 sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Vm_vbnc1_fast vtest dt_vbnc1_fast 0
-Xt_vbnc1_fast dt_vbnc1_fast vbnc1_fast 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xt_vbnc1_fast dt_vbnc1_fast vbnc1_fast 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Vm_vbp2_fast dt_vbp2_fast vtest 0
 Xt_vbp2_fast dt_vbp2_fast vbp2_fast vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vm_vbpc2_fast dt_vbpc2_fast vtest 0
@@ -49,13 +49,13 @@ Xt_vbnc2_fast dt_vbnc2_fast vbnc2_fast 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 
 
 * load each slow line with a reference device
 Vm_vbp1_slow dt_vbp1_slow vtest 0
-Xt_vbp1_slow dt_vbp1_slow vbp1_slow vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xt_vbp1_slow dt_vbp1_slow vbp1_slow vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Vm_vbpc1_slow dt_vbpc1_slow vtest 0
-Xt_vbpc1_slow dt_vbpc1_slow vbpc1_slow vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xt_vbpc1_slow dt_vbpc1_slow vbpc1_slow vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Vm_vbn1_slow vtest dt_vbn1_slow 0
-Xt_vbn1_slow dt_vbn1_slow vbn1_slow 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xt_vbn1_slow dt_vbn1_slow vbn1_slow 0 0 sky130_fd_pr__nfet_01v8 W=1 L=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Vm_vbnc1_slow vtest dt_vbnc1_slow 0
-Xt_vbnc1_slow dt_vbnc1_slow vbnc1_slow 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xt_vbnc1_slow dt_vbnc1_slow vbnc1_slow 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Vm_vbp2_slow dt_vbp2_slow vtest 0
 Xt_vbp2_slow dt_vbp2_slow vbp2_slow vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vm_vbpc2_slow dt_vbpc2_slow vtest 0

@@ -87,3 +87,21 @@ def test_a_missing_cell_or_an_empty_one_fails():
         mp.merge_netlist(netlist(), "cell")
     with pytest.raises(mp.NetlistError):
         mp.merge_netlist(".subckt cell a\nX0 a a b vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=1 l=1\n", "cell")
+
+
+def test_scale_suffixes_are_read():
+    assert mp.spice_number("3.1338k") == pytest.approx(3133.8)
+    assert mp.spice_number("2.5MEG") == pytest.approx(2.5e6)
+    assert mp.spice_number("4m") == pytest.approx(4e-3)
+    assert mp.spice_number("1e-6") == pytest.approx(1e-6)
+    text = netlist(*(f"X{i} a g vdd vdd {P} ad=1 pd=4 as=2 ps=3.1338k w=2 l=1" for i in range(2)))
+    (device,) = devices(mp.merge_netlist(text, "cell"))
+    assert "ps=3133.8" in device
+
+
+@pytest.mark.parametrize("value", ["3.1k3", "k3", "3.1kk", "1e", "--2"])
+def test_garbled_numbers_fail(value):
+    with pytest.raises(ValueError):
+        mp.spice_number(value)
+    with pytest.raises(mp.NetlistError):
+        mp.merge_netlist(netlist(f"X0 a g b vss {N} ad=1 pd=4 as=1 ps={value} w=1 l=1"), "cell")

@@ -775,3 +775,105 @@ at tt, ss_cold and ff_hot (vbpc1 at ss_cold is the low one); set 2 reads 3.87 to
 **Mirrors as one device with mult.** Every mirror is one instance of the kit's device with mult = its
 unit count (tail 32, sinks 40, loads 16 and 8), the unit its bias reference; ota1_branches therefore
 reads one current a branch.
+
+### Row ota1_fold_branch: attempts against the phase-2 kick
+
+Runs on the
+schematic, `signoff sim signoff/gendualmod.toml ota1_step --schematic --corner tt,ss_hot,ss_cold,ff_hot,ff_cold
+--samples 0 --at rate=R -j 2`, ota1_ac likewise, branch currents from `signoff sim benches/recorded.toml
+ota1_branches --corner C --at rate=1`. Where the post refuses the time-constant fit ("x1 rings through its
+final value" or "4 samples in the fitting band") settle_ns and fold_vds_min_mv are read with the post's own
+step_figures and cascode_vds on the same record (marked *). Fold is fold_vds_min_mv, casn the n cascode's
+source at rest.
+
+**Why the cascode falls out: it is starved, not kicked.** ota1_branches at ss_cold, fast, first landing of
+the plain cascode: after the kick (2 to 20 ns) the input device on the falling summing node carries the
+whole tail (72 uA) into the folding node of outn, the sink keeps 90 uA at 0.29 V (it is not the sink that
+fails), so the n cascode carries only 18 to 22 uA against 54 at rest. Its source therefore wants to sit
+higher than at rest while the output, carried down by Ci1, sits at 0.30 V (0.38 V at ss_hot): the cascode
+sits in triode at 17 to 30 mV for 2 to 10 ns, until the output slews back. The row needs
+casn(rest) <= output minimum - 75 mV - the cascode's own rise from 54 to 20 uA, which is about 0.2 V at
+ss_cold and 0.3 V at ss_hot. The L 6 sinks leave saturation there at ss_hot, and the gain and the output
+common mode go with them.
+
+| attempt (fast unless named) | tt | ss_hot | ss_cold | ff_hot | ff_cold | other figures |
+|---|---|---|---|---|---|---|
+| first landing: fold, mV | 28.9 | 16.5 | 17.0 | 48.4 | 43.3 | settle 66.3 / 82.4 / 75.0 / 59.9 / 53.3 ns; gain 63.6 / 61.2 / 65.1 / 61.0 / 64.8 dB; PM 79 to 82.5 deg; casn 0.372 / 0.442 / 0.332 / 0.425 / 0.321 V |
+| first landing, slow: fold | 90.3 | 70.2 | 53.3 | 144 | 121 | settle 220.5 / 275.5 / 255.4 / 196.7 / 185.4 ns |
+| 1a. CD 13.5 um (about 0.4 pF each, crossed inp-inn), CB kept | 89.0 | 58.1 | 74.9 | 110.8 | 138.2 | settle 87.2 / **106.1** / 94.7 / 82.5 / 70.3 ns; tau 4.6 to 7.6 ns at ss_hot |
+| 1b. CD 9 um | 53.7 | 36.6 | - | - | - | settle 75.5 / **94.8** ns |
+| 2a. vbnc1 reference nfet W 1 L 6 | 52.4 | 46.6 | 28.7 | 95.7 | 70.7 | settle 66.3 / 89.0 / 75.1 / 60.1 / 50.1; casn 0.323 / 0.377 / 0.292 / 0.363 / 0.283 |
+| 2b. vbnc1 nfet W 1 L 4 | 123.5 | 146.1 | 61.2 | 235 | fit refused | settle 68.7 / **107.3** / 77.0 / 65.2; ss_hot: sinks 85 uA in triode at 0.31 V, loads pulled to 46 uA, output common mode 1.06 V (the fold "margin" is the common mode rising, not a design) |
+| 3a. sinks nfet W 1 L 4 x 40 (vbn1 reference W 1 L 4), vbnc1 as drawn | 27.4 | 14.0 | 16.2 | 44.6 | 41.8 | settle 67.6 / 82.4 / 75.9 / 61.2 / 55.8: same casn, same fold |
+| 3b. sinks L 4, vbnc1 nfet W 1 L 4 | 93.9 | 94.9 | 49.5 | 171 | 111 | settle 70.1 / **100.7** / 76.9 / 66.7 / 54.6; casn 0.266 / 0.301 / 0.247 |
+| 3c. sinks L 4, vbnc1 lvt nfet W 1 L 8 | 80.8 | 49.6 | 61.4 | 110 | 141 | settle 69.0 / 87.2 / 77.2 / 63.0 / 55.6; gain **60.1 / 59.8** dB (tt, ss_hot), vocm 0.95 V |
+| 3d. sinks L 6, vbnc1 lvt W 1 L 8 | 104.2 | 66.5 | 78.2 | 145.5 | fit refused | settle 68.7 / **95.5** / 77.6 / 61.1; gain **56.1 to 57.2** dB, vocm 0.96 to 1.00 V; slow: fold 177 to 299, settle 203 to 313 |
+| 3e. 3d with CB 25 um (1.25 pF) | 119* | 81.2 | 91* | 163* | 179* | settle 76.4* / **92.6** / 81.9* / 71.4* / 64.3*; x1 rings through its final value at four corners |
+| 3f. sinks nfet W 2 L 8 x 40 (vbn1 W 2 L 8), vbnc1 lvt W 1 L 8 | 80* | 50.9* | 60.6* | 111* | 139* | settle 68.6* / 79.2* / 75.1* / 64.1* / 63.5*; rings at every corner; gain 61.2 / 60.5 / 62.3 / **59.2** / 60.7 dB |
+| 3g. 3f with vbnc1 lvt W 1 L 6 | 151* | 107* | 113* | 213* | 212* | settle 73.0* / 85.3* / 79.8* / 77.9* / 69.2*; rings; gain **55.1 to 57.5** dB, vocm 0.95 to 1.00 V |
+| 3h. 3f with vbnc1 lvt W 1 L 5 | 212* | 173* | 158* | 301* | 266* | settle 77.1* / **105.0*** / 83.1* / 85.1* / 73.0* |
+| 4. pair x 30 units a side with 3d | 87.2 | 57.4 | 60.9 | 129.5 | 143.6 | settle 70.5 / **96.4** / 79.2 / 63.4 / 56.5: less gate charge, but less gm at the same tail |
+
+Observations:
+- CD cuts the output's excursion (kick ratio 2.01 to 1.41 at ss_hot with 13.5 um) but lowers beta and raises
+  Ceff: tau 4.6 to 7.6 ns at ss_hot, settling 82 to 106 ns, and still only 58 mV. Dropped.
+- Lowering vbnc1 moves fold about one for one with casn at ss_hot and tt, less at ss_cold (0.4 to 1), but
+  every level low enough for 75 mV at ss_hot puts the sinks into triode there: the folding node's
+  resistance falls (gain 55 to 60 dB against 61 to 65), the sinks lose current, the CMFB runs out of range
+  and the output common mode rises 50 to 150 mV. Part of every such fold figure is that common-mode rise.
+- A regular-nfet vbnc1 reference tracks the lvt cascode badly over temperature (casn 0.44 V at ss_hot, 0.33
+  at ss_cold). An lvt reference (W 1 L 8) gives the better direction (0.35 / 0.24 V), but not the 0.2 V that
+  ss_cold needs with the sinks saturated at ss_hot.
+- Sinks with a lower vdsat (L 4, or W 2 L 8) keep settling at ss_hot only while gain falls to 59 to 60 dB
+  (L 4) or the folding node's extra capacitance makes x1 ring through its final value (W 2 L 8), which the
+  post's time-constant fit refuses.
+- CB larger than 0.8 pF rings (as at 1.8 pF before).
+
+**What would meet the row.** The cascode is starved because the sinks carry 1.25 times the tail: during the
+slew the cascode keeps a quarter of the tail. The W6 budget rule asks for 1.25 times the peak input
+current (170 uA of sink), which the 200 uA OTA1 budget does not hold with a 78 uA tail. Within this budget
+the remaining choices are (a) a phase-2-timed boost of the sinks and loads for the first ~10 ns of phase 2
+(the architecture's "phase-2-timed boost"), which needs a timing edge the clock generator does not make,
+(b) a smaller summing-node kick in int1's network, or (c) a plan decision on the row. No design change is
+kept: the drawn ota1 and bias set 1 are as before.
+
+5. A phase-2-timed boost, tried on a scratch copy of the netlist: a timer inside ota1 (a 5 um MIM unit
+precharged to vdd in phase 1 and discharged in phase 2 by one vbn unit, about 15 ns fast and four times
+that slow, with a NAND of ph2 and the timer node) switched 16 extra sink units onto each folding node and
+16 extra load units onto each load node for the first part of phase 2. The cascode then carried more
+current, but its weak-inversion VGS rose by only tens of millivolts: fold_vds_min_mv went from 17.0 to
+22.3 mV at ss_cold and 21.6 mV at ss_hot, while settling slowed from 75.0 to 100.2 ns (ss_cold) and 109.7
+ns (ss_hot). Dropped.
+
+The row stays in `signoff/pending` with the figures of the first row of the table, after the attempts
+above. It is not shown out of reach: the attempts say that the output's excursion under the kick, not the
+cascode's current, sets it, and a smaller kick from int1's network (Ci1 or the order of the phase-2
+switches) has not been tried. Settling, gain, margin, conversion and the model's SNR are met with the
+cascode in triode for those nanoseconds.
+
+**Bias set 1 after the change.** `bias_check` at tt, ss_cold and ff_hot (`signoff sim benches/recorded.toml
+bias_check`), with its probes resized to the new references: set-1 rate ratios 3.83 to 3.96, set 2 3.87 to
+3.98. vbpc1 at ss_cold (3.83) lies 4.3 % under 4:1, outside the 4 % budget, and stands in
+`signoff/pending` as a budget miss.
+
+### What the chopper leaves in band
+
+The chopper swaps just after phase 1 rises, so the OTA's offset and 1/f noise change sign from one cycle
+to the next. Three things stay:
+- a residual offset, from unequal charge injection of the chopper switches into the summing nodes and from
+  the swap's glitch settling into Ci1. `make offset` runs `int1_offset` (benches/int1_offset.sp): int1
+  alone with the input and both references on vcm, 12 fast cycles with the chopper running and then held,
+  on one mismatch draw; the offset is x1's drift per cycle over Cs1/Ci1, taken from samples two cycles
+  apart so that both see the same chopper state;
+- a square wave on x1 at fs/2 of twice the output-referred offset, which reaches the comparator through
+  the summer and is shaped like quantisation noise (the `ripple` figures of the same run);
+- the chopped devices' density near the odd harmonics of fs/2, which is their white floor, and the
+  unchopped devices' own noise (the n and p cascodes, the chopper switches on the output side, the bias
+  lines): together the `noise_band_uv` of the model bench, 1.4 to 2.0 uV against 6.6 to 9.0 uV that the
+  same devices would put in band unchopped (`noise_band_unchopped_uv`).
+
+`make offset` on the schematic at tt, fast (nominal and five fixed-seed mismatch samples): with the chopper
+held, the input-referred offset spreads from -1.19 to +1.24 mV (sigma 0.98 mV); with it running, from -0.15
+to +0.17 mV (sigma 0.13 mV), about seven times less. The running chopper leaves a cycle-to-cycle step of
+2.5 to 8.2 mV on x1 (0.15 to 0.50 mV held), the fs/2 square wave above. The nominal sample reads zero both
+ways, as the symmetric circuit should. .noise cannot show any of this: it sees one switch state.
