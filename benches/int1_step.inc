@@ -100,8 +100,9 @@ Cset2_p vbp2 0 10f
 Cset2_n vbn2 0 10f
 
 * record the last cycle, which holds the measured step
-* cap steps at 1 ns: reltol sets the accuracy, and against 0.2 ns settling moves by 0.08 ns at tt
-.tran 1n {7*per} {6*per}
+* cap steps at 0.5 ns: reltol sets the accuracy, and the fast corners cross the time-constant fit's band
+* in 3 to 4 ns, which 1 ns steps sample only three times
+.tran 0.5n {7*per} {6*per}
 
 * start the summing nodes, outputs and cmfb from .ic: they have no DC path
 .ic v(xdut.sump)=0.6 v(xdut.sumn)=0.6 v(x1p)=0.9 v(x1n)=0.9 v(xdut.xota.cmfb)=0.6

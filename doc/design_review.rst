@@ -231,3 +231,82 @@ Review of the first landing
      - Not met: about 3 % fewer iterations a cycle, and 26 % and then a further 28 % (merged ota1 units) less CPU time a cycle. One whole ``.ci/run`` of commit 92642ee, which adds the model, agreement, decimator and flow benches,
        took 267.1 CPU-minutes, 639 scaled to the 3.7 s machine against 200 (README). Five attempts in
        ``doc/design-notes.md``; listed in ``signoff/pending``.
+Review of the model and logic landing
+-------------------------------------
+
+A fourth review was held on the landing with the model, the decimator, its flow and the datasheet, by a
+clean-clone CI run, by reading the netlists, decks, model and measurement code, and by an ideal loop and
+a direct-convolution sinc3 kept outside the project. W1, W5, W6 and W9 are answered by the chopped OTA1;
+W2, W3, W4, W7 and W8 are not yet worked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 20 18 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - W1
+     - The model read 78.2 dB at ss_hot, fast, against 84: OTA1 put 35.9 uV of mostly 1/f noise in band
+       and 15.9 uV of sampled white noise; it was never designed for noise.
+     - binding row missed
+     - OTA1 rebuilt to the noise budget by hand calculation first (doc/design-notes.md, OTA1 for noise): a
+       plain folded cascode with a chopper at fs/2 (input, folding-node and load swaps) whose clocks come
+       from clkgen; sinks and loads at high overdrive.
+     - ``model`` at every corner and mode (row snr); the model bench prints the in-band noise, the white
+       density at f_u and each device group's share from ``ota1_noise``; ``make offset``.
+     - Met on the extracted ota1: 85.2 to 86.7 dB at every corner and mode (row snr), OTA1 in band 1.2 to
+       2.1 uV, white density at f_u 9.6 to 14.8 nV/sqrt(Hz) fast (estimates from .noise). The white-noise
+       budget is missed at ss_hot (14.1 against 13 nV/sqrt(Hz) on the schematic, and 10 uV sampled slow
+       against 8), listed in ``signoff/pending`` as a budget.
+   * - W5
+     - The low-noise OTA1's budgets did not close against settling and power.
+     - binding rows at risk
+     - The chopper removes the area that 1/f noise would ask of the devices; the pair is sized for gm in
+       weak inversion, β stays 0.785 to 0.792 (ota1_ac), and OTA1 draws 183 to 194 uA fast.
+     - ``ota1_step`` (settling rows), ``power`` (rows power_fast, power_slow), ``ota1_branches``.
+     - Met: settling 56.1 to 86.9 ns fast and 188 to 285 ns slow on the extracted ota1; power 459.1 uW
+       fast and 124.1 uW slow at tt on the schematic. The other blocks are not yet at their 55 uA (clkgen
+       32.5 uA), listed in ``signoff/pending``.
+   * - W6
+     - The folding rule left out the kick charge through the larger tail node.
+     - folding branch off
+     - CB (0.8 pF from each output to its n cascode's source) keeps the cascode conducting through the kick;
+       five further attempts on its headroom are recorded in the design notes.
+     - Row ota1_fold_branch on the extracted ota1, every corner and mode.
+     - Not met in fast mode at tt, ss_hot and ss_cold (54.8, 29.9 and 39.4 mV against 75): the kick carries
+       the output below the cascode's source during the slew. Listed in ``signoff/pending``.
+   * - W9
+     - The drawn ota1 was 15 times its devices' own area.
+     - area
+     - Redrawn with shared channels, trunks over the rows and the capacitors over the transistors.
+     - ``signoff run signoff/ota1.toml`` (ota1.area_um2).
+     - Met: 15266 um2 for 2932 um2 of devices (5.2 times), DRC clean and LVS matched.
+   * - W2, W3
+     - The agreement row compares two different bit sequences, and a forced loop would not test the model's
+       summer and comparator.
+     - row measures the wrong thing
+     - The model driven by the transistors' decisions, with a project row on the summer and comparator.
+     - ``agree``.
+     - Open: not yet built; row model_agreement stays in ``signoff/pending``.
+   * - W4
+     - The whole-modulator decks let the comparator decide against its input at default tolerances.
+     - bitstreams not the circuit's
+     - Resolve the regeneration in every whole-modulator deck.
+     - ``conv`` (a project row on decisions against the comparator input).
+     - Open: not yet built.
+   * - W7
+     - The SNDR can read above the SNR.
+     - figure overstated
+     - Count the noise bins as they are.
+     - ``make test`` with a shaped known-answer stream.
+     - Open: not yet mended; the model still prints an SNDR 0.1 dB above its SNR at some corners.
+   * - W8
+     - One CI run takes far more than the 30-minute aim.
+     - CI over time
+     - Restated budget and the levers named in the plan.
+     - CPU and wall time of one ``.ci/run`` in the README.
+     - Open: the chopper clock adds 24 devices to every whole-modulator deck.

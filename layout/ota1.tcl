@@ -28,8 +28,8 @@ set SWITCH_W 0.42
 set SWITCH_NL 0.15
 set SWITCH_PL 0.35
 set CB_SIZE 20
-set CC_SIZE 8.5
-set CR_SIZE 6
+set CC_SIZE 12
+set CR_SIZE 8.5
 # kick capacitors CDp and CDn: 0 leaves them out
 set CD_SIZE 0
 

@@ -423,6 +423,33 @@ def test_ringing_in_the_fitting_band_fails(tmp_path):
         ota1_step.settling_terms(wave.read(write_waves(tmp_path / "s.dat", waves)), EDGE, STOP)
 
 
+def test_small_overshoot_fits_the_approach(tmp_path):
+    print("one overshoot of 0.045 % of the step after an exponential approach: tau from the approach")
+    waves = node_waves(tau=5e-9)
+    time = waves["time"]
+    diff = waves["v(x1p)"] - waves["v(x1n)"]
+    final = -0.125
+    cross = EDGE + 5e-9 * np.log(0.375 / (1.2e-3 * 0.375))
+    bump = 0.375 * 4.5e-4 * np.sin(np.pi * np.clip((time - cross) / 6e-9, 0, 1))
+    diff = np.where(time >= cross, final - bump, diff)
+    waves["v(x1p)"], waves["v(x1n)"] = 0.9 + diff / 2, 0.9 - diff / 2
+    figures = ota1_step.settling_terms(wave.read(write_waves(tmp_path / "s.dat", waves)), EDGE, STOP)
+    assert figures["tau_ns"] == pytest.approx(5.0, rel=0.05)
+
+
+def test_large_overshoot_still_fails(tmp_path):
+    print("the same shape with an overshoot of 0.2 % of the step is ringing, and gives no time constant")
+    waves = node_waves(tau=5e-9)
+    time = waves["time"]
+    diff = waves["v(x1p)"] - waves["v(x1n)"]
+    cross = EDGE + 5e-9 * np.log(0.375 / (1.2e-3 * 0.375))
+    bump = 0.375 * 2e-3 * np.sin(np.pi * np.clip((time - cross) / 6e-9, 0, 1))
+    diff = np.where(time >= cross, -0.125 - bump, diff)
+    waves["v(x1p)"], waves["v(x1n)"] = 0.9 + diff / 2, 0.9 - diff / 2
+    with pytest.raises(wave.MeasureError, match="rings"):
+        ota1_step.settling_terms(wave.read(write_waves(tmp_path / "s.dat", waves)), EDGE, STOP)
+
+
 def test_no_slewing_fails(tmp_path):
     print("summing nodes that never part give no slew rate")
     waves = slew_waves()

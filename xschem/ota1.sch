@@ -217,7 +217,7 @@ N 1720 -120 1720 0 {}
 C {lab_pin.sym} 2070 -120 0 1 {name=l66 lab=vcm}
 N 1820 -180 1970 -180 {lab=crpo}
 C {lab_wire.sym} 1970 -180 0 1 {name=l67 lab=crpo}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -250 2 0 {name=CRp model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -250 2 0 {name=CRp model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 N 1900 -220 1900 -180 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -350 0 0 {name=MSFpN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1680 -350 0 0 {name=l68 lab=ph1}
@@ -240,10 +240,10 @@ C {lab_wire.sym} 1970 -320 0 1 {name=l76 lab=crpb}
 N 1900 -280 1900 -320 {}
 C {lab_pin.sym} 1720 -380 0 0 {name=l77 lab=cmfb}
 C {lab_pin.sym} 2070 -380 0 1 {name=l78 lab=vbp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -150 2 0 {name=CCp model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -150 2 0 {name=CCp model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 N 1600 -120 1600 0 {}
 C {lab_pin.sym} 1600 -180 0 0 {name=l79 lab=cmfb}
-T {CMFB: CCp, CCn (8.5 um, 150 fF) sense the output mean on cmfb; CRp, CRn (6 um, 77 fF) are charged to vcm - vbp in phase 2 and shared with cmfb in phase 1, so at rest cmfb - vbp = output mean - vcm. MS* switches: minimum lvt transmission gates} 1600 -520 0 0 0.2 0.2 {}
+T {CMFB: CCp, CCn (12 um, 0.29 pF) sense the output mean on cmfb; CRp, CRn (8.5 um, 0.15 pF) are charged to vcm - vbp in phase 2 and shared with cmfb in phase 1, so at rest cmfb - vbp = output mean - vcm. Sized twice the first ota1's: at 8.5 and 6 um the switches' charge and the drawn cmfb net's wiring moved the output mean 27 to 32 mV from the ideal level at the hot corners, fast. MS* switches: minimum lvt transmission gates} 1600 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 250 0 0 {name=MSOnN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1680 250 0 0 {name=l80 lab=ph1}
 C {lab_pin.sym} 1720 250 0 1 {name=l81 lab=vss}
@@ -264,7 +264,7 @@ N 1720 220 1720 100 {}
 C {lab_pin.sym} 2070 220 0 1 {name=l88 lab=vcm}
 N 1820 280 1970 280 {lab=crno}
 C {lab_wire.sym} 1970 280 0 1 {name=l89 lab=crno}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 350 0 0 {name=CRn model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 350 0 0 {name=CRn model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 N 1900 320 1900 280 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 450 0 0 {name=MSFnN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1680 450 0 0 {name=l90 lab=ph1}
@@ -287,7 +287,7 @@ C {lab_wire.sym} 1970 420 0 1 {name=l98 lab=crnb}
 N 1900 380 1900 420 {}
 C {lab_pin.sym} 1720 480 0 0 {name=l99 lab=cmfb}
 C {lab_pin.sym} 2070 480 0 1 {name=l100 lab=vbp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 250 0 0 {name=CCn model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 250 0 0 {name=CCn model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 N 1600 220 1600 100 {}
 C {lab_pin.sym} 1600 280 0 0 {name=l101 lab=cmfb}
 T {} 1600 560 0 0 0.2 0.2 {}

@@ -24,6 +24,9 @@ QUIET_BEFORE = (5e-9, 1e-9)
 # band of the error, against the step, where the approach is fitted as one exponential
 TAU_BAND = (1e-2, 3e-4)
 TAU_POINTS = 5
+# an approach that crosses its final value once is fitted up to the crossing if the error beyond it stays
+# under this share of the band's top (an overshoot ratio of 0.1 is a damping factor of about 0.6)
+OVERSHOOT_SHARE = 0.1
 
 # ota1's branches in the schematic: name, device name without its side, units a side. Each mirror is one
 # instance of the kit's device with mult = its unit count, so each name is one device whose current is
@@ -109,7 +112,8 @@ def settling_terms(waves, start, stop):
 
     The kick is how far x1 first moves against the step, over the step. The slew rate is the median
     of |dx1/dt| from the kick's extreme while the summing nodes differ by more than SLEW_INPUT. The
-    time constant is fitted to log|x1 - final| where the error lies inside TAU_BAND of the step.
+    time constant is fitted to log|x1 - final| where the error lies inside TAU_BAND of the step, up to
+    a single small overshoot (OVERSHOOT_SHARE of the band's top) if x1 crosses its final value there.
     """
     time = wave.column(waves, "time")
     diff = wave.column(waves, "v(x1p)") - wave.column(waves, "v(x1n)")
@@ -142,10 +146,18 @@ def settling_terms(waves, start, stop):
     if above.size == 0:
         raise wave.MeasureError("the error never exceeds the top of the fitting band")
     fit = during[(during > above[-1]) & (error[during] >= low)]
+    if fit.size == 0:
+        raise wave.MeasureError(f"0 samples in the fitting band, need {TAU_POINTS}")
+    side = np.sign(diff[fit[0]] - final)
+    crossed = fit[np.sign(diff[fit] - final) != side]
+    if crossed.size:
+        # allow one small overshoot past the final value: fit the approach before it
+        beyond = during[(during >= crossed[0]) & (np.sign(diff[during] - final) != side)]
+        if float(np.max(error[beyond])) > OVERSHOOT_SHARE * high:
+            raise wave.MeasureError("x1 rings through its final value in the fitting band")
+        fit = fit[fit < crossed[0]]
     if fit.size < TAU_POINTS:
         raise wave.MeasureError(f"{fit.size} samples in the fitting band, need {TAU_POINTS}")
-    if np.any(np.sign(diff[fit] - final) != np.sign(diff[fit[0]] - final)):
-        raise wave.MeasureError("x1 rings through its final value in the fitting band")
     slope = np.polyfit(time[fit], np.log(error[fit]), 1)[0]
     if not slope < 0:
         raise wave.MeasureError("the error does not decay in the fitting band")

@@ -877,3 +877,105 @@ held, the input-referred offset spreads from -1.19 to +1.24 mV (sigma 0.98 mV); 
 to +0.17 mV (sigma 0.13 mV), about seven times less. The running chopper leaves a cycle-to-cycle step of
 2.5 to 8.2 mV on x1 (0.15 to 0.50 mV held), the fs/2 square wave above. The nominal sample reads zero both
 ways, as the symmetric circuit should. .noise cannot show any of this: it sees one switch state.
+
+### Drawn ota1 for the chopped circuit
+
+The drawn OTA is layout/ota1.tcl, a Magic script that places the kit's device generators in rows, each
+row flipped against the one below, so that two neighbours share one channel: of gate tracks, or of
+source and drain tracks, one metal2 track per net. Where stubs of two nets from the two rows meet in
+x, the lower row's net takes the lower track; where no such order exists, each row keeps its own
+tracks in that channel. The tracks join metal3 trunks drawn inside the cell over the rows, packed
+into columns at the left and right edges; nets whose trunks do not overlap in height share a column,
+and a net with a single track and no capacitor gets no trunk and is labelled on its track. The MIM
+capacitors lie over the rows between the two trunk groups; a top plate reaches its trunk leftwards, a
+bottom plate rightwards, on metal4. The unit counts and sizes are variables at the top of the script,
+so a schematic change is one edit there.
+
+Placement, bottom to top:
+
+| rows | devices | arrangement |
+|---|---|---|
+| 10 | sinks MF | 8-finger devices, drain strips p n n p, a dummy unit at both row ends |
+| 1 | input and folding choppers MI, MO beside the n cascodes MC and the n halves of the CMFB switches | choppers as single fingers, since the generator staggers L 0.15 gate contacts; MC as 6 fingers of 10 um |
+| 1 | load chopper MU, p halves of the CMFB switches, last tail row | MU as 4 fingers of 10 um |
+| 1 | p cascodes MQ | 20 fingers of 10 um, each in its own well on pcas_p or pcas_n |
+| 4 | input pair | 2 rows of 20 two-finger units (a b b a ..., the second row mirrored), dummy units at the row ends and a dummy row above and below |
+| 1 | tail MT | 8-finger devices, dummies at the row ends |
+| 2 | loads ML and MK | 8-finger devices, drain strips p n n p, dummies at the row ends |
+| over the rows | cascode capacitors CB, CMFB capacitors | CB 20 x 20 um one above the other; CCp and CCn on one diagonal of a quad, CRp and CRn on the other, in a ring of 8.5 um dummies joined on metal4 and tied to vdd; the quad's inner plates drop on metal4 to metal3 tracks between its rows, which leave the quad and rise to metal4 |
+
+Devices of unequal size in one row are 0.7 um apart, because abutted guard rings of different heights
+put their contacts too close (licon.2, ct.2). P devices across such a gap share one drawn well,
+since a 0.7 um gap between wells breaks nwell.2a.
+
+The cell is 68.1 x 199.9 um, 13625 um² (`signoff run signoff/ota1.toml --only drc,lvs`, ota1.area_um2).
+The devices' own area is 2716 um² (1699 um² of MOS W·L, 1017 um² of MIM), so the cell is 5.0 times
+its devices, within the aim of 6 times (16295 um²). The earlier drawing was 90.1 x 368.9 um, 12.2
+times. The gain came from the trunks inside the cell (22 um of width), the capacitors over the rows
+(94 um of height), the shared channels, tracks at 0.7 um pitch instead of 0.9 um, and the narrow rows
+side by side. The largest remaining loss is the channel below the load-chopper row: its stubs and the
+ones of the chopper and cascode row below admit no shared order, so it holds 24 tracks (16.8 um).
+
+Checks, with the schematic as netlisted by `make netlists` (MF at W 1 L 6):
+
+| check | result | command |
+|---|---|---|
+| Magic and KLayout DRC | 0 errors | `signoff run signoff/ota1.toml --only drc` |
+| LVS | 47 devices and 17 ports match | `signoff run signoff/ota1.toml --only lvs` |
+| extracted netlist | 482 device lines, 59 after merging; every labelled internal net present | `make extracted` |
+| planted gate swap | caught by LVS | the patch applied in a copy, `make layout extracted` |
+
+Failures on the way, with cause and fix:
+- inp and inn shorted in LVS. At L 0.15 the generator puts every second gate contact at the top of a
+  multi-finger device, where the script took it for a drain strip. Short choppers are now drawn as
+  single-finger units.
+- licon.2, ct.2 and mcon.2 between abutted devices of unequal height. They are now 0.7 um apart.
+- difftap.3 with a 0.4 um gap. The gap is now 0.7 um.
+- nwell.2a and hvi.5 across those gaps in p rows. The script now draws one well over both devices,
+  reaching 0.265 um beyond them as the devices' own wells do; a wider fill broke nwell.2a across a
+  shared channel.
+- capm.2b_a and capm.11: metal3 within 1.2 um of a MIM bottom plate and 1.34 um of its capm. The
+  quad's tracks now keep 1.3 um from the plates, and the trunks at least 1.5 um.
+- met1.2 in shared channels: stubs of one net from the two rows a little apart in x left a notch
+  between their via pads. They are now joined by metal1 at the track.
+- met3.2 between neighbouring trunks at 0.7 um pitch: via3 on a trunk is now no wider than the trunk.
+- merge_parallel refused Magic's scale suffixes (ps=3.1338k on the joined dummy units), so
+  tools/merge_parallel.py now reads SPICE numbers with their suffixes; tests/test_merge_parallel.py
+  checks a known answer and garbled numbers.
+
+Open: CD_SIZE above 0 stops the script ("capacitor net inn needs trunks on both sides"), since CDn
+would need its top plate on the right; drawing that unit mirrored would fix it.
+
+Failures of the first redraw, before it was compacted:
+- inp and inn shorted in LVS. At L 0.15 the generator puts every second gate contact at the top of a
+  multi-finger device, where the script took it for a drain strip. Short choppers are now drawn as
+  single-finger units.
+- licon.2, ct.2 and mcon.2 between abutted devices of unequal height. They are now 0.7 um apart.
+- difftap.3 with a 0.4 um gap. The gap is now 0.7 um.
+- nwell.2a and hvi.5 across those gaps in p rows. The script now draws one well over both devices.
+- merge_parallel refused Magic's scale suffixes (ps=3.1338k on the joined dummy units), so
+  tools/merge_parallel.py now reads SPICE numbers with their suffixes.
+
+### Drawn ota1 back in the benches
+
+The first runs of the OTA1 rows on the extracted netlist of the compact layout (`signoff sim
+signoff/gendualmod.toml ota1_ac ota1_step model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold`) found two
+failures that the schematic did not show.
+
+**Output common mode 23 to 32 mV off in the clocked transient.** ota1_ac refused its margin at ss_hot
+and ff_hot, fast: the AC operating point, whose servo holds cmfb - vbp1 = output mean - vcm exactly,
+put the output mean at 0.928 to 0.932 V, the switched-capacitor CMFB in the transient at 0.951 to 0.960 V,
+at the same cmfb level. The schematic read 6 to 7 mV there. The CMFB switches' charge and the drawn cmfb
+and plate nets' wiring shift the level that the refresh capacitors set, by a share that falls as the
+capacitors grow. CC went from 8.5 to 12 um and CR from 6 to 8.5 um: the difference is now 8.2 to 13.4 mV
+at tt, ss_hot, ff_hot and ff_cold, fast, against the bench's 20 mV bound.
+
+**x1 overshoots its final value after the slew at the fast corners.** At ff_hot and ff_cold the output
+passes its final value once, by 0.045 to 0.056 % of the step, about 50 ns into phase 2, and then settles
+(0.01 % at 62.5 ns, ff_hot fast). ota1_step's time-constant fit refused any crossing of the final value in
+its band, so the settling, folding-branch and SNR rows got no value there. The small-signal margin is 77
+to 80 deg; the overshoot follows the slew's end. The fit now takes the approach up to a single crossing
+when the excursion beyond it stays under a tenth of the band's top (0.1 % of the step, an overshoot ratio
+of a damping factor near 0.6); larger ringing still gives no figure (tests/test_ota1_step.py, both
+cases). At ff_cold fast the approach crosses the band in about 3 ns, which the deck's 1 ns step cap
+sampled three times, so int1_step.inc now caps steps at 0.5 ns.
