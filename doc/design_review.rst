@@ -259,32 +259,35 @@ W2, W3, W4, W7 and W8 are not yet worked.
      - ``model`` at every corner and mode (row snr); the model bench prints the in-band noise, the white
        density at f_u and each device group's share from ``ota1_noise``; ``make offset``.
      - Met on the extracted ota1: 85.2 to 86.7 dB at every corner and mode (row snr), OTA1 in band 1.2 to
-       2.1 uV, white density at f_u 9.6 to 14.8 nV/sqrt(Hz) fast (estimates from .noise). The white-noise
-       budget is missed at ss_hot (14.1 against 13 nV/sqrt(Hz) on the schematic, and 10 uV sampled slow
-       against 8), listed in ``signoff/pending`` as a budget.
+       2.1 uV, white density at f_u 9.6 to 14.8 nV/sqrt(Hz) fast (estimates from .noise; clean-clone CI
+       run of commit 250d395). The white-noise budget is missed at the hot corners (14.3 to 14.8 against 13
+       nV/sqrt(Hz) fast, and 9.2 to 10.4 uV sampled in slow mode against 8), listed in
+       ``signoff/pending``.
    * - W5
      - The low-noise OTA1's budgets did not close against settling and power.
      - binding rows at risk
      - The chopper removes the area that 1/f noise would ask of the devices; the pair is sized for gm in
        weak inversion, β stays 0.785 to 0.792 (ota1_ac), and OTA1 draws 183 to 194 uA fast.
      - ``ota1_step`` (settling rows), ``power`` (rows power_fast, power_slow), ``ota1_branches``.
-     - Met: settling 56.1 to 86.9 ns fast and 188 to 285 ns slow on the extracted ota1; power 459.1 uW
-       fast and 124.1 uW slow at tt on the schematic. The other blocks are not yet at their 55 uA (clkgen
-       32.5 uA), listed in ``signoff/pending``.
+     - Met: settling 56.1 to 86.9 ns fast and 188.1 to 285.4 ns slow, power 465.8 uW fast and 124.9 uW
+       slow at tt, both on the extracted ota1 (clean-clone CI run of commit 250d395). The 460 uW budget and
+       the other blocks' 55 uA (clkgen 32.5 uA) are missed, listed in ``signoff/pending``.
    * - W6
      - The folding rule left out the kick charge through the larger tail node.
      - folding branch off
      - CB (0.8 pF from each output to its n cascode's source) keeps the cascode conducting through the kick;
        five further attempts on its headroom are recorded in the design notes.
      - Row ota1_fold_branch on the extracted ota1, every corner and mode.
-     - Not met in fast mode at tt, ss_hot and ss_cold (54.8, 29.9 and 39.4 mV against 75): the kick carries
+     - Not met in fast mode at tt, ss_hot and ss_cold (54.8, 29.9 and 39.4 mV against 75; 78.7 to 224.6 mV
+       at the other corners and modes): the kick carries
        the output below the cascode's source during the slew. Listed in ``signoff/pending``.
    * - W9
      - The drawn ota1 was 15 times its devices' own area.
      - area
      - Redrawn with shared channels, trunks over the rows and the capacitors over the transistors.
      - ``signoff run signoff/ota1.toml`` (ota1.area_um2).
-     - Met: 15266 um2 for 2932 um2 of devices (5.2 times), DRC clean and LVS matched.
+     - Met: 15266 um2 for 2932 um2 of devices (5.2 times), DRC clean and LVS matched (``signoff run
+       signoff/ota1.toml`` in the same CI run, SIGNOFF PASS).
    * - W2, W3
      - The agreement row compares two different bit sequences, and a forced loop would not test the model's
        summer and comparator.

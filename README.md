@@ -3,7 +3,8 @@
 gendualmod is a second-order switched-capacitor delta-sigma modulator for industrial and automotive sensor
 interfaces, on SKY130 1.8 V devices and cap_mim_m3_1 capacitors. It runs at fs = 4 MHz or 1 MHz, chosen by
 the RATE pin, which also scales every bias current by 4:1. The input is fed forward passively to the
-comparator, so neither integrator carries the signal and the signal transfer is flat. Full scale is
+comparator, so neither integrator carries the signal and the signal transfer is flat. The first
+integrator's OTA is chopped at fs/2, which moves its 1/f noise and offset out of the band. Full scale is
 +/-1 V differential, the supply is 1.7 to 1.9 V and the temperature range is -40 to 125 C. The clock,
 the references and the 5 uA reference current come from outside. A sinc3 decimator in SystemVerilog
 turns the bitstream into 22-bit words, and a real-number model in SystemVerilog gives the SNR.
@@ -16,6 +17,7 @@ turns the bitstream into 22-bit words, and a real-number model in SystemVerilog 
           |     int1     |----+---->|     int2     |----+---->|  summer (passive)          |
           | Cs1 2p       |    |     | Cs2 0.5p     |    |     |  u : x1 : x2 = 1 : 8 : 12  |
           | Ci1 8p, ota1 |    +-----|--------------|----|---->|  w = u + 2 x1 + x2         |
+          | chopped fs/2 |          |              |    |     |                            |
           +--------------+          | Ci2 1.5p,ota2|    |     +----------------------------+
              ^       ^              +--------------+    |                  |
              |       +--------- Cg: x1 -= g x2 ---------+                  v
@@ -26,12 +28,12 @@ turns the bitstream into 22-bit words, and a real-number model in SystemVerilog 
                                                                                            v
                                             sinc3 decimator by 128 (rtl/sinc3.sv, 22 bits) --> words at fs/128
 
-   clk --> clkgen --> ph1, ph1e, ph2, ph2e, phc        iref, rate --> bias (4:1) --> ota1, ota2
+   clk --> clkgen --> ph1, ph1e, ph2, ph2e, phc, chop  iref, rate --> bias (4:1) --> ota1, ota2
 ```
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` of commit 92642ee on this machine, which runs
+Every figure below comes from one clean-clone `.ci/run` of commit 250d395 on this machine, which runs
 `signoff run signoff/gendualmod.toml` and `signoff run signoff/ota1.toml` whole, unless the row names
 another run. "extracted" means that the bench simulated ota1 from its drawn layout (Magic's extraction,
 parallel units merged by `make extracted`) with every other block from its schematic; "schematic" means
@@ -43,56 +45,66 @@ datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 | row | typical (tt, 1.8 V, 27 C) | worst over corners and samples | limit | from |
 |---|---|---|---|---|
-| conversion error, vin = -0.5, 0, +0.5 V, fast mode | 0, 0, 0 | 0.01 (every corner); 0.02 over 5 mismatch samples | <= 0.02 | extracted |
-| OTA1 DC gain, fast / slow | 68.8 / 67.3 dB | 66.9 dB (ff_hot, slow) | >= 60 dB | extracted |
-| OTA1 phase margin, integration phase, fast / slow | 83.9 / 83.7 deg | 82.3 deg (ff_cold, fast) | >= 60 deg | extracted |
-| integrator-1 settling to 0.01 %, fast / slow | 69.2 / 241.7 ns | 85.9 / 284.4 ns (ss_hot) | <= 100 / 400 ns | extracted |
-| OTA2 phase margin, integration phase, fast / slow | 90.0 / 88.3 deg | 87.9 deg (ff_hot, slow) | >= 60 deg | schematic |
-| start-up, cycles until both common modes stay within 50 mV | 5 / 6 | 8 (ss_cold) | <= 20 | extracted |
+| conversion error, vin = -0.5, 0, +0.5 V, fast mode | 0, 0, 0.01 | 0.01 (every corner and 5 mismatch samples) | <= 0.02 | extracted |
+| OTA1 DC gain, fast / slow | 63.6 / 64.7 dB | 61.1 dB (ff_hot, fast) | >= 60 dB | extracted |
+| OTA1 phase margin, integration phase, fast / slow | 79.3 / 78.8 deg | 77.9 deg (ff_cold, fast) | >= 60 deg | extracted |
+| integrator-1 settling to 0.01 %, fast / slow | 65.6 / 225.7 ns | 86.9 / 285.4 ns (ss_hot) | <= 100 / 400 ns | extracted |
+| OTA2 phase margin, integration phase, fast / slow | 90.0 / 88.4 deg | 87.9 deg (ff_hot, slow) | >= 60 deg | schematic |
+| start-up, cycles until both common modes stay within 50 mV, fast / slow | 9 / 6 | 15 (ss_hot, fast) | <= 20 | extracted |
 | comparator offset, untrimmed, mean + 3 sigma of 30 samples | 9.0 mV | | <= 20 mV | schematic |
-| power, -6 dBFS tone, fast / slow | 419.1 / 109.8 uW | | <= 500 / 150 uW (slow stretch 75, missed) | extracted |
-| **SNR at -6 dBFS, OSR 128, fast / slow** | **79.4 / 79.6 dB** | **78.2 dB (ss_hot and ff_hot, fast)** | **>= 84 dB: not met** | model |
-| SNDR at -6 dBFS, fast / slow (stretch) | 79.4 / 79.6 dB | 78.2 dB | >= 82 dB (stretch, missed) | model |
-| **model agreement, integrator-1 output peak** | **1.9 %** | **18.4 % (ff_hot); 1.5 % at ss_cold** | **<= 10 %: not met at ss_hot, ff_hot, ff_cold** | extracted and model |
+| power, -6 dBFS tone, fast / slow | 465.8 / 124.9 uW | | <= 500 / 150 uW (slow stretch 75, missed) | extracted |
+| **SNR at -6 dBFS, OSR 128, fast / slow** | **85.8 / 85.9 dB** | **85.2 dB (ff_hot, slow)** | **>= 84 dB** | model |
+| SNDR at -6 dBFS, fast / slow (stretch) | 85.7 / 85.7 dB | 85.1 dB (ff_hot, slow) | >= 82 dB (stretch) | model |
+| model agreement, integrator-1 output peak | 3.8 % | 15.4 % (ff_cold); 0.6 to 7.3 % elsewhere | **<= 10 %: not met at ff_cold** | extracted and model |
 | decimator words against the reference sinc3 | 0 failures | | 0 | Icarus |
 | decimator outputs unknown after reset | 0 | | 0 | Icarus |
 | decimator flow: violations after routing | 0 | | 0 | OpenROAD, sky130hd |
 | decimator flow: setup / hold slack, slow corner | 100.4 / 0.30 ns | | >= 0 | OpenROAD, sky130hd |
 | decimator flow: setup / hold slack, fast corner | 117.0 / 0.09 ns | | >= 0 | OpenROAD, sky130hd |
-| resonator coefficient g (project row) | +201.4 ppm fast, +205.3 slow | 179.7 to 225.3 ppm; 198.3 to 203.5 over 5 mismatch samples | 100 to 300 ppm | extracted |
-| summer weight error against 1 : 8 : 12 (project row) | 0.020 % | 0.53 % (ff_cold); 0.069 % over 5 samples | <= 5 % | schematic |
-| latest dout change after clk falls (project row) | 1.22 ns | 1.88 ns (ss_cold); 1.34 ns over 5 samples | <= 10 ns | extracted |
-| ota1 folding cascode drain-source voltage (project row) | 153 mV fast | 117 mV (ss_cold, fast) | >= 75 mV | extracted |
-| integrator-1 settling over 5 mismatch samples (project row) | | 73.7 ns | <= 100 ns | extracted |
-| ota1 DRC, LVS, gain on its own | DRC clean, LVS match | 66.9 to 69.4 dB | >= 60 dB | extracted; `signoff run signoff/ota1.toml` |
-| ota1 area | 20058 um2 | | reported | drawn |
+| resonator coefficient g (project row) | +197.8 ppm fast, +200.4 slow | 178.1 to 227.3 ppm; 161.7 to 215.7 over 5 mismatch samples | 100 to 300 ppm | extracted |
+| summer weight error against 1 : 8 : 12 (project row) | 0.020 % | 0.066 % (ff_hot); 0.12 % over 5 samples | <= 5 % | schematic |
+| latest dout change after clk falls (project row) | 1.24 ns | 1.63 ns (ss_cold); 1.32 ns over 5 samples | <= 10 ns | extracted |
+| **ota1 n cascode drain-source voltage through the kick (project row)** | **54.8 mV fast, 172 slow** | **29.9 mV (ss_hot, fast)** | **>= 75 mV: not met in fast mode at tt, ss_hot, ss_cold** | extracted |
+| integrator-1 settling over 5 mismatch samples (project row) | | 74.3 ns | <= 100 ns | extracted |
+| ota1 DRC, LVS, gain on its own | DRC clean, LVS match | 61.1 dB and more | >= 60 dB | extracted; `signoff run signoff/ota1.toml` |
+| ota1 area | 15266 um2, 5.2 times its devices' 2932 um2 | | reported | drawn |
 
-The whole sign-off of gendualmod.toml ends SIGNOFF OPEN: 27 of its 29 rows pass, and both planted
-faults (cg_same_side, decimator_short) are caught. The two rows that fail, snr and model_agreement, stand
-in `signoff/pending`, each after three recorded attempts (doc/design-notes.md, Model): OTA1's 1/f noise
-(30 to 36 uV rms in band, an estimate from .noise) holds the SNR 3.2 to 5.8 dB under the limit, and the
-200-cycle peaks of two one-bit loops whose bit sequences part within a few cycles differ by up to 18 %.
-ota1.toml ends SIGNOFF PASS. The planted circuit fault that should fail a model row can't be shown while
-the snr row fails without it; it is listed in `signoff/pending` too.
+OTA1 is a folded cascode chopped at fs/2: its input pair, folding sinks and loads each pass one swap of
+the chopper on their way to the output, so their 1/f noise and offset leave the band, while the signal
+passes two swaps and comes back to base band. Its in-band noise is 1.2 to 2.1 uV (1/f and white floor,
+against 6.5 to 9.2 uV that the same devices would put there unchopped) and its sampled white noise 5.7
+to 10.4 uV, both estimates from .noise (model bench at every corner and mode). The chopper's two clocks
+come from the clock generator, which divides phase 1 by two in transistor gates. `make offset` shows what
+.noise cannot: integrator 1's input-referred offset spreads over -1.19 to +1.24 mV with the chopper held
+and -0.15 to +0.17 mV with it running (schematic, 5 fixed-seed samples at tt).
+
+The whole sign-off of gendualmod.toml ends SIGNOFF OPEN: 27 of its 29 rows pass, and its three planted
+faults (cg_same_side, cg_no_x2, decimator_short) are caught; cg_no_x2 wires Cg's sampling switches to
+vcm, so g falls to zero and the model's SNR to 82.8 to 84.2 dB, under 84 dB at 8 of its 10 corners
+and modes. The two rows that fail stand in
+`signoff/pending`. ota1_fold_branch misses in fast mode at tt, ss_hot and ss_cold: the phase-2 kick
+carries the output below the chopped cascode's source while the tail's whole current slews one folding
+node, and five attempts recorded in doc/design-notes.md (OTA1 for noise) did not meet it without missing
+settling, gain or the output common mode. model_agreement compares the peaks of two different bit
+sequences and misses at ff_cold; comparing on one bit sequence is not built yet. ota1.toml ends SIGNOFF
+PASS, with its layout fault caught.
 
 ### Simulation cost
 
-| quantity | this tree | first landing | budget |
+| quantity | this tree | model landing | budget |
 |---|---|---|---|
-| Newton iterations a cycle of `conv` at tt | about 1730 (unchanged by the merged netlist: 51.6k against 51.9k on a 28-cycle copy) | 1792 (1584 on the review's machine) | 528 |
-| CPU time of one whole `.ci/run`, user + sys, here | 267.1 min (39 min 6 s on 8 cores) | | |
-| the same, scaled to a machine where the first landing's `conv` takes 3.7 s a cycle | 639 min | 606 min | 200 min |
+| CPU time of one whole `.ci/run`, user + sys, here | 251.2 min (40 min 8 s on 8 cores) | 267.1 min (39 min 6 s) | |
+| the same, scaled to a machine where the first landing's `conv` takes 1.55 s a cycle | 321 min | | 200 min, 30 min wall |
+| the same, scaled to a machine where it takes 3.7 s a cycle | 767 min | 639 min | 200 min |
 
-The clean-clone run of commit 92642ee took 15913.1 s user and 113.7 s sys (`/usr/bin/time -v bash
-.ci/run`, which agrees with the `times` line that `.ci/run` prints) on 8 cores of an AMD EPYC. The first
-landing's `conv` deck (commit 879edd3), run beside it on one core with `/usr/bin/time -v ngspice -b
-run.sp`, took 347.0 s of CPU for 224.4 simulated cycles, 1.546 s a cycle, so the scale factor is 3.7 /
-1.546 = 2.39. Since the last landing, the merged ota1 netlist cut a `conv` cycle's CPU time by 28 % and the
-block benches' step caps cut ota1_step, int1_g and cmp_offset by 40 to 62 %, but this tree adds the model
-bench (10 runs, about 40 CPU-seconds each), the agreement bench (5 whole-modulator runs at reltol 1e-4,
-about 10 CPU-minutes each), the decimator's benches, its OpenROAD flow (about 3 CPU-minutes) and a second
-fault. The budget is not met; five attempts are recorded in doc/design-notes.md, and it stands in
-`signoff/pending` (simulation_cost).
+The clean-clone run of commit 250d395 took 14958.3 s user and 111.9 s sys (`/usr/bin/time -v bash
+.ci/run`, which agrees with the `times` line that `.ci/run` prints) on 8 cores of this machine, with HOME
+empty and CI=true. The first landing's `conv` deck (commit 879edd3), run beside it on one core with
+`/usr/bin/time -v ngspice -b run.sp`, took 271.8 s of CPU for 224.4 simulated cycles, 1.211 s a cycle,
+so the scale factors are 1.55 / 1.211 = 1.28 and 3.7 / 1.211 = 3.06. Against the model landing, the
+chopper clock adds 24 devices to every whole-modulator deck, the integrator-1 step benches cap their steps
+at 0.5 ns, and a third circuit fault reruns the model bench at every corner. The budget is not met and
+stands in `signoff/pending` (simulation_cost).
 
 ![ota1 layout](doc/ota1_layout.png)
 
@@ -122,7 +134,7 @@ currents, ota1 branch currents, integrator-2 gain, idle current, slow-mode conve
 from the last whole sign-off run), `make symbols` (xschem symbols of the leaf cells, made by
 xschem's own generator into `build/symbols`), `make model-records` (the model's SNR against level and
 at every corner with the comparator offset at +-3 sigma, doc/model-records.md), `make model-plots` and
-`make datasheet-plots` (the datasheet's plots, each from the run it names), `make overload` and `make
+`make datasheet-plots` (the datasheet's plots, each from the run it names), `make offset` (integrator-1 offset with the chopper running and held), `make overload` and `make
 rate_step` (transistor runs at tt), `make decimator` and `make flow` (the sinc3 decimator's benches and
 its OpenROAD flow), `make fault-summer-model` (the summer x2 fault through the model, in a copy) and
 `make signoff`.

@@ -53,6 +53,7 @@ rising edge, where the decimator takes it.
 | ph2e falling | after clk rises |
 | ph2 falling | 1 to 2 ns after ph2e falling |
 | ph1, ph1e rising | 3 to 8 ns after ph2 falling |
+| chop, chopb swap | 0.5 to 1.2 ns after ph1 rising, every period (fs/2), far from every sampling instant |
 
 No phc edge lies between ph2e falling and the strobe. The *b nets are the complements, switching with
 their phase.
@@ -63,15 +64,18 @@ The bias cell makes, for each OTA, four gate voltages. Each is the gate voltage 
 named below, diode-connected with its source on its rail and carrying the set's unit current. An OTA
 mirrors them with k repeated copies (mult = k) of the reference device to carry k unit currents. A single
 wide finger does not: a pfet of W = 20 in one finger carries only 61 % of ten W = 2 units (bias_check
-notes in doc/design-notes.md). Every unit current drops by 4 when rate is low, to within 3.2 % (the
-bias_check run at tt gives ratios of 3.87 to 3.98).
+notes in doc/design-notes.md). Every unit current drops by 4 when rate is low (the
+bias_check runs at tt, ss_cold and ff_hot give ratios of 3.83 to 3.98; vbpc1 at ss_cold is 4.3 % low).
 
 | line | reference device | set 1 (ota1): unit current fast / slow | set 2 (ota2) |
 |---|---|---|---|
-| vbn1, vbn2 | nfet_01v8 W = 1 L = 1, source on vss | 2.5 / 0.625 uA | 1.25 / 0.3125 uA |
-| vbp1, vbp2 | pfet_01v8 W = 2 L = 1, source on vdd | 2.5 / 0.625 uA | 1.25 / 0.3125 uA |
-| vbnc1, vbnc2 | nfet_01v8 W = 1 L = 4, source on vss | 2.5 / 0.625 uA | 1.25 / 0.3125 uA |
-| vbpc1, vbpc2 | pfet_01v8 W = 2 L = 4, source on vdd | 2.5 / 0.625 uA | 1.25 / 0.3125 uA |
+| vbn1 / vbn2 | nfet_01v8 W = 1 L = 6 / W = 1 L = 1, source on vss | 2.5 / 0.625 uA | 1.25 / 0.3125 uA |
+| vbp1 / vbp2 | pfet_01v8 W = 1 L = 2 / W = 2 L = 1, source on vdd | 2.5 / 0.625 uA | 1.25 / 0.3125 uA |
+| vbnc1 / vbnc2 | nfet_01v8 W = 1 L = 8 / W = 1 L = 4, source on vss | 2.5 / 0.625 uA | 1.25 / 0.3125 uA |
+| vbpc1 / vbpc2 | pfet_01v8 W = 1 L = 4 / W = 2 L = 4, source on vdd | 2.5 / 0.625 uA | 1.25 / 0.3125 uA |
+
+Set 1's references are long and narrow, so that OTA1's sinks and loads run at high overdrive and add
+little white noise (doc/design-notes.md, OTA1 for noise).
 
 The L = 4 references sit only 86 mV (1.25 uA) to 126 mV (2.5 uA) above the L = 1 ones at tt, less than
 one overdrive at these weak-inversion currents, so n cascodes on vbnc are lvt devices at low current
@@ -81,15 +85,15 @@ density, which leaves the sinks about 0.2 V of drain voltage.
 
 | cell | level | ports, in order |
 |---|---|---|
-| ota1 | leaf | inp inn outp outn vcm ph1 ph1b ph2 ph2b vbp vbpc vbnc vbn vdd vss |
+| ota1 | leaf | inp inn outp outn vcm ph1 ph1b ph2 ph2b chop chopb vbp vbpc vbnc vbn vdd vss |
 | ota2 | leaf | inp inn outp outn vcm ph1 ph1b ph2 ph2b vbp vbpc vbnc vbn vdd vss |
 | cmp | leaf | inp inn phc q qb vdd vss |
-| clkgen | leaf | clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc vdd vss |
+| clkgen | leaf | clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc chop chopb vdd vss |
 | dacsel | leaf | q qb ph2 dp dpb dn dnb vdd vss |
 | bias | leaf | iref rate vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vdd vss |
 | sw_boot | leaf | a b ph ph_b vdd vss |
 | sw_* | leaf | a b g gb vdd vss (g high closes the switch) |
-| int1 | SPICE | vinp vinn refp refn x2p x2n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb dp dpb dn dnb vbp vbpc vbnc vbn outp outn vdd vss |
+| int1 | SPICE | vinp vinn refp refn x2p x2n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb chop chopb dp dpb dn dnb vbp vbpc vbnc vbn outp outn vdd vss |
 | int2 | SPICE | inp inn vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbp vbpc vbnc vbn outp outn vdd vss |
 | summer | SPICE | up un x1p x1n x2p x2n ph1 ph1b ph2 ph2b ph2e ph2eb vcm outp outn vdd vss |
 | gendualmod | SPICE | vinp vinn refp refn vcm vcmi clk rate iref dout vdd vss |

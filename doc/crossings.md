@@ -20,9 +20,31 @@ benches/crossings.toml, which also judges the specification's rows and the proje
 summer_weights, dout_window, ota1_fold_branch) on these benches. Mismatch rows stay at tt and were not run
 here (`--samples 0`). Rate = 1 is fast mode (4 MHz), rate = 0 slow mode (1 MHz).
 
-## Result
+## Chopped OTA1 at the crossings
 
-Every row met at every crossing. Three design budgets were missed by a few percent. They are described
+OTA1's benches ran again at the five crossings after it was rebuilt as a chopped folded cascode (commit
+250d395, `signoff sim benches/crossings.toml ota1_step`, `ota1_ac` and `ota1_branches --at rate=0,1`,
+schematic ota1 as these runs always use). The tables further down are of the first OTA1 and were not run
+again; the conversion, summer, comparator, clock and bias runs below are of blocks that did not change
+apart from the clock generator's added divider.
+
+| crossing | settling fast / slow (ns) | n cascode drain-source, fast / slow (mV) | summing nodes (V) |
+|---|---|---|---|
+| x_ss_cold_1v7 | 79.7 / 274.5 | 24.4 / 78.7 | 0.15 to 1.10 |
+| x_ff_hot_1v7 | 67.8 / 227.3 | 41.5 / 122.6 | 0.17 to 1.04 |
+| x_ss_hot_1v9 | 83.3 / 277.9 | 34.3 / 111.3 | 0.13 to 1.06 |
+| x_ff_rchigh | 74.6 / 262.3 | 39.0 / 106.0 | 0.13 to 1.09 |
+| x_ss_rclow | 66.5 / 220.2 | 28.1 / 116.8 | 0.18 to 1.04 |
+
+Settling, gain (60.4 to 65.2 dB, least at x_ff_hot_1v7, fast) and phase margin (79.3 to 82.8 deg) hold at
+every crossing; row ota1_fold_branch misses in fast mode at all five crossings (24.4 to 41.5 mV against
+75), as it does at the sign-off corners tt, ss_hot and ss_cold, and stands in signoff/pending. The tail
+mirror carries 0.971 to 0.999 and the sinks 0.969 to 0.975 of their unit counts; the starved side's n
+cascode falls to 0.16 to 8.4 uA fast and 0.0005 to 0.33 uA slow through the kick.
+
+## Result of the first OTA1
+
+With the first OTA1 every row met at every crossing. Three design budgets were missed by a few percent. They are described
 under [Misses](#misses) with their causes, and doc/design-notes.md (Budgets moved) gives the reason each
 budget now stands where it does.
 
@@ -132,11 +154,11 @@ Made by `signoff sim benches/crossings.toml summer --corner x_ss_cold_1v7,x_ff_h
 
 | corner | w_u | w_x1 | w_x2 | weight_error_pct | gain_total |
 |---|---|---|---|---|---|
-| x_ss_cold_1v7 | 0.0476 | 0.381 | 0.571 | 0.0581 | 0.986 |
-| x_ff_hot_1v7 | 0.0476 | 0.381 | 0.572 | 0.0218 | 0.977 |
-| x_ss_hot_1v9 | 0.0476 | 0.381 | 0.571 | 0.0117 | 0.986 |
-| x_ff_rchigh | 0.0479 | 0.381 | 0.571 | 0.71 | 0.979 |
-| x_ss_rclow | 0.0476 | 0.381 | 0.571 | 0.00317 | 0.981 |
+| x_ss_cold_1v7 | 0.0476 | 0.381 | 0.0581 | 0.986 |
+| x_ff_hot_1v7 | 0.0476 | 0.381 | 0.0218 | 0.977 |
+| x_ss_hot_1v9 | 0.0476 | 0.381 | 0.0117 | 0.986 |
+| x_ff_rchigh | 0.0479 | 0.381 | 0.71 | 0.979 |
+| x_ss_rclow | 0.0476 | 0.381 | 0.00317 | 0.981 |
 
 ## Comparator decision
 
@@ -147,11 +169,11 @@ Made by `signoff sim benches/crossings.toml cmp_decision --corner x_ss_cold_1v7,
 
 | corner | decision_ns | strobe_to_ph2_ns | margin | dac_delay_ns | break_before_make_ns |
 |---|---|---|---|---|---|
-| x_ss_cold_1v7 | 1.28 | 7.22 | 5.63 | 0.87 | 0.81 |
-| x_ff_hot_1v7 | 0.824 | 5.96 | 7.23 | 0.503 | 0.454 |
-| x_ss_hot_1v9 | 0.942 | 6.98 | 7.41 | 0.65 | 0.593 |
-| x_ff_rchigh | 0.703 | 4.31 | 6.13 | 0.476 | 0.446 |
-| x_ss_rclow | 1.11 | 8.24 | 7.43 | 0.666 | 0.61 |
+| x_ss_cold_1v7 | 1.28 | 7.22 | 0.87 | 0.81 |
+| x_ff_hot_1v7 | 0.824 | 5.96 | 0.503 | 0.454 |
+| x_ss_hot_1v9 | 0.942 | 6.98 | 0.65 | 0.593 |
+| x_ff_rchigh | 0.703 | 4.31 | 0.476 | 0.446 |
+| x_ss_rclow | 1.11 | 8.24 | 0.666 | 0.61 |
 
 ## Clock generator
 
@@ -162,11 +184,11 @@ Made by `signoff sim benches/crossings.toml clkgen_timing --corner x_ss_cold_1v7
 
 | corner | gap_12_ns | gap_21_ns | early_main_1_ns | early_main_2_ns | strobe_after_ph1e_ns | phc_fall_after_ph2e_ns | complement_skew_ns | idd_fast_ua | idd_slow_ua |
 |---|---|---|---|---|---|---|---|---|---|
-| x_ss_cold_1v7 | 5.75 | 5.71 | 1.78 | 1.79 | 0.297 | 1.87 | 0.312 | 30.3 | 7.57 |
-| x_ff_hot_1v7 | 4.69 | 4.66 | 1.42 | 1.43 | 0.126 | 1.67 | 0.126 | 29.2 | 10.5 |
-| x_ss_hot_1v9 | 5.52 | 5.49 | 1.62 | 1.65 | 0.136 | 1.93 | 0.118 | 34.6 | 8.73 |
-| x_ff_rchigh | 3.45 | 3.47 | 0.992 | 1.03 | 0.153 | 1.13 | 0.174 | 34.1 | 8.52 |
-| x_ss_rclow | 6.48 | 6.45 | 1.95 | 1.98 | 0.166 | 2.32 | 0.142 | 24.8 | 6.26 |
+| x_ss_cold_1v7 | 5.75 | 5.71 | 1.79 | 0.297 | 1.87 | 0.312 | 30.3 | 7.57 |
+| x_ff_hot_1v7 | 4.69 | 4.66 | 1.43 | 0.126 | 1.67 | 0.126 | 29.2 | 10.5 |
+| x_ss_hot_1v9 | 5.52 | 5.49 | 1.65 | 0.136 | 1.93 | 0.118 | 34.6 | 8.73 |
+| x_ff_rchigh | 3.45 | 3.47 | 1.03 | 0.153 | 1.13 | 0.174 | 34.1 | 8.52 |
+| x_ss_rclow | 6.48 | 6.45 | 1.98 | 0.166 | 2.32 | 0.142 | 24.8 | 6.26 |
 
 The same bench at the five sign-off corners:
 
@@ -188,11 +210,11 @@ Made by `signoff sim benches/crossings.toml bias_check --corner x_ss_cold_1v7,x_
 
 | corner | ratio_vbp1 | ratio_vbpc1 | ratio_vbnc1 | ratio_vbn1 | ratio_vbp2 | ratio_vbpc2 | ratio_vbnc2 | ratio_vbn2 | i_supply_fast_ua | i_supply_slow_ua |
 |---|---|---|---|---|---|---|---|---|---|---|
-| x_ss_cold_1v7 | 3.98 | 3.94 | 3.93 | 3.89 | 3.98 | 3.96 | 3.93 | 3.88 | 14.6 | 3.7 |
-| x_ff_hot_1v7 | 3.97 | 3.95 | 3.91 | 3.87 | 3.97 | 3.96 | 3.92 | 3.87 | 15.2 | 3.93 |
-| x_ss_hot_1v9 | 3.97 | 3.95 | 3.92 | 3.88 | 3.97 | 3.97 | 3.93 | 3.87 | 15.2 | 3.83 |
-| x_ff_rchigh | 3.98 | 3.95 | 3.93 | 3.88 | 3.98 | 3.97 | 3.93 | 3.88 | 15 | 3.78 |
-| x_ss_rclow | 3.97 | 3.94 | 3.91 | 3.88 | 3.97 | 3.96 | 3.92 | 3.87 | 15 | 3.79 |
+| x_ss_cold_1v7 | 3.98 | 3.94 | 3.89 | 3.98 | 3.96 | 3.93 | 3.88 | 14.6 | 3.7 |
+| x_ff_hot_1v7 | 3.97 | 3.95 | 3.87 | 3.97 | 3.96 | 3.92 | 3.87 | 15.2 | 3.93 |
+| x_ss_hot_1v9 | 3.97 | 3.95 | 3.88 | 3.97 | 3.97 | 3.93 | 3.87 | 15.2 | 3.83 |
+| x_ff_rchigh | 3.98 | 3.95 | 3.88 | 3.98 | 3.97 | 3.93 | 3.88 | 15 | 3.78 |
+| x_ss_rclow | 3.97 | 3.94 | 3.88 | 3.97 | 3.96 | 3.92 | 3.87 | 15 | 3.79 |
 
 ## Switch on-resistance
 

@@ -3,7 +3,8 @@
 gendualmod is a second-order, input feed-forward, switched-capacitor delta-sigma modulator with a 1-bit
 quantiser. The input is added passively at the comparator, so the integrators carry only shaped
 quantisation noise and the signal transfer function is 1. A small resonator path (g = 2e-4) places the
-noise-transfer zeros at the in-band optimum for OSR 128. It samples at 4 MHz (RATE high) or 1 MHz (RATE
+noise-transfer zeros at the in-band optimum for OSR 128. The first integrator's OTA is chopped at fs/2,
+which takes its 1/f noise and offset out of the band. It samples at 4 MHz (RATE high) or 1 MHz (RATE
 low); RATE also scales every bias current by 4:1.
 
 Each figure is marked by what made it: "extracted" where a transistor bench simulated ota1 from its
@@ -12,12 +13,14 @@ drawn layout (Magic's extraction, parallel units merged) with the other blocks f
 made it from block runs at the same corner. OTA noise is always an estimate from .noise: ngspice has no
 periodic noise analysis, and its devices make no noise in a transient. Each figure names the run that made
 it. "signoff run" is the whole sign-off of signoff/gendualmod.toml in one clean-clone `.ci/run` of commit
-92642ee; its per-corner figures are in [datasheet-figures.md](datasheet-figures.md).
+250d395; its per-corner figures are in [datasheet-figures.md](datasheet-figures.md). Recorded runs of
+that commit are named as such.
 
-**Read first.** The SNR row (84 dB at -6 dBFS) is not met: the model reads 78.2 to 80.8 dB, because
-OTA1's 1/f noise in band is 30 to 36 uV rms (estimate from .noise). The agreement of model and transistors
-is within 10 % at tt and ss_cold only. Both stand open in signoff/pending, with three recorded attempts
-each in [design-notes.md](design-notes.md).
+**Read first.** Two rows are not met. The n cascode of OTA1 drops to 29.9 to 54.8 mV of drain-source
+voltage through the phase-2 kick in fast mode at tt, ss_hot and ss_cold, against the project's 75 mV,
+while settling, gain, margin, conversion and SNR are met there. The agreement of model and transistors
+reads 15.4 % at ff_cold against 10 %. Both stand open in signoff/pending, with their attempts in
+[design-notes.md](design-notes.md).
 
 ## Pins
 
@@ -30,7 +33,7 @@ each in [design-notes.md](design-notes.md).
 | clk | in | sampling clock, 4 MHz or 1 MHz; high is phase 1 |
 | rate | in | 1 = fast (4 MHz biasing), 0 = slow (1 MHz biasing); static |
 | iref | in | 5 uA reference current into the pin |
-| dout | out | bitstream, high for +1; changes 0.69 to 1.88 ns after clk falls (every corner) and holds until the next falling edge, so take it on clk rising |
+| dout | out | bitstream, high for +1; changes 0.70 to 1.63 ns after clk falls (every corner) and holds until the next falling edge, so take it on clk rising |
 | vdd, vss | supply | 1.7 to 1.9 V, 0 V |
 
 ## Operating conditions
@@ -51,32 +54,35 @@ project's where marked.
 
 | parameter | mode | typical | worst over corners | limit | source |
 |---|---|---|---|---|---|
-| conversion error, 200-cycle mean, vin = -0.5, 0, +0.5 V | fast | 0, 0, 0 | 0.01 | <= 0.02 | extracted, signoff run |
-| conversion error, 5 mismatch samples at tt | fast | | 0.02 | <= 0.02 | extracted, signoff run |
-| OTA1 DC gain | fast / slow | 68.8 / 67.3 dB | 66.9 dB (ff_hot, slow) | >= 60 dB | extracted, signoff run |
-| OTA1 unity-gain frequency, integration phase | fast / slow | 28.0 / 8.3 MHz | 6.8 MHz (ss_hot, slow) | | extracted, signoff run |
-| OTA1 phase margin, integration phase | fast / slow | 83.9 / 83.7 deg | 82.3 deg (ff_cold, fast) | >= 60 deg | extracted, signoff run |
-| OTA1 phase margin, hold phase | fast / slow | 81.7 / 81.6 deg | 79.3 deg (ff_cold, fast) | | extracted, signoff run |
-| integrator-1 settling to 0.01 % | fast | 69.2 ns | 85.9 ns (ss_hot) | <= 100 ns | extracted, signoff run |
-| integrator-1 settling to 0.01 %, 5 mismatch samples at tt | fast | | 73.7 ns | <= 100 ns | extracted, signoff run |
-| integrator-1 settling to 0.01 % | slow | 241.7 ns | 284.4 ns (ss_hot) | <= 400 ns | extracted, signoff run |
-| ota1 folding cascode drain-source voltage | fast / slow | 153 / 258 mV | 117 mV (ss_cold, fast) | >= 75 mV (project) | extracted, signoff run |
-| int1 summing nodes through the phase-2 kick | both | 0.24 to 0.95 V | 0.23 to 0.95 V | -0.25 V to vdd (project budget) | extracted, signoff run (ota1_step) |
+| conversion error, 200-cycle mean, vin = -0.5, 0, +0.5 V | fast | 0, 0, 0.01 | 0.01 | <= 0.02 | extracted, signoff run |
+| conversion error, 5 mismatch samples at tt | fast | | 0.01 | <= 0.02 | extracted, signoff run |
+| OTA1 DC gain | fast / slow | 63.6 / 64.7 dB | 61.1 dB (ff_hot, fast) | >= 60 dB | extracted, signoff run |
+| OTA1 unity-gain frequency, integration phase | fast / slow | 29.2 / 9.2 MHz | 7.0 MHz (ss_hot, slow) | | extracted, signoff run |
+| OTA1 phase margin, integration phase | fast / slow | 79.3 / 78.8 deg | 77.9 deg (ff_cold, fast) | >= 60 deg | extracted, signoff run |
+| OTA1 phase margin, hold phase | fast / slow | 75.7 / 74.6 deg | 73.1 deg (ff_cold, fast) | | extracted, signoff run |
+| OTA1 input noise in band, with the chopper | fast / slow | 1.44 / 1.61 uV | 2.08 uV (ff_hot, slow) | | extracted, signoff run (model bench), estimate from .noise |
+| OTA1 white noise density at its unity-gain frequency | fast / slow | 11.6 / 25.4 nV/sqrt(Hz) | 14.8 / 33.2 nV/sqrt(Hz) (ff_hot) | | extracted, signoff run (model bench), estimate from .noise |
+| integrator-1 offset, input-referred, 5 mismatch samples at tt | fast | chopper running: -0.15 to +0.17 mV | chopper held: -1.19 to +1.24 mV | | schematic, `make offset` |
+| integrator-1 settling to 0.01 % | fast | 65.6 ns | 86.9 ns (ss_hot) | <= 100 ns | extracted, signoff run |
+| integrator-1 settling to 0.01 %, 5 mismatch samples at tt | fast | | 74.3 ns | <= 100 ns | extracted, signoff run |
+| integrator-1 settling to 0.01 % | slow | 225.7 ns | 285.4 ns (ss_hot) | <= 400 ns | extracted, signoff run |
+| ota1 n cascode drain-source voltage through the kick | fast / slow | 54.8 / 172.3 mV | 29.9 mV (ss_hot, fast) | >= 75 mV (project), not met fast at tt, ss_hot, ss_cold | extracted, signoff run |
+| int1 summing nodes through the phase-2 kick | both | 0.24 to 1.05 V | 0.19 to 1.08 V | -0.25 V to vdd (project budget) | extracted, signoff run (ota1_step) |
 | OTA2 DC gain | fast / slow | 57.1 / 57.2 dB | 53.7 dB (ff_hot, slow) | | schematic, signoff run |
-| OTA2 phase margin, integration phase | fast / slow | 90.0 / 88.4 deg | 87.9 deg (ff_hot, slow) | >= 60 deg | schematic, signoff run |
-| start-up, cycles to common mode within 50 mV | fast / slow | 5 / 6 | 8 (ss_cold) | <= 20 | extracted, signoff run |
+| OTA2 phase margin, integration phase | fast / slow | 90.0 / 88.3 deg | 87.9 deg (ff_hot, slow) | >= 60 deg | schematic, signoff run |
+| start-up, cycles to common mode within 50 mV | fast / slow | 9 / 6 | 15 (ss_hot, fast) | <= 20 | extracted, signoff run |
 | comparator offset, mean + 3 sigma, 30 samples at tt | | 9.0 mV | | <= 20 mV | schematic, signoff run |
-| power, -6 dBFS tone | fast | 419.1 uW | | <= 500 uW | extracted, signoff run |
-| power, -6 dBFS tone | slow | 109.8 uW | | <= 150 uW (stretch 75 uW, missed) | extracted, signoff run |
-| resonator coefficient g | fast / slow | +201.4 / +205.3 ppm | 179.7 to 225.3 ppm | 100 to 300 ppm (project) | extracted, signoff run |
-| resonator coefficient g, 5 mismatch samples at tt | fast | | 198.3 to 203.5 ppm | 100 to 300 ppm (project) | extracted, signoff run |
-| summer weight error against 1 : 8 : 12 | | 0.020 % | 0.53 % (ff_cold) | <= 5 % (project) | schematic, signoff run |
-| latest dout change after clk falls | fast | 1.22 ns | 1.88 ns (ss_cold); 1.34 ns over 5 mismatch samples | <= 10 ns (project) | extracted, signoff run |
-| earliest dout change after clk falls | fast | 0.88 ns | 0.69 ns (ff_cold) | | extracted, signoff run (conv) |
-| integrator-1 output peak, 200 cycles, vin = +/-0.5 V | fast | 393 / 403 mV | 428 mV (ss_hot) | | extracted, signoff run (conv) |
-| SNR at -6 dBFS, OSR 128 | fast / slow | 79.4 / 79.6 dB | 78.2 dB (ss_hot and ff_hot, fast) | >= 84 dB, not met | model, signoff run |
-| SNDR at -6 dBFS, OSR 128 | fast / slow | 79.4 / 79.6 dB | 78.2 dB (ss_hot, fast) | >= 82 dB stretch, missed | model, signoff run |
-| integrator-1 output peak, model against transistors | fast | 1.9 % | 18.4 % (ff_hot) | <= 10 %, not met at ss_hot, ff_hot, ff_cold | extracted and model, signoff run (agree) |
+| power, -6 dBFS tone | fast | 465.8 uW | | <= 500 uW | extracted, signoff run |
+| power, -6 dBFS tone | slow | 124.9 uW | | <= 150 uW (stretch 75 uW, missed) | extracted, signoff run |
+| resonator coefficient g | fast / slow | +197.8 / +200.4 ppm | 178.1 to 227.3 ppm | 100 to 300 ppm (project) | extracted, signoff run |
+| resonator coefficient g, 5 mismatch samples at tt | fast | | 161.7 to 215.7 ppm | 100 to 300 ppm (project) | extracted, signoff run |
+| summer weight error against 1 : 8 : 12 | | 0.020 % | 0.066 % (ff_hot) | <= 5 % (project) | schematic, signoff run |
+| latest dout change after clk falls | fast | 1.24 ns | 1.63 ns (ss_cold); 1.32 ns over 5 mismatch samples | <= 10 ns (project) | extracted, signoff run |
+| earliest dout change after clk falls | fast | | 0.70 ns | | extracted, signoff run (conv) |
+| integrator-1 output peak, 200 cycles, vin = -0.5, 0, +0.5 V | fast | 410 / 326 / 337 mV | 419 mV (ss_hot, vin = +0.5 V); 419 mV over 5 mismatch samples | | extracted, signoff run (conv) |
+| SNR at -6 dBFS, OSR 128 | fast / slow | 85.8 / 85.9 dB | 85.2 dB (ff_hot, slow) | >= 84 dB | model, signoff run |
+| SNDR at -6 dBFS, OSR 128 | fast / slow | 85.7 / 85.7 dB | 85.1 dB (ff_hot, slow) | >= 82 dB stretch | model, signoff run |
+| integrator-1 output peak, model against transistors | fast | 3.8 % | 15.4 % (ff_cold) | <= 10 %, not met at ff_cold | extracted and model, signoff run (agree) |
 
 ![OTA1 loop gain](ota1_loop.png)
 
@@ -92,7 +98,8 @@ exceeds about 8 mV.
 | clock | 250 ns (rate = 1) or 1 us (rate = 0), 50 % duty; clk high is phase 1 | benches |
 | sampling instant | ph1e falls, shortly after clk falls; the comparator strobes 0.11 to 0.30 ns later | schematic, `make recorded` (clkgen_timing), every corner |
 | non-overlap gaps | 3.3 to 6.6 ns between ph1 and ph2 | schematic, `make recorded` (clkgen_timing), every corner |
-| dout changes | 0.69 to 1.88 ns after clk falls, then holds to the next fall | extracted, signoff run (conv, every corner and 5 mismatch samples) |
+| chopper swap | chop and chopb swap 0.48 to 1.16 ns after ph1 rises, every period, 3.8 ns or more from any ph1e, ph2e or ph2 fall | schematic, recorded run (clkgen_timing), every corner |
+| dout changes | 0.70 to 1.63 ns after clk falls, then holds to the next fall | extracted, signoff run (conv, every corner and 5 mismatch samples) |
 | take dout | on clk rising, half a period after it changed | |
 
 ## Decimator
@@ -143,23 +150,26 @@ weights (summer), the comparator's offset (cmp_offset, nominal sample), kT/C of 
 corner's temperature, and OTA1's input noise (ota1_noise, estimate from .noise). Source: signoff run
 (model bench) for the row; `make model-records` (doc/model-records.md) for the sweeps, on the same terms.
 
-| corner | SNR fast (dB) | SNR slow (dB) | SNR with g = 0, fast / slow (dB) | SNR with the comparator offset at +3 / -3 sigma, fast (dB) |
-|---|---|---|---|---|
-| tt | 79.4 | 79.6 | 78.7 / 78.9 | 79.6 / 79.4 |
-| ss_hot | 78.2 | 78.7 | 77.6 / 77.8 | 78.2 / 78.2 |
-| ss_cold | 80.4 | 80.5 | 79.6 / 79.2 | 80.5 / 80.4 |
-| ff_hot | 78.2 | 78.8 | 77.8 / 78.4 | 78.2 / 78.2 |
-| ff_cold | 80.8 | 80.5 | 79.8 / 79.7 | 80.7 / 80.7 |
-| limit | 84 | 84 | | |
+| corner | SNR fast (dB) | SNR slow (dB) | SNR with g = 0, fast / slow (dB) | OTA1 in band, fast / slow (uV) | OTA1 sampled white, fast / slow (uV) |
+|---|---|---|---|---|---|
+| tt | 85.8 | 85.9 | 83.7 / 83.4 | 1.44 / 1.61 | 6.8 / 8.4 |
+| ss_hot | 86.2 | 85.4 | 83.6 / 82.9 | 1.78 / 2.03 | 7.3 / 9.2 |
+| ss_cold | 86.3 | 86.4 | 83.7 / 83.8 | 1.21 / 1.37 | 5.7 / 7.0 |
+| ff_hot | 85.7 | 85.2 | 83.1 / 83.1 | 1.83 / 2.08 | 8.3 / 10.4 |
+| ff_cold | 86.7 | 86.2 | 83.9 / 83.3 | 1.22 / 1.41 | 6.4 / 7.9 |
+| limit | 84 | 84 | | | |
 
-SNDR equals SNR within 0.1 dB at -6 dBFS (harmonics 97 dB below the tone at tt, fast); the 82 dB SNDR stretch
-goal is missed too. Peak SNR at tt is 80.4 dB (fast) and 80.5 dB (slow) at -5 dBFS; at 0 dBFS the loop
-overloads and SNR falls to 50.4 dB.
-
-What limits it, in band and referred to the input, at tt, fast (model bench): OTA1 noise 30.7 uV rms,
-nearly all 1/f (estimate from .noise); OTA1's white noise sampled at the end of phase 2, 14.0 uV (estimate
-from .noise); kT/C of Cs1, 8.0 uV; shaped quantisation noise, 87.9 dB below the tone in the ideal loop.
-The resonator gains 0.4 to 1.2 dB at every corner.
+Both OTA1 terms are estimates from .noise and are referred to the input. The in-band term is the
+unchopped devices' noise over the band plus the chopped devices' density near the odd harmonics of
+fs/2 (benches/post/ota1_noise.py); the same devices would put 6.5 to 9.2 uV in band without the chopper.
+kT/C of Cs1 is 7.1 uV at -40 C, 8.0 uV at 27 C and 9.3 uV at 125 C. SNDR lies within 0.3 dB of SNR at
+-6 dBFS (harmonics 97.6 dB or more below the tone). The resonator gains 2.0 to 2.8 dB at every corner: g =
+0 would miss the row at every corner. Peak SNR at tt is 86.8 dB (fast) and 86.5 dB (slow) at -5 dBFS;
+at 0 dBFS the loop overloads and SNR falls to 50.1 dB (`make model-records`,
+[model-records.md](model-records.md), which also holds the SNR with the comparator offset at +-3 sigma:
+84.9 to 86.8 dB). The model bench prints each device group's share of both OTA1
+terms at every corner and mode (input pair, folding sinks, loads, cascodes, chopper switches, CMFB, bias
+cell).
 
 ![model spectrum](model_spectrum.png)
 
@@ -173,11 +183,11 @@ noise off; it compares the peaks of x1 sampled at each ph1e fall (signoff run, a
 
 | corner | x1 peak, transistors (mV) | x1 peak, model (mV) | error (%) |
 |---|---|---|---|
-| tt | 402.1 | 394.8 | 1.9 |
-| ss_hot | 443.8 | 394.8 | 12.4 |
-| ss_cold | 400.7 | 394.8 | 1.5 |
-| ff_hot | 437.2 | 369.4 | 18.4 |
-| ff_cold | 455.5 | 394.7 | 15.4 |
+| tt | 379.5 | 394.6 | 3.8 |
+| ss_hot | 423.5 | 394.6 | 7.3 |
+| ss_cold | 392.3 | 394.7 | 0.6 |
+| ff_hot | 356.9 | 369.2 | 3.3 |
+| ff_cold | 333.8 | 394.6 | 15.4 |
 | limit | | | 10 |
 
 The two loops' bit sequences part within a few cycles, as any two one-bit loops do, so the peaks are of
@@ -190,13 +200,12 @@ disturbances (design-notes.md, Model).
 
 | quantity | fast | slow | source |
 |---|---|---|---|
-| supply current, running, -6 dBFS | 229.4 uA | 60.2 uA | extracted, signoff run (power) |
-| supply current, clock stopped in phase 2 | 217.3 uA | 57.3 uA | schematic, `make recorded` (idle) at tt |
-| power delivered by the references and common-mode sources | 6.2 uW | 1.5 uW | extracted, signoff run (power) |
-| ota1 with its bias cell, in ota1_ac | 188.7 uA | 50.0 uA | extracted, signoff run (ota1_ac) |
-| ota2 with its bias cell, in ota2_ac | 49.2 uA | 16.1 uA | schematic, signoff run (ota2_ac) |
-| clock generator | 29.0 uA | 7.3 uA | schematic, `make recorded` (clkgen_timing) at tt |
-| bias bank | 14.9 uA | 3.8 uA | schematic, `make recorded` (bias_check) at tt |
+| supply current, running, -6 dBFS | 255.3 uA | 68.5 uA | extracted, signoff run (power) |
+| power delivered by the references and common-mode sources | 6.3 uW | 1.5 uW | extracted, signoff run (power) |
+| ota1 with its bias cell, in ota1_ac | 207.1 to 216.3 uA (211.8 at tt) | 56.2 to 59.6 uA (57.4 at tt) | extracted, signoff run (ota1_ac) |
+| ota2 with its bias cell, in ota2_ac | 49.1 uA | 16.1 uA | schematic, signoff run (ota2_ac) |
+| clock generator, chopper clock included | 32.5 uA | 8.1 uA | schematic, recorded run (clkgen_timing) at tt |
+| bias bank | 14.8 uA | 3.8 uA | schematic, `make recorded` (bias_check) at tt, ss_cold and ff_hot |
 
 The iref current is drawn from the supply and counted in the supply current. The ota1_ac and ota2_ac
 currents each include a bias cell, so they do not add up to the total.
@@ -208,35 +217,37 @@ and the transistors' power at tt (both from the signoff run), bandwidth fs/256:
 
 | mode | SNDR (model) | bandwidth | power (extracted) | FoM |
 |---|---|---|---|---|
-| fast | 79.4 dB | 15.6 kHz | 419.1 uW | 155.1 dB |
-| slow | 79.6 dB | 3.9 kHz | 109.8 uW | 155.1 dB |
+| fast | 85.7 dB | 15.6 kHz | 465.8 uW | 161.0 dB |
+| slow | 85.7 dB | 3.9 kHz | 124.9 uW | 160.6 dB |
 
-The SNDR is at -6 dBFS, not at the peak (80.4 and 80.5 dB at -5 dBFS), and it carries OTA1's noise as
-an estimate from .noise.
+The SNDR is at -6 dBFS, not at the peak, and it carries OTA1's noise as an estimate from .noise.
 
 ## Area by block
 
 Only ota1 is drawn; every other figure is an estimate from the netlists: the sum of MIM capacitor areas
 (W x L) times 1.3 for spacing, plus the sum of transistor gate areas (W x L) times 15, the ratio of the
-drawn ota1's area to its own device areas (20058 um2 against 1310 um2). The decimator's figure is the
+first drawn ota1's area to its own device areas (20058 um2 against 1310 um2). The drawn ota1 now reaches
+5.2 times (15266 um2 against 2932 um2), so these estimates are likely high. The decimator's figure is the
 flow's die. None of the estimates comes from a drawing.
 
 | block | MIM area (um2) | gate area (um2) | area (um2) | source |
 |---|---|---|---|---|
-| ota1 with its CMFB capacitors | 581 | 729 | 20058 | drawn (layout/ota1.tcl), `signoff run signoff/ota1.toml` |
+| ota1 with its CMFB capacitors | 1233 | 1699 | 15266 | drawn (layout/ota1.tcl), `signoff run signoff/ota1.toml` |
 | int1 capacitors and switches | 10236 | 106 | 14900 | estimate |
 | int2 with ota2 | 2117 | 167 | 5300 | estimate |
 | summer | 1193 | 42 | 2200 | estimate |
 | comparator and dacsel | 0 | 20 | 300 | estimate |
-| clock generator | 0 | 45 | 700 | estimate |
+| clock generator, chopper clock included | 0 | 50 | 750 | estimate |
 | bias bank | 1947 | 200 | 5500 | estimate |
-| modulator | | | 48900 | sum of the above |
+| modulator | | | 44200 | sum of the above |
 | sinc3 decimator | | | 24300 | flow's die, 156 um square (not placed beside the modulator) |
 
 ## Recorded runs
 
 These runs are not rows of the sign-off. `make recorded` repeats them (benches/recorded.toml, schematic
 netlists of every block, ota1 included); the tables at every corner are in [crossings.md](crossings.md).
+The clock generator, bias, ota1 branch, overload, RATE-step and slow-mode conversion runs below are
+of commit 250d395; the switch and comparator runs are of the first landing, whose blocks did not change.
 
 Switch on-resistance (ron), in ohms, with 10 uA through each closed switch:
 
@@ -257,32 +268,40 @@ Clock generator (clkgen_timing), in ns:
 |---|---|---|---|---|---|
 | strobe after ph1e falls | 0.16 | 0.18 | 0.30 | 0.11 | 0.13 |
 | ph1e falling to ph1 falling | 1.40 | 1.96 | 1.78 | 1.19 | 1.01 |
-| gap ph1 falling to ph2 rising | 4.62 | 6.64 | 5.75 | 3.93 | 3.36 |
-| gap ph2 falling to ph1 rising | 4.59 | 6.60 | 5.71 | 3.91 | 3.32 |
-| phc falling after ph2e rises | 1.59 | 2.31 | 1.87 | 1.38 | 1.15 |
-| supply current fast / slow (uA) | 29.0 / 7.3 | 30.8 / 7.8 | 30.3 / 7.6 | 34.5 / 13.4 | 27.4 / 6.8 |
+| gap ph1 falling to ph2 rising | 4.63 | 6.64 | 5.75 | 3.93 | 3.36 |
+| gap ph2 falling to ph1 rising | 4.59 | 6.61 | 5.72 | 3.91 | 3.33 |
+| phc falling after ph2e rises | 1.59 | 2.31 | 1.87 | 1.37 | 1.14 |
+| chop swap after ph1 rises | 0.69 to 0.81 | 0.97 to 1.16 | 0.97 to 1.08 | 0.53 to 0.64 | 0.48 to 0.56 |
+| chop and chopb skew | 0.04 | 0.12 | 0.12 | 0.05 | 0.03 |
+| supply current fast / slow (uA) | 32.5 / 8.1 | 34.5 / 8.7 | 34.0 / 8.5 | 39.8 / 16.2 | 30.7 / 7.7 |
+
+These are `signoff sim benches/recorded.toml clkgen_timing` at every corner on commit 250d395, with 0.45 pF
+on each chopper clock; chop toggled once in every period at every corner and rate, and after a supply
+ramp from 0 V.
 
 Comparator decision with a 1 mV input (cmp_decision): 0.90 ns at tt and 1.28 ns at ss_cold, against 5.8
 and 7.2 ns from the strobe to phase 2; dacsel turns the reference switches 0.57 ns (tt) after phase 2
 rises, with 0.52 ns between one side turning off and the other on.
 
-Bias (bias_check): unit currents 2.49 uA (set 1) and 1.25 to 1.29 uA (set 2) at tt, fast. The
-fast-to-slow ratio is 3.87 to 3.98 over the lines and corners run, so every bias scales 4:1 within 4 %.
-The bias bank draws 14.9 uA fast and 3.8 uA slow at tt.
+Bias (bias_check, tt, ss_cold and ff_hot, commit 250d395): unit currents 2.46 to 2.47 uA (set 1) and
+1.24 to 1.29 uA (set 2) at tt, fast. The fast-to-slow ratio is 3.83 to 3.98 over the lines and corners
+run; vbpc1 at ss_cold (3.83) lies 4.3 % under 4:1, outside the 4 % budget, since its reference moved to
+pfet W 1 L 4 with OTA1's new units. The bias bank draws 14.8 uA fast and 3.8 uA slow at tt.
 
-ota1 branch currents (ota1_branches, through the integrator-1 step, every corner and both modes). Each
-mirror carries this fraction of its unit count times its reference current:
+ota1 branch currents (`signoff sim benches/recorded.toml ota1_branches` on commit 250d395, schematic,
+through the integrator-1 step, every corner and both modes). Each mirror is one device with mult, and
+carries this fraction of its unit count times its reference current:
 
 | mirror | units | fast | slow |
 |---|---|---|---|
-| tail | 16 | 0.962 to 0.999 | 0.972 to 1.006 |
-| fixed loads | 20 | 0.937 to 0.954 | 0.921 to 0.947 |
-| folding sinks | 8 | 0.919 to 0.947 | 0.892 to 0.937 |
-| recycling mirror | 4 of the diode | 0.907 to 0.947 | 0.866 to 0.933 |
+| tail MT | 32 | 0.971 to 0.998 | 0.989 to 1.001 |
+| folding sinks MF | 40 a side | 0.972 to 0.975 | 0.969 to 0.975 |
 
-The CMFB-controlled loads carry what the CMFB sets, 0.51 to 0.71 of their unit count. The folding branch
-carries at least 7.47 uA fast and 1.58 uA slow through the phase-2 kick, and the slew current is 48.1 to
-58.5 uA per side fast and 12.0 to 16.9 uA slow.
+At rest each n cascode carries 52.9 to 56.5 uA fast and 13.8 to 14.6 uA slow. Through the phase-2 kick
+and the slew that follows, the cascode of the starved side falls to 0.8 to 5.0 uA fast and 0.005 to 0.11
+uA slow for a few nanoseconds, while the other side keeps 10.3 to 11.8 uA fast: the folding branch is
+nearly off on one side, which row ota1_fold_branch (fast mode) also shows. Slew reads 24.0 to 33.6 V/us
+fast and 6.7 to 9.3 V/us slow on x1.
 
 Integrator 2 (int2_check): b2 = 0.332 at tt against 1/3.
 
@@ -290,12 +309,10 @@ Slow-mode conversion (conv_slow, 1 MHz, vin = +0.5 V, tt): the 200-cycle mean is
 dout changes 0.89 to 1.09 ns after clk falls.
 
 Overload and recovery (`signoff sim benches/recorded.toml overload --corner tt`, which `make overload` runs;
-schematic netlists, fast): with a -6 dBFS tone at fs/50, then
-+1.2 V differential (1.2 times full scale) for 50 cycles, then the tone again, the loop kept converting
-through the overload (bit mean 1.0). x1 reached 1693 mV and x2 1720 mV (x2 at its rail) against normal
-peaks of 376 and 134 mV, and both were back inside their normal peaks 25 cycles after the overload
-ended. After that the loop's pattern reaches up to 1.09 (x1) and 1.27 (x2) times the earlier peaks;
-recovery_cycles, 25, counts to the first cycle from which both stay within 1.5 times them.
+schematic netlists, fast, commit 250d395): with a -6 dBFS tone at fs/50, then +1.2 V differential (1.2
+times full scale) for 50 cycles, then the tone again, the loop kept converting through the overload (bit
+mean 0.96). x1 reached 1506 mV and x2 1720 mV (x2 at its rail) against normal peaks of 390 and 152 mV,
+and both were back inside their normal peaks 20 cycles after the overload ended.
 
 RATE step (`signoff sim benches/recorded.toml rate_step --corner tt`, which `make rate_step` runs; schematic
 netlists, vin = 0.5 V): from fast mode to slow mode with the
@@ -308,14 +325,13 @@ were 120.8 ns fast and 495.8 ns slow, and the two phases never overlapped.
 Each block's shortest bench ran once at five crossings of the specification's ranges: ss at -40 C and
 1.7 V, ff at 125 C and 1.7 V, ss at 125 C and 1.9 V, and ff at -40 C, 1.9 V and ss at 125 C, 1.7 V with
 resistors and capacitors at the other extreme from the devices (`make crossings`, schematic netlists).
-Every row held at every crossing: conversion error 0 at vin = +0.5 V, integrator-1 settling at most 83.6
-ns fast and 273 ns slow, OTA1 gain at least 66.4 dB and phase margin at least 84.6 deg, OTA2 phase margin
-at least 88.1 deg, g from 178 to 249 ppm, summer weights within 0.71 %, dout at most 1.46 ns after clk
-falls. Three design figures read past their budgets there, each explained in crossings.md: the early
-phase led its main phase by 0.992 ns at ff, -40 C, 1.9 V with high passives (its edges still do not
-overlap), the input sampler read 152.9 ohm at 1.4 V at ss, 125 C, 1.7 V with low passives (0.31 ns on
-Cs1), and the ota1 slew current was 48.1 uA as at ss_cold. Mismatch samples, start-up, power and the
-extracted ota1 were not run at the crossings.
+OTA1's benches ran again there for the chopped OTA1 (commit 250d395): settling at most 83.3 ns fast and
+277.9 ns slow, gain at least 60.4 dB and phase margin at least 79.3 deg, while the n cascode's
+drain-source voltage reads 24.4 to 41.5 mV in fast mode against the project's 75 mV, as at tt, ss_hot
+and ss_cold. The other blocks' runs are of the first landing (conversion error 0 at vin = +0.5 V, OTA2
+phase margin at least 88.1 deg, g from 178 to 249 ppm, summer weights within 0.71 %, dout at most 1.46 ns
+after clk falls) and were not run again. The tables are in [crossings.md](crossings.md). Mismatch
+samples, start-up, power and the extracted ota1 were not run at the crossings.
 
 ## Open items
 
@@ -323,8 +339,8 @@ signoff/pending lists what is not met, each with its reason; the closing figures
 
 | item | figure | status |
 |---|---|---|
-| SNR at -6 dBFS, both modes, every corner | 78.2 to 80.8 dB (model) | limit 84 dB not met; three attempts recorded, best 84.9 dB at the worst corner in the model only, with changes that fail transistor rows |
-| model agreement, x1 peak | 1.5 to 18.4 % | limit 10 % met at tt and ss_cold only; three attempts recorded |
-| planted circuit fault that fails a model row | | the summer x2 fault moves the model's SNR (79.4 to 78.8 dB at tt, fast) but the SNR row fails without it |
+| ota1 n cascode drain-source voltage through the kick | 29.9 to 54.8 mV fast at tt, ss_hot, ss_cold (extracted) | project row of 75 mV not met; five attempts recorded |
+| model agreement, x1 peak | 0.6 to 15.4 % | limit 10 % met at every corner but ff_cold; the comparison on one bit sequence is not built |
 | simulation cost | see the README | budget not met |
+| plan budgets: clock generator current, OTA1 white noise at the hot corners, fast-mode power 460 uW, bias rate ratio | see signoff/pending | missed while their rows pass |
 | OTA2 noise, overload and RATE step at other corners, the crossings of the model | | not run |

@@ -60,23 +60,23 @@ whose OTA gain is under 40 dB, and a `cmp_offset` ramp that the offset lies outs
 ## Results
 
 `signoff sim signoff/gendualmod.toml model --corner C --at rate=R --samples 0` gives at -6 dBFS, as the
-whole sign-off run of commit 92642ee did (doc/model-records.md has every corner):
+whole sign-off run of commit 250d395 did (the datasheet has every corner):
 
-| corner, mode | SNR (dB) | SNR, g = 0 (dB) | OTA1 1/f and white in band (uV rms) | OTA1 sampled white (uV) | kT/C of Cs1 (uV) |
+| corner, mode | SNR (dB) | SNR, g = 0 (dB) | OTA1 in band, chopped (uV rms) | OTA1 sampled white (uV) | kT/C of Cs1 (uV) |
 |---|---|---|---|---|---|
-| tt, fast | 79.4 | 78.7 | 30.7 | 14.0 | 8.0 |
-| tt, slow | 79.6 | 78.9 | 30.3 | 13.7 | 8.0 |
-| ss_hot, fast | 78.2 | 77.6 | 35.9 | 15.9 | 9.3 |
-| ss_hot, slow | 78.7 | 77.8 | 33.7 | 15.3 | 9.3 |
+| tt, fast | 85.8 | 83.7 | 1.44 | 6.8 | 8.0 |
+| tt, slow | 85.9 | 83.4 | 1.61 | 8.4 | 8.0 |
+| ss_hot, fast | 86.2 | 83.6 | 1.78 | 7.3 | 9.3 |
+| ss_hot, slow | 85.4 | 82.9 | 2.03 | 9.2 | 9.3 |
+| ff_hot, slow | 85.2 | 83.1 | 2.08 | 10.4 | 9.3 |
 
-Every corner and mode misses the 84 dB row, by 3.2 to 5.8 dB. OTA1's noise in band is the cause:
-30 to 36 uV rms, 0.9 to 1.3e-9 V^2, against the plan's budget of 3e-11 V^2 for its 1/f part. At
-100 Hz its input-referred density is 1.5 uV/sqrt(Hz) and its white floor 24.5 nV/sqrt(Hz) (tt, fast);
-.noise puts 99.5 % of the output noise at 1 kHz in ota1's 1/f terms, most of it in the recycling
-mirror (MD and its MM copies, lvt W 3 L 0.5), the folding sinks MF (W 1 L 1) and the input units. With
-quantisation (87.9 dB ideal), kT/C and the sampled white noise alone the model would give about 84.3
-dB at tt, fast, so the white floor also needs to come down for margin. g gains 0.4 to 1.2 dB at every
-corner. The comparator offset at +-3 sigma (9.03 mV) moves the SNR by 0.4 dB or less.
+Every corner and mode meets the 84 dB row, by 1.2 to 2.7 dB. OTA1 is chopped at fs/2, so its 1/f noise
+sits near the odd harmonics of fs/2; benches/post/ota1_noise.py estimates the in-band term from the
+.noise spectrum of each device, with the chopped devices' density taken at those harmonics and the
+unchopped devices' (cascodes, output-side chopper switches, bias cell) over the band. Without the chopper
+the same devices would put 6.5 to 9.2 uV in band. What limits the SNR now is the shaped quantisation noise
+(87.9 dB ideal), kT/C of Cs1 and OTA1's sampled white noise, in that order at the hot corners; g gains
+2.0 to 2.8 dB at every corner, so with g = 0 every corner would miss the row.
 
 ![spectrum](model_spectrum.png)
 
@@ -96,7 +96,7 @@ model/records.py bitstream` the bits at tt, fast mode, -6 dBFS to build/model/bi
 
 ## Cost
 
-One bench run at a corner and mode takes 35 to 51 s of CPU here: ota1_step 7 to 14 s, int1_g 6 to 13
-s, summer 8 to 11 s, cmp_offset 4 to 5 s, the AC and noise decks 2 to 3 s together, and the two model
-runs in Icarus 7 to 9 s. The ten runs of a sign-off take about 7.5 CPU-minutes. The records take
-about 11 CPU-minutes.
+One bench run at a corner and mode takes 40 to 60 s of CPU here (signoff run of commit 250d395, each
+run's cost.txt): ota1_step 10 to 23 s (steps capped at 0.5 ns), int1_g 7 to 13 s, summer 9 to 12 s,
+cmp_offset 4 s, the AC and noise decks 2 to 3 s together, and the two model runs in Icarus 7 to 8 s. The
+ten runs of a sign-off take about 8.5 CPU-minutes, and the cg_no_x2 fault runs them again.
