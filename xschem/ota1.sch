@@ -47,7 +47,6 @@ N -580 70 -580 -50 {}
 N -1150 -150 -730 -150 {lab=inp}
 N -1150 150 -580 150 {lab=inn}
 T {MIp, MIn straight on chop, MIpx, MInx crossed on chopb: input chopper, lvt nfet W 16 L 0.15 at vcmi, 0.2 kohm at ss_hot; its 4kTR is 2.4 nV/rtHz of the floor} -900 -330 0 0 0.2 0.2 {}
-T {} -1200 260 0 0 0.2 0.2 {}
 N -880 -50 -360 -50 {lab=gp}
 N -360 -50 -360 -400 {lab=gp}
 N -360 -400 -320 -400 {lab=gp}
@@ -290,4 +289,3 @@ C {lab_pin.sym} 2070 480 0 1 {name=l100 lab=vbp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 250 0 0 {name=CCn model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 N 1600 220 1600 100 {}
 C {lab_pin.sym} 1600 280 0 0 {name=l101 lab=cmfb}
-T {} 1600 560 0 0 0.2 0.2 {}

@@ -315,7 +315,7 @@ mean 0.96). x1 reached 1506 mV and x2 1720 mV (x2 at its rail) against normal pe
 and both were back inside their normal peaks 20 cycles after the overload ended.
 
 RATE step (`signoff sim benches/recorded.toml rate_step --corner tt`, which `make rate_step` runs; schematic
-netlists, vin = 0.5 V): from fast mode to slow mode with the
+netlists, vin = 0.5 V, commit 250d395): from fast mode to slow mode with the
 clock changing from 250 ns to 1 us on a cycle boundary, and back, the mean of the next 200 bits was within
 0.02 of the input from the first cycle after each step (0 cycles both ways). The shortest phase pulses
 were 120.8 ns fast and 495.8 ns slow, and the two phases never overlapped.
