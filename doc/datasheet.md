@@ -305,8 +305,8 @@ fast and 6.7 to 9.3 V/us slow on x1.
 
 Integrator 2 (int2_check): b2 = 0.332 at tt against 1/3.
 
-Slow-mode conversion (conv_slow, 1 MHz, vin = +0.5 V, tt): the 200-cycle mean is exactly the input, and
-dout changes 0.89 to 1.09 ns after clk falls.
+Slow-mode conversion (conv_slow, 1 MHz, vin = +0.5 V, tt, commit 250d395): the 200-cycle mean is exactly
+the input, x1 peaks at 373 mV, and dout changes 0.89 to 1.15 ns after clk falls.
 
 Overload and recovery (`signoff sim benches/recorded.toml overload --corner tt`, which `make overload` runs;
 schematic netlists, fast, commit 250d395): with a -6 dBFS tone at fs/50, then +1.2 V differential (1.2
