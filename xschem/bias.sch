@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: mirror bank for both OTAs. Supply 1.7 to 1.9 V. iref (5 uA into the pin) is sunk by MN0_0 to MN0_15, 16 units of nfet W 1 L 4 at 0.31 uA each (L 4 keeps the sinks insensitive to their drain level). Each p line is a diode-connected reference (set 1: pfet W 1 L 2 for vbp1, W 1 L 4 for vbpc1; set 2: pfet W 2 L 1 and W 2 L 4) fed by an nfet sink of four equal units built of the same W 1 L 4 device; each n line is a diode-connected reference (set 1: nfet W 1 L 6 for vbn1, W 1 L 8 for vbnc1; set 2: nfet W 1 L 1 and W 1 L 4) fed by a unit of vbp1 or vbp2. Unit currents: set 1 2.5 uA fast, 0.625 uA slow; set 2 1.25 uA fast, 0.3125 uA slow. rate high closes the series switches of three units of every sink, so every line scales by four units to one; bias_check reads 3.87 to 3.98 over the corners, the n lines lowest because their pfet sources sit at other drain levels at the two rates. Branch currents: 15 uA fast, 3.75 uA slow, plus iref. rate is squared up by two small inverters (rate_b, rate_buf); they draw no static current. No start-up circuit is needed: every branch is a plain mirror of the external current. Each line carries 0.5 pF of MIM decoupling to its rail against switching kicks from the OTAs. Assumes: iref from a high-impedance source, the OTAs mirror each line with devices of the reference length.} -1200 -600 0 0 0.3 0.3 {}
+T {bias: mirror bank for both OTAs. Supply 1.7 to 1.9 V. iref (5 uA into the pin) is sunk by MN0_0 to MN0_15, 16 units of nfet W 1 L 4 at 0.31 uA each (L 4 keeps the sinks insensitive to their drain level). Each p line is a diode-connected reference (set 1: pfet W 1 L 2 for vbp1, W 1 L 4 for vbpc1; set 2: pfet W 2 L 1 and W 2 L 4) fed by an nfet sink of four equal units built of the same W 1 L 4 device; each n line is a diode-connected reference (set 1: nfet W 1 L 6 for vbn1, W 1 L 8 for vbnc1; set 2: nfet W 1 L 1 and W 1 L 4) fed by a unit of vbp1 or vbp2. Unit currents: set 1 2.5 uA fast, 0.625 uA slow; set 2 1.25 uA fast, 0.3125 uA slow. rate high closes the series switches of three units of every sink, so every line scales by four units to one; bias_check reads 3.83 to 3.98 over the corners; vbpc1 at ss_cold is lowest (3.83), and the n lines sit low because their pfet sources see other drain levels at the two rates. Branch currents: 15 uA fast, 3.75 uA slow, plus iref. rate is squared up by two small inverters (rate_b, rate_buf); they draw no static current. No start-up circuit is needed: every branch is a plain mirror of the external current. Each line carries 0.5 pF of MIM decoupling to its rail against switching kicks from the OTAs. Assumes: iref from a high-impedance source, the OTAs mirror each line with devices of the reference length.} -1200 -600 0 0 0.3 0.3 {}
 C {ipin.sym} -1400 0 0 0 {name=p1 lab=iref}
 C {ipin.sym} -1400 100 0 0 {name=p2 lab=rate}
 C {opin.sym} -1400 200 0 0 {name=p3 lab=vbp1}
