@@ -37,14 +37,14 @@ xcinn inn 0 sky130_fd_pr__cap_mim_m3_1 W=24.95 L=24.95
 xcmp inp inn phc q qb vddc 0 cmp
 Cw_q q 0 10f
 Cw_qb qb 0 10f
-xdac q qb ph2 dp dpb dn dnb vdd 0 dacsel
+xdac q qb ph2 dp dpb dn dnb pv pvb vdd 0 dacsel
 
 * flip q inside phase 2 on a second dacsel, both ways
 vqt qt_s 0 pulse(0 {vdd} 200n 1n 1n 249n 500n)
 rqt qt_s qt 50
 vqtb qtb_s 0 pulse({vdd} 0 200n 1n 1n 249n 500n)
 rqtb qtb_s qtb 50
-xdact qt qtb ph2 tdp tdpb tdn tdnb vdd 0 dacsel
+xdact qt qtb ph2 tdp tdpb tdn tdnb tpv tpvb vdd 0 dacsel
 
 * load each select like int1's reference switches, 0.2 pF
 xd1 dp 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
@@ -55,6 +55,11 @@ xt1 tdp 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 xt2 tdpb 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 xt3 tdn 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 xt4 tdnb 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
+* load the vcm window like int1's two vcm switches, 0.1 pF
+xd5 pv 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
+xd6 pvb 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
+xt5 tpv 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
+xt6 tpvb 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 
 * start the SR latch with q low; the first strobe decides +1 mV
 .ic v(q)=0
@@ -64,12 +69,12 @@ xt4 tdnb 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
 * run five cycles
 .tran 0.05n 1.26u
 .control
-* write the decisions, selects and comparator current
+* write the decisions, selects, vcm window and comparator current
 set wr_singlescale
 set wr_vecnames
 run
 let vid = v(inp) - v(inn)
 let icmp = -i(vcmp)
-wrdata cmp_decision.dat v(phc) v(ph2) v(q) v(qb) vid v(dp) v(dpb) v(dn) v(dnb) v(qt) v(tdp) v(tdpb) v(tdn) v(tdnb) icmp
+wrdata cmp_decision.dat v(phc) v(ph2) v(q) v(qb) vid v(dp) v(dpb) v(dn) v(dnb) v(qt) v(tdp) v(tdpb) v(tdn) v(tdnb) icmp v(pv) v(pvb)
 .endc
 .end

@@ -52,16 +52,20 @@ Rph2e ph2e_s ph2e 50
 Vph2eb ph2eb_s 0 pulse({vdd} 0 {hp+7.5n} 1n 1n {hp-7.5n} {per})
 Rph2eb ph2eb_s ph2eb 50
 
-* decide v = +1 in cycles 4 and 7
-Vdp dp_s 0 pwl(0 0 {3*per+hp+7.5n} 0 {3*per+hp+8.5n} {vdd} {4*per+2.5n} {vdd} {4*per+3.5n} 0 {6*per+hp+7.5n} 0 {6*per+hp+8.5n} {vdd} {7*per+2.5n} {vdd} {7*per+3.5n} 0)
-Rdp dp_s dp 50
-Vdpb dpb_s 0 pwl(0 {vdd} {3*per+hp+7.5n} {vdd} {3*per+hp+8.5n} 0 {4*per+2.5n} 0 {4*per+3.5n} {vdd} {6*per+hp+7.5n} {vdd} {6*per+hp+8.5n} 0 {7*per+2.5n} 0 {7*per+3.5n} {vdd})
-Rdpb dpb_s dpb 50
-* decide v = -1 in the others
-Vdn dn_s 0 pwl(0 0 {0*per+hp+7.5n} 0 {0*per+hp+8.5n} {vdd} {1*per+2.5n} {vdd} {1*per+3.5n} 0 {1*per+hp+7.5n} 0 {1*per+hp+8.5n} {vdd} {2*per+2.5n} {vdd} {2*per+3.5n} 0 {2*per+hp+7.5n} 0 {2*per+hp+8.5n} {vdd} {3*per+2.5n} {vdd} {3*per+3.5n} 0 {4*per+hp+7.5n} 0 {4*per+hp+8.5n} {vdd} {5*per+2.5n} {vdd} {5*per+3.5n} 0 {5*per+hp+7.5n} 0 {5*per+hp+8.5n} {vdd} {6*per+2.5n} {vdd} {6*per+3.5n} 0)
-Rdn dn_s dn 50
-Vdnb dnb_s 0 pwl(0 {vdd} {0*per+hp+7.5n} {vdd} {0*per+hp+8.5n} 0 {1*per+2.5n} 0 {1*per+3.5n} {vdd} {1*per+hp+7.5n} {vdd} {1*per+hp+8.5n} 0 {2*per+2.5n} 0 {2*per+3.5n} {vdd} {2*per+hp+7.5n} {vdd} {2*per+hp+8.5n} 0 {3*per+2.5n} 0 {3*per+3.5n} {vdd} {4*per+hp+7.5n} {vdd} {4*per+hp+8.5n} 0 {5*per+2.5n} 0 {5*per+3.5n} {vdd} {5*per+hp+7.5n} {vdd} {5*per+hp+8.5n} 0 {6*per+2.5n} 0 {6*per+3.5n} {vdd})
-Rdnb dnb_s dnb 50
+* decide v = +1 in cycles 4 and 7, v = -1 in the others: q changes in phase 1, as from the comparator
+Vq q_s 0 pwl(0 0 {3*per+20n} 0 {3*per+21n} {vdd} {4*per+20n} {vdd} {4*per+21n} 0 {6*per+20n} 0 {6*per+21n} {vdd} {7*per+20n} {vdd} {7*per+21n} 0)
+Rq q_s q 50
+Vqb qb_s 0 pwl(0 {vdd} {3*per+20n} {vdd} {3*per+21n} 0 {4*per+20n} 0 {4*per+21n} {vdd} {6*per+20n} {vdd} {6*per+21n} 0 {7*per+20n} 0 {7*per+21n} {vdd})
+Rqb qb_s qb 50
+
+* select the references and the vcm window in dacsel
+xdac q qb ph2 dp dpb dn dnb pv pvb vdd 0 dacsel
+Ccw_dp dp 0 10f
+Ccw_dpb dpb 0 10f
+Ccw_dn dn 0 10f
+Ccw_dnb dnb 0 10f
+Ccw_pv pv 0 10f
+Ccw_pvb pvb 0 10f
 
 * chop at fs/2, swapping just after phase 1 rises
 Vchop chop_s 0 pulse(0 {vdd} 9n 1n 1n {per-1n} {2*per})
@@ -71,7 +75,7 @@ Rchopb chopb_s chopb 50
 
 * run one int1 on the bias cell
 xbias iref rate vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vdd 0 bias
-xdut vinp vinn refp refn vcm vcm vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb chop chopb dp dpb dn dnb
+xdut vinp vinn refp refn vcm vcm vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb chop chopb dp dpb dn dnb pv pvb
 + vbp1 vbpc1 vbnc1 vbn1 x1p x1n vdd 0 int1
 
 * load x1 with int2's Cs2, 0.5 pF on vcmi

@@ -11,13 +11,13 @@ xbias iref rate vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vdd vss bias
 
 * loop filter
 xint1 vinp vinn refp refn x2p x2n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb chop chopb dp dpb
-+ dn dnb vbp1 vbpc1 vbnc1 vbn1 x1p x1n vdd vss int1
++ dn dnb pv pvb vbp1 vbpc1 vbnc1 vbn1 x1p x1n vdd vss int1
 xint2 x1p x1n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbp2 vbpc2 vbnc2 vbn2 x2p x2n vdd vss int2
 
 * passive input feed-forward sum and quantiser
 xsum vinp vinn x1p x1n x2p x2n ph1 ph1b ph2 ph2b ph2e ph2eb vcm sump sumn vdd vss summer
 xcmp sump sumn phc dout qb vdd vss cmp
-xdac dout qb ph2 dp dpb dn dnb vdd vss dacsel
+xdac dout qb ph2 dp dpb dn dnb pv pvb vdd vss dacsel
 
 * estimated wire loads: state nets cross the block, phases run to every switch
 Ccw_x1p x1p vss 20f
@@ -32,6 +32,8 @@ Ccw_dp dp vss 10f
 Ccw_dpb dpb vss 10f
 Ccw_dn dn vss 10f
 Ccw_dnb dnb vss 10f
+Ccw_pv pv vss 10f
+Ccw_pvb pvb vss 10f
 Ccw_ph1 ph1 vss 30f
 Ccw_ph1b ph1b vss 30f
 Ccw_ph1e ph1e vss 30f

@@ -1,7 +1,7 @@
 * integrator 1
 
 .subckt int1 vinp vinn refp refn x2p x2n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb chop chopb dp dpb
-+ dn dnb vbp vbpc vbnc vbn outp outn vdd vss
++ dn dnb pv pvb vbp vbpc vbnc vbn outp outn vdd vss
 
 * sampling capacitors Cs1, 2 pF per side, top plate on the OTA side
 xcsp topp botp sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
@@ -21,7 +21,12 @@ xs1bn vinn botn ph1 ph1b vdd vss sw_boot
 xs1tp vcmi topp ph1e ph1eb vdd vss sw_tg_lvt
 xs1tn vcmi topn ph1e ph1eb vdd vss sw_tg_lvt
 
-* phase 2: references by the decision, q = 1 puts the p plate on refp
+* phase 2 opens with the bottom plates on vcm (pv), so the input's half of the charge reaches the
+* summing nodes before the reference's half: each kick is at most two thirds of u - v's
+xs2vp vcm botp pv pvb vdd vss sw_tg_lvt
+xs2vn vcm botn pv pvb vdd vss sw_tg_lvt
+
+* phase 2 then takes the references by the decision, q = 1 puts the p plate on refp
 xs2pp refp botp dp dpb vdd vss sw_ref
 xs2pn refn botp dn dnb vdd vss sw_ref
 xs2np refn botn dp dpb vdd vss sw_ref

@@ -1,4 +1,4 @@
-"""Comparator decision time against the strobe-to-phase-2 time, and dacsel's selection and break before make."""
+"""Comparator decision time against the strobe-to-phase-2 time, and dacsel's selection, vcm window and break before make."""
 import os
 import sys
 
@@ -49,11 +49,31 @@ def selection(waves, vdd, rows):
     worst = 0.0
     for sign, _, _, phase2 in rows:
         on, off = ("v(dp)", "v(dn)") if sign > 0 else ("v(dn)", "v(dp)")
-        if wave.sample(time, wave.column(waves, off), phase2 + 20e-9)[0] > vdd / 2:
+        if wave.sample(time, wave.column(waves, off), phase2 + 60e-9)[0] > vdd / 2:
             raise wave.MeasureError(f"{off} is on in the phase 2 at {phase2 * 1e9:.1f} ns")
-        rise = first_after(wave.crossings(time, wave.column(waves, on), vdd / 2, +1), phase2 - 5e-9, phase2 + 20e-9, f"{on} rising")
+        rise = first_after(wave.crossings(time, wave.column(waves, on), vdd / 2, +1), phase2 - 5e-9, phase2 + 60e-9, f"{on} rising")
         worst = max(worst, rise - phase2)
     return worst
+
+
+def vcm_window(waves, vdd, rows):
+    """Least vcm window (ph2 rising to pv falling) and least gap from the vcm switches off to dp or dn rising.
+
+    The switches are off at the later of pv falling and pvb rising; an overlap reads negative.
+    """
+    time = wave.column(waves, "time")
+    pv, pvb = wave.column(waves, "v(pv)"), wave.column(waves, "v(pvb)")
+    windows, gaps = [], []
+    for sign, _, _, phase2 in rows:
+        on = "v(dp)" if sign > 0 else "v(dn)"
+        opened = first_after(wave.crossings(time, pv, vdd / 2, +1), phase2 - 5e-9, phase2 + 5e-9, "pv rising")
+        shut = first_after(wave.crossings(time, pv, vdd / 2, -1), opened, phase2 + 60e-9, "pv falling")
+        shut_b = first_after(wave.crossings(time, pvb, vdd / 2, +1), opened, phase2 + 60e-9, "pvb rising")
+        rise = first_after(wave.crossings(time, wave.column(waves, on), vdd / 2, +1), phase2 - 5e-9, phase2 + 60e-9,
+                           f"{on} rising")
+        windows.append(shut - phase2)
+        gaps.append(rise - max(shut, shut_b))
+    return min(windows), min(gaps)
 
 
 def break_before_make(waves, vdd):
@@ -102,6 +122,8 @@ def measure(path, vdd):
         "strobe_to_ph2_ns": window * 1e9,
         "margin": window / decision,
         "dac_delay_ns": selection(waves, vdd, rows) * 1e9,
+        "vcm_window_ns": vcm_window(waves, vdd, rows)[0] * 1e9,
+        "vcm_to_ref_ns": vcm_window(waves, vdd, rows)[1] * 1e9,
         "break_before_make_ns": break_before_make(waves, vdd) * 1e9,
         "idd_cmp_ua": supply_current(waves, vdd) * 1e6,
     }
