@@ -31,12 +31,12 @@ The summer weighs u : x1_V : x2_V as 60 : 480 : 720 fF, which is 1 : 8 : 12.
 
 | path | phase 1 | phase 2 | result |
 |---|---|---|---|
-| int1 Cs1 (each side) | bottom plate on vinp (vinn) through sw_boot, top plate on vcmi through ph1e | bottom plate to refp or refn by dp/dn, top plate to the summing node that feeds outp (outn) | x1 += b1 (u - v) |
+| int1 Cs1 (each side) | bottom plate on vinp (vinn) through sw_boot, top plate on vcmi through ph1e | top plate to the summing node that feeds outp (outn); bottom plate to vcm while pv is high, then to refp or refn by dp/dn | x1 += b1 (u - v) |
 | int1 Cg (each side) | bottom plate on x2p (x2n), top plate on vcmi through ph1e | bottom plate to vcm, top plate to the opposite summing node (p capacitor into the node that feeds outn) | x1 -= g x2 |
 | int2 Cs2 (each side) | bottom plate on x1p (x1n), top plate on vcmi through ph1e | bottom plate to vcm, top plate to the summing node that feeds outp (outn) | x2 += b2 x1 |
 | summer (each side) | bottom plates on up, x1p, x2p; top plate floats | top plate to vcm through ph2e, bottom plates to vcm | outp - outn = w / 21 |
 | cmp | reset (phc low) | decides at phc rising; q = 1 when inp > inn | v = +1 when q = 1 |
-| dacsel | dp = dn = 0 | dp = ph2 and q, dn = ph2 and not q, break before make | q = 1: p side to refp, n side to refn |
+| dacsel | dp = dn = pv = 0 | pv for the first 5.5 to 16.6 ns of phase 2, then dp = ph2 and q, dn = ph2 and not q, each break before make | q = 1: p side to refp, n side to refn |
 
 ## Clock phases
 
@@ -89,11 +89,11 @@ density, which leaves the sinks about 0.2 V of drain voltage.
 | ota2 | leaf | inp inn outp outn vcm ph1 ph1b ph2 ph2b vbp vbpc vbnc vbn vdd vss |
 | cmp | leaf | inp inn phc q qb vdd vss |
 | clkgen | leaf | clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc chop chopb vdd vss |
-| dacsel | leaf | q qb ph2 dp dpb dn dnb vdd vss |
+| dacsel | leaf | q qb ph2 dp dpb dn dnb pv pvb vdd vss |
 | bias | leaf | iref rate vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vdd vss |
 | sw_boot | leaf | a b ph ph_b vdd vss |
 | sw_* | leaf | a b g gb vdd vss (g high closes the switch) |
-| int1 | SPICE | vinp vinn refp refn x2p x2n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb chop chopb dp dpb dn dnb vbp vbpc vbnc vbn outp outn vdd vss |
+| int1 | SPICE | vinp vinn refp refn x2p x2n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb chop chopb dp dpb dn dnb pv pvb vbp vbpc vbnc vbn outp outn vdd vss |
 | int2 | SPICE | inp inn vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vbp vbpc vbnc vbn outp outn vdd vss |
 | summer | SPICE | up un x1p x1n x2p x2n ph1 ph1b ph2 ph2b ph2e ph2eb vcm outp outn vdd vss |
 | gendualmod | SPICE | vinp vinn refp refn vcm vcmi clk rate iref dout vdd vss |

@@ -845,11 +845,57 @@ current, but its weak-inversion VGS rose by only tens of millivolts: fold_vds_mi
 22.3 mV at ss_cold and 21.6 mV at ss_hot, while settling slowed from 75.0 to 100.2 ns (ss_cold) and 109.7
 ns (ss_hot). Dropped.
 
-The row stays in `signoff/pending` with the figures of the first row of the table, after the attempts
-above. It is not shown out of reach: the attempts say that the output's excursion under the kick, not the
-cascode's current, sets it, and a smaller kick from int1's network (Ci1 or the order of the phase-2
-switches) has not been tried. Settling, gain, margin, conversion and the model's SNR are met with the
-cascode in triode for those nanoseconds.
+6. The dip itself, on the extracted ota1 at tt, ss_hot and ss_cold, fast (`signoff sim
+signoff/gendualmod.toml ota1_step --corner tt,ss_hot,ss_cold --samples 0 --at rate=1` on scratch copies).
+At ss_hot the kick takes x1n from 0.837 V to 0.447 V in 2 ns while casn rises from 0.440 to 0.42 V under it;
+the summing node falls from 0.69 to 0.24 V. The output follows the summing node through Ci1 because x1 carries
+only 0.35 pF in phase 2.
+
+| attempt 6 (extracted, fast) | tt | ss_hot | ss_cold | other figures |
+|---|---|---|---|---|
+| as drawn: fold, mV | 54.8 | 29.9 | 39.4 | settle 65.6 / 86.9 / 78.2 ns |
+| 6a. 0.5 pF MIM on each x1 | 87.9 | 54.0 | 76.9 | settle 81.0 / **101.6** / 91.2 ns |
+| 6b. sw_sum W 5 (Ron about 4 times) | 51.6 | 27.6 | 39.5 | settle 71.8 / 95.0 / 84.8 ns |
+| 6c. sw_sum W 2 | 54.3 | 31.2 | 42.8 | settle 82.0 / **108.1** / 99.0 ns |
+| 6d. vbnc1 reference nfet W 1 L 6 | 105.4 | 86.8 | 71.7 | settle 65.5 / 98.6 / 78.2 ns; gain 60.5 dB tt fast (63.6 before); at ss_hot and ff_hot ota1_ac refuses its own operating point (x1's common mode 0.99 V, 23 to 27 mV between AC and transient) |
+| 6e. 6d with 0.13 pF on each x1 | 118.3 | 98.0 | 85.7 | settle 71.5 / **101.1** / 82.3 ns |
+| 6f. vbnc1 reference lvt W 1 L 9 | 145.0 | 85.3 | 127.9 | settle 67.2 / 97.7 / 80.4 ns; gain **55.8** dB slow tt, **58.9** fast ss_cold; common mode up to 0.99 V |
+| 6g. vbnc1 lvt L 10, L 11, L 12 | 112 / 87 / 68 | 58 / 39 / 23 | 102 / 81 / 64 | lvt references swing casn by 130 to 150 mV from ss_cold to ss_hot |
+
+A slower top-plate switch spreads the kick over a nanosecond or two, which the 5 ns loop does not
+follow, so it costs settling and moves nothing. A load on x1 and a lower cascode bias both work on the dip,
+but each spends the settling margin at ss_hot or the sinks' saturation.
+
+**Fix: the phase-2 charge in two halves.** The kick is Cs1 (u - v) delivered at once; at u = -0.5, v = +1
+that is 0.75 V a plate. If Cs1's bottom plates go to vcm first, the input half Cs1 (u/2) reaches the summing
+node, and the reference half Cs1 v/2 follows once the OTA has begun to slew. The larger half is at most two
+thirds of the whole kick. The final charge, and so the loop's coefficient, is unchanged, and the vcm
+switch's noise is not sampled, because the reference switch sets the bottom plate again before phase 2
+ends. The input common mode equals vcm, so the two sides' charges cancel at the vcm pin.
+
+A scratch ota1_step with ideal-timed window sources first gave fold 81.9 / 33.9 / 66.0 mV (tt, ss_hot,
+ss_cold) with a 6 ns window and 140.9 / 73.4 / 119.4 mV with 12 ns, at a cost of 0.4 to 1.8 ns of settling.
+The window is made in dacsel, from ph2 alone: a long nfet (W 0.42 L 4) discharges a 7 um MIM (about
+0.11 pF) after ph2 rises, and a wide pfet resets it within 2 ns of ph2 falling. pv = ph2 and not yet
+delayed drives two sw_tg_lvt switches from vcm to the bottom plates in int1; dp and dn gain a fourth
+NAND input, re, which rises only once pv is off, so the vcm and reference switches break before they
+make. Long-channel current falls at the slow and hot corners, which is where the window is needed: the
+window reads 9.5 ns at tt, 16.6 at ss_hot, 12.1 at ss_cold, 8.8 at ff_hot and 5.5 at ff_cold, with the
+reference switches closing 0.30 to 0.72 ns after the vcm switches open (`signoff sim benches/recorded.toml
+cmp_decision`, five corners). A 6 um capacitor left 75.4 mV at ss_hot; an 8 um one gave 125 mV but 93.9 ns
+of settling there.
+
+| 7 um window, extracted ota1 | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| fold, fast, mV | 110.8 | 101.5 | 111.7 | 134.8 | 143.0 |
+| fold, slow, mV | 197.4 | 178.6 | 165.3 | 248.1 | 228.3 |
+| settle, fast, ns (before) | 66.3 (65.6) | 91.3 (86.9) | 80.0 (78.2) | 57.9 | 56.0 |
+| settle, slow, ns | 226.0 | 286.5 | 270.8 | 220.2 | 188.1 |
+
+Runs: `signoff sim signoff/gendualmod.toml ota1_step --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0
+--at rate=0,1`. Row ota1_fold_branch is met at every corner and mode. Settling at ss_hot, fast, is 91.3 ns, inside the
+100 ns row by 8.7 % and 1.3 ns outside the 10 % margin of the slew budget, which stands in
+`signoff/pending`.
 
 **Bias set 1 after the change.** `bias_check` at tt, ss_cold and ff_hot (`signoff sim benches/recorded.toml
 bias_check`), with its probes resized to the new references: set-1 rate ratios 3.83 to 3.96, set 2 3.87 to
