@@ -38,15 +38,19 @@ xdut vinp vinn refp refn vcm vcmi clk rate iref dout vdd 0 gendualmod
 * of 200 cycles at tt, which sent x1 to 670 mV; at 1e-4 none of the first 41 cycles decided against an
 * input over 5 mV
 .option klu method=gear bypass=1 reltol=1e-4
-* save only the vectors the measures read
-.save v(xdut.ph1e) v(dout) v(xdut.x1p) v(xdut.x1n) v(vinp) v(vinn)
+* save only the vectors the measures read: the phases that mark the sampling instant and the strobe,
+* the decision, both integrator outputs, the comparator input and the input
+.save v(xdut.ph1e) v(xdut.phc) v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.sump) v(xdut.sumn)
++ v(vinp) v(vinn)
 .control
-* write ph1e, dout, x1 and the input
+* write the phases, dout, x1, x2, the comparator input and the input
 set wr_singlescale
 set wr_vecnames
 run
 let x1d = v(xdut.x1p) - v(xdut.x1n)
+let x2d = v(xdut.x2p) - v(xdut.x2n)
+let sumd = v(xdut.sump) - v(xdut.sumn)
 let ud = v(vinp) - v(vinn)
-wrdata agree.dat v(xdut.ph1e) v(dout) x1d ud
+wrdata agree.dat v(xdut.ph1e) v(xdut.phc) v(dout) x1d x2d sumd ud
 .endc
 .end

@@ -14,7 +14,13 @@
 // Agreement interface: +noise=0 switches every noise term off, the state always starts at zero,
 // +cycles=N sets the length, +input=FILE reads u[n] (one value a line, volts differential) in place
 // of the built-in cosine u = amplitude cos(2 pi n / tone_cycles), and +trace=FILE writes, for each
-// cycle, n, u, x1 (volts, sampled at the end of phase 1), x2 and v. model/model.py runs it.
+// cycle, n, u, x1 (volts, sampled at the end of phase 1), x2, v, the comparator input w (the summer's
+// output less v_os) and the comparator's own decision q. model/model.py runs it.
+//
+// Forced runs, for the agreement bench: +decisions=FILE takes v[n] from a file of one 1 or 0 a line
+// in place of q[n], so the model follows another loop's bit sequence; +x1_in=FILE and +x2_in=FILE
+// give the summer, integrator 2 (x1) and the resonator path (x2) another loop's states, one value a
+// line in volts, in place of the model's own. Integrator 1 and the trace's x1 and x2 stay the model's.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -35,6 +41,9 @@ module gendualmod_model;
   string  input_path;
   string  bits_path;
   string  trace_path;
+  string  decisions_path;
+  string  x1_in_path;
+  string  x2_in_path;
 
   // loop coefficients: capacitor ratios, resonator and summer
   real b1;       // Cs1 / Ci1
@@ -78,8 +87,15 @@ module gendualmod_model;
   real    e2;
   real    step1;
   real    comparator_in;
+  real    q;
+  real    x1_seen;
+  real    x2_seen;
+  integer decision;
   integer n;
   integer input_file;
+  integer decisions_file;
+  integer x1_in_file;
+  integer x2_in_file;
   integer bits_file;
   integer trace_file;
   logic   clk;
@@ -175,6 +191,11 @@ module gendualmod_model;
       if (tone_cycles <= 0.0) $fatal(1, "model: +tone_cycles= must be positive");
     end
 
+    // take v, x1 and x2 from files in a forced run
+    open_input("decisions", decisions_path, decisions_file);
+    open_input("x1_in", x1_in_path, x1_in_file);
+    open_input("x2_in", x2_in_path, x2_in_file);
+
     // open the outputs asked for
     bits_file = 0;
     trace_file = 0;
@@ -185,7 +206,7 @@ module gendualmod_model;
     if ($value$plusargs("trace=%s", trace_path)) begin
       trace_file = $fopen(trace_path, "w");
       if (trace_file == 0) $fatal(1, "model: cannot write %s", trace_path);
-      $fdisplay(trace_file, "n u x1_v x2_v v");
+      $fdisplay(trace_file, "n u x1_v x2_v v w_v q");
     end
 
     // start from zero state and step the loop once a cycle
@@ -198,8 +219,28 @@ module gendualmod_model;
     if (bits_file != 0) $fclose(bits_file);
     if (trace_file != 0) $fclose(trace_file);
     if (input_file != 0) $fclose(input_file);
+    if (decisions_file != 0) $fclose(decisions_file);
+    if (x1_in_file != 0) $fclose(x1_in_file);
+    if (x2_in_file != 0) $fclose(x2_in_file);
     $finish;
   end
+
+  // open the file that a plusarg names, or give handle 0 when there is none
+  task automatic open_input(input string name, output string path, output integer handle);
+    handle = 0;
+    path = "";
+    if ($value$plusargs({name, "=%s"}, path)) begin
+      handle = $fopen(path, "r");
+      if (handle == 0) $fatal(1, "model: cannot read %s", path);
+    end
+  endtask
+
+  // read one real a line from a forcing file
+  function automatic real read_state(input integer handle, input string path);
+    real value;
+    if ($fscanf(handle, "%f", value) != 1) $fatal(1, "model: %s ends or is not a number at line %0d", path, n + 1);
+    return value;
+  endfunction
 
   // clock the loop, one period a modulator cycle
   initial begin
@@ -226,18 +267,32 @@ module gendualmod_model;
       e2 = sigma_kt2 * e2;
     end
 
+    // take the states the summer and the integrators see: the model's own, or another loop's
+    x1_seen = (x1_in_file != 0) ? read_state(x1_in_file, x1_in_path) : x1;
+    x2_seen = (x2_in_file != 0) ? read_state(x2_in_file, x2_in_path) : x2;
+
     // decide at the strobe
-    comparator_in = g_u * u + g_x1 * x1 + g_x2 * x2;
-    v = (comparator_in > v_os) ? 1.0 : -1.0;
+    comparator_in = g_u * u + g_x1 * x1_seen + g_x2 * x2_seen;
+    q = (comparator_in > v_os) ? 1.0 : -1.0;
+
+    // feed back the decision: the comparator's, or the forced one
+    v = q;
+    if (decisions_file != 0) begin
+      // %d reads x and z as well: take 0 and 1 only
+      if ($fscanf(decisions_file, "%d", decision) != 1 || (decision !== 0 && decision !== 1))
+        $fatal(1, "model: %s ends or is not 1 or 0 at line %0d", decisions_path, n + 1);
+      v = (decision == 1) ? 1.0 : -1.0;
+    end
 
     // record the cycle
     if (bits_file != 0) $fdisplay(bits_file, "%0d", v > 0.0);
-    if (trace_file != 0) $fdisplay(trace_file, "%0d %.9e %.9e %.9e %0d", n, u, x1, x2, (v > 0.0) ? 1 : -1);
+    if (trace_file != 0) $fdisplay(trace_file, "%0d %.9e %.9e %.9e %0d %.9e %0d", n, u, x1, x2, (v > 0.0) ? 1 : -1,
+                                   comparator_in - v_os, (q > 0.0) ? 1 : -1);
 
     // integrate: Cs1 with the decision, Cg from x2, then the settling loss and the swing
-    step1 = gain1 * (b1 * (u + e1 - v) - (g / b2) * x2);
+    step1 = gain1 * (b1 * (u + e1 - v) - (g / b2) * x2_seen);
     step1 = step1 - settling_loss(step1);
-    x2 = clip(pole2 * x2 + gain2 * b2 * (x1 + e2), swing2);
+    x2 = clip(pole2 * x2 + gain2 * b2 * (x1_seen + e2), swing2);
     x1 = clip(pole1 * x1 + step1, swing1);
   endtask
 

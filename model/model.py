@@ -12,7 +12,16 @@ each cycle:
     python3 model/model.py PARAMS --cycles 200 --noise 0 --input u.txt --trace x1.txt
 
 where u.txt holds one input value a line (volts differential, full scale +-1), and x1.txt gets a
-header 'n u x1_v x2_v v' and one line a cycle. From Python, run() does the same.
+header 'n u x1_v x2_v v w_v q' and one line a cycle (w_v is the comparator input less the offset, q
+the comparator's own decision). From Python, run() does the same.
+
+A forced run follows another loop: --decisions FILE feeds back v[n] from a file of one 1 or 0 a line
+in place of the comparator's decision, and --x1-in FILE and --x2-in FILE give the summer, integrator 2
+and the resonator path another loop's x1 and x2 (one value a line, volts):
+
+    python3 model/model.py PARAMS --cycles 200 --noise 0 --input u.txt --decisions dout.txt --trace x1.txt
+
+The bits file of a forced run holds the forced v.
 """
 import argparse
 import os
@@ -75,11 +84,13 @@ def compile_model(folder):
 
 
 def run(terms, cycles=SETTLE + POINTS, seed=1, noise=True, amplitude=0.5, tone_cycles=POINTS / TONE_BIN,
-        input_path=None, bits=None, trace=None, folder=None):
+        input_path=None, bits=None, trace=None, folder=None, decisions=None, x1_in=None, x2_in=None):
     """Run the model once; returns the bits (+1 and -1) as a numpy array.
 
     With input_path the input comes from that file, one value a line; otherwise it is
-    amplitude cos(2 pi n / tone_cycles). trace, when given, is a path for the per-cycle record.
+    amplitude cos(2 pi n / tone_cycles). bits is where to write the bits (an output), trace, when
+    given, a path for the per-cycle record. decisions, x1_in and x2_in are files that force v, and
+    the x1 and x2 that the summer and the integrators see, as in the module's header.
     """
     own_folder = folder is None
     folder = tempfile.mkdtemp(prefix="gendualmod_model_") if own_folder else folder
@@ -95,6 +106,9 @@ def run(terms, cycles=SETTLE + POINTS, seed=1, noise=True, amplitude=0.5, tone_c
             arguments += [f"+amplitude={amplitude:.12g}", f"+tone_cycles={tone_cycles:.15g}"]
         if trace is not None:
             arguments.append(f"+trace={trace}")
+        for name, path in (("decisions", decisions), ("x1_in", x1_in), ("x2_in", x2_in)):
+            if path is not None:
+                arguments.append(f"+{name}={path}")
         result = subprocess.run(["vvp", "-n", compiled, *arguments], capture_output=True, text=True)
         if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
             raise ModelError(f"vvp failed:\n{result.stdout}{result.stderr}")
@@ -119,7 +133,10 @@ def main(arguments=None):
     parser.add_argument("--input", help="file of u, one value a line, in place of the cosine")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE", help="override one term")
     parser.add_argument("--bits", help="write the bits here, one 1 or 0 a line")
-    parser.add_argument("--trace", help="write n, u, x1, x2 and v of each cycle here")
+    parser.add_argument("--trace", help="write n, u, x1, x2, v, w and q of each cycle here")
+    parser.add_argument("--decisions", help="feed back v from this file of one 1 or 0 a line")
+    parser.add_argument("--x1-in", help="give the summer and integrator 2 this file's x1, one value a line")
+    parser.add_argument("--x2-in", help="give the summer and the resonator path this file's x2, one value a line")
     options = parser.parse_args(arguments)
     try:
         terms = read_params(options.params)
@@ -130,7 +147,8 @@ def main(arguments=None):
             terms[name] = float(value)
         amplitude, period = options.cosine or (0.5, POINTS / TONE_BIN)
         bits = run(terms, cycles=options.cycles, seed=options.seed, noise=options.noise, amplitude=amplitude,
-                   tone_cycles=period, input_path=options.input, bits=options.bits, trace=options.trace)
+                   tone_cycles=period, input_path=options.input, bits=options.bits, trace=options.trace,
+                   decisions=options.decisions, x1_in=options.x1_in, x2_in=options.x2_in)
     except (ModelError, ValueError) as error:
         print(f"model error: {error}", file=sys.stderr)
         return 1

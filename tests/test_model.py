@@ -162,6 +162,88 @@ def test_output_follows_the_input(tmp_path):
     assert np.mean(rows[:, 4]) == pytest.approx(0.1, abs=0.01)
 
 
+def write_lines(path, values, fmt="{:.12g}"):
+    path.write_text("\n".join(fmt.format(value) for value in values) + "\n")
+    return str(path)
+
+
+def run_forced(tmp_path, terms, inputs, decisions, x1_in=None, x2_in=None):
+    """A forced run: v from decisions (1 or 0), and x1 and x2 of the summer and integrator 2 from files."""
+    files = {"decisions": write_lines(tmp_path / "v.txt", decisions, "{:d}")}
+    if x1_in is not None:
+        files["x1_in"] = write_lines(tmp_path / "x1_in.txt", x1_in)
+    if x2_in is not None:
+        files["x2_in"] = write_lines(tmp_path / "x2_in.txt", x2_in)
+    path = write_lines(tmp_path / "u.txt", inputs)
+    trace = tmp_path / "trace.txt"
+    model.run(terms, cycles=len(inputs), noise=False, input_path=path, trace=str(trace), folder=str(tmp_path), **files)
+    return np.loadtxt(trace, skiprows=1)
+
+
+def test_forced_steps_by_hand(tmp_path):
+    print("ideal loop, g = 0, u = 0.5, v forced to -1, -1, +1, -1: x1 = 0, 0.375, 0.75, 0.625 and x2 = b2 sum x1")
+    rows = run_forced(tmp_path, dict(params.ideal_terms(), g=0.0), [0.5] * 4, [0, 0, 1, 0])
+    assert rows[:, 4].tolist() == [-1, -1, 1, -1]
+    assert rows[:, 2] == pytest.approx([0.0, 0.375, 0.75, 0.625], abs=1e-12)
+    assert rows[:, 3] == pytest.approx([0.0, 0.0, 0.125, 0.375], abs=1e-12)
+    # the comparator's own decision is still recorded: u / 21 > 0 in the first cycle, so q = +1 against v = -1
+    assert rows[0, 5] == pytest.approx(0.5 / 21, abs=1e-9)
+    assert rows[0, 6] == 1
+
+
+def test_forced_run_against_the_equations(tmp_path):
+    print("every term, v forced from another sequence: x1 and x2 equal the equations with that v")
+    terms = dict(params.ideal_terms(), pole1=0.99, gain1=0.995, pole2=0.98, gain2=0.99, g=3e-3, g_u=0.05,
+                 g_x1=0.37, g_x2=0.55, v_os=2e-3, tau=20e-9, slew=5e6, t_int=100e-9, kick=1.5, beta1=0.78,
+                 swing1=0.3, swing2=0.25)
+    inputs = 0.6 * np.cos(2 * np.pi * np.arange(300) / 37.0)
+    decisions = (np.random.default_rng(5).random(300) < 0.5).astype(int)
+    rows = run_forced(tmp_path, terms, inputs, decisions)
+    x1 = x2 = 0.0
+    for n, (u, bit) in enumerate(zip(inputs, decisions)):
+        v = 1.0 if bit else -1.0
+        assert rows[n, 2:5] == pytest.approx([x1, x2, v], abs=1e-8)
+        assert rows[n, 5] == pytest.approx(terms["g_u"] * u + terms["g_x1"] * x1 + terms["g_x2"] * x2 - terms["v_os"], abs=1e-8)
+        step = terms["gain1"] * (terms["b1"] * (u - v) - terms["g"] / terms["b2"] * x2)
+        step -= settling_loss(step, terms)
+        x1, x2 = (min(max(terms["pole1"] * x1 + step, -0.3), 0.3),
+                  min(max(terms["pole2"] * x2 + terms["gain2"] * terms["b2"] * x1, -0.25), 0.25))
+
+
+def test_states_from_files_by_hand(tmp_path):
+    print("x1 and x2 from files: the summer weighs them, integrator 2 integrates the given x1")
+    terms = dict(params.ideal_terms(), g=0.0, v_os=1e-3)
+    x1_in, x2_in = [0.1, -0.2, 0.3], [0.05, 0.0, -0.4]
+    rows = run_forced(tmp_path, terms, [0.2, 0.2, 0.2], [1, 0, 1], x1_in=x1_in, x2_in=x2_in)
+    w = [0.2 / 21 + 8 / 21 * a + 12 / 21 * b - 1e-3 for a, b in zip(x1_in, x2_in)]
+    assert rows[:, 5] == pytest.approx(w, abs=1e-9)
+    assert rows[:, 6].tolist() == [1, -1, -1]
+    # x2 of integrator 2: 0, then b2 x1_in[0], then b2 (x1_in[0] + x1_in[1])
+    assert rows[:, 3] == pytest.approx([0.0, 0.1 / 3, -0.1 / 3], abs=1e-9)
+    # integrator 1 stays the model's, with the forced v: 0, b1 (0.2 - 1), then + b1 (0.2 + 1)
+    assert rows[:, 2] == pytest.approx([0.0, -0.2, 0.1], abs=1e-9)
+
+
+@pytest.mark.parametrize("name, text", [("decisions", "1\n0\n"), ("decisions", "1\n2\n0\n"),
+                                        ("decisions", "1\nx\n0\n"), ("x1_in", "0.1\n0.2\n"),
+                                        ("x2_in", "0.1\nnope\n0.3\n")])
+def test_short_or_garbled_forcing_file_fails(tmp_path, name, text):
+    print("a decisions or state file that ends early or holds a wrong value fails")
+    path = tmp_path / f"{name}.txt"
+    path.write_text(text)
+    inputs = write_lines(tmp_path / "u.txt", [0.1, 0.1, 0.1])
+    with pytest.raises(model.ModelError, match="ends or is not"):
+        model.run(params.ideal_terms(), cycles=3, noise=False, input_path=inputs, folder=str(tmp_path), **{name: str(path)})
+
+
+def test_missing_forcing_file_fails(tmp_path):
+    print("a decisions file that is not there fails")
+    inputs = write_lines(tmp_path / "u.txt", [0.1, 0.1, 0.1])
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.run(params.ideal_terms(), cycles=3, noise=False, input_path=inputs, folder=str(tmp_path),
+                  decisions=str(tmp_path / "none.txt"))
+
+
 def test_short_input_file_fails(tmp_path):
     print("an input file shorter than the run fails")
     path = tmp_path / "u.txt"
