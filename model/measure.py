@@ -3,8 +3,10 @@
 The stream is one value a cycle: bits 1 and 0 (read as +1 and -1), or real values for tests. The
 first SETTLE samples are dropped and the next POINTS are taken through a Hann window. The tone sits
 at bin TONE_BIN (coherent: fs * 67 / 2^18), the signal is that bin +-3, the band runs up to fs / 256
-(OSR 128), and harmonics 2 to 9 (each +-3 bins) are removed from the noise for SNR and counted as
-noise for SNDR. Full scale is +-1, so amplitude 0.5 is -6.02 dBFS.
+(OSR 128), and harmonics 2 to 9 (each +-3 bins) are counted as noise for SNDR only. The noise is
+the sum of the band's noise bins as they are, with the bins under DC, the signal and the harmonics
+filled from their neighbours; SNDR adds what each harmonic holds above that fill, so it is never above
+SNR. Full scale is +-1, so amplitude 0.5 is -6.02 dBFS.
 """
 import argparse
 import math
@@ -68,8 +70,11 @@ def figures(stream, tone_bin=TONE_BIN, settle=SETTLE, points=POINTS):
 
     The input is taken as cos(2 pi tone_bin n / points) from the stream's first sample, so the tone's
     phase is 0 degrees when the output follows the input and 180 when its sign is swapped. Noise is
-    the mean power of the counted bins times the bins of the band, so the bins under DC, the signal
-    and (for SNR) the harmonics are filled with the mean of the rest.
+    the power of the noise bins as they are, with the bins under DC, the signal and each harmonic
+    filled with the mean of as many noise bins on either side (fill_from_neighbours). For SNDR each
+    harmonic's bins count as they are, or as their fill where they hold less. A shaped spectrum rises
+    across the band, so filling any bin with the band's mean would count more noise there than it
+    holds, and leaving the harmonics' bins out would count less.
     """
     band = band_bins(points)
     if not (SIDE_BINS < tone_bin - SIDE_BINS and tone_bin + SIDE_BINS <= band):
@@ -90,13 +95,17 @@ def figures(stream, tone_bin=TONE_BIN, settle=SETTLE, points=POINTS):
     if len(noise) < band // 2:
         raise MeasureError("fewer than half the band's bins are left for noise")
 
-    # sum the tone and each harmonic, fill the holes with the mean noise bin
+    # sum the tone and each harmonic; count the noise bins and fill the holes from their neighbours
     signal_power = float(np.sum(power[sorted(signal)]))
-    noise_per_bin = float(np.mean(power[noise]))
     harmonic_power = {order: float(np.sum(power[sorted(bins)])) for order, bins in harmonic_bins.items()}
-    noise_and_distortion_per_bin = (noise_per_bin * len(noise) + sum(harmonic_power.values())) / (
-        len(noise) + len(harmonic))
-    if noise_per_bin <= 0 or signal_power <= 0:
+    harmonic_fill = {order: fill_from_neighbours(power, sorted(bins), noise) for order, bins in harmonic_bins.items()}
+    noise_power = float(np.sum(power[noise])) + sum(harmonic_fill.values())
+    noise_power += fill_from_neighbours(power, sorted(dc & set(range(band + 1))), noise)
+    noise_power += fill_from_neighbours(power, sorted(signal), noise)
+    # add what each harmonic holds above the noise under it
+    distortion = sum(max(harmonic_power[order] - harmonic_fill[order], 0.0) for order in harmonic_bins)
+    noise_and_distortion = noise_power + distortion
+    if noise_power <= 0 or signal_power <= 0:
         raise MeasureError("no signal or no noise in the band")
 
     # amplitude and phase of the tone against cos(2 pi tone_bin n / points) from the stream's start
@@ -106,13 +115,27 @@ def figures(stream, tone_bin=TONE_BIN, settle=SETTLE, points=POINTS):
     largest = max(harmonic_power.values()) if harmonic_power else 0.0
     in_band = [index for index in range(band + 1) if index not in dc]
     return {
-        "snr_db": 10 * math.log10(signal_power / (noise_per_bin * (band + 1))),
-        "sndr_db": 10 * math.log10(signal_power / (noise_and_distortion_per_bin * (band + 1))),
+        "snr_db": 10 * math.log10(signal_power / noise_power),
+        "sndr_db": 10 * math.log10(signal_power / noise_and_distortion),
         "signal_dbfs": 20 * math.log10(amplitude),
         "tone_phase_deg": phase,
         "harmonic_dbc": 10 * math.log10(largest / signal_power) if largest > 0 else -math.inf,
         "peak_bin": float(in_band[int(np.argmax(power[in_band]))]),
     }
+
+
+def fill_from_neighbours(power, hole, noise):
+    """Power of the bins of a hole, each taken as the mean of the len(hole) noise bins nearest below
+    it and the len(hole) nearest above it (those that exist)."""
+    if not hole:
+        return 0.0
+    noise = np.asarray(sorted(noise))
+    below = noise[noise < hole[0]][-len(hole):]
+    above = noise[noise > hole[-1]][:len(hole)]
+    neighbours = np.concatenate([below, above]).astype(int)
+    if neighbours.size < len(hole):
+        raise MeasureError(f"too few noise bins beside bins {hole[0]} to {hole[-1]}")
+    return float(np.mean(power[neighbours])) * len(hole)
 
 
 def check_tone(values, tone_bin=TONE_BIN, phase_limit=90.0):

@@ -84,6 +84,51 @@ def test_largest_harmonic_either_way_round():
         assert values["sndr_db"] == pytest.approx(60.0 - 10 * math.log10(1.01), abs=0.3)
 
 
+def shaped_noise(in_band_power, seed=1, spacing=4):
+    """Second-order-shaped noise of known in-band power: components of magnitude |1 - z^-1|^2 on every
+    spacing-th bin, random phases. The window spreads each over its bin +-1, so with spacing 4 no two
+    overlap and the band holds exactly in_band_power; the record is periodic, so settling changes nothing."""
+    bins = np.arange(measure.POINTS // 2 + 1)
+    rng = np.random.default_rng(seed)
+    magnitude = np.where(bins % spacing == 1, (2 * np.sin(np.pi * bins / measure.POINTS)) ** 2, 0.0)
+    components = magnitude * np.exp(2j * np.pi * rng.random(bins.size))
+    record = np.fft.irfft(components, measure.POINTS)
+    # a bin's component of amplitude 2 |X| / POINTS holds 2 |X|^2 / POINTS^2
+    power = 2 * np.abs(components[:measure.band_bins() + 1]) ** 2 / measure.POINTS ** 2
+    record *= math.sqrt(in_band_power / np.sum(power))
+    return record[(N - measure.SETTLE) % measure.POINTS]
+
+
+@pytest.mark.parametrize("seed", [1, 2])
+def test_shaped_noise_and_harmonic_known_answers(seed):
+    print("a -6 dBFS tone, shaped noise of 1.25e-9 V^2 in band and a third harmonic of as much power:")
+    print("SNR 80.00 dB and SNDR 76.99 dB within 0.1 dB, SNDR no higher than SNR")
+    in_band = 1.25e-9
+    third = math.sqrt(2 * in_band)
+    values = measure.figures(tone(harmonics={3: third}) + shaped_noise(in_band, seed))
+    assert values["snr_db"] == pytest.approx(10 * math.log10(0.125 / in_band), abs=0.1)
+    assert values["sndr_db"] == pytest.approx(10 * math.log10(0.125 / (in_band + third ** 2 / 2)), abs=0.1)
+    assert values["sndr_db"] <= values["snr_db"]
+
+
+def test_shaped_noise_alone_reads_sndr_no_higher_than_snr():
+    print("shaped noise and no harmonic: SNR 80.00 dB within 0.1 dB, and SNDR not above it")
+    print("(filling every hole with the band's mean read SNR 79.74 and SNDR 79.94 dB here)")
+    values = measure.figures(tone() + shaped_noise(1.25e-9))
+    assert values["snr_db"] == pytest.approx(80.0, abs=0.1)
+    assert values["sndr_db"] <= values["snr_db"]
+    assert values["sndr_db"] == pytest.approx(values["snr_db"], abs=0.05)
+
+
+def test_fill_takes_the_neighbours_only():
+    print("a hole between bins of power 1 and 3 is filled with 2 a bin; too few neighbours fail")
+    power = np.array([1.0, 1.0, 1.0, 9.0, 9.0, 3.0, 3.0, 3.0])
+    assert measure.fill_from_neighbours(power, [3, 4], [0, 1, 2, 5, 6, 7]) == pytest.approx(4.0)
+    assert measure.fill_from_neighbours(power, [0, 1], [5, 6, 7]) == pytest.approx(6.0)
+    with pytest.raises(measure.MeasureError, match="too few"):
+        measure.fill_from_neighbours(power, [3, 4], [2])
+
+
 def test_tone_at_the_wrong_bin_fails():
     print("a record whose largest component is not at bin 67 fails the check")
     phase = 2 * np.pi * 80 * N / measure.POINTS
