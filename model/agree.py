@@ -7,8 +7,9 @@ agreement.py): u, x1 and x2 at the phase-1e fall, the same and the comparator in
 the decision dout holds. It then simulates the model's blocks at the same corner (model/bench.py) and
 runs the model with noise off from zero state four ways:
 
-  forced       on the sampled u, with v[n] from dout: x1 follows the transistors' bit sequence, and
-               int1_peak_error_pct compares the x1 peaks (row model_agreement)
+  forced       on the sampled u, with v[n] from dout, from the transistors' x1 and x2 at cycle
+               START_CYCLES: x1 follows the transistors' bit sequence, and int1_peak_error_pct
+               compares the x1 peaks from there to the last cycle (row model_agreement)
   int2         as forced, with integrator 2 driven by the transistors' x1: x2_peak_error_pct
   summer       the summer and comparator given the transistors' u, x1 and x2 at the strobe:
                decisions_against_dout counts the cycles in which the model's comparator input is
@@ -16,8 +17,15 @@ runs the model with noise off from zero state four ways:
   closed loop  on the sampled u with its own decisions, as the row compared before:
                closed_loop_peak_error_pct
 
-It writes agree_x1.csv (cycle, u, x1 of both, then the other records) for the datasheet's plot, and
-exits non-zero when a simulation or a measurement fails.
+The forced run starts after the transistors' start-up. A forced integrator 1 has no loop around it,
+so it keeps any difference from the transistors for good; in the first five to six cycles after the
+supply ramp the transistors' integrator 1 does not yet hold its charge (x1 decays in phase 1), and a
+forced model from zero state carried 0.45 V of it to the end (56 % at tt). The other runs start from
+zero state at cycle 0.
+
+It writes agree_x1.csv (cycle, u, x1 of both, then the other records; the forced model's x1 is empty
+before START_CYCLES) for the datasheet's plot, and exits non-zero when a simulation or a measurement
+fails.
 """
 import os
 import sys
@@ -38,6 +46,8 @@ import wave  # noqa: E402
 
 DECK = {"deck": "benches/agree.sp"}
 RATE = 1
+# cycles the transistors get to start up before the forced model takes their state, as conv settles 20
+START_CYCLES = 20
 TRACE_COLUMNS = ("n", "u", "x1_v", "x2_v", "v", "w_v", "q")
 CSV_COLUMNS = ("cycle", "u_v", "x1_transistors_v", "x1_model_v", "x1_closed_loop_v", "x2_transistors_v",
                "x2_model_v", "v_dout", "w_transistors_v", "w_model_v")
@@ -70,24 +80,32 @@ def run_agree():
         wave.emit(name, value)
 
 
-def compare(record, terms, folder):
+def compare(record, terms, folder, start=START_CYCLES):
     """Figures and per-cycle columns of the model's four runs against the transistors' record."""
     cycles = len(record["u"])
     for name in ("v", "x1", "x2", "u_strobe", "x1_strobe", "x2_strobe", "w"):
         if len(record[name]) != cycles:
             raise wave.MeasureError(f"{len(record[name])} samples of {name} against {cycles} cycles")
+    if not 0 <= start < cycles - 1:
+        raise wave.MeasureError(f"start cycle {start} is not inside {cycles} cycles")
 
     # write the transistors' samples one value a line; decisions as 1 and 0
     files = {}
     for name in ("u", "x1", "u_strobe", "x1_strobe", "x2_strobe"):
         files[name] = os.path.join(folder, f"transistors_{name}.txt")
         np.savetxt(files[name], record[name], fmt="%.9g")
+    bits = (np.asarray(record["v"]) > 0).astype(int)
     files["v"] = os.path.join(folder, "transistors_v.txt")
-    np.savetxt(files["v"], (np.asarray(record["v"]) > 0).astype(int), fmt="%d")
+    np.savetxt(files["v"], bits, fmt="%d")
+    files["u_after_start"] = os.path.join(folder, "transistors_u_after_start.txt")
+    np.savetxt(files["u_after_start"], record["u"][start:], fmt="%.9g")
+    files["v_after_start"] = os.path.join(folder, "transistors_v_after_start.txt")
+    np.savetxt(files["v_after_start"], bits[start:], fmt="%d")
 
     # run the model: forced by dout, int2 from the transistors' x1, the summer on their states, closed loop
     runs = {
-        "forced": dict(input_path=files["u"], decisions=files["v"]),
+        "forced": dict(input_path=files["u_after_start"], decisions=files["v_after_start"],
+                       initial=(record["x1"][start], record["x2"][start])),
         "int2": dict(input_path=files["u"], decisions=files["v"], x1_in=files["x1"]),
         "summer": dict(input_path=files["u_strobe"], decisions=files["v"], x1_in=files["x1_strobe"],
                        x2_in=files["x2_strobe"]),
@@ -95,25 +113,30 @@ def compare(record, terms, folder):
     }
     traces = {}
     for name, files_of_run in runs.items():
+        length = cycles - start if name == "forced" else cycles
         trace = os.path.join(folder, f"model_{name}.txt")
-        model.run(terms, cycles=cycles, noise=False, trace=trace, folder=folder,
+        model.run(terms, cycles=length, noise=False, trace=trace, folder=folder,
                   bits=os.path.join(folder, f"model_{name}_bits.txt"), **files_of_run)
-        traces[name] = read_trace(trace, cycles)
+        traces[name] = read_trace(trace, length)
     for name in ("forced", "int2", "summer"):
-        if not np.array_equal(traces[name]["v"], record["v"]):
+        if not np.array_equal(traces[name]["v"], record["v"][cycles - len(traces[name]["v"]):]):
             raise wave.MeasureError(f"the {name} run did not feed back dout's decisions")
 
+    # compare x1 from the forced model's first cycle on
     forced, closed = traces["forced"], traces["closed_loop"]
+    x1_after_start = record["x1"][start:]
     values = {
-        "int1_peak_error_pct": agreement.peak_error_pct(record["x1"], forced["x1_v"]),
+        "int1_peak_error_pct": agreement.peak_error_pct(x1_after_start, forced["x1_v"]),
         "decisions_against_dout": agreement.decisions_against(traces["summer"]["w_v"], record["v"]),
-        "x1_peak_transistors_mv": float(np.max(np.abs(record["x1"]))) * 1e3,
+        "forced_start_cycle": start,
+        "x1_peak_transistors_mv": float(np.max(np.abs(x1_after_start))) * 1e3,
         "x1_peak_model_mv": float(np.max(np.abs(forced["x1_v"]))) * 1e3,
-        "x1_rms_difference_mv": float(np.sqrt(np.mean((record["x1"] - forced["x1_v"]) ** 2))) * 1e3,
-        "lag_cycles": agreement.lag_of_best_match(record["x1"], forced["x1_v"]),
+        "x1_rms_difference_mv": float(np.sqrt(np.mean((x1_after_start - forced["x1_v"]) ** 2))) * 1e3,
+        "lag_cycles": agreement.lag_of_best_match(x1_after_start, forced["x1_v"]),
         "x2_peak_transistors_mv": float(np.max(np.abs(record["x2"]))) * 1e3,
         "x2_peak_model_mv": float(np.max(np.abs(traces["int2"]["x2_v"]))) * 1e3,
         "x2_peak_error_pct": agreement.peak_error_pct(record["x2"], traces["int2"]["x2_v"]),
+        "x1_peak_transistors_all_mv": float(np.max(np.abs(record["x1"]))) * 1e3,
         "x1_peak_closed_loop_mv": float(np.max(np.abs(closed["x1_v"]))) * 1e3,
         "closed_loop_peak_error_pct": agreement.peak_error_pct(record["x1"], closed["x1_v"]),
         "closed_loop_bits_differing": int(np.count_nonzero(closed["v"] != record["v"])),
@@ -124,7 +147,7 @@ def compare(record, terms, folder):
         "cycle": np.arange(cycles),
         "u_v": record["u"],
         "x1_transistors_v": record["x1"],
-        "x1_model_v": forced["x1_v"],
+        "x1_model_v": np.concatenate([np.full(start, np.nan), forced["x1_v"]]),
         "x1_closed_loop_v": closed["x1_v"],
         "x2_transistors_v": record["x2"],
         "x2_model_v": traces["int2"]["x2_v"],

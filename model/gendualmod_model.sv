@@ -11,8 +11,8 @@
 // Each term's value comes from a block run at the same corner and mode (model/bench.py writes them
 // as plusargs into model.params); doc/model.md lists where each comes from.
 //
-// Agreement interface: +noise=0 switches every noise term off, the state always starts at zero,
-// +cycles=N sets the length, +input=FILE reads u[n] (one value a line, volts differential) in place
+// Agreement interface: +noise=0 switches every noise term off, the state starts at zero or at
+// +x1_init= and +x2_init= (volts), +cycles=N sets the length, +input=FILE reads u[n] (one value a line, volts differential) in place
 // of the built-in cosine u = amplitude cos(2 pi n / tone_cycles), and +trace=FILE writes, for each
 // cycle, n, u, x1 (volts, sampled at the end of phase 1), x2, v, the comparator input w (the summer's
 // output less v_os) and the comparator's own decision q. model/model.py runs it.
@@ -209,9 +209,9 @@ module gendualmod_model;
       $fdisplay(trace_file, "n u x1_v x2_v v w_v q");
     end
 
-    // start from zero state and step the loop once a cycle
-    x1 = 0.0;
-    x2 = 0.0;
+    // start from zero state, or the state given, and step the loop once a cycle
+    if (!$value$plusargs("x1_init=%f", x1)) x1 = 0.0;
+    if (!$value$plusargs("x2_init=%f", x2)) x2 = 0.0;
     for (n = 0; n < cycles; n = n + 1) begin
       @(posedge clk);
       step_loop();

@@ -1,10 +1,10 @@
 """Run the real-number model of gendualmod in Icarus.
 
 The terms come from a parameter file of '+name=value' lines (comments start with #), which
-model/bench.py writes into its run folder as model.params, and any overrides. The model always
-starts from zero state.
+model/bench.py writes into its run folder as model.params, and any overrides. The model starts from
+zero state, or from the state --initial X1 X2 gives (volts).
 
-For the agreement run, the model runs with noise off from zero state for N cycles on a given input
+For the agreement run, the model runs with noise off for N cycles on a given input
 and writes x1 (differential integrator-1 output in volts, sampled at the end of phase 1) and v for
 each cycle:
 
@@ -84,13 +84,15 @@ def compile_model(folder):
 
 
 def run(terms, cycles=SETTLE + POINTS, seed=1, noise=True, amplitude=0.5, tone_cycles=POINTS / TONE_BIN,
-        input_path=None, bits=None, trace=None, folder=None, decisions=None, x1_in=None, x2_in=None):
+        input_path=None, bits=None, trace=None, folder=None, decisions=None, x1_in=None, x2_in=None,
+        initial=None):
     """Run the model once; returns the bits (+1 and -1) as a numpy array.
 
     With input_path the input comes from that file, one value a line; otherwise it is
     amplitude cos(2 pi n / tone_cycles). bits is where to write the bits (an output), trace, when
     given, a path for the per-cycle record. decisions, x1_in and x2_in are files that force v, and
-    the x1 and x2 that the summer and the integrators see, as in the module's header.
+    the x1 and x2 that the summer and the integrators see, as in the module's header; initial, a pair
+    (x1, x2) in volts, is the state of the first cycle in place of zero.
     """
     own_folder = folder is None
     folder = tempfile.mkdtemp(prefix="gendualmod_model_") if own_folder else folder
@@ -106,6 +108,8 @@ def run(terms, cycles=SETTLE + POINTS, seed=1, noise=True, amplitude=0.5, tone_c
             arguments += [f"+amplitude={amplitude:.12g}", f"+tone_cycles={tone_cycles:.15g}"]
         if trace is not None:
             arguments.append(f"+trace={trace}")
+        if initial is not None:
+            arguments += [f"+x1_init={float(initial[0]):.17g}", f"+x2_init={float(initial[1]):.17g}"]
         for name, path in (("decisions", decisions), ("x1_in", x1_in), ("x2_in", x2_in)):
             if path is not None:
                 arguments.append(f"+{name}={path}")
@@ -134,6 +138,7 @@ def main(arguments=None):
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE", help="override one term")
     parser.add_argument("--bits", help="write the bits here, one 1 or 0 a line")
     parser.add_argument("--trace", help="write n, u, x1, x2, v, w and q of each cycle here")
+    parser.add_argument("--initial", nargs=2, type=float, metavar=("X1", "X2"), help="start from this state, volts")
     parser.add_argument("--decisions", help="feed back v from this file of one 1 or 0 a line")
     parser.add_argument("--x1-in", help="give the summer and integrator 2 this file's x1, one value a line")
     parser.add_argument("--x2-in", help="give the summer and the resonator path this file's x2, one value a line")
@@ -148,7 +153,7 @@ def main(arguments=None):
         amplitude, period = options.cosine or (0.5, POINTS / TONE_BIN)
         bits = run(terms, cycles=options.cycles, seed=options.seed, noise=options.noise, amplitude=amplitude,
                    tone_cycles=period, input_path=options.input, bits=options.bits, trace=options.trace,
-                   decisions=options.decisions, x1_in=options.x1_in, x2_in=options.x2_in)
+                   decisions=options.decisions, x1_in=options.x1_in, x2_in=options.x2_in, initial=options.initial)
     except (ModelError, ValueError) as error:
         print(f"model error: {error}", file=sys.stderr)
         return 1

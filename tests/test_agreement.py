@@ -189,7 +189,38 @@ def test_forced_model_follows_its_own_loop(tmp_path, loop):
     assert values["decisions_against_dout"] == 0
     assert values["lag_cycles"] == 0
     assert values["closed_loop_bits_differing"] == 0
-    assert columns["x1_model_v"] == pytest.approx(loop["x1_v"], abs=1e-8)
+    start = agree.START_CYCLES
+    assert values["forced_start_cycle"] == start
+    assert columns["x1_model_v"][start:] == pytest.approx(loop["x1_v"][start:], abs=1e-8)
+    assert np.all(np.isnan(columns["x1_model_v"][:start]))
+
+
+def test_forced_model_starts_after_the_start_up(tmp_path):
+    print("transistors whose integrator 1 holds nothing for six cycles, then a loop from zero state:")
+    print("the forced model from their state at cycle 20 follows them, from zero state at cycle 0 it fails")
+    idle = 6
+    u = input_at(START + np.arange(agreement.CYCLES) * PERIOD)
+    path = tmp_path / "u.txt"
+    np.savetxt(path, u[idle:], fmt="%.12g")
+    trace = tmp_path / "trace.txt"
+    model.run(TERMS, cycles=len(u) - idle, noise=False, input_path=str(path), trace=str(trace), folder=str(tmp_path))
+    after = agree.read_trace(str(trace), len(u) - idle)
+    zeros = np.zeros(idle)
+    record_path = tmp_path / "agree.dat"
+    write_record(record_path, np.concatenate([zeros, after["x1_v"]]), np.concatenate([zeros, after["x2_v"]]),
+                 np.concatenate([np.ones(idle), after["v"]]), w=np.concatenate([zeros + 0.02, after["w_v"]]))
+    record = agreement.transistor_record(str(record_path), VDD)
+    values, _ = agree.compare(record, TERMS, str(tmp_path))
+    assert values["int1_peak_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert values["decisions_against_dout"] == 0
+    from_zero, _ = agree.compare(record, TERMS, str(tmp_path), start=0)
+    assert from_zero["int1_peak_error_pct"] > 10
+
+
+def test_start_cycle_outside_the_record_fails(tmp_path, loop):
+    print("a start cycle past the record fails")
+    with pytest.raises(wave.MeasureError, match="start cycle"):
+        agree.compare(record_of(tmp_path, loop), TERMS, str(tmp_path), start=agreement.CYCLES)
 
 
 @pytest.mark.parametrize("shift", [1, -1])

@@ -5,7 +5,10 @@ cycle a step, with each non-ideality a named term whose value comes from a block
 corner and mode. The `model` command bench (model/bench.py) simulates the blocks, writes the terms
 into its run folder as model.params, runs the model in Icarus for 2000 + 2^18 cycles at -6 dBFS with
 a fixed seed, runs it again with g = 0, and prints `snr_db`, `sndr_db`, `snr_g0_db` and every figure
-behind them. model/measure.py measures the bits.
+behind them. model/measure.py measures the bits: Hann window, signal +-3 bins, band to fs / 256. The
+noise is the band's noise bins as they are, with the bins under DC, the signal and harmonics 2 to 9
+filled with the mean of as many noise bins on either side; SNDR adds what each harmonic holds above
+its fill, so it never reads above SNR.
 
 ## Equations
 
@@ -85,12 +88,25 @@ the same devices would put 6.5 to 9.2 uV in band. What limits the SNR now is the
 ## Running it
 
     python3 model/model.py PARAMS [--noise 0] [--cycles N] [--cosine A P | --input FILE] [--bits F] [--trace F]
+        [--decisions F] [--x1-in F] [--x2-in F]
 
-PARAMS is the model.params of a bench run. For the agreement run, `--noise 0 --cycles 200
---cosine 0.5 50 --trace x1.txt` runs from zero state and writes, one line a cycle, n, u, x1 and x2
-(volts differential, sampled at the end of phase 1) and v; `--input FILE` takes u[n] from a file of
-one value a line instead. From Python, `model.run(terms, cycles, noise=False, input_path=...,
-trace=...)` does the same. `python3 model/records.py records` writes doc/model-records.md, `python3
+PARAMS is the model.params of a bench run. `--noise 0 --cycles 200 --cosine 0.5 50 --trace x1.txt`
+runs from zero state and writes, one line a cycle, n, u, x1 and x2 (volts differential, sampled at the
+end of phase 1), v, the comparator input w (less v_os) and the comparator's own decision q; `--input
+FILE` takes u[n] from a file of one value a line instead. A forced run follows another loop's bit
+sequence: `--decisions FILE` feeds back v[n] from a file of one 1 or 0 a line in place of q[n], and
+`--x1-in FILE` and `--x2-in FILE` give the summer, integrator 2 (x1) and the resonator path (x2) that
+loop's states, one value a line; integrator 1 stays the model's. From Python, `model.run(terms, cycles,
+noise=False, input_path=..., trace=..., decisions=..., x1_in=..., x2_in=...)` does the same.
+
+The `agree` command bench (model/agree.py) runs the whole transistor modulator for 200 cycles and the
+model four ways on its samples: forced by dout's decisions (x1 peaks, row model_agreement), with
+integrator 2 driven by the transistors' x1 (x2 peaks), with the summer and comparator given the
+transistors' u, x1 and x2 at each strobe (cycles deciding against dout by more than 5 mV, row
+model_decisions), and closed loop on the same input (the comparison the row made before, two bit
+sequences).
+
+`python3 model/records.py records` writes doc/model-records.md, `python3
 model/records.py bitstream` the bits at tt, fast mode, -6 dBFS to build/model/bitstream.txt, and
 `python3 tools/plot_model.py` the two plots above from the records run.
 
