@@ -128,6 +128,9 @@ def compare(record, terms, folder, start=START_CYCLES):
     values = {
         "int1_peak_error_pct": agreement.peak_error_pct(x1_after_start, forced["x1_v"]),
         "decisions_against_dout": agreement.decisions_against(traces["summer"]["w_v"], record["v"]),
+        "model_decisions_differing": int(np.count_nonzero(traces["summer"]["q"] != record["v"])),
+        "comparator_input_rms_difference_mv": float(np.sqrt(np.mean(
+            (traces["summer"]["w_v"] + terms["v_os"] - record["w"]) ** 2))) * 1e3,
         "forced_start_cycle": start,
         "x1_peak_transistors_mv": float(np.max(np.abs(x1_after_start))) * 1e3,
         "x1_peak_model_mv": float(np.max(np.abs(forced["x1_v"]))) * 1e3,
