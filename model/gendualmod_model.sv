@@ -12,10 +12,11 @@
 // as plusargs into model.params); doc/model.md lists where each comes from.
 //
 // Agreement interface: +noise=0 switches every noise term off, the state starts at zero or at
-// +x1_init= and +x2_init= (volts), +cycles=N sets the length, +input=FILE reads u[n] (one value a line, volts differential) in place
-// of the built-in cosine u = amplitude cos(2 pi n / tone_cycles), and +trace=FILE writes, for each
-// cycle, n, u, x1 (volts, sampled at the end of phase 1), x2, v, the comparator input w (the summer's
-// output less v_os) and the comparator's own decision q. model/model.py runs it.
+// +x1_init= and +x2_init= (volts), +cycles=N sets the length, +input=FILE reads u[n] (one value a
+// line, volts differential) in place of the built-in cosine u = amplitude cos(2 pi n / tone_cycles),
+// and +trace=FILE writes, for each cycle, n, u, x1 (volts, sampled at the end of phase 1), x2, v,
+// the comparator input w (the summer's output less v_os) and the comparator's own decision q.
+// model/model.py runs it.
 //
 // Forced runs, for the agreement bench: +decisions=FILE takes v[n] from a file of one 1 or 0 a line
 // in place of q[n], so the model follows another loop's bit sequence; +x1_in=FILE and +x2_in=FILE

@@ -22,7 +22,7 @@ def main(argv):
     data = np.genfromtxt(os.path.join(folder, "agree_x1.csv"), delimiter=",", names=True)
     figure, axis = plt.subplots(figsize=(7, 3.2), dpi=100)
     axis.plot(data["cycle"], data["x1_transistors_v"] * 1e3, ".-", linewidth=0.6, markersize=2.5, label="transistors")
-    axis.plot(data["cycle"], data["x1_model_v"] * 1e3, ".-", linewidth=0.6, markersize=2.5, label="model, noise off")
+    axis.plot(data["cycle"], data["x1_model_v"] * 1e3, ".-", linewidth=0.6, markersize=2.5, label="model, noise off, v from dout from cycle 20")
     axis.plot(data["cycle"], data["u_v"] * 1e3, linewidth=0.6, color="grey", label="input u")
     axis.set_xlabel("cycle (sampled at each ph1e fall)")
     axis.set_ylabel("x1, differential (mV)")
