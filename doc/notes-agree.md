@@ -96,7 +96,22 @@ test_factor_of_two_in_noise, test_harmonic_counts_for_sndr_only) at seed 3; with
 existing measure test passes unchanged. On shaped noise alone the harmonics' bins hold about 1 % of
 the in-band noise.
 
-**Runs.** MODEL_RESULTS
+**Runs.** `signoff sim signoff/gendualmod.toml model --corner tt --samples 0 --at rate=0,1 -j 2 --out
+/tmp/hA/m1`, then the old and the new measure.py on the same four bit streams of that run (bits.txt
+with g, bits_g0.txt with g = 0):
+
+| tt | old SNR / SNDR (dB) | new SNR / SNDR (dB) |
+|---|---|---|
+| slow (rate 0), g | 85.85 / 85.68 | 85.90 / 85.66 |
+| slow (rate 0), g = 0 | 83.43 / 83.59 | 83.64 / 83.61 |
+| fast (rate 1), g | 85.76 / 85.72 | 85.86 / 85.71 |
+| fast (rate 1), g = 0 | 83.73 / 83.87 | 83.93 / 83.89 |
+
+The bench printed snr_db 85.897 and 85.865, sndr_db 85.656 and 85.714 (rows snr and sndr_stretch
+met). The old code read SNDR above SNR on both g = 0 streams, by 0.14 to 0.16 dB; the new reads SNR
+0.05 to 0.21 dB higher than the old and SNDR within 0.02 dB of the old, never above SNR. The
+sign-off run of the other corners (SNR 85.2 to 86.7, SNDR 85.1 to 86.6 dB with the old code) was
+not run again.
 
 ## What was not run
 
