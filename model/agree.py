@@ -5,17 +5,21 @@ in fast mode from zero state with u = 0.5 cos(2 pi fs/50 t) through the real sou
 with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, for 200 cycles, and samples each cycle (benches/post/
 agreement.py): u, x1 and x2 at the phase-1e fall, the same and the comparator input at the strobe, and
 the decision dout holds. It then simulates the model's blocks at the same corner (model/bench.py) and
-runs the model with noise off from zero state four ways:
+runs the model with noise off four ways:
 
   forced       on the sampled u, with v[n] from dout, from the transistors' x1 and x2 at cycle
                START_CYCLES: x1 follows the transistors' bit sequence, and int1_peak_error_pct
                compares the x1 peaks from there to the last cycle (row model_agreement)
-  int2         as forced, with integrator 2 driven by the transistors' x1: x2_peak_error_pct
+  int2         on the sampled u, with v[n] from dout and integrator 2 driven by the transistors' x1:
+               x2_peak_error_pct
   summer       the summer and comparator given the transistors' u, x1 and x2 at the strobe:
                decisions_against_dout counts the cycles in which the model's comparator input is
                more than 5 mV on the side against dout (row model_decisions)
   closed loop  on the sampled u with its own decisions, as the row compared before:
                closed_loop_peak_error_pct
+
+and once more forced from zero state at cycle 0, which keeps the transistors' start-up
+(forced_from_zero_peak_error_pct).
 
 The forced run starts after the transistors' start-up. A forced integrator 1 has no loop around it,
 so it keeps any difference from the transistors for good; in the first five to six cycles after the
@@ -106,6 +110,7 @@ def compare(record, terms, folder, start=START_CYCLES):
     runs = {
         "forced": dict(input_path=files["u_after_start"], decisions=files["v_after_start"],
                        initial=(record["x1"][start], record["x2"][start])),
+        "forced_from_zero": dict(input_path=files["u"], decisions=files["v"]),
         "int2": dict(input_path=files["u"], decisions=files["v"], x1_in=files["x1"]),
         "summer": dict(input_path=files["u_strobe"], decisions=files["v"], x1_in=files["x1_strobe"],
                        x2_in=files["x2_strobe"]),
@@ -118,7 +123,7 @@ def compare(record, terms, folder, start=START_CYCLES):
         model.run(terms, cycles=length, noise=False, trace=trace, folder=folder,
                   bits=os.path.join(folder, f"model_{name}_bits.txt"), **files_of_run)
         traces[name] = read_trace(trace, length)
-    for name in ("forced", "int2", "summer"):
+    for name in ("forced", "forced_from_zero", "int2", "summer"):
         if not np.array_equal(traces[name]["v"], record["v"][cycles - len(traces[name]["v"]):]):
             raise wave.MeasureError(f"the {name} run did not feed back dout's decisions")
 
@@ -132,6 +137,7 @@ def compare(record, terms, folder, start=START_CYCLES):
         "comparator_input_rms_difference_mv": float(np.sqrt(np.mean(
             (traces["summer"]["w_v"] + terms["v_os"] - record["w"]) ** 2))) * 1e3,
         "forced_start_cycle": start,
+        "forced_from_zero_peak_error_pct": agreement.peak_error_pct(record["x1"], traces["forced_from_zero"]["x1_v"]),
         "x1_peak_transistors_mv": float(np.max(np.abs(x1_after_start))) * 1e3,
         "x1_peak_model_mv": float(np.max(np.abs(forced["x1_v"]))) * 1e3,
         "x1_rms_difference_mv": float(np.sqrt(np.mean((x1_after_start - forced["x1_v"]) ** 2))) * 1e3,

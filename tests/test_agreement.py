@@ -189,6 +189,7 @@ def test_forced_model_follows_its_own_loop(tmp_path, loop):
     assert values["decisions_against_dout"] == 0
     assert values["lag_cycles"] == 0
     assert values["closed_loop_bits_differing"] == 0
+    assert values["forced_from_zero_peak_error_pct"] == pytest.approx(0.0, abs=1e-6)
     start = agree.START_CYCLES
     assert values["forced_start_cycle"] == start
     assert columns["x1_model_v"][start:] == pytest.approx(loop["x1_v"][start:], abs=1e-8)
@@ -213,6 +214,7 @@ def test_forced_model_starts_after_the_start_up(tmp_path):
     values, _ = agree.compare(record, TERMS, str(tmp_path))
     assert values["int1_peak_error_pct"] == pytest.approx(0.0, abs=1e-6)
     assert values["decisions_against_dout"] == 0
+    assert values["forced_from_zero_peak_error_pct"] > 10
     from_zero, _ = agree.compare(record, TERMS, str(tmp_path), start=0)
     assert from_zero["int1_peak_error_pct"] > 10
 

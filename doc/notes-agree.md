@@ -53,20 +53,21 @@ garbled or lacks a column fails with an error, as does a forcing file that ends 
 value other than 1 or 0.
 
 **Runs.** `signoff sim signoff/gendualmod.toml agree --corner tt,ff_cold --samples 0 -j 2 --out
-/tmp/hA/run1` (ota1 extracted, the other cells from their schematics):
+/tmp/hA/run1`, `... --corner ss_hot,ff_hot ... --out /tmp/hA/run2` and `... --corner ss_cold --samples
+0 --out /tmp/hA/run3` (ota1 extracted, the other cells from their schematics):
 
-| figure | tt | ff_cold |
-|---|---|---|
-| int1_peak_error_pct, forced, cycles 20 to 199 (row model_agreement, max 10) | 3.03 | 2.75 |
-| x1 peak, transistors / forced model (mV) | 379.5 / 391.4 | 333.8 / 343.2 |
-| x1 rms difference, forced (mV) | 17.0 | 18.2 |
-| decisions_against_dout (row model_decisions, max 0) | 0 | 0 |
-| model decisions differing from dout at any margin | 3 | 0 |
-| comparator input, model against transistors, rms difference (mV) | 0.076 | 0.236 |
-| x2 peak, transistors / model int2 on their x1 (mV), error | 173.4 / 172.9, 0.28 % | 112.8 / 111.7, 0.96 % |
-| closed-loop model: x1 peak (mV), error against the transistors (the old figure) | 394.6, 3.82 % | 394.6, 15.42 % |
-| closed-loop bits differing from dout, of 200 | 73 | 69 |
-| transistor decisions against their own comparator input over 5 mV | 0 | 0 |
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| int1_peak_error_pct, forced, cycles 20 to 199 (row model_agreement, max 10) | 3.03 | 1.96 | SSC_ERR | 1.05 | 2.75 |
+| x1 peak, transistors / forced model (mV) | 379.5 / 391.4 | 423.5 / 431.9 | SSC_PEAK | 356.9 / 360.7 | 333.8 / 343.2 |
+| x1 rms difference, forced (mV) | 17.0 | 8.9 | SSC_RMS | 13.7 | 18.2 |
+| decisions_against_dout (row model_decisions, max 0) | 0 | 0 | SSC_DEC | 0 | 0 |
+| model decisions differing from dout at any margin | 3 | 2 | SSC_DIFF | 1 | 0 |
+| comparator input, model against transistors, rms difference (mV) | 0.08 | 0.15 | SSC_W | 0.70 | 0.24 |
+| x2 peak error, model int2 on the transistors' x1 (%) | 0.28 | 3.04 | SSC_X2 | 1.04 | 0.96 |
+| closed-loop model against the transistors, x1 peak error (the old figure, %) | 3.82 | 7.33 | SSC_CL | 3.33 | 15.42 |
+| closed-loop bits differing from dout, of 200 | 73 | 71 | SSC_BITS | 77 | 69 |
+| transistor decisions against their own comparator input over 5 mV | 0 | 0 | SSC_T | 0 | 0 |
 
 The old figures, from the old bench on the same deck (`signoff sim signoff/gendualmod.toml agree
 --corner tt,ff_cold --samples 0 -j 2 --out /tmp/hA/run0`, with .save extended only), were 3.82 % at
