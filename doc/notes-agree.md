@@ -16,12 +16,13 @@ was an output path only, so it could not do this), `+x1_in=` and `+x2_in=` give 
 integrator 2 and the resonator path another loop's states, and `+x1_init=`, `+x2_init=` a start
 state. The trace gains the comparator input w (less v_os) and the comparator's own decision q.
 
-The model runs four ways on the samples:
+The model runs five ways on the samples:
 
 | run | drives | figure |
 |---|---|---|
 | forced | u at the ph1e fall, v from dout, from the transistors' x1 and x2 at cycle 20 | int1_peak_error_pct over cycles 20 to 199 (row model_agreement) |
-| int2 | as forced from zero state, integrator 2 driven by the transistors' x1 | x2_peak_error_pct |
+| forced from zero | u at the ph1e fall, v from dout, from zero state at cycle 0 | forced_from_zero_peak_error_pct, printed only |
+| int2 | u at the ph1e fall, v from dout, from zero state, integrator 2 driven by the transistors' x1 | x2_peak_error_pct |
 | summer | u, x1, x2 at the strobe into the summer | decisions_against_dout: cycles whose model comparator input is more than 5 mV on the side against dout (row model_decisions, max 0, every corner) |
 | closed loop | u at the ph1e fall, its own decisions, from zero state | closed_loop_peak_error_pct, the old figure |
 
@@ -32,9 +33,10 @@ transistors' integrator 1 does not hold its charge (x1 moves by some 0.2 V in ph
 back toward 0 V in phase 1 with a time constant near 30 ns, so x1 reads 0 to 12 mV at the sampling
 instants while u = 0.5 and v = +1 should step it by -0.125 V a cycle), so the model integrated -0.65 V
 that the transistors never did. A forced integrator 1 has no loop around it, so it keeps any
-difference for good. Cause: start-up of the transistors' integrator 1 after the supply ramp (the
-chopped OTA1 and its switched-capacitor common-mode feedback start with the first clock edge); the
-closed loop hides it because the loop corrects its state. Fix: the forced model starts from the
+difference for good. Cause: the start-up of the transistors' integrator 1 after the supply ramp; the
+closed loop hides it because the loop corrects its state. Which part of integrator 1 starts late
+(OTA1's bias, its switched-capacitor common-mode feedback or its chopper, all of which start with the
+first clock edge) was not run down. Fix: the forced model starts from the
 transistors' sampled x1 and x2 at cycle 20 (as conv settles 20 cycles) and the peaks are compared
 over cycles 20 to 199. A scratch check in Python on the same record, the model's equations one step
 at a time from the transistors' state: the one-step error of x1 is 55 mV mean, 92 mV rms over
@@ -53,26 +55,32 @@ garbled or lacks a column fails with an error, as does a forcing file that ends 
 value other than 1 or 0.
 
 **Runs.** `signoff sim signoff/gendualmod.toml agree --corner tt,ff_cold --samples 0 -j 2 --out
-/tmp/hA/run1`, `... --corner ss_hot,ff_hot ... --out /tmp/hA/run2` and `... --corner ss_cold --samples
-0 --out /tmp/hA/run3` (ota1 extracted, the other cells from their schematics):
+/tmp/hA/run1`, `... --corner ss_hot,ff_hot --samples 0 -j 2 --out /tmp/hA/run2` and `... --corner
+ss_cold --samples 0 --out /tmp/hA/run3` (ota1 extracted, the other cells from their schematics):
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| int1_peak_error_pct, forced, cycles 20 to 199 (row model_agreement, max 10) | 3.03 | 1.96 | SSC_ERR | 1.05 | 2.75 |
-| x1 peak, transistors / forced model (mV) | 379.5 / 391.4 | 423.5 / 431.9 | SSC_PEAK | 356.9 / 360.7 | 333.8 / 343.2 |
-| x1 rms difference, forced (mV) | 17.0 | 8.9 | SSC_RMS | 13.7 | 18.2 |
-| decisions_against_dout (row model_decisions, max 0) | 0 | 0 | SSC_DEC | 0 | 0 |
-| model decisions differing from dout at any margin | 3 | 2 | SSC_DIFF | 1 | 0 |
-| comparator input, model against transistors, rms difference (mV) | 0.08 | 0.15 | SSC_W | 0.70 | 0.24 |
-| x2 peak error, model int2 on the transistors' x1 (%) | 0.28 | 3.04 | SSC_X2 | 1.04 | 0.96 |
-| closed-loop model against the transistors, x1 peak error (the old figure, %) | 3.82 | 7.33 | SSC_CL | 3.33 | 15.42 |
-| closed-loop bits differing from dout, of 200 | 73 | 71 | SSC_BITS | 77 | 69 |
-| transistor decisions against their own comparator input over 5 mV | 0 | 0 | SSC_T | 0 | 0 |
+| int1_peak_error_pct, forced, cycles 20 to 199 (row model_agreement, max 10) | 3.03 | 1.96 | 3.25 | 1.05 | 2.75 |
+| x1 peak, transistors / forced model (mV) | 379.5 / 391.4 | 423.5 / 431.9 | 392.3 / 405.4 | 356.9 / 360.7 | 333.8 / 343.2 |
+| x1 rms difference, forced (mV) | 17.0 | 8.9 | 7.7 | 13.7 | 18.2 |
+| decisions_against_dout (row model_decisions, max 0) | 0 | 0 | 0 | 0 | 0 |
+| model decisions differing from dout at any margin | 3 | 2 | 0 | 1 | 0 |
+| comparator input, model against transistors, rms difference (mV) | 0.08 | 0.15 | 0.38 | 0.70 | 0.24 |
+| x2 peak error, model int2 on the transistors' x1 (%) | 0.28 | 3.04 | 1.08 | 1.04 | 0.96 |
+| closed-loop model against the transistors, x1 peak error (the old figure, %) | 3.82 | 7.33 | 0.63 | 3.33 | 15.42 |
+| closed-loop bits differing from dout, of 200 | 73 | 71 | 77 | 77 | 69 |
+| transistor decisions against their own comparator input over 5 mV | 0 | 0 | 0 | 0 | 0 |
+| forced_from_zero_peak_error_pct (%) | 56.44 | 52.95 | 56.42 | 54.29 | 57.35 |
 
 The old figures, from the old bench on the same deck (`signoff sim signoff/gendualmod.toml agree
 --corner tt,ff_cold --samples 0 -j 2 --out /tmp/hA/run0`, with .save extended only), were 3.82 % at
 tt and 15.42 % at ff_cold, the same as the closed-loop figure above: the closed-loop model and the
-transistors part in 69 to 73 of 200 decisions. Both rows are met at tt and ff_cold.
+transistors part in 69 to 77 of 200 decisions. Both rows are met at every corner run.
+forced_from_zero_peak_error_pct was added after runs 1 and 2: its tt, ss_hot, ff_hot and ff_cold
+figures, and ss_cold's, come from model/agree.py's compare() on those runs' records
+(transistors/agree.dat) and model.params, which is what the bench does after its simulations. The
+final code at tt (`signoff sim signoff/gendualmod.toml agree --corner tt --samples 0 --out
+/tmp/hA/run4`) printed every tt figure above again, with forced_from_zero_peak_error_pct = 56.436.
 
 ## SNDR no higher than SNR (model/measure.py)
 
@@ -116,6 +124,6 @@ not run again.
 
 ## What was not run
 
-The agree bench ran at tt and ff_cold only, not at ss_hot, ss_cold or ff_hot; the model bench at tt
-only. doc/model-records.md and the datasheet's model tables were not made again with the new
+The agree bench ran at every corner, without mismatch samples (the rows have none); the model bench
+at tt only. doc/model-records.md and the datasheet's model tables were not made again with the new
 measure.py.
