@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: mirror bank for both OTAs. Supply 1.7 to 1.9 V. iref (5 uA into the pin) is sunk by MN0_0 to MN0_15, 16 units of nfet W 1 L 4 at 0.31 uA each (L 4 keeps the sinks insensitive to their drain level). Each p line is a diode-connected reference (set 1: pfet W 1 L 2 for vbp1, W 1 L 4 for vbpc1; set 2: pfet W 2 L 1 and W 2 L 4) fed by an nfet sink of four equal units built of the same W 1 L 4 device; each n line is a diode-connected reference (set 1: nfet W 1 L 6 for vbn1, W 1 L 8 for vbnc1; set 2: nfet W 1 L 1 and W 1 L 4) fed by a unit of vbp1 or vbp2. Unit currents: set 1 2.5 uA fast, 0.625 uA slow; set 2 1.25 uA fast, 0.3125 uA slow. rate high closes the series switches of three units of every sink, so every line scales by four units to one; bias_check reads 3.83 to 3.98 over the corners; vbpc1 at ss_cold is lowest (3.83), and the n lines sit low because their pfet sources see other drain levels at the two rates. Branch currents: 15 uA fast, 3.75 uA slow, plus iref. rate is squared up by two small inverters (rate_b, rate_buf); they draw no static current. No start-up circuit is needed: every branch is a plain mirror of the external current. Each line carries 0.5 pF of MIM decoupling to its rail against switching kicks from the OTAs. Assumes: iref from a high-impedance source, the OTAs mirror each line with devices of the reference length.} -1200 -600 0 0 0.3 0.3 {}
+T {bias: mirror bank for both OTAs. Supply 1.7 to 1.9 V. iref (5 uA into the pin) is sunk by MN0, 16 units of nfet W 1 L 4 at 0.31 uA each (one instance with mult 16) (L 4 keeps the sinks insensitive to their drain level). Each p line is a diode-connected reference (set 1: pfet W 1 L 2 for vbp1, W 1 L 4 for vbpc1; set 2: pfet W 2 L 1 and W 2 L 4) fed by an nfet sink of four equal units built of the same W 1 L 4 device; each n line is a diode-connected reference (set 1: nfet W 1 L 6 for vbn1, W 1 L 8 for vbnc1; set 2: nfet W 1 L 1 and W 1 L 4) fed by a unit of vbp1 or vbp2. Unit currents: set 1 2.5 uA fast, 0.625 uA slow; set 2 1.25 uA fast, 0.3125 uA slow. rate high closes the series switches of three units of every sink, so every line scales by four units to one; bias_check reads 3.83 to 3.98 over the corners; vbpc1 at ss_cold is lowest (3.83), and the n lines sit low because their pfet sources see other drain levels at the two rates. Branch currents: 15 uA fast, 3.75 uA slow, plus iref. rate is squared up by two small inverters (rate_b, rate_buf); they draw no static current. No start-up circuit is needed: every branch is a plain mirror of the external current. Each line carries 0.5 pF of MIM decoupling to its rail against switching kicks from the OTAs. Assumes: iref from a high-impedance source, the OTAs mirror each line with devices of the reference length.} -1200 -600 0 0 0.3 0.3 {}
 C {ipin.sym} -1400 0 0 0 {name=p1 lab=iref}
 C {ipin.sym} -1400 100 0 0 {name=p2 lab=rate}
 C {opin.sym} -1400 200 0 0 {name=p3 lab=vbp1}
@@ -39,87 +39,12 @@ C {lab_pin.sym} 220 -230 0 1 {name=l13 lab=rate_buf}
 C {lab_pin.sym} 180 -200 0 0 {name=l14 lab=rate_b}
 C {lab_pin.sym} 220 -170 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 220 -200 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=MN0_0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=MN0 W=1 L=4 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -730 0 1 {name=l17 lab=iref}
 C {lab_pin.sym} -20 -700 0 0 {name=l18 lab=iref}
 C {lab_pin.sym} 20 -670 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 -700 0 1 {name=l20 lab=vss}
-T {MN0_0: iref diode: 16 units of W 1 L 4, 0.31 uA each, the unit of every sink} 40 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -700 0 0 {name=MN0_1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -730 0 1 {name=l21 lab=iref}
-C {lab_pin.sym} 180 -700 0 0 {name=l22 lab=iref}
-C {lab_pin.sym} 220 -670 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 220 -700 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -700 0 0 {name=MN0_2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -730 0 1 {name=l25 lab=iref}
-C {lab_pin.sym} 380 -700 0 0 {name=l26 lab=iref}
-C {lab_pin.sym} 420 -670 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 420 -700 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -700 0 0 {name=MN0_3 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -730 0 1 {name=l29 lab=iref}
-C {lab_pin.sym} 580 -700 0 0 {name=l30 lab=iref}
-C {lab_pin.sym} 620 -670 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 620 -700 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -700 0 0 {name=MN0_4 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -730 0 1 {name=l33 lab=iref}
-C {lab_pin.sym} 780 -700 0 0 {name=l34 lab=iref}
-C {lab_pin.sym} 820 -670 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 820 -700 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -700 0 0 {name=MN0_5 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -730 0 1 {name=l37 lab=iref}
-C {lab_pin.sym} 980 -700 0 0 {name=l38 lab=iref}
-C {lab_pin.sym} 1020 -670 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 1020 -700 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -700 0 0 {name=MN0_6 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -730 0 1 {name=l41 lab=iref}
-C {lab_pin.sym} 1180 -700 0 0 {name=l42 lab=iref}
-C {lab_pin.sym} 1220 -670 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 1220 -700 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -700 0 0 {name=MN0_7 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -730 0 1 {name=l45 lab=iref}
-C {lab_pin.sym} 1380 -700 0 0 {name=l46 lab=iref}
-C {lab_pin.sym} 1420 -670 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 1420 -700 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -900 0 0 {name=MN0_8 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -930 0 1 {name=l49 lab=iref}
-C {lab_pin.sym} -20 -900 0 0 {name=l50 lab=iref}
-C {lab_pin.sym} 20 -870 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 20 -900 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -900 0 0 {name=MN0_9 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -930 0 1 {name=l53 lab=iref}
-C {lab_pin.sym} 180 -900 0 0 {name=l54 lab=iref}
-C {lab_pin.sym} 220 -870 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 220 -900 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -900 0 0 {name=MN0_10 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -930 0 1 {name=l57 lab=iref}
-C {lab_pin.sym} 380 -900 0 0 {name=l58 lab=iref}
-C {lab_pin.sym} 420 -870 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 420 -900 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -900 0 0 {name=MN0_11 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -930 0 1 {name=l61 lab=iref}
-C {lab_pin.sym} 580 -900 0 0 {name=l62 lab=iref}
-C {lab_pin.sym} 620 -870 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 620 -900 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -900 0 0 {name=MN0_12 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -930 0 1 {name=l65 lab=iref}
-C {lab_pin.sym} 780 -900 0 0 {name=l66 lab=iref}
-C {lab_pin.sym} 820 -870 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 820 -900 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -900 0 0 {name=MN0_13 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -930 0 1 {name=l69 lab=iref}
-C {lab_pin.sym} 980 -900 0 0 {name=l70 lab=iref}
-C {lab_pin.sym} 1020 -870 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 1020 -900 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -900 0 0 {name=MN0_14 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -930 0 1 {name=l73 lab=iref}
-C {lab_pin.sym} 1180 -900 0 0 {name=l74 lab=iref}
-C {lab_pin.sym} 1220 -870 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 1220 -900 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -900 0 0 {name=MN0_15 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -930 0 1 {name=l77 lab=iref}
-C {lab_pin.sym} 1380 -900 0 0 {name=l78 lab=iref}
-C {lab_pin.sym} 1420 -870 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 1420 -900 0 1 {name=l80 lab=vss}
+T {MN0: iref diode: 16 units of W 1 L 4 (mult 16), 0.31 uA each, the unit of every sink} 40 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP_vbp1 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l81 lab=vbp1}
 C {lab_pin.sym} -20 300 0 0 {name=l82 lab=vbp1}
@@ -132,62 +57,24 @@ C {lab_pin.sym} 280 300 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} 320 330 0 1 {name=l87 lab=vbp1_u0}
 C {lab_pin.sym} 320 300 0 1 {name=l88 lab=vss}
 T {MS_vbp1_0: series switch, unit 0 always on to keep the four units equal} 340 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=MN_vbp1_0_0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=MN_vbp1_0 W=1 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 270 0 1 {name=l89 lab=vbp1_u0}
 C {lab_pin.sym} 480 300 0 0 {name=l90 lab=iref}
 C {lab_pin.sym} 520 330 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 520 300 0 1 {name=l92 lab=vss}
-T {MN_vbp1_0_0: sink unit: 2 x W 1 L 4, 0.625 uA} 540 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=MN_vbp1_0_1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 270 0 1 {name=l93 lab=vbp1_u0}
-C {lab_pin.sym} 680 300 0 0 {name=l94 lab=iref}
-C {lab_pin.sym} 720 330 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 720 300 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MS_vbp1_1 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MN_vbp1_0: sink unit 0: 2 x W 1 L 4 (mult 2), 0.625 uA} 540 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MS_vbp1_s W=0.5 L=0.15 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l97 lab=vbp1}
 C {lab_pin.sym} 880 300 0 0 {name=l98 lab=rate_buf}
-C {lab_pin.sym} 920 330 0 1 {name=l99 lab=vbp1_u1}
+C {lab_pin.sym} 920 330 0 1 {name=l99 lab=vbp1_us}
 C {lab_pin.sym} 920 300 0 1 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MN_vbp1_1_0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 270 0 1 {name=l101 lab=vbp1_u1}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MN_vbp1_s W=1 L=4 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 270 0 1 {name=l101 lab=vbp1_us}
 C {lab_pin.sym} 1080 300 0 0 {name=l102 lab=iref}
 C {lab_pin.sym} 1120 330 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1120 300 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MN_vbp1_1_1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 270 0 1 {name=l105 lab=vbp1_u1}
-C {lab_pin.sym} 1280 300 0 0 {name=l106 lab=iref}
-C {lab_pin.sym} 1320 330 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 1320 300 0 1 {name=l108 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=MS_vbp1_2 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 270 0 1 {name=l109 lab=vbp1}
-C {lab_pin.sym} 1480 300 0 0 {name=l110 lab=rate_buf}
-C {lab_pin.sym} 1520 330 0 1 {name=l111 lab=vbp1_u2}
-C {lab_pin.sym} 1520 300 0 1 {name=l112 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=MN_vbp1_2_0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 270 0 1 {name=l113 lab=vbp1_u2}
-C {lab_pin.sym} 1680 300 0 0 {name=l114 lab=iref}
-C {lab_pin.sym} 1720 330 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 1720 300 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 300 0 0 {name=MN_vbp1_2_1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 270 0 1 {name=l117 lab=vbp1_u2}
-C {lab_pin.sym} 1880 300 0 0 {name=l118 lab=iref}
-C {lab_pin.sym} 1920 330 0 1 {name=l119 lab=vss}
-C {lab_pin.sym} 1920 300 0 1 {name=l120 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=MS_vbp1_3 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 270 0 1 {name=l121 lab=vbp1}
-C {lab_pin.sym} 2080 300 0 0 {name=l122 lab=rate_buf}
-C {lab_pin.sym} 2120 330 0 1 {name=l123 lab=vbp1_u3}
-C {lab_pin.sym} 2120 300 0 1 {name=l124 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 300 0 0 {name=MN_vbp1_3_0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 270 0 1 {name=l125 lab=vbp1_u3}
-C {lab_pin.sym} 2280 300 0 0 {name=l126 lab=iref}
-C {lab_pin.sym} 2320 330 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} 2320 300 0 1 {name=l128 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 300 0 0 {name=MN_vbp1_3_1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 270 0 1 {name=l129 lab=vbp1_u3}
-C {lab_pin.sym} 2480 300 0 0 {name=l130 lab=iref}
-C {lab_pin.sym} 2520 330 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 2520 300 0 1 {name=l132 lab=vss}
+T {MS_vbp1_s: units 1 to 3 of the series switch (mult 3), closed by rate_buf in fast mode} 940 240 0 0 0.2 0.2 {}
+T {MN_vbp1_s: sink units 1 to 3: 6 x W 1 L 4 (mult 6), 3 x 0.625 uA; the three equal switched units stand as one} 1140 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MP_vbpc1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l133 lab=vbpc1}
 C {lab_pin.sym} -20 500 0 0 {name=l134 lab=vbpc1}
@@ -200,62 +87,24 @@ C {lab_pin.sym} 280 500 0 0 {name=l138 lab=vdd}
 C {lab_pin.sym} 320 530 0 1 {name=l139 lab=vbpc1_u0}
 C {lab_pin.sym} 320 500 0 1 {name=l140 lab=vss}
 T {MS_vbpc1_0: series switch, unit 0 always on to keep the four units equal} 340 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 500 0 0 {name=MN_vbpc1_0_0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 500 0 0 {name=MN_vbpc1_0 W=1 L=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 470 0 1 {name=l141 lab=vbpc1_u0}
 C {lab_pin.sym} 480 500 0 0 {name=l142 lab=iref}
 C {lab_pin.sym} 520 530 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 520 500 0 1 {name=l144 lab=vss}
-T {MN_vbpc1_0_0: sink unit: 2 x W 1 L 4, 0.625 uA} 540 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 500 0 0 {name=MN_vbpc1_0_1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 470 0 1 {name=l145 lab=vbpc1_u0}
-C {lab_pin.sym} 680 500 0 0 {name=l146 lab=iref}
-C {lab_pin.sym} 720 530 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 720 500 0 1 {name=l148 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=MS_vbpc1_1 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MN_vbpc1_0: sink unit 0: 2 x W 1 L 4 (mult 2), 0.625 uA} 540 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=MS_vbpc1_s W=0.5 L=0.15 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 470 0 1 {name=l149 lab=vbpc1}
 C {lab_pin.sym} 880 500 0 0 {name=l150 lab=rate_buf}
-C {lab_pin.sym} 920 530 0 1 {name=l151 lab=vbpc1_u1}
+C {lab_pin.sym} 920 530 0 1 {name=l151 lab=vbpc1_us}
 C {lab_pin.sym} 920 500 0 1 {name=l152 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 500 0 0 {name=MN_vbpc1_1_0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 470 0 1 {name=l153 lab=vbpc1_u1}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 500 0 0 {name=MN_vbpc1_s W=1 L=4 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 470 0 1 {name=l153 lab=vbpc1_us}
 C {lab_pin.sym} 1080 500 0 0 {name=l154 lab=iref}
 C {lab_pin.sym} 1120 530 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 1120 500 0 1 {name=l156 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 500 0 0 {name=MN_vbpc1_1_1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 470 0 1 {name=l157 lab=vbpc1_u1}
-C {lab_pin.sym} 1280 500 0 0 {name=l158 lab=iref}
-C {lab_pin.sym} 1320 530 0 1 {name=l159 lab=vss}
-C {lab_pin.sym} 1320 500 0 1 {name=l160 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=MS_vbpc1_2 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 470 0 1 {name=l161 lab=vbpc1}
-C {lab_pin.sym} 1480 500 0 0 {name=l162 lab=rate_buf}
-C {lab_pin.sym} 1520 530 0 1 {name=l163 lab=vbpc1_u2}
-C {lab_pin.sym} 1520 500 0 1 {name=l164 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 500 0 0 {name=MN_vbpc1_2_0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 470 0 1 {name=l165 lab=vbpc1_u2}
-C {lab_pin.sym} 1680 500 0 0 {name=l166 lab=iref}
-C {lab_pin.sym} 1720 530 0 1 {name=l167 lab=vss}
-C {lab_pin.sym} 1720 500 0 1 {name=l168 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 500 0 0 {name=MN_vbpc1_2_1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 470 0 1 {name=l169 lab=vbpc1_u2}
-C {lab_pin.sym} 1880 500 0 0 {name=l170 lab=iref}
-C {lab_pin.sym} 1920 530 0 1 {name=l171 lab=vss}
-C {lab_pin.sym} 1920 500 0 1 {name=l172 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 500 0 0 {name=MS_vbpc1_3 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 470 0 1 {name=l173 lab=vbpc1}
-C {lab_pin.sym} 2080 500 0 0 {name=l174 lab=rate_buf}
-C {lab_pin.sym} 2120 530 0 1 {name=l175 lab=vbpc1_u3}
-C {lab_pin.sym} 2120 500 0 1 {name=l176 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 500 0 0 {name=MN_vbpc1_3_0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 470 0 1 {name=l177 lab=vbpc1_u3}
-C {lab_pin.sym} 2280 500 0 0 {name=l178 lab=iref}
-C {lab_pin.sym} 2320 530 0 1 {name=l179 lab=vss}
-C {lab_pin.sym} 2320 500 0 1 {name=l180 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 500 0 0 {name=MN_vbpc1_3_1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2520 470 0 1 {name=l181 lab=vbpc1_u3}
-C {lab_pin.sym} 2480 500 0 0 {name=l182 lab=iref}
-C {lab_pin.sym} 2520 530 0 1 {name=l183 lab=vss}
-C {lab_pin.sym} 2520 500 0 1 {name=l184 lab=vss}
+T {MS_vbpc1_s: units 1 to 3 of the series switch (mult 3), closed by rate_buf in fast mode} 940 440 0 0 0.2 0.2 {}
+T {MN_vbpc1_s: sink units 1 to 3: 6 x W 1 L 4 (mult 6), 3 x 0.625 uA; the three equal switched units stand as one} 1140 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MP_vbp2 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 730 0 1 {name=l185 lab=vbp2}
 C {lab_pin.sym} -20 700 0 0 {name=l186 lab=vbp2}
@@ -268,42 +117,24 @@ C {lab_pin.sym} 280 700 0 0 {name=l190 lab=vdd}
 C {lab_pin.sym} 320 730 0 1 {name=l191 lab=vbp2_u0}
 C {lab_pin.sym} 320 700 0 1 {name=l192 lab=vss}
 T {MS_vbp2_0: series switch, unit 0 always on to keep the four units equal} 340 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=MN_vbp2_0_0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=MN_vbp2_0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 670 0 1 {name=l193 lab=vbp2_u0}
 C {lab_pin.sym} 480 700 0 0 {name=l194 lab=iref}
 C {lab_pin.sym} 520 730 0 1 {name=l195 lab=vss}
 C {lab_pin.sym} 520 700 0 1 {name=l196 lab=vss}
-T {MN_vbp2_0_0: sink unit: 1 x W 1 L 4, 0.3125 uA} 540 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=MS_vbp2_1 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MN_vbp2_0: sink unit 0: 1 x W 1 L 4 (mult 1), 0.3125 uA} 540 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=MS_vbp2_s W=0.5 L=0.15 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 670 0 1 {name=l197 lab=vbp2}
 C {lab_pin.sym} 880 700 0 0 {name=l198 lab=rate_buf}
-C {lab_pin.sym} 920 730 0 1 {name=l199 lab=vbp2_u1}
+C {lab_pin.sym} 920 730 0 1 {name=l199 lab=vbp2_us}
 C {lab_pin.sym} 920 700 0 1 {name=l200 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 700 0 0 {name=MN_vbp2_1_0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 670 0 1 {name=l201 lab=vbp2_u1}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 700 0 0 {name=MN_vbp2_s W=1 L=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 670 0 1 {name=l201 lab=vbp2_us}
 C {lab_pin.sym} 1080 700 0 0 {name=l202 lab=iref}
 C {lab_pin.sym} 1120 730 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 1120 700 0 1 {name=l204 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 700 0 0 {name=MS_vbp2_2 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 670 0 1 {name=l205 lab=vbp2}
-C {lab_pin.sym} 1480 700 0 0 {name=l206 lab=rate_buf}
-C {lab_pin.sym} 1520 730 0 1 {name=l207 lab=vbp2_u2}
-C {lab_pin.sym} 1520 700 0 1 {name=l208 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 700 0 0 {name=MN_vbp2_2_0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 670 0 1 {name=l209 lab=vbp2_u2}
-C {lab_pin.sym} 1680 700 0 0 {name=l210 lab=iref}
-C {lab_pin.sym} 1720 730 0 1 {name=l211 lab=vss}
-C {lab_pin.sym} 1720 700 0 1 {name=l212 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 700 0 0 {name=MS_vbp2_3 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 670 0 1 {name=l213 lab=vbp2}
-C {lab_pin.sym} 2080 700 0 0 {name=l214 lab=rate_buf}
-C {lab_pin.sym} 2120 730 0 1 {name=l215 lab=vbp2_u3}
-C {lab_pin.sym} 2120 700 0 1 {name=l216 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 700 0 0 {name=MN_vbp2_3_0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 670 0 1 {name=l217 lab=vbp2_u3}
-C {lab_pin.sym} 2280 700 0 0 {name=l218 lab=iref}
-C {lab_pin.sym} 2320 730 0 1 {name=l219 lab=vss}
-C {lab_pin.sym} 2320 700 0 1 {name=l220 lab=vss}
+T {MS_vbp2_s: units 1 to 3 of the series switch (mult 3), closed by rate_buf in fast mode} 940 640 0 0 0.2 0.2 {}
+T {MN_vbp2_s: sink units 1 to 3: 3 x W 1 L 4 (mult 3), 3 x 0.3125 uA; the three equal switched units stand as one} 1140 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MP_vbpc2 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l221 lab=vbpc2}
 C {lab_pin.sym} -20 900 0 0 {name=l222 lab=vbpc2}
@@ -316,42 +147,24 @@ C {lab_pin.sym} 280 900 0 0 {name=l226 lab=vdd}
 C {lab_pin.sym} 320 930 0 1 {name=l227 lab=vbpc2_u0}
 C {lab_pin.sym} 320 900 0 1 {name=l228 lab=vss}
 T {MS_vbpc2_0: series switch, unit 0 always on to keep the four units equal} 340 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=MN_vbpc2_0_0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=MN_vbpc2_0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 870 0 1 {name=l229 lab=vbpc2_u0}
 C {lab_pin.sym} 480 900 0 0 {name=l230 lab=iref}
 C {lab_pin.sym} 520 930 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 520 900 0 1 {name=l232 lab=vss}
-T {MN_vbpc2_0_0: sink unit: 1 x W 1 L 4, 0.3125 uA} 540 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=MS_vbpc2_1 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MN_vbpc2_0: sink unit 0: 1 x W 1 L 4 (mult 1), 0.3125 uA} 540 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=MS_vbpc2_s W=0.5 L=0.15 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 870 0 1 {name=l233 lab=vbpc2}
 C {lab_pin.sym} 880 900 0 0 {name=l234 lab=rate_buf}
-C {lab_pin.sym} 920 930 0 1 {name=l235 lab=vbpc2_u1}
+C {lab_pin.sym} 920 930 0 1 {name=l235 lab=vbpc2_us}
 C {lab_pin.sym} 920 900 0 1 {name=l236 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 900 0 0 {name=MN_vbpc2_1_0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 870 0 1 {name=l237 lab=vbpc2_u1}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 900 0 0 {name=MN_vbpc2_s W=1 L=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 870 0 1 {name=l237 lab=vbpc2_us}
 C {lab_pin.sym} 1080 900 0 0 {name=l238 lab=iref}
 C {lab_pin.sym} 1120 930 0 1 {name=l239 lab=vss}
 C {lab_pin.sym} 1120 900 0 1 {name=l240 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=MS_vbpc2_2 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 870 0 1 {name=l241 lab=vbpc2}
-C {lab_pin.sym} 1480 900 0 0 {name=l242 lab=rate_buf}
-C {lab_pin.sym} 1520 930 0 1 {name=l243 lab=vbpc2_u2}
-C {lab_pin.sym} 1520 900 0 1 {name=l244 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 900 0 0 {name=MN_vbpc2_2_0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 870 0 1 {name=l245 lab=vbpc2_u2}
-C {lab_pin.sym} 1680 900 0 0 {name=l246 lab=iref}
-C {lab_pin.sym} 1720 930 0 1 {name=l247 lab=vss}
-C {lab_pin.sym} 1720 900 0 1 {name=l248 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=MS_vbpc2_3 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 870 0 1 {name=l249 lab=vbpc2}
-C {lab_pin.sym} 2080 900 0 0 {name=l250 lab=rate_buf}
-C {lab_pin.sym} 2120 930 0 1 {name=l251 lab=vbpc2_u3}
-C {lab_pin.sym} 2120 900 0 1 {name=l252 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 900 0 0 {name=MN_vbpc2_3_0 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 870 0 1 {name=l253 lab=vbpc2_u3}
-C {lab_pin.sym} 2280 900 0 0 {name=l254 lab=iref}
-C {lab_pin.sym} 2320 930 0 1 {name=l255 lab=vss}
-C {lab_pin.sym} 2320 900 0 1 {name=l256 lab=vss}
+T {MS_vbpc2_s: units 1 to 3 of the series switch (mult 3), closed by rate_buf in fast mode} 940 840 0 0 0.2 0.2 {}
+T {MN_vbpc2_s: sink units 1 to 3: 3 x W 1 L 4 (mult 3), 3 x 0.3125 uA; the three equal switched units stand as one} 1140 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MP_vbn1 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 1 {name=l257 lab=vbn1}
 C {lab_pin.sym} -20 1100 0 0 {name=l258 lab=vbp1}
