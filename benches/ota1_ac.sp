@@ -86,46 +86,9 @@ Ccw_vbpc2 vbpc2 0 10f
 Ccw_vbnc2 vbnc2 0 10f
 Ccw_vbn2 vbn2 0 10f
 
-* rebuild int1's network, outp back to fbn and outn to fbp
-* keep it equal to spice/int1.spice element for element: it is copied because the loop breaks at
-* inner nets of int1
-XCip fbn outp sky130_fd_pr__cap_mim_m3_1 W=63.1 L=63.1
-XCin fbp outn sky130_fd_pr__cap_mim_m3_1 W=63.1 L=63.1
-XCsp topp botp sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
-XCsn topn botn sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
-XCgp gtopp gbotp sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XCgn gtopn gbotn sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-xs1bp vinp botp ph1 ph1b vdd 0 sw_boot
-xs1bn vinn botn ph1 ph1b vdd 0 sw_boot
-xs1tp vcmi topp ph1e ph1eb vdd 0 sw_tg_lvt
-xs1tn vcmi topn ph1e ph1eb vdd 0 sw_tg_lvt
-xs2pp refp botp dp dpb vdd 0 sw_ref
-xs2pn refn botp dn dnb vdd 0 sw_ref
-xs2np refn botn dp dpb vdd 0 sw_ref
-xs2nn refp botn dn dnb vdd 0 sw_ref
-xs2tp topp fbn ph2e ph2eb vdd 0 sw_sum
-xs2tn topn fbp ph2e ph2eb vdd 0 sw_sum
-xsgbp x2p gbotp ph1 ph1b vdd 0 sw_tg_lvt
-xsgbn x2n gbotn ph1 ph1b vdd 0 sw_tg_lvt
-xsgtp vcmi gtopp ph1e ph1eb vdd 0 sw_tg_lvt
-xsgtn vcmi gtopn ph1e ph1eb vdd 0 sw_tg_lvt
-xsgvp vcm gbotp ph2 ph2b vdd 0 sw_tg_lvt
-xsgvn vcm gbotn ph2 ph2b vdd 0 sw_tg_lvt
-xsgsp gtopp fbp ph2e ph2eb vdd 0 sw_tg_lvt
-xsgsn gtopn fbn ph2e ph2eb vdd 0 sw_tg_lvt
-* add int1's wire loads
-Ccw_outp outp 0 50f
-Ccw_outn outn 0 50f
-Ccw_botp botp 0 20f
-Ccw_botn botn 0 20f
-Ccw_topp topp 0 10f
-Ccw_topn topn 0 10f
-Ccw_fbp fbp 0 10f
-Ccw_fbn fbn 0 10f
-Ccw_gbotp gbotp 0 5f
-Ccw_gbotn gbotn 0 5f
-Ccw_gtopp gtopp 0 5f
-Ccw_gtopn gtopn 0 5f
+* close int1's own network around the OTA, its summing nodes on fbp and fbn
+xnet vinp vinn refp refn x2p x2n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb dp dpb dn dnb fbp fbn outp outn
++ vdd 0 int1_net
 
 * load x1 with the summer and comparator
 xsum vinp vinn outp outn x2p x2n ph1 ph1b ph2 ph2b ph2e ph2eb vcm sump sumn vdd 0 summer
@@ -134,23 +97,9 @@ Csum_n sumn 0 10f
 Ccw_x1p outp 0 20f
 Ccw_x1n outn 0 20f
 
-* load x1 with int2's sampling branch
-* copy the branch from spice/int2.spice and put its top plates on vcmi in phase 2, where int2's
-* summing node is a virtual ground
-XCs2p cs2tp cs2bp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-XCs2n cs2tn cs2bn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-xl1p outp cs2bp ph1 ph1b vdd 0 sw_tg_lvt
-xl1n outn cs2bn ph1 ph1b vdd 0 sw_tg_lvt
-xl2p vcm cs2bp ph2 ph2b vdd 0 sw_tg_lvt
-xl2n vcm cs2bn ph2 ph2b vdd 0 sw_tg_lvt
-xl3p vcmi cs2tp ph1e ph1eb vdd 0 sw_tg_lvt
-xl3n vcmi cs2tn ph1e ph1eb vdd 0 sw_tg_lvt
-xl4p vcmi cs2tp ph2 ph2b vdd 0 sw_tg_lvt
-xl4n vcmi cs2tn ph2 ph2b vdd 0 sw_tg_lvt
-Ccw_cs2bp cs2bp 0 5f
-Ccw_cs2bn cs2bn 0 5f
-Ccw_cs2tp cs2tp 0 5f
-Ccw_cs2tn cs2tn 0 5f
+* load x1 with int2's own network: its summing nodes on vcmi, where int2's OTA holds them in phase 2,
+* its outputs on vcm
+xload outp outn vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b vcmi vcmi vcm vcm vdd 0 int2_net
 
 * break the loop at the OTA inputs
 Vinj_p inp fbp dc 0 ac 0.5
@@ -172,7 +121,9 @@ Lservo servo xota.cmfb 1G
 * start near the design levels
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.6 v(inn)=0.6 v(fbn)=0.6 v(fbp)=0.6 v(xota.cmfb)=0.6
 
-* include the summer
+* include the integrators' networks and the summer
+.include ../spice/int1_net.spice
+.include ../spice/int2_net.spice
 .include ../spice/summer.spice
 
 * include the leaves a drawn-block configuration omits

@@ -7,10 +7,16 @@ ota1_noise: integrator-1 OTA input-referred noise in the integration phase, each
 .csparam band_low = {4 * fs / 262144}
 .csparam band_high = {fs / 256}
 
-* drive the supply and common modes
+* drive the supply, references and common modes
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
 Cdec vdd 0 1n
+Vrefp refp_s 0 1.4
+Rrefp refp_s refp 20
+Crefp refp 0 200p
+Vrefn refn_s 0 0.4
+Rrefn refn_s refn 20
+Crefn refn 0 200p
 Vvcm vcm_s 0 0.9
 Rvcm vcm_s vcm 20
 Cvcm vcm 0 200p
@@ -22,11 +28,43 @@ Cref iref 0 1p
 Vrate rate_s 0 {rate * vdd}
 Rrate rate_s rate 1k
 
-* hold the phases at the integration phase (phase 2), as ota1_ac's AC runs do
-Vph1 ph1 0 0
-Vph1b ph1b 0 {vdd}
-Vph2 ph2 0 {vdd}
-Vph2b ph2b 0 0
+* hold the input at full scale and tie x2 to vcm through 1 kohm, as ota1_ac does
+Vinp vinp_s 0 1.4
+Rinp vinp_s vinp 1k
+Cinp vinp 0 10p
+Vinn vinn_s 0 0.4
+Rinn vinn_s vinn 1k
+Cinn vinn 0 10p
+Rx2p vcm x2p 1k
+Rx2n vcm x2n 1k
+
+* hold the phases at the integration phase (phase 2), as ota1_ac's AC runs do, each through 50 ohm
+Vph1 ph1_s 0 0
+Rph1 ph1_s ph1 50
+Vph1b ph1b_s 0 {vdd}
+Rph1b ph1b_s ph1b 50
+Vph1e ph1e_s 0 0
+Rph1e ph1e_s ph1e 50
+Vph1eb ph1eb_s 0 {vdd}
+Rph1eb ph1eb_s ph1eb 50
+Vph2 ph2_s 0 {vdd}
+Rph2 ph2_s ph2 50
+Vph2b ph2b_s 0 0
+Rph2b ph2b_s ph2b 50
+Vph2e ph2e_s 0 {vdd}
+Rph2e ph2e_s ph2e 50
+Vph2eb ph2eb_s 0 0
+Rph2eb ph2eb_s ph2eb 50
+
+* hold the decision at v = +1
+Vdp dp_s 0 {vdd}
+Rdp dp_s dp 50
+Vdpb dpb_s 0 0
+Rdpb dpb_s dpb 50
+Vdn dn_s 0 0
+Rdn dn_s dn 50
+Vdnb dnb_s 0 {vdd}
+Rdnb dnb_s dnb 50
 
 * hold the chopper in one state: .noise is a small-signal analysis and cannot swap it
 Vchop chop_s 0 {vdd}
@@ -42,23 +80,20 @@ Ccw_vbpc2 vbpc2 0 10f
 Ccw_vbnc2 vbnc2 0 10f
 Ccw_vbn2 vbn2 0 10f
 
-* close int1's integration-phase network with its own capacitors, outp back to fbn and outn to fbp
-* The kit's capacitors make no noise, so the figure is the OTA's and its bias cell's; the switches'
-* noise is the model's kT/C term.
-xcip fbn outp sky130_fd_pr__cap_mim_m3_1 W=63.1 L=63.1
-xcin fbp outn sky130_fd_pr__cap_mim_m3_1 W=63.1 L=63.1
-* Cs1 on each summing node, its bottom plate on a reference through the closed switches
-xcsp fbp vcmi sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
-xcsn fbn vcmi sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
-* Cg of the opposite side, dumping into each summing node
-xcgp fbp vcm sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-xcgn fbn vcm sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-* load x1 as phase 2 does: int2's Cs2 and the summer's Cx1 reach it only in phase 1, so the outputs
-* carry int1's own wire loads alone
-Ccw_outp outp 0 50f
-Ccw_outn outn 0 50f
-Ccw_sump fbp 0 20f
-Ccw_sumn fbn 0 20f
+* close int1's own network around the OTA, its summing nodes on fbp and fbn
+* The kit's capacitors make no noise, and the network's switches' noise is the model's kT/C term:
+* benches/post/ota1_noise.py leaves the network's devices out of the OTA's figures.
+xnet vinp vinn refp refn x2p x2n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb dp dpb dn dnb fbp fbn outp outn
++ vdd 0 int1_net
+
+* load x1 with the summer and comparator and with int2's own network, as ota1_ac does; in phase 2
+* both reach x1 only through their open switches
+xsum vinp vinn outp outn x2p x2n ph1 ph1b ph2 ph2b ph2e ph2eb vcm sump sumn vdd 0 summer
+Csum_p sump 0 10f
+Csum_n sumn 0 10f
+Ccw_x1p outp 0 20f
+Ccw_x1n outn 0 20f
+xload outp outn vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b vcmi vcmi vcm vcm vdd 0 int2_net
 
 * refer the noise to the OTA input through a source in series with inp
 Vnoise inp fbp dc 0 ac 1
@@ -76,8 +111,17 @@ Lservo servo xota.cmfb 1G
 * start near the design levels
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.6 v(inn)=0.6 v(fbn)=0.6 v(fbp)=0.6 v(xota.cmfb)=0.6
 
+* include the integrators' networks and the summer
+.include ../spice/int1_net.spice
+.include ../spice/int2_net.spice
+.include ../spice/summer.spice
+
 * include the leaves a drawn-block configuration omits
 .include ../build/xschem/bias.spice
+.include ../build/xschem/sw_boot.spice
+.include ../build/xschem/sw_tg_lvt.spice
+.include ../build/xschem/sw_ref.spice
+.include ../build/xschem/sw_sum.spice
 
 .control
 * use one thread and named columns

@@ -11,10 +11,16 @@ ota2_ac: integrator-2 OTA loop gain in the integration and hold phases
 .csparam tran_stop = {16 * period}
 .csparam tran_step = {period / 200}
 
-* drive the supply and common modes
+* drive the supply, references and common modes
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
 Cdec vdd 0 1n
+Vrefp refp_s 0 1.4
+Rrefp refp_s refp 20
+Crefp refp 0 200p
+Vrefn refn_s 0 0.4
+Rrefn refn_s refn 20
+Crefn refn 0 200p
 Vvcm vcm_s 0 0.9
 Rvcm vcm_s vcm 20
 Cvcm vcm 0 200p
@@ -60,6 +66,16 @@ Rph2e ph2e_s ph2e 50
 Vph2eb ph2eb_s 0 dc 0 pulse(0 {vdd} {t0 - early} 1n 1n {period / 2 + gap - 1n + early} {period})
 Rph2eb ph2eb_s ph2eb 50
 
+* hold int1's decision at v = +1
+Vdp dp_s 0 dc {vdd} pulse({vdd} 0 {t0} 1n 1n {period / 2 + gap - 1n} {period})
+Rdp dp_s dp 50
+Vdpb dpb_s 0 dc 0 pulse(0 {vdd} {t0} 1n 1n {period / 2 + gap - 1n} {period})
+Rdpb dpb_s dpb 50
+Vdn dn_s 0 0
+Rdn dn_s dn 50
+Vdnb dnb_s 0 {vdd}
+Rdnb dnb_s dnb 50
+
 * bias ota2 and load the idle ota1 lines
 xbias iref rate vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vdd 0 bias
 xota inp inn outp outn vcm ph1 ph1b ph2 ph2b vbp2 vbpc2 vbnc2 vbn2 vdd 0 ota2
@@ -68,28 +84,8 @@ Ccw_vbpc1 vbpc1 0 10f
 Ccw_vbnc1 vbnc1 0 10f
 Ccw_vbn1 vbn1 0 10f
 
-* rebuild int2's network, outp back to fbn and outn to fbp
-* keep it equal to spice/int2.spice element for element: it is copied because the loop breaks at
-* inner nets of int2
-XCi2p fbn outp sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24
-XCi2n fbp outn sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24
-XCs2p topp botp sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-XCs2n topn botn sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-xs1bp x1p botp ph1 ph1b vdd 0 sw_tg_lvt
-xs1bn x1n botn ph1 ph1b vdd 0 sw_tg_lvt
-xs1tp vcmi topp ph1e ph1eb vdd 0 sw_tg_lvt
-xs1tn vcmi topn ph1e ph1eb vdd 0 sw_tg_lvt
-xs2bp vcm botp ph2 ph2b vdd 0 sw_tg_lvt
-xs2bn vcm botn ph2 ph2b vdd 0 sw_tg_lvt
-xs2tp fbn topp ph2 ph2b vdd 0 sw_tg_lvt
-xs2tn fbp topn ph2 ph2b vdd 0 sw_tg_lvt
-* add int2's wire loads
-Ccw_botp botp 0 5f
-Ccw_botn botn 0 5f
-Ccw_topp topp 0 5f
-Ccw_topn topn 0 5f
-Ccw_fbp fbp 0 5f
-Ccw_fbn fbn 0 5f
+* close int2's own network around the OTA, its summing nodes on fbp and fbn
+xnet x1p x1n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b fbp fbn outp outn vdd 0 int2_net
 
 * load x2 with the summer and comparator
 xsum vinp vinn x1p x1n outp outn ph1 ph1b ph2 ph2b ph2e ph2eb vcm sump sumn vdd 0 summer
@@ -98,23 +94,10 @@ Csum_n sumn 0 10f
 Ccw_x2p outp 0 20f
 Ccw_x2n outn 0 20f
 
-* load x2 with int1's Cg branch
-* copy the branch from spice/int1.spice and put its top plates on vcmi in phase 2, where int1's
-* summing node is a virtual ground
-XCgp gtopp gbotp sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XCgn gtopn gbotn sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-xsgbp outp gbotp ph1 ph1b vdd 0 sw_tg_lvt
-xsgbn outn gbotn ph1 ph1b vdd 0 sw_tg_lvt
-xsgtp vcmi gtopp ph1e ph1eb vdd 0 sw_tg_lvt
-xsgtn vcmi gtopn ph1e ph1eb vdd 0 sw_tg_lvt
-xsgvp vcm gbotp ph2 ph2b vdd 0 sw_tg_lvt
-xsgvn vcm gbotn ph2 ph2b vdd 0 sw_tg_lvt
-xsgsp gtopp vcmi ph2e ph2eb vdd 0 sw_tg_lvt
-xsgsn gtopn vcmi ph2e ph2eb vdd 0 sw_tg_lvt
-Ccw_gbotp gbotp 0 5f
-Ccw_gbotn gbotn 0 5f
-Ccw_gtopp gtopp 0 5f
-Ccw_gtopn gtopn 0 5f
+* load x2 with int1's own network, whose Cg branch samples x2: its summing nodes on vcmi, where
+* int1's OTA holds them in phase 2, its outputs on vcm, its input on the bench's vin, v = +1
+xload vinp vinn refp refn outp outn vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb dp dpb dn dnb vcmi vcmi
++ vcm vcm vdd 0 int1_net
 
 * break the loop at the OTA inputs
 Vinj_p inp fbp dc 0 ac 0.5
@@ -136,7 +119,9 @@ Lservo servo xota.cmfb 1G
 * start near the design levels: gmin stepping otherwise finds a false solution at ss_hot
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)=0.6 v(inn)=0.6 v(fbn)=0.6 v(fbp)=0.6 v(xota.cmfb)=0.69
 
-* include the summer
+* include the integrators' networks and the summer
+.include ../spice/int1_net.spice
+.include ../spice/int2_net.spice
 .include ../spice/summer.spice
 
 .control
@@ -189,6 +174,8 @@ alter vph2 dc = 0
 alter vph2b dc = $vdd_value
 alter vph2e dc = 0
 alter vph2eb dc = $vdd_value
+alter vdp dc = 0
+alter vdpb dc = $vdd_value
 * restore voltage injection
 alter vinj_p ac = 0.5
 alter vinj_n ac = 0.5

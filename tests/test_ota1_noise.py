@@ -156,3 +156,31 @@ def test_a_band_outside_the_record_fails(tmp_path):
     vectors = ota1_noise.read_raw(str(tmp_path / "rec.raw"))
     with pytest.raises(ota1_noise.NoiseError):
         ota1_noise.estimate(vectors, netlist(tmp_path), FS, HIGH, LOW, 30e6)
+
+
+NETWORK_SWITCH = "onoise.m.xnet.xs2tp.xmn.msky130_fd_pr__nfet_01v8_lvt"
+
+
+def test_network_switches_stay_out_of_the_ota_figures(tmp_path):
+    # a network switch as loud as the cascode: the OTA figures and shares keep the cascode alone, the
+    # network prints its own, and the unchopped band drops it
+    alone, _ = run(tmp_path, {CASCODE: np.full(91, 4e-9)})
+    both, shares = run(tmp_path, {CASCODE: np.full(91, 4e-9), NETWORK_SWITCH: np.full(91, 4e-9)})
+    for name in ("noise_band_uv", "noise_white_nv", "noise_band_unchopped_uv"):
+        assert both[name] == pytest.approx(alone[name], rel=2e-3)
+    assert both["network_white_nv"] == pytest.approx(4.0, rel=1e-3)
+    assert both["network_band_uv"] == pytest.approx(4e-9 * math.sqrt(HIGH - LOW) * 1e6, rel=5e-3)
+    assert alone["network_white_nv"] == 0
+    assert shares == {"n cascodes": (pytest.approx(100), pytest.approx(100))}
+
+
+@pytest.mark.parametrize("ota, network", [(1e-9, 3e-9), (3e-9, 1e-9)])
+def test_network_and_ota_apart_in_both_orders(tmp_path, ota, network):
+    figures, _ = run(tmp_path, {PAIR: np.full(91, ota), NETWORK_SWITCH: np.full(91, network)})
+    assert figures["noise_white_nv"] == pytest.approx(ota * 1e9, rel=1e-3)
+    assert figures["network_white_nv"] == pytest.approx(network * 1e9, rel=1e-3)
+
+
+def test_network_alone_fails(tmp_path):
+    with pytest.raises(ota1_noise.NoiseError, match="no noise"):
+        run(tmp_path, {NETWORK_SWITCH: np.full(91, 4e-9)})

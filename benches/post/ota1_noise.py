@@ -11,6 +11,9 @@ import wave  # noqa: E402
 
 RAW = "ota1_noise_devices.raw"
 SUBCKT = "ota1"
+# instance of int1's network in benches/ota1_noise.sp: its switches' noise is the model's kT/C term
+NETWORK = "xnet"
+NETWORK_GROUP = "int1 network"
 
 # gate nets that name a device's group
 GATE_GROUPS = (
@@ -158,6 +161,8 @@ def group_of(path, devices, swapped):
     """Group of one device path of the record (xota.NAME for ota1, xbias... for the bias cell), and
     whether a chopper swap carries its noise out of band."""
     parts = path.split(".")
+    if parts[0] == NETWORK:
+        return NETWORK_GROUP, False
     if parts[0] == "xota" and len(parts) >= 2:
         instance = parts[1]
         if instance not in devices:
@@ -194,7 +199,8 @@ def chopped_density(frequency, density, fs):
 
 def estimate(vectors, devices, fs, low, high, unity_hz):
     """Figures of one .noise record: in-band noise (uV), white density at unity_hz (nV/sqrt(Hz)) and
-    each group's share of both, in percent of power."""
+    each group's share of both, in percent of power. The network's devices are left out of the figures
+    and shares and printed apart (network_band_uv, network_white_nv)."""
     if not (fs > 0 and 0 < low < high < fs / 2 and unity_hz > 0):
         raise NoiseError(f"fs {fs}, band {low} to {high} Hz or unity {unity_hz} Hz is not usable")
     frequency = vectors.get("frequency")
@@ -214,17 +220,24 @@ def estimate(vectors, devices, fs, low, high, unity_hz):
             power = band_power(frequency, referred, low, high)
         band[name] = band.get(name, 0.0) + power
         white[name] = white.get(name, 0.0) + float(log_interp(frequency, referred, [unity_hz])[0] ** 2)
+    # set the network's switches apart
+    network_band, network_white = band.pop(NETWORK_GROUP, 0.0), white.pop(NETWORK_GROUP, 0.0)
     total_band, total_white = sum(band.values()), sum(white.values())
     if total_band <= 0 or total_white <= 0:
         raise NoiseError("the devices make no noise")
     reference = float(log_interp(frequency, vectors["inoise_spectrum"], [unity_hz])[0]) ** 2
-    if abs(total_white / reference - 1) > 0.05:
-        raise NoiseError(f"device densities add up to {math.sqrt(total_white) * 1e9:.3g} nV/sqrt(Hz) at "
-                         f"{unity_hz:.3g} Hz, the total reads {math.sqrt(reference) * 1e9:.3g}")
+    if abs((total_white + network_white) / reference - 1) > 0.05:
+        raise NoiseError(f"device densities add up to {math.sqrt(total_white + network_white) * 1e9:.3g} "
+                         f"nV/sqrt(Hz) at {unity_hz:.3g} Hz, the total reads {math.sqrt(reference) * 1e9:.3g}")
+    unchopped = band_power(frequency, vectors["inoise_spectrum"], low, high) - network_band
+    if unchopped <= 0:
+        raise NoiseError("the network's devices make all the noise in band")
     figures = {
         "noise_band_uv": math.sqrt(total_band) * 1e6,
-        "noise_band_unchopped_uv": math.sqrt(band_power(frequency, vectors["inoise_spectrum"], low, high)) * 1e6,
+        "noise_band_unchopped_uv": math.sqrt(unchopped) * 1e6,
         "noise_white_nv": math.sqrt(total_white) * 1e9,
+        "network_band_uv": math.sqrt(network_band) * 1e6,
+        "network_white_nv": math.sqrt(network_white) * 1e9,
     }
     shares = {name: (100 * band[name] / total_band, 100 * white[name] / total_white) for name in band}
     return figures, shares
