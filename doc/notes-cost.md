@@ -81,15 +81,22 @@ branch):
 **Failure: two-stage early-to-main chains leave the 1 to 2 ns window.** Cause: with two stages of L 1.135
 the early-to-main time spreads from 0.973 to 2.055 ns over the corners, with four stages of L 0.744 from
 1.011 to 1.988 ns; the old chains already used the whole window, so any wider spread leaves it. Why the
-longer devices spread more was not examined. Fix: none taken; the early-to-main chains stay at four stages of L 0.744.
+longer devices spread more was not examined. Fix: none taken; the early-to-main chains stay at four
+stages of L 0.744.
 
-Cutting only the gap and phc chains holds every clkgen_timing figure at the five corners (last row), and
-saves 4.6 % of conv's iterations and 20 transistors. It was not taken: the rows that run the whole
-modulator (conversion, startup, power, agree) were not rerun with it at any corner, and it moves the gap
-at ff_cold from 3.33 to 3.19 ns, towards the plan's 3 ns. In the first tt run of the shortest variant the
-slow clock generator toggled chop twice before its first phase-1 rise (chop_toggle_errors_slow = 2); the
-next variant read 0 at every corner. The cause was not pinned down; it shows that changing the chains also
-moves the operating point the solver finds for the divider.
+**Failure: with shorter gap and phc chains the solver flips clkgen's z latch in conv.** Cutting only the
+gap and phc chains holds every clkgen_timing figure at the five corners (last row of the table) and saves
+4.6 % of conv's iterations and 20 transistors. In the whole modulator it fails row dout_window at tt:
+`signoff sim signoff/gendualmod.toml conv --corner tt --samples 0 --at vin=-0.5,0,0.5 -j 2` read
+dout_delay_max_ns 131.0, 131.16 and 131.12 (limit 10; errors 0.01, 0, 0.01). dout moved about 5.8 ns
+after clk rose, a strobe just before phase 1. Cause, from a scratch copy of the conv deck (vin = 0, 16 cycles)
+saving clkgen's nodes: in one solver step of 0.3 to 0.44 ns, about 5 ns after clk rises, the z latch (z = NOR(ph1e, zb),
+zb = NOR(a2d, z)) went from z = 1.8 V to 0 V with ph1e and a2d both at 0 V, so phc = NOT ph1e AND zb rose
+before ph1e. With bypass off it still flipped; with the time step capped at 0.1 ns it held in every cycle.
+That the step cap removes it points to the solver, not the circuit: the old chains switch many nodes
+in that window and keep the steps short there. Fix: none; the change was reverted, and clkgen.sch is as it was. The latch's flip under
+long steps is worth knowing for the whole-modulator decks: a step cap near phase 1 start, or a latch that
+no long step can flip, would be needed before any clock generator with fewer edges there.
 
 A clock generator that saves substantially needs fewer internal transitions a cycle, not fewer devices
 alone, since the conv deck bypasses quiet devices. The delay chains hold 24 of the 48 nodes; cutting 12 of
