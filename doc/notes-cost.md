@@ -121,6 +121,8 @@ change the solver's time steps, and a one-bit loop parts from there, which also 
 | clkgen_timing (`signoff sim benches/recorded.toml clkgen_timing --corner tt`) | cell unchanged | early_main 1.4034 / 1.4088 ns, gaps 4.6254 / 4.5932 ns, idd 32.547 / 8.1399 uA, no toggle error |
 | cmp_offset (`signoff sim signoff/gendualmod.toml cmp_offset --corner tt --samples 0`) | offset 4.53e-8 mV, hysteresis 0.00532 mV | the same |
 | summer (`... summer --corner tt --samples 0`) | weight error 0.0202 %, gain 0.98283 | the same |
+| power (`... power --corner tt --samples 0 --at rate=0,1 -j 1`) | 465.76 uW fast, 124.9 uW slow | 465.85 uW fast, 124.9 uW slow |
+| startup (`... startup --corner tt --samples 0 --at rate=0,1 -j 1`) | 6 cycles slow, 9 fast | 6 cycles slow, 9 fast |
 | ota2_ac, int1_g: in the next section | | |
 
 ## int1 and int2 split into network and integrator
@@ -215,7 +217,10 @@ sampling switches on vcm instead of x2) and their first lines unchanged. Both ap
 --dry-run` to a copy of the tree. On a copy with cg_same_side applied,
 `signoff sim signoff/gendualmod.toml int1_g --corner tt --samples 0 --at rate=0,1 -j 2 --out DIR` reads
 g_ppm -198.18 (rate 0) and -199.96 (rate 1): row resonator_g fails (100 to 300). The same command on this
-branch reads 200.3 and 197.94 and meets it. cg_no_x2 (row snr) was not run.
+branch reads 200.3 and 197.94 and meets it. On a copy with cg_no_x2 applied, the model bench (`signoff sim signoff/gendualmod.toml model --corner tt
+--samples 0 --at rate=1 --out DIR`) reads g_ppm -1.02 and snr_db 83.539: row snr fails (at least 84),
+with the g = 0 figure 83.820 beside it. In that run ota2_ugf_mhz reads 20.132 against 19.923, because
+ota2_ac's x2 load is now int1's own network, whose Cg switches the patch moved off x2.
 
 ## What was not run
 
