@@ -21,7 +21,7 @@ divides by sqrt(l·w·mult), so one instance stands for that many averaged units
   this work).
 - **clkgen**: no parallel copies; its repeated structures are delay chains in series (below).
 - The summer's 21 MIM units a side and the switches in spice/int1.spice, int2.spice and summer.spice are
-  not merged: the units are linear capacitors that cost no Newton iterations, and the summer's weight rows
+  not merged: the units are linear capacitors that add no Newton iterations, and the summer's weight rows
   draw mismatch per unit.
 
 **bias_check** (`signoff sim benches/recorded.toml bias_check --corner tt --out DIR`, old and new): every
@@ -47,12 +47,14 @@ total over 28; the 1 us supply ramp before the clock starts is included in both.
 | time points a cycle (accepted, rejected) | 398.7 (296.1, 102.5) | 397.4 (295.4, 102.0) | 0.997 |
 | transient analysis, s | 41.33 | 41.02 | 0.992 |
 | of it device load, s | 27.18 | 26.97 | 0.992 |
-| CPU s a cycle | 1.476 | 1.465 | 0.992 |
+| analysis s a cycle | 1.476 | 1.465 | 0.992 |
 
 The bias cell's 39 fewer transistors save under 1 % of the time: the conv deck sets `bypass=1`, so
 devices whose terminal voltages do not move are hardly evaluated, and the bias cell is static. A second
 run of the same new deck beside another job read 42.78 s, so CPU time here is only good to a few percent;
 the iteration and time-point counts repeat exactly.
+Against the plan's cost budget of 528 Newton iterations a conv cycle, this deck stays at 1856, 3.5
+times over; the cells' side alone does not close it.
 
 **Where the cost is.** A scratch copy of the new deck with the clock generator replaced by pulse sources
 (each phase through 50 ohm, 0.5 ns edges, at clkgen_timing's tt edge times) took 30865 iterations and
@@ -181,8 +183,8 @@ a smaller term come out apart, and that a record with only network noise fails.
 | i_supply_ua | 16.119 | 16.12 | 49.102 | 49.103 |
 | vocm_tran_v (hold) | 0.91913 (0.91486) | 0.91906 (0.91481) | 0.91752 (0.91406) | 0.91751 (0.91405) |
 
-The transient levels move by under 0.1 mV: int1's whole network now loads x2, and its Cs1 charge
-reaches vcmi each cycle through the bench's 20 ohm.
+The transient levels move by 0.1 mV or less; in ota2_ac x2 now drives int1's whole network, whose Cs1
+also moves charge into vcmi each cycle.
 
 **ota1_noise**, inside the model bench (`signoff sim signoff/gendualmod.toml model --corner tt --samples 0
 --at rate=1 --out DIR`, figures from DIR/spec/model/tt_rate_1.0/command.log):
@@ -199,8 +201,9 @@ reaches vcmi each cycle through the bench's 20 ohm.
 | share loads, band / white (%) | 11.47 / 11.58 | 11.47 / 11.57 |
 | share bench, band / white (%) | 2e-7 / 4e-5 | 0.019 / 0.089 |
 
-The bench share grew with the phase, reference and input sources that the real network needs (each
-through its resistor). The network's own white density, 1.31 nV/sqrt(Hz), is 1.3 % of the OTA's in power.
+The bench share (every device outside ota1, the bias cell and the network) grew with what the deck
+now holds: the resistors of the phase, reference and input sources, and the switches of the summer and
+of int2's network on x1. The network's own white density, 1.31 nV/sqrt(Hz), is 1.3 % of the OTA's in power.
 
 The same model run: snr_db 85.756 old, 86.292 new; snr_g0_db 83.726 / 83.820; the block figures besides
 noise moved by 0.3 % or less (tau_ns 2.6734 / 2.6651, settle_ns 65.574 / 65.417, g_ppm 197.78 / 197.94).
@@ -217,15 +220,16 @@ sampling switches on vcm instead of x2) and their first lines unchanged. Both ap
 --dry-run` to a copy of the tree. On a copy with cg_same_side applied,
 `signoff sim signoff/gendualmod.toml int1_g --corner tt --samples 0 --at rate=0,1 -j 2 --out DIR` reads
 g_ppm -198.18 (rate 0) and -199.96 (rate 1): row resonator_g fails (100 to 300). The same command on this
-branch reads 200.3 and 197.94 and meets it. On a copy with cg_no_x2 applied, the model bench (`signoff sim signoff/gendualmod.toml model --corner tt
---samples 0 --at rate=1 --out DIR`) reads g_ppm -1.02 and snr_db 83.539: row snr fails (at least 84),
+branch reads 200.3 and 197.94 and meets it. On a copy with cg_no_x2 applied, the model bench
+(`signoff sim signoff/gendualmod.toml model --corner tt --samples 0 --at rate=1 --out DIR`) reads g_ppm -1.02 and snr_db 83.539: row snr fails (at least 84),
 with the g = 0 figure 83.820 beside it. In that run ota2_ugf_mhz reads 20.132 against 19.923, because
 ota2_ac's x2 load is now int1's own network, whose Cg switches the patch moved off x2.
 
 ## What was not run
 
-No corner but tt for conv, ota1_ac, ota2_ac, the model bench, summer, cmp_offset and int1_g; no
-mismatch samples; no `signoff run` and no `.ci/run`, so the CPU time of a whole CI run is not measured
+No corner but tt for conv, power, startup, ota1_ac, ota2_ac, the model bench, summer, cmp_offset and
+int1_g (clkgen_timing ran at all five only for the chain variants and this branch's clkgen); no mismatch
+samples; no `signoff run` and no `.ci/run`, so the CPU time of a whole CI run is not measured
 here. `python3 -m pytest -q tests` passes.
 
 ## Text elsewhere that describes the old benches
