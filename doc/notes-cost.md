@@ -125,7 +125,12 @@ change the solver's time steps, and a one-bit loop parts from there, which also 
 | summer (`... summer --corner tt --samples 0`) | weight error 0.0202 %, gain 0.98283 | the same |
 | power (`... power --corner tt --samples 0 --at rate=0,1 -j 1`) | 465.76 uW fast, 124.9 uW slow | 465.85 uW fast, 124.9 uW slow |
 | startup (`... startup --corner tt --samples 0 --at rate=0,1 -j 1`) | 6 cycles slow, 9 fast | 6 cycles slow, 9 fast |
+| agree (`... agree --corner tt --samples 0`) | int1_peak_error_pct 3.8236, x1 peak 379.51 mV transistors, 394.6 model | 1.6563, 401.14 mV transistors, 394.6 model |
 | ota2_ac, int1_g: in the next section | | |
+
+In agree the transistors' x1 records of old and new part by about 0.5 V (one decision) at cycles 83, 148,
+170 and 190 and join again a few cycles later; the new 401.14 mV peak is the sample at cycle 83. The
+model's figure does not move. Row model_agreement (10 %) is met in both.
 
 ## int1 and int2 split into network and integrator
 
