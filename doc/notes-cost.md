@@ -232,7 +232,7 @@ ota2_ac's x2 load is now int1's own network, whose Cg switches the patch moved o
 
 ## What was not run
 
-No corner but tt for conv, power, startup, ota1_ac, ota2_ac, the model bench, summer, cmp_offset and
+No corner but tt for conv, power, startup, agree, ota1_ac, ota2_ac, the model bench, summer, cmp_offset and
 int1_g (clkgen_timing ran at all five only for the chain variants and this branch's clkgen); no mismatch
 samples; no `signoff run` and no `.ci/run`, so the CPU time of a whole CI run is not measured
 here. `python3 -m pytest -q tests` passes.
