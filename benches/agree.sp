@@ -1,4 +1,4 @@
-gendualmod agreement run: -6 dBFS cosine at fs/50 from zero state, 200 cycles
+gendualmod agreement run: -6 dBFS cosine at fs/50 from zero state, 20 + 200 cycles
 * include the modulator and the bench sources
 .include ../spice/gendualmod.spice
 .include sources.inc
@@ -8,14 +8,15 @@ gendualmod agreement run: -6 dBFS cosine at fs/50 from zero state, 200 cycles
 .param period = {1u - 0.75u*rate}
 .param ftone = {1 / (50*period)}
 
-* drive u = 0.5 cos(2 pi ftone (t - tramp)) differentially through 1 kohm, 10 pF at the pin
+* drive u = 0.5 cos(2 pi ftone (t - tramp - 20 period)) differentially through 1 kohm, 10 pF at the pin
 * the common mode ramps with the supply; the tone's phase puts its peak at the first sampling instant
+* after the 20 start-up cycles, where the forced model takes the transistors' state
 vinp_cm vinp_cm 0 pwl(0 0 {tramp} 0.9)
-vinp_ac vinp_s vinp_cm sin(0 0.25 {ftone} 0 0 {90 - 360*ftone*tramp})
+vinp_ac vinp_s vinp_cm sin(0 0.25 {ftone} 0 0 {90 - 360*ftone*(tramp + 20*period)})
 rinp vinp_s vinp 1k
 Cinp vinp 0 10p
 vinn_cm vinn_cm 0 pwl(0 0 {tramp} 0.9)
-vinn_ac vinn_s vinn_cm sin(0 -0.25 {ftone} 0 0 {90 - 360*ftone*tramp})
+vinn_ac vinn_s vinn_cm sin(0 -0.25 {ftone} 0 0 {90 - 360*ftone*(tramp + 20*period)})
 rinn vinn_s vinn 1k
 Cinn vinn 0 10p
 
@@ -30,8 +31,8 @@ rrate rate_s rate 1k
 * run the whole modulator
 xdut vinp vinn refp refn vcm vcmi clk rate iref dout vdd 0 gendualmod
 
-* run 200 cycles and a little, every node from 0 V
-.tran 5n {tramp + 200.8*period} uic
+* run 20 + 200 cycles and a little, every node from 0 V
+.tran 5n {tramp + 220.8*period} uic
 
 * use Gear integration and device bypass, as in conv, with reltol 1e-4: at the default 1e-3 the solver
 * stepped across a strobe in one 0.5 ns step and let the comparator decide against a -55 mV input, in 5

@@ -2,7 +2,7 @@
 
 signoff runs this once for each corner (command bench). It runs benches/agree.sp, the whole modulator
 in fast mode from zero state with u = 0.5 cos(2 pi fs/50 t) through the real source impedance, composed
-with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, for 200 cycles, and samples each cycle (benches/post/
+with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, for 20 + 200 cycles, and samples each cycle (benches/post/
 agreement.py): u, x1 and x2 at the phase-1e fall, the same and the comparator input at the strobe, and
 the decision dout holds. It then simulates the model's blocks at the same corner (model/bench.py) and
 runs the model with noise off four ways:

@@ -82,7 +82,7 @@ def write_record(path, x1, x2, v, w=None, dout_shift=0, state_shift=0, drop=None
 
 @pytest.fixture(scope="module")
 def loop(tmp_path_factory):
-    """A closed-loop run of 200 cycles on the sampled input: the stand-in for the transistors."""
+    """A closed-loop run of 220 cycles on the sampled input: the stand-in for the transistors."""
     folder = tmp_path_factory.mktemp("loop")
     u = input_at(START + np.arange(agreement.CYCLES) * PERIOD)
     path = folder / "u.txt"
@@ -129,7 +129,7 @@ def test_too_few_cycles_fail(tmp_path, loop):
     print("a record of 150 cycles fails")
     path = tmp_path / "agree.dat"
     write_record(path, loop["x1_v"][:150], loop["x2_v"][:150], loop["v"][:150])
-    with pytest.raises(wave.MeasureError, match="need 200"):
+    with pytest.raises(wave.MeasureError, match="need 220"):
         agreement.transistor_record(str(path), VDD)
 
 

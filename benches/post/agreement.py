@@ -13,7 +13,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wave  # noqa: E402
 
-CYCLES = 200
+# 20 start-up cycles, then the 200 that the agreement row compares
+CYCLES = 220
 # the strobe follows the phase-1e fall by 0 to 0.5 ns in the plan: take the phc rise within this
 STROBE_WINDOW = 5e-9
 # a decision is dout at a quarter and three quarters of its cycle, both at a logic level

@@ -99,7 +99,7 @@ sequence: `--decisions FILE` feeds back v[n] from a file of one 1 or 0 a line in
 loop's states, one value a line; integrator 1 stays the model's. From Python, `model.run(terms, cycles,
 noise=False, input_path=..., trace=..., decisions=..., x1_in=..., x2_in=...)` does the same.
 
-The `agree` command bench (model/agree.py) runs the whole transistor modulator for 200 cycles and the
+The `agree` command bench (model/agree.py) runs the whole transistor modulator for 20 + 200 cycles and the
 model four ways on its samples: forced by dout's decisions (x1 peaks, row model_agreement), with
 integrator 2 driven by the transistors' x1 (x2 peaks), with the summer and comparator given the
 transistors' u, x1 and x2 at each strobe (cycles deciding against dout by more than 5 mV, row
