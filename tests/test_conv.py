@@ -9,16 +9,28 @@ VDD = 1.8
 PERIOD = 250e-9
 
 
-def synthetic(path, bits, x1=None, step=5e-9):
-    """A clk that is high in the first half of each cycle, and dout that takes bit n just after clk falls."""
+def synthetic(path, bits, x1=None, step=5e-9, inputs=None):
+    """A clk that is high in the first half of each cycle, and dout that takes bit n just after clk falls.
+
+    The strobe rises when clk falls and stays high for 10 ns; the comparator input of cycle n is
+    inputs[n], by default 50 mV with the sign of bit n, from the clk rising edge until 5 ns after the
+    strobe, and the opposite of it for the rest of the cycle, so a read off the strobe finds it reversed.
+    """
     cycles = len(bits)
     time = np.arange(0, (cycles + 1) * PERIOD, step)
     phase = np.mod(time, PERIOD)
     clock = np.where(phase < PERIOD / 2, VDD, 0.0)
+    strobe = np.where((phase >= PERIOD / 2) & (phase < PERIOD / 2 + 10e-9), VDD, 0.0)
     index = np.floor((time - PERIOD / 2 - 1e-9) / PERIOD).astype(int)
     dout = np.where(index >= 0, np.array(bits + [bits[-1]])[np.clip(index, 0, cycles)] * VDD, 0.0)
     x1 = np.zeros_like(time) if x1 is None else x1(time)
-    return write_record(path, ["time", "v(clk)", "v(dout)", "x1d"], [time, clock, dout, x1])
+    if inputs is None:
+        inputs = [0.05 if bit else -0.05 for bit in bits]
+    # the input of cycle n holds from the clk rising edge before its strobe to the next one
+    cycle = np.clip(np.floor(time / PERIOD).astype(int), 0, cycles - 1)
+    vcmp = np.where(phase < PERIOD / 2 + 5e-9, 1.0, -1.0) * np.array(inputs)[cycle]
+    return write_record(path, ["time", "v(clk)", "v(dout)", "x1d", "v(xdut.phc)", "sumd"],
+                        [time, clock, dout, x1, strobe, vcmp])
 
 
 def test_known_mean(tmp_path):
@@ -54,6 +66,103 @@ def test_x1_figures(tmp_path):
 def test_short_record_fails(tmp_path):
     with pytest.raises(wave.MeasureError):
         conv.measure(synthetic(tmp_path / "c.dat", [0, 1] * 50), 0.0, VDD)
+
+
+def test_decisions_follow_their_inputs(tmp_path):
+    bits = [0, 1, 1] * 73 + [1]
+    figures = conv.measure(synthetic(tmp_path / "c.dat", bits, step=2.5e-9), 1 / 3, VDD)
+    assert figures["decisions_against"] == 0
+    assert figures["against_input_max_mv"] == 0.0
+    assert figures["cmp_input_min_mv"] == pytest.approx(50.0)
+
+
+def against_record(path, planted, size=0.05):
+    """Alternating decisions with inputs of 50 mV by their sign; in the planted cycles the input is size against."""
+    bits = [0, 1] * 110
+    inputs = [0.05 if bit else -0.05 for bit in bits]
+    for cycle in planted:
+        inputs[cycle] = -size if bits[cycle] else size
+    return synthetic(path, bits, step=2.5e-9, inputs=inputs)
+
+
+def test_decisions_against_counted(tmp_path):
+    # three counted cycles (20 to 219) decide against 50 mV; one before the window does not count
+    figures = conv.measure(against_record(tmp_path / "a.dat", [5, 20, 100, 219]), 0.0, VDD)
+    assert figures["decisions_against"] == 3
+    assert figures["against_input_max_mv"] == pytest.approx(50.0)
+
+
+def test_decisions_against_threshold(tmp_path):
+    # 4 mV against is under the threshold, 6 mV is over it; the largest is reported in either order
+    under = conv.measure(against_record(tmp_path / "u.dat", [40, 150], size=0.004), 0.0, VDD)
+    assert under["decisions_against"] == 0
+    over = conv.measure(against_record(tmp_path / "o.dat", [40, 150], size=0.006), 0.0, VDD)
+    assert over["decisions_against"] == 2
+    assert over["against_input_max_mv"] == pytest.approx(6.0)
+    inputs = np.array([0.03, -0.012, 0.2, -0.02])
+    signs = np.array([-1.0, 1.0, 1.0, 1.0])
+    assert conv.decisions_against(inputs, signs) == (3, pytest.approx(0.03))
+    assert conv.decisions_against(inputs[::-1], signs[::-1]) == (3, pytest.approx(0.03))
+
+
+def test_decisions_against_swapped_sign(tmp_path):
+    # the input read with the opposite sign opposes every decision
+    path = against_record(tmp_path / "a.dat", [])
+    waves = wave.read(path)
+    waves["sumd"] = -waves["sumd"]
+    swapped = write_record(tmp_path / "s.dat", list(waves), list(waves.values()))
+    assert conv.measure(swapped, 0.0, VDD)["decisions_against"] == 200
+
+
+def test_decision_is_taken_after_its_strobe(tmp_path):
+    # the record's own decisions are right; dout before the strobe (the previous decision) opposes
+    # every alternating input, so a swapped edge counts all 200
+    path = against_record(tmp_path / "a.dat", [])
+    waves = wave.read(path)
+    time, clock, dout = waves["time"], waves["v(clk)"], waves["v(dout)"]
+    inputs, signs = conv.decisions(time, clock, dout, waves["v(xdut.phc)"], waves["sumd"], VDD, 20 * PERIOD, 220 * PERIOD)
+    assert conv.decisions_against(inputs, signs)[0] == 0
+    before = wave.sample(time, dout, wave.crossings(time, waves["v(xdut.phc)"], VDD / 2, +1)[20:220] - 1e-9)
+    assert conv.decisions_against(inputs, np.where(before > VDD / 2, 1.0, -1.0))[0] == 200
+    # the input read on the strobe's falling edge, 10 ns late, opposes every decision
+    falling = VDD - waves["v(xdut.phc)"]
+    inputs, signs = conv.decisions(time, clock, dout, falling, waves["sumd"], VDD, 20 * PERIOD, 220 * PERIOD)
+    assert conv.decisions_against(inputs, signs)[0] == 200
+
+
+def test_missing_strobe_fails(tmp_path):
+    path = against_record(tmp_path / "a.dat", [])
+    waves = wave.read(path)
+    waves["v(xdut.phc)"][:] = 0.0
+    flat = write_record(tmp_path / "f.dat", list(waves), list(waves.values()))
+    with pytest.raises(wave.MeasureError):
+        conv.measure(flat, 0.0, VDD)
+    del waves["sumd"]
+    missing = write_record(tmp_path / "m.dat", list(waves), list(waves.values()))
+    with pytest.raises(wave.MeasureError):
+        conv.measure(missing, 0.0, VDD)
+
+
+def test_extra_strobe_fails(tmp_path):
+    # a second strobe pulse inside one counted cycle must fail, not be paired silently
+    path = against_record(tmp_path / "a.dat", [])
+    waves = wave.read(path)
+    time = waves["time"]
+    extra = (time > 100.75 * PERIOD) & (time < 100.75 * PERIOD + 5e-9)
+    waves["v(xdut.phc)"][extra] = VDD
+    bad = write_record(tmp_path / "e.dat", list(waves), list(waves.values()))
+    with pytest.raises(wave.MeasureError):
+        conv.measure(bad, 0.0, VDD)
+
+
+def test_garbled_record_fails(tmp_path):
+    path = against_record(tmp_path / "a.dat", [])
+    lines = open(path).read().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    garbled = tmp_path / "g.dat"
+    garbled.write_text("\n".join(lines) + "\n")
+    with pytest.raises(wave.MeasureError):
+        conv.measure(str(garbled), 0.0, VDD)
 
 
 def test_missing_vector_fails(tmp_path):
@@ -99,7 +208,11 @@ def delayed_record(path, late_cycle, step=0.25e-9):
     changes[late_cycle] += 3e-9
     count = np.searchsorted(changes, time, side="right")
     dout = np.where(np.mod(count, 2) == 1, VDD, 0.0)
-    return write_record(path, ["time", "v(clk)", "v(dout)", "x1d"], [time, clock, dout, np.zeros_like(time)])
+    phase = np.mod(time, PERIOD)
+    strobe = np.where((phase >= PERIOD / 2) & (phase < PERIOD / 2 + 10e-9), VDD, 0.0)
+    vcmp = np.where(np.mod(np.floor(time / PERIOD), 2) == 0, 0.05, -0.05)
+    return write_record(path, ["time", "v(clk)", "v(dout)", "x1d", "v(xdut.phc)", "sumd"],
+                        [time, clock, dout, np.zeros_like(time), strobe, vcmp])
 
 
 def test_dout_delay_worst_in_either_order(tmp_path):

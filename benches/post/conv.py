@@ -9,6 +9,8 @@ import wave  # noqa: E402
 
 SETTLE_CYCLES = 20
 COUNT_CYCLES = 200
+# a decision against a comparator input larger than this counts as wrong
+AGAINST_V = 5e-3
 
 
 def bit_times(time, clock, vdd):
@@ -47,6 +49,42 @@ def dout_delays(time, clock, dout, vdd, start, stop):
     return changes - falling[index]
 
 
+def decisions(time, clock, dout, strobe, vcmp, vdd, start, stop):
+    """Comparator input at each strobe between start and stop, and the decision latched from it.
+
+    The strobe is phc rising through vdd / 2; the decision is dout at the first clk rising edge after
+    that strobe, where the bitstream takes it, and that edge must come before the next strobe.
+    """
+    strobes = wave.crossings(time, strobe, vdd / 2, +1)
+    if strobes.size == 0:
+        raise wave.MeasureError("the strobe never rises")
+    following = np.append(strobes[1:], np.inf)
+    keep = (strobes > start) & (strobes < stop)
+    strobes, following = strobes[keep], following[keep]
+    if strobes.size == 0:
+        raise wave.MeasureError("no strobe in the counted window")
+    rising = wave.crossings(time, clock, vdd / 2, +1)
+    index = np.searchsorted(rising, strobes)
+    if np.any(index >= rising.size):
+        raise wave.MeasureError("a strobe has no clk rising edge after it")
+    taken = rising[index]
+    if np.any(taken >= following):
+        raise wave.MeasureError("two strobes in one clock cycle")
+    levels = wave.sample(time, dout, taken)
+    undecided = np.abs(levels - vdd / 2) < 0.3 * vdd
+    if np.any(undecided):
+        raise wave.MeasureError(f"dout is between levels at {taken[undecided][0] * 1e9:.1f} ns")
+    inputs = wave.sample(time, vcmp, strobes)
+    return inputs, np.where(levels > vdd / 2, 1.0, -1.0)
+
+
+def decisions_against(inputs, signs, threshold=AGAINST_V):
+    """Decisions whose sign opposes a comparator input larger than threshold, and the largest such input."""
+    against = (np.abs(inputs) > threshold) & (np.sign(inputs) != signs)
+    largest = float(np.max(np.abs(inputs[against]))) if np.any(against) else 0.0
+    return int(np.count_nonzero(against)), largest
+
+
 def measure(path, vin, vdd):
     waves = wave.read(path)
     time = wave.column(waves, "time")
@@ -60,6 +98,12 @@ def measure(path, vin, vdd):
     x1_samples = wave.sample(time, x1, window)
     delays = dout_delays(time, wave.column(waves, "v(clk)"), wave.column(waves, "v(dout)"), vdd,
                          edges[SETTLE_CYCLES - 1], edges[SETTLE_CYCLES + COUNT_CYCLES - 1])
+    start, stop = edges[SETTLE_CYCLES - 1], edges[SETTLE_CYCLES + COUNT_CYCLES - 1]
+    inputs, signs = decisions(time, wave.column(waves, "v(clk)"), wave.column(waves, "v(dout)"),
+                              wave.column(waves, "v(xdut.phc)"), wave.column(waves, "sumd"), vdd, start, stop)
+    if inputs.size != COUNT_CYCLES:
+        raise wave.MeasureError(f"{inputs.size} strobes in the counted window, need {COUNT_CYCLES}")
+    against, against_largest = decisions_against(inputs, signs)
     return {
         "error": conversion_error(bits, vin),
         "mean": float(np.mean(bits)),
@@ -67,13 +111,17 @@ def measure(path, vin, vdd):
         "x1_peak_mv": float(np.max(np.abs(x1_samples))) * 1e3,
         "dout_delay_min_ns": float(np.min(delays)) * 1e9,
         "dout_delay_max_ns": float(np.max(delays)) * 1e9,
+        "decisions_against": against,
+        "against_input_max_mv": against_largest * 1e3,
+        "cmp_input_min_mv": float(np.min(np.abs(inputs))) * 1e3,
     }
 
 
 def run():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     figures = measure(os.path.join(folder, "conv.dat"), wave.env_float("SIGNOFF_VIN"), wave.env_float("SIGNOFF_VDD"))
-    for name in ("error", "mean", "x1_mean_mv", "x1_peak_mv", "dout_delay_min_ns", "dout_delay_max_ns"):
+    for name in ("error", "mean", "x1_mean_mv", "x1_peak_mv", "dout_delay_min_ns", "dout_delay_max_ns",
+                 "decisions_against", "against_input_max_mv", "cmp_input_min_mv"):
         wave.emit(name, figures[name])
 
 
