@@ -22,6 +22,10 @@ rclk clk_s clk 50
 vrate rate_s 0 pwl(0 0 {tramp} {rate*vdd})
 rrate rate_s rate 1k
 
+* set solver breakpoints across each strobe, from the clock's first falling edge
+.param tfall = {tramp + period/2}
+.include strobe_breaks.inc
+
 * run the whole modulator
 xdut vinp vinn refp refn vcm vcmi clk rate iref dout vdd 0 gendualmod
 
@@ -34,13 +38,14 @@ xdut vinp vinn refp refn vcm vcmi clk rate iref dout vdd 0 gendualmod
 * edges agree with a full evaluation within 0.2 mV and 0.01 ns
 .option klu method=gear bypass=1
 * save only the vectors the measures read
-.save v(clk) v(dout) v(xdut.x1p) v(xdut.x1n)
+.save v(clk) v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.phc) v(xdut.sump) v(xdut.sumn)
 .control
-* write clk, dout and x1
+* write clk, dout, x1, the strobe and the comparator input
 set wr_singlescale
 set wr_vecnames
 run
 let x1d = v(xdut.x1p) - v(xdut.x1n)
-wrdata conv.dat v(clk) v(dout) x1d
+let sumd = v(xdut.sump) - v(xdut.sumn)
+wrdata conv.dat v(clk) v(dout) x1d v(xdut.phc) sumd
 .endc
 .end

@@ -23,6 +23,10 @@ rclk clk_s clk 50
 vrate rate_s 0 pwl(0 0 {tramp} {rate*vdd})
 rrate rate_s rate 1k
 
+* set solver breakpoints across each strobe, from the clock's first falling edge
+.param tfall = {tramp + period/2}
+.include strobe_breaks.inc
+
 * run the whole modulator
 xdut vinp vinn refp refn vcm vcmi clk rate iref dout vdd 0 gendualmod
 

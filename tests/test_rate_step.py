@@ -194,6 +194,19 @@ def test_clock_include_and_bad_schedules():
             clock_pwl.parse_segments([row])
 
 
+def test_clock_include_sets_strobe_breakpoints():
+    # a 250 ns segment of 2 cycles and a 1 us one of 2: breakpoints from 0.5 ns after each segment's
+    # first falling edge (125 ns and 500 + 500 ns), on the segment's period, for its cycles only
+    out = io.StringIO()
+    clock_pwl.write(clock_pwl.parse_segments([("1", "250n", "2"), ("0", "1u", "2")]), "python3 tools/clock_pwl.py", out)
+    text = out.getvalue()
+    assert "vbrk1_1 brk1_1 0 pulse(0 1 {tramp + 1.255e-07} 1e-10 1e-10 1e-10 2.5e-07 2)" in text
+    assert "vbrk1_3 brk1_3 0 pulse(0 1 {tramp + 1.263e-07} 1e-10 1e-10 1e-10 2.5e-07 2)" in text
+    assert "vbrk2_2 brk2_2 0 pulse(0 1 {tramp + 1.0009e-06} 1e-10 1e-10 1e-10 1e-06 2)" in text
+    assert "rbrk2_2 brk2_2 0 1k" in text
+    assert text.count("pulse(") == 6
+
+
 def test_undecided_dout_fails(tmp_path):
     waves = wave.read(record(tmp_path / "r.dat"))
     waves["v(dout)"][:] = VDD / 2

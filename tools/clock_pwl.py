@@ -5,7 +5,8 @@ is high for half a period and low for the rest, with 1 ns edges, as the pulse cl
 A segment starts with the rising edge that ends the last cycle of the one before, so no phase is ever
 shorter than that of the faster clock. The rate pin's source steps with that same rising edge. After the
 last segment one more rising edge takes the last bit. The clock is delayed by tramp, the supply ramp of
-benches/sources.inc, and the rate source ramps with the supply.
+benches/sources.inc, and the rate source ramps with the supply. Solver breakpoints across each strobe
+follow every falling clock edge, as benches/strobe_breaks.inc sets them in the benches with one period.
 
     python3 tools/clock_pwl.py --segment 1 250n 20 --segment 0 1u 250 --segment 1 250n 250 OUT.inc
 """
@@ -13,6 +14,10 @@ import argparse
 import sys
 
 EDGE = 1e-9
+# breakpoints as in benches/strobe_breaks.inc: three pulses of four corners 0.1 ns apart, from 0.5 ns
+# after each falling clock edge starts
+BREAK_STARTS = (0.5e-9, 0.9e-9, 1.3e-9)
+BREAK_STEP = 0.1e-9
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -83,6 +88,14 @@ def write(segments, command, handle):
             rate.append(f"{{tramp + {start:.12g}}} {{{previous}*vdd}} {{tramp + {start + EDGE:.12g}}} {{{level}*vdd}}")
     handle.write("vrate rate_s 0 pwl(" + " ".join(rate) + ")\n")
     handle.write("rrate rate_s rate 1k\n")
+    handle.write("* solver breakpoints across each strobe, one set a segment; each source drives only its resistor\n")
+    for index, ((_, period, cycles), start) in enumerate(zip(segments, starts)):
+        for number, offset in enumerate(BREAK_STARTS):
+            name = f"brk{index + 1}_{number + 1}"
+            step = f"{BREAK_STEP:.12g}"
+            handle.write(f"v{name} {name} 0 pulse(0 1 {{tramp + {start + period / 2 + offset:.12g}}} {step} {step} {step} "
+                         f"{period:.12g} {cycles})\n")
+            handle.write(f"r{name} {name} 0 1k\n")
     handle.write("* segment starts after the clock's start, and the stop time just after the last rising edge\n")
     for index, start in enumerate(starts):
         handle.write(f".param segment_{index + 1} = {start:.12g}\n")
