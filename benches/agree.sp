@@ -33,13 +33,11 @@ xdut vinp vinn refp refn vcm vcmi clk rate iref dout vdd 0 gendualmod
 * run 200 cycles and a little, every node from 0 V
 .tran 5n {tramp + 200.8*period} uic
 
-* use Gear integration and device bypass, as in conv; at the default tolerances alone the solver
+* use Gear integration and device bypass, as in conv, with reltol 1e-4: at the default 1e-3 the solver
 * stepped across a strobe in one 0.5 ns step and let the comparator decide against a -55 mV input, in 5
-* of 200 cycles at tt, so breakpoints every 0.1 ns across each strobe hold its steps to about 50 ps
-* (the first clk edge is a fall at tramp); reltol 1e-4 did the same at 2.3 times the time points
-.option klu method=gear bypass=1
-.param tfall = {tramp}
-.include strobe_breaks.inc
+* of 200 cycles at tt, which sent x1 to 670 mV; at 1e-4 none of the first 41 cycles decided against an
+* input over 5 mV
+.option klu method=gear bypass=1 reltol=1e-4
 * save only the vectors the measures read
 .save v(xdut.ph1e) v(dout) v(xdut.x1p) v(xdut.x1n) v(vinp) v(vinn)
 .control
