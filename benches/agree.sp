@@ -33,11 +33,13 @@ xdut vinp vinn refp refn vcm vcmi clk rate iref dout vdd 0 gendualmod
 * run 200 cycles and a little, every node from 0 V
 .tran 5n {tramp + 200.8*period} uic
 
-* use Gear integration and device bypass, as in conv, with reltol 1e-4: at the default 1e-3 the solver
-* stepped across a strobe in one 0.5 ns step and let the comparator decide against a -55 mV input, in 5
-* of 200 cycles at tt, which sent x1 to 670 mV; at 1e-4 none of the first 41 cycles decided against an
-* input over 5 mV
-.option klu method=gear bypass=1 reltol=1e-4
+* use Gear integration as in conv, every device evaluated in every iteration, and breakpoints across
+* each strobe (the first clk edge is a fall at tramp): the solver once stepped across a strobe in one
+* 0.5 ns step and let the comparator decide against a -55 mV input; with device bypass x1 read 9 to
+* 14 mV away from a reltol 1e-5 run in the first cycles, without it 0.5 mV, at half the cost of reltol 1e-4
+.option klu method=gear bypass=0
+.param tfall = {tramp}
+.include strobe_breaks.inc
 * save only the vectors the measures read
 .save v(xdut.ph1e) v(dout) v(xdut.x1p) v(xdut.x1n) v(vinp) v(vinn)
 .control

@@ -32,9 +32,10 @@ xdut vinp vinn refp refn vcm vcmi clk rate iref dout vdd 0 gendualmod
 
 * use Gear integration: with trapezoidal steps of up to 5 ns the solver let the latches jump state
 * (dout flipped inside phase 1 in up to 40 % of cycles); KLU is about 20 % faster here
-* bypass devices whose terminal voltages have not moved: the conv deck's x1 samples and dout
-* edges agree with a full evaluation within 0.2 mV and 0.01 ns
-.option klu method=gear bypass=1
+* evaluate every device in every iteration: with device bypass the clock generator's strobe latch
+* once cleared itself 0.36 ns early and sent a runt strobe (conv, ss_hot, cycle 9), and x1 read 2 to
+* 14 mV away from a tight-tolerance run
+.option klu method=gear bypass=0
 * save only the vectors the measures read
 .save v(clk) v(dout) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .control
