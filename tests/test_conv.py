@@ -111,7 +111,10 @@ def test_decisions_against_swapped_sign(tmp_path):
     waves = wave.read(path)
     waves["sumd"] = -waves["sumd"]
     swapped = write_record(tmp_path / "s.dat", list(waves), list(waves.values()))
-    assert conv.measure(swapped, 0.0, VDD)["decisions_against"] == 200
+    figures = conv.measure(swapped, 0.0, VDD)
+    assert figures["decisions_against"] == 200
+    # no threshold explains reversed decisions: half of them stay against by over 5 mV
+    assert figures["decisions_against_offset"] == 100
 
 
 def test_decision_is_taken_after_its_strobe(tmp_path):
@@ -128,6 +131,43 @@ def test_decision_is_taken_after_its_strobe(tmp_path):
     falling = VDD - waves["v(xdut.phc)"]
     inputs, signs = conv.decisions(time, clock, dout, falling, waves["sumd"], VDD, 20 * PERIOD, 220 * PERIOD)
     assert conv.decisions_against(inputs, signs)[0] == 200
+
+
+def offset_record(path, offset, planted=()):
+    """Decisions that follow a comparator offset: +1 where the input lies above it; planted cycles reversed."""
+    rng = np.random.default_rng(7)
+    inputs = list(rng.uniform(-0.02, 0.02, 220))
+    bits = [1 if value > offset else 0 for value in inputs]
+    for cycle in planted:
+        bits[cycle] = 1 - bits[cycle]
+    return synthetic(path, bits, step=2.5e-9, inputs=inputs)
+
+
+def test_threshold_follows_the_offset(tmp_path):
+    # a -6 mV offset: the plain count takes the decisions between -6 and -5 mV as wrong, the count
+    # about the record's own threshold does not, and a planted wrong decision counts in both
+    figures = conv.measure(offset_record(tmp_path / "o.dat", -0.006), 0.0, VDD)
+    assert figures["cmp_threshold_mv"] == pytest.approx(-6.0, abs=0.3)
+    assert figures["decisions_against_offset"] == 0
+    assert figures["decisions_against"] > 0
+    # two counted cycles with inputs over 8 mV decided -1
+    inputs = np.random.default_rng(7).uniform(-0.02, 0.02, 220)
+    cycles = [cycle for cycle in range(20, 220) if inputs[cycle] > 0.008][:2]
+    planted = conv.measure(offset_record(tmp_path / "p.dat", -0.006, planted=cycles), 0.0, VDD)
+    assert planted["decisions_against_offset"] == 2
+    assert planted["cmp_threshold_mv"] == pytest.approx(-6.0, abs=0.3)
+
+
+def test_threshold_known_in_either_order():
+    inputs = np.array([-0.03, -0.01, -0.007, -0.005, 0.002, 0.02])
+    signs = np.array([-1.0, -1.0, -1.0, 1.0, 1.0, 1.0])
+    assert conv.decision_threshold(inputs, signs) == pytest.approx(-0.006)
+    assert conv.decision_threshold(inputs[::-1], signs[::-1]) == pytest.approx(-0.006)
+    # one wrong decision far above does not move it; decisions reversed throughout put it at an end
+    signs_wrong = signs.copy()
+    signs_wrong[-1] = -1.0
+    assert conv.decision_threshold(inputs, signs_wrong) == pytest.approx(-0.006)
+    assert conv.decisions_against(inputs - conv.decision_threshold(inputs, signs_wrong), signs_wrong)[0] == 1
 
 
 def test_missing_strobe_fails(tmp_path):

@@ -85,6 +85,22 @@ def decisions_against(inputs, signs, threshold=AGAINST_V):
     return int(np.count_nonzero(against)), largest
 
 
+def decision_threshold(inputs, signs):
+    """The comparator input at which the decisions change sign, as the record shows it.
+
+    The threshold that the fewest decisions contradict, between two neighbouring inputs; where several
+    do equally well, the middle one. A mismatch sample's comparator offset moves it; a wrong decision here
+    and there does not.
+    """
+    order = np.argsort(inputs)
+    x, s = inputs[order], signs[order]
+    # a threshold below the k-th smallest input: the k below it should be -1, the rest +1
+    wrong = np.concatenate([[0], np.cumsum(s > 0)]) + np.concatenate([np.cumsum((s < 0)[::-1])[::-1], [0]])
+    candidates = np.concatenate([[x[0] - 1e-3], (x[1:] + x[:-1]) / 2, [x[-1] + 1e-3]])
+    best = np.flatnonzero(wrong == wrong.min())
+    return float(candidates[best[len(best) // 2]])
+
+
 def measure(path, vin, vdd):
     waves = wave.read(path)
     time = wave.column(waves, "time")
@@ -104,6 +120,8 @@ def measure(path, vin, vdd):
     if inputs.size != COUNT_CYCLES:
         raise wave.MeasureError(f"{inputs.size} strobes in the counted window, need {COUNT_CYCLES}")
     against, against_largest = decisions_against(inputs, signs)
+    threshold = decision_threshold(inputs, signs)
+    against_offset, _ = decisions_against(inputs - threshold, signs)
     return {
         "error": conversion_error(bits, vin),
         "mean": float(np.mean(bits)),
@@ -114,6 +132,8 @@ def measure(path, vin, vdd):
         "decisions_against": against,
         "against_input_max_mv": against_largest * 1e3,
         "cmp_input_min_mv": float(np.min(np.abs(inputs))) * 1e3,
+        "cmp_threshold_mv": threshold * 1e3,
+        "decisions_against_offset": against_offset,
     }
 
 
@@ -121,7 +141,8 @@ def run():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     figures = measure(os.path.join(folder, "conv.dat"), wave.env_float("SIGNOFF_VIN"), wave.env_float("SIGNOFF_VDD"))
     for name in ("error", "mean", "x1_mean_mv", "x1_peak_mv", "dout_delay_min_ns", "dout_delay_max_ns",
-                 "decisions_against", "against_input_max_mv", "cmp_input_min_mv"):
+                 "decisions_against", "against_input_max_mv", "cmp_input_min_mv", "cmp_threshold_mv",
+                 "decisions_against_offset"):
         wave.emit(name, figures[name])
 
 

@@ -96,9 +96,21 @@ either order; the input's sign reversed, the input read at the strobe's falling 
 before the strobe each give 200; a flat strobe, an extra strobe, a missing vector and a garbled number
 fail.
 
-A mismatch sample's comparator offset can lie over 5 mV (mean + 3 sigma 9.0 mV at tt over 30 samples).
-Such a sample decides, correctly for its own circuit, against inputs between 5 mV and its offset, and
-conv_decisions_mismatch would count them.
+**The mismatch row against the comparator's own offset.** `signoff sim signoff/gendualmod.toml conv
+--corner tt --samples 5 --at vin=0.5 -j 1 --out /tmp/hB/run8` (breakpoints, with bypass) read one
+decision against 6.11 mV in sample 5, where every one of the 200 decisions changes sign between -6.38
+and -6.11 mV: that sample's comparator offset is about -6.2 mV (mean + 3 sigma 9.0 mV at tt over 30
+samples), and the decision is right for its circuit. conv.py therefore also prints cmp_threshold_mv, the
+input at which the run's decisions change sign (the threshold that the fewest decisions contradict, the
+middle one of a tie), and decisions_against_offset, the decisions against the input taken from that
+threshold by over 5 mV. conv_decisions_mismatch reads decisions_against_offset; conv_decisions, on the
+nominal circuit, reads decisions_against as before. Over the five samples the thresholds are -2.51,
++4.43, +2.01, -0.21 and -6.24 mV and decisions_against_offset is 0 in each (the post script run again
+on run8's records). Decisions within 1.4 mV of the threshold fall either way (sample 3), since the
+comparator's offset moves with its input common mode. Tests: a -6 mV threshold found within 0.3 mV with
+no decision counted, two planted decisions against inputs over 8 mV counted, the threshold the same in
+either input order and unmoved by one wrong decision far from it, and reversed decisions leaving 100 of
+200 against.
 
 ## Checks on conv, vin = 0.5
 
@@ -133,3 +145,70 @@ power and startup at tt: `signoff sim signoff/gendualmod.toml power --corner tt 
 gives 465.7 uW with the breakpoints and bypass and 464.7 uW with the final deck (the datasheet's signoff
 run: 465.8 uW); `signoff sim signoff/gendualmod.toml startup --corner tt --samples 0` gives 9 cycles
 fast and 6 slow with either (datasheet: 9 / 6).
+
+## Simulation cost of the decks (W8, deck side)
+
+Where conv's cost goes, at tt, vin = 0.5, with the breakpoints and bypass: a 14.4-cycle scratch copy
+stopped at fixed times in cycles 10 to 12 (`stop when time > T`, `rusage all`, `delete all`, `resume`),
+averaged over the three cycles; clk rises at 0 and falls at 125 ns:
+
+| window after clk rises (ns) | Newton iterations | accepted | rejected | what switches |
+|---|---|---|---|---|
+| 0 to 2 | 186 | 29 | 9 | clk rises, phase 2 ends |
+| 2 to 5 | 201 | 35 | 14 | gap |
+| 5 to 9 | 373 | 45 | 20 | phase 1 begins, chopper swaps, sampling capacitors charge |
+| 9 to 20 | 66 | 16 | 2 | |
+| 20 to 125 | 50 | 24 | 0 | quiet |
+| 125 to 126 | 135 | 34 | 4 | clk falls, ph1e falls |
+| 126 to 128 | 286 | 61 | 11 | strobe, regeneration, phase 1 ends |
+| 128 to 131 | 80 | 15 | 4 | gap |
+| 131 to 137 | 379 | 57 | 24 | phase 2 begins, DAC switches, OTA1 slews |
+| 137 to 250 | 73 | 28 | 0 | quiet |
+| cycle | 1829 | 345 | 88 | |
+
+The quiet stretches take 7 % of the iterations, so the step cap has little to give; the switching
+windows take 86 %, at 4.4 to 5.7 iterations an attempted point.
+
+Attempts on 28-cycle scratch copies of conv at tt, vin = 0.5, against the reference at reltol 1e-4
+(the same 28 decisions in all):
+
+| deck | iterations a cycle | accepted | rejected | x1 off the reference, largest | kept |
+|---|---|---|---|---|---|
+| breakpoints, bypass | 1895 | 334.8 | 93.6 | 2.3 mV | no (bypass) |
+| and maxstep 20 ns (`.tran 5n ... 0 20n`) | 1816 | 304.0 | 94.6 | 4.3 mV | no |
+| and trtol = 10 | 1711 | 291.0 | 78.8 | 3.0 mV | no |
+| and breakpoints at 5.5 to 6.1 ns after each clk edge, before phase 1 and 2 begin at tt | 1816 | 363.6 | 85.8 | 5.1 mV | no |
+| breakpoints, no bypass (committed) | 1873 | 333.2 | 93.0 | 0.28 mV | yes |
+
+maxstep, trtol and the extra breakpoints each save 4 to 10 % of the iterations by resolving less: x1
+moves further from the reference. Breakpoints before the phase edges could not sit at every corner in
+any case (phase 2 begins 5.3 to 9.6 ns after clk falls across the corners). Earlier attempts (design
+notes, Whole modulator) covered chgtol, reltol, itl4, abstol, vntol and maxord.
+
+**Old against new, side by side.** conv at tt, vin = 0.5, 28 cycles, both scratch copies at once:
+
+| deck | Newton iterations a cycle | accepted | rejected | CPU s, 28 cycles | x1 off the reference | dout changes after clk falls (ns) |
+|---|---|---|---|---|---|---|
+| old (bypass, no breakpoints) | 1884 | 296.5 | 102.6 | 40.6 | 1.5 mV | 0.815 to 1.087 |
+| new (breakpoints, no bypass) | 1873 | 333.2 | 93.0 | 55.9 | 0.28 mV | 0.814 to 1.098 |
+| reference (reltol 1e-4, breakpoints, bypass; another session) | 3650 | 721.0 | 283.2 | 89.8 | | 0.814 to 1.097 |
+
+The new deck takes 0.6 % fewer Newton iterations and 38 % more CPU time, since every device is evaluated
+in every iteration. The agree deck, 200 cycles at tt, transistor run only:
+
+| deck | Newton iterations a cycle | accepted | rejected | CPU s | x1 off a reltol 1e-5 run, first 12 samples |
+|---|---|---|---|---|---|
+| old (reltol 1e-4, bypass) | 3532 | 673.2 | 286.3 | 613.0 | 0.7 mV |
+| new (default reltol, breakpoints, no bypass) | 1773 | 322.4 | 89.0 | 318.1 | 0.47 mV |
+
+(each beside one other run, in two sessions). The two agree decks make the same decisions for 28 cycles
+with x1 within 1.1 mV, then part; the new one's 200-cycle x1 peak reads 441 mV against 379 mV, a
+statistic of a different bit sequence, which moves the agreement row's figure.
+
+Scaled to one `.ci/run` (conv 157 and agree 60 of its 251 CPU-minutes): conv about +59 CPU-minutes, the
+agree transistor runs at most -29, about +30 in all. This is an estimate from the runs above; no
+`.ci/run` was made. The cost goes the wrong way for the budget: the choice here puts the decks'
+correctness first. Keeping bypass in conv alone would keep its old cost with the strobe breakpoints
+(1895 iterations and 40.0 s for 28 cycles), and leave the strobe latch's jump (one in the 2640 conv
+cycles run here with bypass, none in the 440 without) and x1 errors of 2 to 14 mV; conv.py fails on a
+runt strobe in the counted window (two strobes in one cycle), so such a jump would show, not pass.
