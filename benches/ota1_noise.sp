@@ -61,7 +61,7 @@ Vdp dp_s 0 {vdd}
 Rdp dp_s dp 50
 Vdpb dpb_s 0 0
 Rdpb dpb_s dpb 50
-* hold the vcm window shut: it closes 5.5 to 16.6 ns into phase 2, long before the loop settles
+* hold the vcm window shut: it closes 5.5 to 16.2 ns into phase 2, long before the loop settles
 Vpv pv_s 0 0
 Rpv pv_s pv 50
 Vpvb pvb_s 0 {vdd}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {dacsel: DAC reference selection for int1
-pv = ph2 and not yet dly: Cs1 bottom plates on vcm for the first 5.5 to 16.6 ns of phase 2, so the
+pv = ph2 and not yet dly: Cs1 bottom plates on vcm for the first 5.5 to 16.2 ns of phase 2, so the
 input and reference halves of the phase-2 charge reach the summing nodes one after the other
 dp = ph2 and re and q, dn = ph2 and re and qb, where re = delayed ph2 once pv is off
 supply 1.7 to 1.9 V, static CMOS, current only CV f of about 0.2 pF per output line
@@ -176,27 +176,27 @@ C {lab_pin.sym} 20 770 0 1 {name=l217 lab=dly_n}
 C {lab_pin.sym} 20 830 0 1 {name=l218 lab=vss}
 C {lab_pin.sym} -20 800 0 0 {name=l219 lab=ph2}
 C {lab_pin.sym} 20 800 0 1 {name=l220 lab=vss}
-T {long nfet discharges Cdl: vcm window 9.5 ns tt, 16.6 ns ss_hot, 5.5 ns ff_cold (cmp_decision)} 40 740 0 0 0.15 0.15 {}
+T {long nfet discharges Cdl: vcm window 9.5 ns tt, 16.2 ns ss_hot, 5.5 ns ff_cold (cmp_decision)} 40 740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=Mdlp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 830 0 1 {name=l221 lab=dly_n}
 C {lab_pin.sym} 320 770 0 1 {name=l222 lab=vdd}
 C {lab_pin.sym} 280 800 0 0 {name=l223 lab=ph2}
 C {lab_pin.sym} 320 800 0 1 {name=l224 lab=vdd}
 T {resets dly_n within 1 to 2 ns of ph2 falling} 340 740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 800 0 0 {name=Cdl model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 800 0 0 {name=Cdl model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 770 0 1 {name=l225 lab=dly_n}
 C {lab_pin.sym} 600 830 0 1 {name=l226 lab=vss}
-T {Cdl: about 0.11 pF} 640 740 0 0 0.15 0.15 {}
+T {Cdl: about 0.12 pF} 640 740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=Mvpa W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 830 0 1 {name=l227 lab=pv_n}
 C {lab_pin.sym} 920 770 0 1 {name=l228 lab=vdd}
 C {lab_pin.sym} 880 800 0 0 {name=l229 lab=ph2}
 C {lab_pin.sym} 920 800 0 1 {name=l230 lab=vdd}
-T {pv gate: ph2 and dly_n high} 940 740 0 0 0.15 0.15 {}
+T {pv gate: ph2 and dlys high} 940 740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=Mvpb W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 830 0 1 {name=l231 lab=pv_n}
 C {lab_pin.sym} 1220 770 0 1 {name=l232 lab=vdd}
-C {lab_pin.sym} 1180 800 0 0 {name=l233 lab=dly_n}
+C {lab_pin.sym} 1180 800 0 0 {name=l233 lab=dlys}
 C {lab_pin.sym} 1220 800 0 1 {name=l234 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=Mvna W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 770 0 1 {name=l235 lab=pv_n}
@@ -206,7 +206,7 @@ C {lab_pin.sym} 1520 800 0 1 {name=l238 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=Mvnb W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 1 {name=l239 lab=pv_x}
 C {lab_pin.sym} 1820 830 0 1 {name=l240 lab=vss}
-C {lab_pin.sym} 1780 800 0 0 {name=l241 lab=dly_n}
+C {lab_pin.sym} 1780 800 0 0 {name=l241 lab=dlys}
 C {lab_pin.sym} 1820 800 0 1 {name=l242 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 800 0 0 {name=Mpvp W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 830 0 1 {name=l243 lab=pv}
@@ -245,11 +245,11 @@ C {lab_pin.sym} 620 1030 0 1 {name=l267 lab=re_x}
 C {lab_pin.sym} 620 970 0 1 {name=l268 lab=vdd}
 C {lab_pin.sym} 580 1000 0 0 {name=l269 lab=pv_m}
 C {lab_pin.sym} 620 1000 0 1 {name=l270 lab=vdd}
-T {re gate: dly_n low and pv off, so the references wait for the vcm switches} 640 940 0 0 0.15 0.15 {}
+T {re gate: dlys low and pv off, so the references wait for the vcm switches} 640 940 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1000 0 0 {name=Mrpb W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1030 0 1 {name=l271 lab=re}
 C {lab_pin.sym} 920 970 0 1 {name=l272 lab=re_x}
-C {lab_pin.sym} 880 1000 0 0 {name=l273 lab=dly_n}
+C {lab_pin.sym} 880 1000 0 0 {name=l273 lab=dlys}
 C {lab_pin.sym} 920 1000 0 1 {name=l274 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=Mrna W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 1 {name=l275 lab=re}
@@ -259,5 +259,26 @@ C {lab_pin.sym} 1220 1000 0 1 {name=l278 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=Mrnb W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 970 0 1 {name=l279 lab=re}
 C {lab_pin.sym} 1520 1030 0 1 {name=l280 lab=vss}
-C {lab_pin.sym} 1480 1000 0 0 {name=l281 lab=dly_n}
+C {lab_pin.sym} 1480 1000 0 0 {name=l281 lab=dlys}
 C {lab_pin.sym} 1520 1000 0 1 {name=l282 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1000 0 0 {name=Msq1p W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1030 0 1 {name=l401 lab=dly}
+C {lab_pin.sym} 1820 970 0 1 {name=l402 lab=vdd}
+C {lab_pin.sym} 1780 1000 0 0 {name=l403 lab=dly_n}
+C {lab_pin.sym} 1820 1000 0 1 {name=l404 lab=vdd}
+T {dly_n squared by two inverters, so the gates below see one fast edge} 1840 940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1000 0 0 {name=Msq1n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 970 0 1 {name=l405 lab=dly}
+C {lab_pin.sym} 2120 1030 0 1 {name=l406 lab=vss}
+C {lab_pin.sym} 2080 1000 0 0 {name=l407 lab=dly_n}
+C {lab_pin.sym} 2120 1000 0 1 {name=l408 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1000 0 0 {name=Msq2p W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1030 0 1 {name=l409 lab=dlys}
+C {lab_pin.sym} 2420 970 0 1 {name=l410 lab=vdd}
+C {lab_pin.sym} 2380 1000 0 0 {name=l411 lab=dly}
+C {lab_pin.sym} 2420 1000 0 1 {name=l412 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1000 0 0 {name=Msq2n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 970 0 1 {name=l413 lab=dlys}
+C {lab_pin.sym} 2720 1030 0 1 {name=l414 lab=vss}
+C {lab_pin.sym} 2680 1000 0 0 {name=l415 lab=dly}
+C {lab_pin.sym} 2720 1000 0 1 {name=l416 lab=vss}

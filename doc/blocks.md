@@ -36,7 +36,7 @@ The summer weighs u : x1_V : x2_V as 60 : 480 : 720 fF, which is 1 : 8 : 12.
 | int2 Cs2 (each side) | bottom plate on x1p (x1n), top plate on vcmi through ph1e | bottom plate to vcm, top plate to the summing node that feeds outp (outn) | x2 += b2 x1 |
 | summer (each side) | bottom plates on up, x1p, x2p; top plate floats | top plate to vcm through ph2e, bottom plates to vcm | outp - outn = w / 21 |
 | cmp | reset (phc low) | decides at phc rising; q = 1 when inp > inn | v = +1 when q = 1 |
-| dacsel | dp = dn = pv = 0 | pv for the first 5.5 to 16.6 ns of phase 2, then dp = ph2 and q, dn = ph2 and not q, each break before make | q = 1: p side to refp, n side to refn |
+| dacsel | dp = dn = pv = 0 | pv for the first 5.5 to 16.2 ns of phase 2, then dp = ph2 and q, dn = ph2 and not q, each break before make | q = 1: p side to refp, n side to refn |
 
 ## Clock phases
 

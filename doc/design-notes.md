@@ -273,8 +273,8 @@ the post script prints the offset as the mean of the two flips and the hysteresi
 --corner tt --samples 2`). The span was cut from +/-40 mV so that a sample still takes 38 s; an offset
 outside the ramp fails the row.
 
-**Planted circuit fault.** tests/faults/cg_same_side.patch moves both Cg top-plate switches to the
-same-side summing nodes. On the patched copy resonator_g reads -234.6 to -139.0 ppm over the five corners
+**Planted circuit fault.** tests/faults/cg_same_side.patch moves both Cg top-plate switches in
+spice/int1_net.spice to the same-side summing nodes. On the patched copy resonator_g reads -234.6 to -139.0 ppm over the five corners
 and both modes and fails (`signoff run signoff/gendualmod.toml --only faults`, stopped after the fault's
 own run).
 
@@ -298,25 +298,24 @@ modulator. ota1_step saves nodes alone, so it also runs on the extracted ota1; o
 device currents by schematic name and runs only on the schematic (benches/recorded.toml).
 
 **ota1_ac.** The bench gives the loop gain of ota1 in int1's network in the integration phase (phase 2,
-the row) and in the hold phase (phase 1). The loop is broken at the OTA inputs, which inside int1 are
-wired straight to Ci1, Cg and the Cs1 switches, so no series source fits there without editing
-spice/int1.spice; the bench therefore carries its own copy of the network, and when you change int1.spice
-you change the bench with it, element for element. `make test` fails when the two differ
-(tests/test_stability_networks.py compares the capacitors, switches, wire loads and their nets), and the
-same holds for ota2_ac against spice/int2.spice. A source in series between each summing node (fbp,
+the row) and in the hold phase (phase 1). The bench instantiates int1's own network, int1_net
+(spice/int1_net.spice), and breaks the loop between its summing nodes and the OTA's inputs, so no deck
+carries a copy of a network. A source in series between each summing node (fbp,
 fbn) and its OTA input is driven first as a voltage and then, shorted, with a current into the OTA input,
 and loop_margin.py combines the two ratios (Middlebrook's double injection). For the operating point the
 summing nodes are tied to vcmi through 1 GH, and a servo outside the IP holds the CMFB node at
 vbp1 + (output mean - vcm), the level the switched CMFB rests at since its refresh capacitors carry
 vcm - vbp1; both inductors are open at every analysed frequency. x1 carries the summer and int2's
-sampling branch, copied from spice/int2.spice with int2's summing node taken as a virtual ground at vcmi.
+own network (int2_net), with int2's summing node taken as a virtual ground at vcmi. The vcm window's
+switches are held open: the window closes 5.5 to 16.6 ns into phase 2, long before the loop settles.
 The same network then runs 16 clocked cycles from phase 2 with the CMFB node at vbp1; the input at full
 scale and v = +1 cancel, so no charge moves and the CMFB settles alone. loop_margin.py prints the OTA's
 own gain at 100 Hz, the unity-gain frequency and the phase margin of each phase, the hold figures
 prefixed hold_, and gives none unless T is real and positive at 100 Hz and the transient's settled CMFB
 and output common-mode levels lie within 20 mV of the AC operating point.
 
-**ota2_ac.** The bench works as ota1_ac does, on ota2 in a copy of spice/int2.spice, for the same reason.
+**ota2_ac.** The bench works as ota1_ac does, on ota2 in int2's own network (int2_net), with x2 loaded by
+int1's network, whose Cg branch samples it.
 In phase 2 (integration, the row) Cs2 joins the summing node, and x2 sees only the off switches of the
 summer and of int1's Cg, about 0.5 pF in all with Ci2. In phase 1 (hold) Ci2 alone feeds back, and x2
 drives the summer's Cx2 and Cg through their closed switches. The servo holds the CMFB node at
@@ -875,26 +874,35 @@ ends. The input common mode equals vcm, so the two sides' charges cancel at the 
 
 A scratch ota1_step with ideal-timed window sources first gave fold 81.9 / 33.9 / 66.0 mV (tt, ss_hot,
 ss_cold) with a 6 ns window and 140.9 / 73.4 / 119.4 mV with 12 ns, at a cost of 0.4 to 1.8 ns of settling.
-The window is made in dacsel, from ph2 alone: a long nfet (W 0.42 L 4) discharges a 7 um MIM (about
-0.11 pF) after ph2 rises, and a wide pfet resets it within 2 ns of ph2 falling. pv = ph2 and not yet
-delayed drives two sw_tg_lvt switches from vcm to the bottom plates in int1; dp and dn gain a fourth
-NAND input, re, which rises only once pv is off, so the vcm and reference switches break before they
-make. Long-channel current falls at the slow and hot corners, which is where the window is needed: the
-window reads 9.5 ns at tt, 16.6 at ss_hot, 12.1 at ss_cold, 8.8 at ff_hot and 5.5 at ff_cold, with the
-reference switches closing 0.30 to 0.72 ns after the vcm switches open (`signoff sim benches/recorded.toml
-cmp_decision`, five corners). A 6 um capacitor left 75.4 mV at ss_hot; an 8 um one gave 125 mV but 93.9 ns
-of settling there.
+The window is made in dacsel, from ph2 alone: a long nfet (W 0.42 L 4) discharges a 7.5 um MIM (about
+0.12 pF) after ph2 rises, a wide pfet resets it within 2 ns of ph2 falling, and two inverters square the
+slow ramp into one fast edge (dlys) for the gates that read it. pv = ph2 and not yet delayed drives two
+sw_tg_lvt switches from vcm to the bottom plates in int1; dp and dn gain a fourth NAND input, re, which
+rises only once pv is off, so the vcm and reference switches break before they make. Long-channel current
+falls at the slow and hot corners, which is where the window is needed: the window reads 9.5 ns at tt,
+16.2 at ss_hot, 12.0 at ss_cold, 8.7 at ff_hot and 5.5 at ff_cold, with the reference switches closing
+0.18 to 0.40 ns after the vcm switches open (`signoff sim benches/recorded.toml cmp_decision`, five
+corners). With a 7 um capacitor and no squaring inverters the windows were 9.5 to 16.6 ns; a 6 um one
+left 75.4 mV at ss_hot and an 8 um one gave 125 mV but 93.9 ns of settling there.
 
-| 7 um window, extracted ota1 | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+**Failure: the comparator's latch flipped while dly_n ramped.** The first agree run of the whole
+modulator with the window (ss_hot, 220 cycles) decided +1 on a 97 mV input in cycle 132 and then, 23.5
+ns after clk fell, dout fell to 0 within one 0.74 ns solver step, with phc low and both latch inputs
+low. dly_n was at 0.85 V, in the middle of the NAND and NOR that read it then. The same deck stopped at
+cycle 133 with more nodes saved did not repeat it, so it is the solver's, not the latch's. Fix: the
+gates read dlys, the squared copy, so the slow ramp drives a single inverter; the capacitor went from 7
+to 7.5 um to keep the window.
+
+| 7.5 um window, extracted ota1 | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| fold, fast, mV | 110.8 | 101.5 | 111.7 | 134.8 | 143.0 |
-| fold, slow, mV | 197.4 | 178.6 | 165.3 | 248.1 | 228.3 |
-| settle, fast, ns (before) | 66.3 (65.6) | 91.3 (86.9) | 80.0 (78.2) | 57.9 | 56.0 |
-| settle, slow, ns | 226.0 | 286.5 | 270.8 | 220.2 | 188.1 |
+| fold, fast, mV | 110.3 | 98.3 | 109.4 | 133.8 | 143.2 |
+| fold, slow, mV | 197.3 | 177.6 | 164.7 | 247.8 | 228.3 |
+| settle, fast, ns (before the window) | 66.3 (65.6) | 91.2 (86.9) | 80.2 (78.2) | 57.7 | 56.1 |
+| settle, slow, ns | 226.2 | 286.5 | 271.0 | 219.8 | 188.5 |
 
 Runs: `signoff sim signoff/gendualmod.toml ota1_step --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0
---at rate=0,1`. Row ota1_fold_branch is met at every corner and mode. Settling at ss_hot, fast, is 91.3 ns, inside the
-100 ns row by 8.7 % and 1.3 ns outside the 10 % margin of the slew budget, which stands in
+--at rate=0,1`. Row ota1_fold_branch is met at every corner and mode. Settling at ss_hot, fast, is 91.2 ns, inside the
+100 ns row by 8.8 % and 1.2 ns outside the 10 % margin of the slew budget, which stands in
 `signoff/pending`.
 
 **Bias set 1 after the change.** `bias_check` at tt, ss_cold and ff_hot (`signoff sim benches/recorded.toml
@@ -1025,3 +1033,586 @@ when the excursion beyond it stays under a tenth of the band's top (0.1 % of the
 of a damping factor near 0.6); larger ringing still gives no figure (tests/test_ota1_step.py, both
 cases). At ff_cold fast the approach crosses the band in about 3 ns, which the deck's 1 ns step cap
 sampled three times, so int1_step.inc now caps steps at 0.5 ns.
+
+## Agreement on one bit sequence, and SNDR against SNR
+
+### Agreement on one bit sequence (rows model_agreement and model_decisions)
+
+**What the bench does now.** `agree` (model/agree.py) runs benches/agree.sp as before (whole
+modulator, fast mode, u = 0.5 cos(2 pi fs/50 t) from zero state, 200 cycles; solver options
+unchanged) and now saves x2, phc and the comparator input (sump - sumn) as well. Each cycle n runs
+from the n-th ph1e fall to the next (benches/post/agreement.py): u, x1 and x2 are sampled at the
+ph1e fall, where the integrators sample; u, x1, x2 and the comparator input again at the phc rise
+that follows within 5 ns (the strobe, where the summer's output is decided); v[n] is dout at a
+quarter and at three quarters of the cycle, which must agree and lie at a logic level. The strobe of
+cycle n decides v[n], integrator 1 integrates it in phase 2 of the same cycle, and the model's
+x1[n + 1] takes the same v[n]. The model (model/gendualmod_model.sv) gets a forced mode:
+`+decisions=FILE` feeds back v from a file in place of its comparator (model.run's `bits=` argument
+was an output path only, so it could not do this), `+x1_in=` and `+x2_in=` give the summer,
+integrator 2 and the resonator path another loop's states, and `+x1_init=`, `+x2_init=` a start
+state. The trace gains the comparator input w (less v_os) and the comparator's own decision q.
+
+The model runs five ways on the samples:
+
+| run | drives | figure |
+|---|---|---|
+| forced | u at the ph1e fall, v from dout, from the transistors' x1 and x2 at cycle 20 | int1_peak_error_pct over cycles 20 to 199 (row model_agreement) |
+| forced from zero | u at the ph1e fall, v from dout, from zero state at cycle 0 | forced_from_zero_peak_error_pct, printed only |
+| int2 | u at the ph1e fall, v from dout, from zero state, integrator 2 driven by the transistors' x1 | x2_peak_error_pct |
+| summer | u, x1, x2 at the strobe into the summer | decisions_against_dout: cycles whose model comparator input is more than 5 mV on the side against dout (row model_decisions, max 0, every corner) |
+| closed loop | u at the ph1e fall, its own decisions, from zero state | closed_loop_peak_error_pct, the old figure |
+
+**Forced model from zero state read 56 %.** On the transistor record of the run below at tt, the
+forced model from zero state read x1 peaks of 871 mV against the transistors' 380 mV (56.4 %; 57.4 %
+at ff_cold). The difference appeared in the first six cycles and stayed: in cycles 0 to 5 the
+transistors' integrator 1 does not hold its charge (x1 moves by some 0.2 V in phase 2 and decays
+back toward 0 V in phase 1 with a time constant near 30 ns, so x1 reads 0 to 12 mV at the sampling
+instants while u = 0.5 and v = +1 should step it by -0.125 V a cycle), so the model integrated -0.65 V
+that the transistors never did. A forced integrator 1 has no loop around it, so it keeps any
+difference for good. Cause: the start-up of the transistors' integrator 1 after the supply ramp; the
+closed loop hides it because the loop corrects its state. Which part of integrator 1 starts late
+(OTA1's bias, its switched-capacitor common-mode feedback or its chopper, all of which start with the
+first clock edge) was not run down. Fix: the forced model starts from the
+transistors' sampled x1 and x2 at cycle 20 (as conv settles 20 cycles) and the peaks are compared
+over cycles 20 to 199. A scratch check in Python on the same record, the model's equations one step
+at a time from the transistors' state: the one-step error of x1 is 55 mV mean, 92 mV rms over
+cycles 0 to 9 and 5 mV rms, under 0.3 mV mean, over each later stretch (10-49, 50-99, 100-198);
+forced runs from cycle 6, 10, 20 and 30 read 17.8, 2.1, 3.0 and 0.7 % at tt and 5.1, 2.3, 2.8 and
+2.1 % at ff_cold. The deck's stimulus was left as it is; a longer start before the tone would need
+the deck's sources changed.
+
+**Alignment tests** (tests/test_agreement.py, on a made-up record of a model loop): the loop's own
+record reads 0 % and no decision against dout; dout one cycle late or early reads 44.7 and 46.0 %
+with 113 and 110 decisions against dout; x1 and x2 sampled a cycle late or early read 0 % (a shifted
+record keeps its peak) but 110 and 113 decisions against dout; the comparator's sign reversed reads
+190 decisions against dout (the forced x1 does not move); g_x1 and g_x2 swapped 14, and the u
+weight swapped with either state weight fails as well. A record or trace that is missing, short,
+garbled or lacks a column fails with an error, as does a forcing file that ends early or holds a
+value other than 1 or 0.
+
+**Runs.** `signoff sim signoff/gendualmod.toml agree --corner tt,ff_cold --samples 0 -j 2 --out
+/tmp/hA/run1`, `... --corner ss_hot,ff_hot --samples 0 -j 2 --out /tmp/hA/run2` and `... --corner
+ss_cold --samples 0 --out /tmp/hA/run3` (ota1 extracted, the other cells from their schematics):
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| int1_peak_error_pct, forced, cycles 20 to 199 (row model_agreement, max 10) | 3.03 | 1.96 | 3.25 | 1.05 | 2.75 |
+| x1 peak, transistors / forced model (mV) | 379.5 / 391.4 | 423.5 / 431.9 | 392.3 / 405.4 | 356.9 / 360.7 | 333.8 / 343.2 |
+| x1 rms difference, forced (mV) | 17.0 | 8.9 | 7.7 | 13.7 | 18.2 |
+| decisions_against_dout (row model_decisions, max 0) | 0 | 0 | 0 | 0 | 0 |
+| model decisions differing from dout at any margin | 3 | 2 | 0 | 1 | 0 |
+| comparator input, model against transistors, rms difference (mV) | 0.08 | 0.15 | 0.38 | 0.70 | 0.24 |
+| x2 peak error, model int2 on the transistors' x1 (%) | 0.28 | 3.04 | 1.08 | 1.04 | 0.96 |
+| closed-loop model against the transistors, x1 peak error (the old figure, %) | 3.82 | 7.33 | 0.63 | 3.33 | 15.42 |
+| closed-loop bits differing from dout, of 200 | 73 | 71 | 77 | 77 | 69 |
+| transistor decisions against their own comparator input over 5 mV | 0 | 0 | 0 | 0 | 0 |
+| forced_from_zero_peak_error_pct (%) | 56.44 | 52.95 | 56.42 | 54.29 | 57.35 |
+
+The old figures, from the old bench on the same deck (`signoff sim signoff/gendualmod.toml agree
+--corner tt,ff_cold --samples 0 -j 2 --out /tmp/hA/run0`, with .save extended only), were 3.82 % at
+tt and 15.42 % at ff_cold, the same as the closed-loop figure above: the closed-loop model and the
+transistors part in 69 to 77 of 200 decisions. Both rows are met at every corner run.
+forced_from_zero_peak_error_pct was added after runs 1 and 2: its tt, ss_hot, ff_hot and ff_cold
+figures, and ss_cold's, come from model/agree.py's compare() on those runs' records
+(transistors/agree.dat) and model.params, which is what the bench does after its simulations. The
+final code at tt (`signoff sim signoff/gendualmod.toml agree --corner tt --samples 0 --out
+/tmp/hA/run4`) printed every tt figure above again, with forced_from_zero_peak_error_pct = 56.436.
+
+### SNDR no higher than SNR (model/measure.py)
+
+**Fault.** measure.py took the noise as the mean of the counted bins times the band's bins, so the
+bins under DC, the signal and (for SNR) the harmonics were filled with the band's mean. A shaped
+spectrum rises across the band, so the harmonics' bins (bins 134 to 603 of 1024) hold less than the
+mean: SNR counted them at the mean and SNDR as they are, and SNDR read above SNR. On a synthetic
+stream (tests/test_measure.py: a -6 dBFS tone plus second-order-shaped noise of 1.25e-9 V^2 in band,
+SNR 80.00 dB by construction) the old code read SNR 79.74 and SNDR 79.94 dB.
+
+**Fix.** The noise is the band's noise bins as they are; the bins under DC, the signal and each
+harmonic are filled with the mean of as many noise bins on either side. SNDR adds what each
+harmonic's bins hold above their fill, so SNDR is never above SNR. The same stream now reads 79.99
+and 79.98 dB; with a third harmonic of equal power (SNDR 76.99 dB by construction) it reads 79.99
+and 76.97 dB. The shaped noise is a comb of components on every fourth bin with random phases, so
+the window's spread of one component never overlaps the next and the in-band power is exact; a
+Gaussian shaped sequence scatters by 0.3 dB from seed to seed, too much for a known answer.
+
+The harmonics' bins are filled for SNR rather than left out: leaving 56 of 1025 bins out reads 0.2
+dB high on white noise, which failed three of the existing tests (test_known_snr,
+test_factor_of_two_in_noise, test_harmonic_counts_for_sndr_only) at seed 3; with the fill every
+existing measure test passes unchanged. On shaped noise alone the harmonics' bins hold about 1 % of
+the in-band noise.
+
+**Runs.** `signoff sim signoff/gendualmod.toml model --corner tt --samples 0 --at rate=0,1 -j 2 --out
+/tmp/hA/m1`, then the old and the new measure.py on the same four bit streams of that run (bits.txt
+with g, bits_g0.txt with g = 0):
+
+| tt | old SNR / SNDR (dB) | new SNR / SNDR (dB) |
+|---|---|---|
+| slow (rate 0), g | 85.85 / 85.68 | 85.90 / 85.66 |
+| slow (rate 0), g = 0 | 83.43 / 83.59 | 83.64 / 83.61 |
+| fast (rate 1), g | 85.76 / 85.72 | 85.86 / 85.71 |
+| fast (rate 1), g = 0 | 83.73 / 83.87 | 83.93 / 83.89 |
+
+The bench printed snr_db 85.897 and 85.865, sndr_db 85.656 and 85.714 (rows snr and sndr_stretch
+met). The old code read SNDR above SNR on both g = 0 streams, by 0.14 to 0.16 dB; the new reads SNR
+0.05 to 0.21 dB higher than the old and SNDR within 0.02 dB of the old, never above SNR. The
+sign-off run of the other corners (SNR 85.2 to 86.7, SNDR 85.1 to 86.6 dB with the old code) was
+not run again.
+
+### What was not run
+
+The agree bench ran at every corner, without mismatch samples (the rows have none); the model bench
+at tt only. doc/model-records.md and the datasheet's model tables were not made again with the new
+measure.py.
+
+## Whole-modulator decks: strobe breakpoints, device bypass, decisions against the input
+
+Every run here was on this machine beside other runs, one ngspice thread each, at most two at once, with
+the cells of commit 7976f08 (ota1 from its merged extracted netlist). Scratch decks are copies of the
+run.sp that `signoff sim` composed, with a shorter `.tran`, `rusage all` after `run` and the vectors
+named below saved, run with `/usr/bin/time ngspice -b run.sp` in a folder whose `.spiceinit` holds
+`set ngbehavior=hsa`; they are not committed. CPU seconds (user plus sys) move by 10 % or so with the
+load; Newton iterations and time points repeat exactly.
+
+### Comparator decisions resolved (W4)
+
+**Symptom.** The first agree deck at the default tolerances decided against 47 to 65 mV comparator
+inputs in 5 of 200 cycles (design notes, Model). agree.sp then ran at reltol 1e-4; conv, startup, power,
+overload and rate_step kept the defaults.
+
+**What the default decks did.** A scratch copy of the agree deck at the default reltol (tt, 200 cycles,
+saving phc, xdut.sump and xdut.sumn) stepped in cycle 88 from 0.45 to 1.0 ns after clk began to fall,
+across the clock generator's edge, ph1e, the strobe and the start of the regeneration, and the
+comparator decided +1 on -2.4 to -2.9 mV; it took 11 time points in the 1.5 ns around that strobe
+against 34 in a typical cycle. Four more strobes lay inside steps of 382 to 500 ps. No decision went
+against an input over 5 mV in that run, nor in conv at tt or ss_hot (vin = 0.5, 200 cycles each): the
+hazard is there, but these runs of the current circuit show no wrong decision over 5 mV.
+
+**Cause.** The StrongARM's internal nodes hold a few fF, so their charge is under the truncation test's
+floor, and one step longer than the regeneration time constant (some 50 ps) can reverse the sign of the
+small difference that the regeneration grows.
+
+**Fix.** benches/strobe_breaks.inc: three PULSE sources, each into its own 1 kohm resistor and driving
+nothing in the IP, put twelve solver breakpoints 0.1 ns apart from 0.5 to 1.6 ns after each clk falling
+edge starts (the deck sets `tfall`, its first fall). The strobe (phc through half the supply) comes
+0.90 ns (ff_hot), 0.93 (ff_cold), 1.02 (tt), 1.12 (ss_hot) and 1.21 ns (ss_cold) after that start, and
+the comparator's outputs reach 90 % of the supply 0.22 to 0.58 ns later with 10 to 95 mV inputs
+(8-cycle scratch copies of conv at each corner at reltol 1e-4). After each breakpoint ngspice restarts
+at order 1 with a tenth of the step, so every step over the strobe stays at 53 ps or under. conv,
+startup, power, overload and agree include it. rate_step's clock is a generated PWL, so
+tools/clock_pwl.py now also writes the three sources for each segment, on its period and for its number
+of cycles (PULSE's eighth argument), into benches/rate_step_clock.inc. idle.sp runs no clock.
+
+Largest solver step over phc's 20 to 80 % rise and the 0.5 ns after it, and time points in the 1.5 ns
+around the strobe:
+
+| run | cycles | largest step (ps) | points, fewest / median |
+|---|---|---|---|
+| agree stimulus, default reltol, bypass, tt (scratch) | 200 | 554 | 11 / 34 |
+| agree stimulus, default reltol, bypass and the breakpoints, tt (scratch) | 200 | 53 | 65 / 71 |
+| agree stimulus, reltol 1e-4 and bypass (the old agree deck), tt (scratch) | 200 | 69 | 80 / 92 |
+| conv, old deck, tt, vin = 0.5 (`signoff sim`, run1) | 200 | 110 | 28 / 32 |
+| conv, old deck, ss_hot, vin = 0.5 (scratch) | 200 | 134 | 25 / 26 |
+| conv, breakpoints and bypass, tt, vin = 0.5 (`signoff sim`, run2) | 200 | 53 | 65 / 70 |
+| conv, breakpoints and bypass, ff_cold, vin = 0.5 (`signoff sim`, run6) | 200 | 53 | 71 / 76 |
+| rate_step, new include, tt, 20 fast and 6 slow cycles (scratch) | 26 | 52 | 65 / 70 |
+| overload, new deck, tt, first 30 cycles (scratch) | 30 | 53 | 67 / 71 |
+
+### Device bypass let the strobe latch jump
+
+**Symptom.** conv at ss_hot, vin = 0.5, with the strobe breakpoints and device bypass (`signoff sim
+signoff/gendualmod.toml conv --corner ss_hot --samples 0 --at vin=0.5`, run3) had a runt on phc in cycle
+9, 8.7 ns after clk rose: 1.19 V for about 0.2 ns, as phase 1 began. It lies before the counted window,
+so no row saw it; in the window conv.py would have failed on two strobes in one cycle.
+
+**Cause.** A 10.4-cycle scratch copy of that deck, saving the clock generator's nodes, repeats it: the
+strobe latch z (cleared by ph1e, 0.076 to 0.078 ns after ph1e rises in every other cycle) fell 0.36 ns
+before ph1e rose, in one 254 ps step in which neither its clear input nor its partner zb allowed it, so
+zb rose while e1n was still high and cn = NAND(e1n, zb) pulsed phc. The same copy with breakpoints every
+0.1 ns from 4.5 to 9.6 ns after each clk rise (steps of 48 ps or less there, 25 % more iterations)
+jumped the same way; at reltol 1e-4 it did not, and at the default reltol with bypass=0 it did not.
+ngspice's bypass reuses a device's last evaluation while its terminal voltages move less than reltol
+times their size (1.7 mV here), and the latch resolved into the wrong state on those stale currents.
+
+**What bypass did to x1.** Against a reference at reltol 1e-4 (28 cycles of conv at tt, vin = 0.5, same
+decisions in all), the x1 samples read up to 2.3 mV off with bypass and 0.28 mV off without it, the
+comparator inputs 5.3 and 0.57 mV. In the agree stimulus, which starts from zero state with OTA1's
+outputs near the supply (x1p and x1n at 1.77 to 1.80 V around the fifth sampling instant), against a
+12.8-cycle reference at reltol 1e-5: with bypass at the default reltol x1 is 9 to 14 mV off from the
+fifth sampling instant on (with or without the breakpoints); without bypass 0.47 mV; with bypass at
+reltol 1e-4, 0.26 mV. The earlier record of bypass (0.2 mV in x1) came from another deck and cells.
+
+**Fix.** Every whole-modulator deck with a clock (conv, startup, power, overload, rate_step, agree) now
+sets bypass=0. agree.sp runs at the default reltol with the strobe breakpoints in place of reltol 1e-4.
+
+### conv prints the decisions against its comparator input
+
+conv.sp saves phc, sump and sumn and writes phc and sumd = sump - sumn into conv.dat.
+benches/post/conv.py takes each strobe (phc rising through vdd/2) in the 200 counted cycles, the
+comparator input sumd at that instant, and the decision latched from it: dout at the first clk rising
+edge after the strobe, where the bitstream takes it, which must come before the next strobe. It prints
+decisions_against, the number of those cycles whose decision opposes an input over 5 mV, with
+against_input_max_mv (the largest such input, 0 when none) and cmp_input_min_mv (the smallest input
+magnitude). Other than 200 strobes in the window, a strobe without a clk edge after it, two strobes in
+one cycle, dout between levels, a missing vector or an unparsed line fail the measurement. Project rows
+conv_decisions (every corner, vin = -0.5, 0, 0.5, max 0) and conv_decisions_mismatch (5 samples, the
+same inputs) are in signoff/gendualmod.toml; conv also prints x1_mean_mv, which mismatch moves, as for
+conversion_mismatch. tests/test_conv.py: three planted decisions against 50 mV in the window count 3 and
+one before it does not count; 4 mV against is not counted and 6 mV is, and the largest is the same in
+either order; the input's sign reversed, the input read at the strobe's falling edge, and dout read
+before the strobe each give 200; a flat strobe, an extra strobe, a missing vector and a garbled number
+fail.
+
+**The mismatch row against the comparator's own offset.** `signoff sim signoff/gendualmod.toml conv
+--corner tt --samples 5 --at vin=0.5 -j 1 --out /tmp/hB/run8` (breakpoints, with bypass) read one
+decision against 6.11 mV in sample 5, where every one of the 200 decisions changes sign between -6.38
+and -6.11 mV: that sample's comparator offset is about -6.2 mV (mean + 3 sigma 9.0 mV at tt over 30
+samples), and the decision is right for its circuit. conv.py therefore also prints cmp_threshold_mv, the
+input at which the run's decisions change sign (the threshold that the fewest decisions contradict, the
+middle one of a tie), and decisions_against_offset, the decisions against the input taken from that
+threshold by over 5 mV. conv_decisions_mismatch reads decisions_against_offset; conv_decisions, on the
+nominal circuit, reads decisions_against as before. Over the five samples the thresholds are -2.51,
++4.43, +2.01, -0.21 and -6.24 mV and decisions_against_offset is 0 in each (the post script run again
+on run8's records). Decisions within 1.4 mV of the threshold fall either way (sample 3), since the
+comparator's offset moves with its input common mode. Tests: a -6 mV threshold found within 0.3 mV with
+no decision counted, two planted decisions against inputs over 8 mV counted, the threshold the same in
+either input order and unmoved by one wrong decision far from it, and reversed decisions leaving 100 of
+200 against.
+
+### Checks on conv, vin = 0.5
+
+    signoff sim signoff/gendualmod.toml conv --corner tt --samples 0 --at vin=0.5 --out /tmp/hB/run10
+    signoff sim signoff/gendualmod.toml conv --corner ss_hot --samples 0 --at vin=0.5 --out /tmp/hB/run9
+
+are the final decks (breakpoints, no bypass). run1 is the old deck with the new saved vectors (`signoff
+sim` before any change, tt); the old ss_hot row is a scratch copy of the composed deck without the
+breakpoints, its post script run by hand; run2, run3 and run6 had the breakpoints with bypass, and run7
+is the recorded slow-mode run (`signoff sim benches/recorded.toml conv_slow --corner tt --at rate=0
+--at vin=0.5`) with them.
+
+| corner | deck | error | dout delay min / max (ns) | decisions against | smallest input (mV) | x1 peak (mV) |
+|---|---|---|---|---|---|---|
+| tt | old (run1) | 0.01 | 0.896 / 1.096 | 0 | 1.46 | 337.3 |
+| tt | breakpoints, bypass (run2) | 0.01 | 0.891 / 1.122 | 0 | 1.04 | 409.1 |
+| tt | final (run10) | 0.01 | 0.894 / 1.155 | 0 | 0.23 | 348.4 |
+| ss_hot | old (scratch) | 0 | 1.108 / 1.368 | 0 | 0.32 | 414.0 |
+| ss_hot | breakpoints, bypass (run3) | 0.01 | 1.097 / 1.536 | 0 | 1.09 | 419.9 |
+| ss_hot | final (run9) | 0.01 | 1.100 / 1.437 | 0 | 1.02 | 337.0 |
+| ff_cold | breakpoints, bypass (run6) | 0.01 | 0.722 / 0.978 | 0 | 0.46 | 348.8 |
+| tt, slow mode | breakpoints, bypass (run7) | 0 | 0.895 / 1.208 | 0 | 0.06 | 373.4 |
+
+Each deck gives its own bit sequence, which parts from another's after a few cycles as any two runs of a
+one-bit loop do, so error, x1 peak and the latest dout change are figures of different sequences. The
+latest dout change follows the input and the direction of the flip: 1.437 ns at ss_hot came with a
+5.7 mV input, 1.536 ns in run3 with 1.75 mV; the dout window row allows 10 ns. Every final and
+breakpoint run had 220 strobes, each one full (phc through 20, 50 and 80 % of the supply alike), except
+run3's runt.
+
+power and startup at tt: `signoff sim signoff/gendualmod.toml power --corner tt --samples 0 --at rate=1`
+gives 465.7 uW with the breakpoints and bypass and 464.7 uW with the final deck (the datasheet's signoff
+run: 465.8 uW); `signoff sim signoff/gendualmod.toml startup --corner tt --samples 0` gives 9 cycles
+fast and 6 slow with either (datasheet: 9 / 6).
+
+### Simulation cost of the decks (W8, deck side)
+
+Where conv's cost goes, at tt, vin = 0.5, with the breakpoints and bypass: a 14.4-cycle scratch copy
+stopped at fixed times in cycles 10 to 12 (`stop when time > T`, `rusage all`, `delete all`, `resume`),
+averaged over the three cycles; clk rises at 0 and falls at 125 ns:
+
+| window after clk rises (ns) | Newton iterations | accepted | rejected | what switches |
+|---|---|---|---|---|
+| 0 to 2 | 186 | 29 | 9 | clk rises, phase 2 ends |
+| 2 to 5 | 201 | 35 | 14 | gap |
+| 5 to 9 | 373 | 45 | 20 | phase 1 begins, chopper swaps, sampling capacitors charge |
+| 9 to 20 | 66 | 16 | 2 | |
+| 20 to 125 | 50 | 24 | 0 | quiet |
+| 125 to 126 | 135 | 34 | 4 | clk falls, ph1e falls |
+| 126 to 128 | 286 | 61 | 11 | strobe, regeneration, phase 1 ends |
+| 128 to 131 | 80 | 15 | 4 | gap |
+| 131 to 137 | 379 | 57 | 24 | phase 2 begins, DAC switches, OTA1 slews |
+| 137 to 250 | 73 | 28 | 0 | quiet |
+| cycle | 1829 | 345 | 88 | |
+
+The quiet stretches take 7 % of the iterations, so the step cap has little to give; the switching
+windows take 86 %, at 4.4 to 5.7 iterations an attempted point.
+
+Attempts on 28-cycle scratch copies of conv at tt, vin = 0.5, against the reference at reltol 1e-4
+(the same 28 decisions in all):
+
+| deck | iterations a cycle | accepted | rejected | x1 off the reference, largest | kept |
+|---|---|---|---|---|---|
+| breakpoints, bypass | 1895 | 334.8 | 93.6 | 2.3 mV | no (bypass) |
+| and maxstep 20 ns (`.tran 5n ... 0 20n`) | 1816 | 304.0 | 94.6 | 4.3 mV | no |
+| and trtol = 10 | 1711 | 291.0 | 78.8 | 3.0 mV | no |
+| and breakpoints at 5.5 to 6.1 ns after each clk edge, before phase 1 and 2 begin at tt | 1816 | 363.6 | 85.8 | 5.1 mV | no |
+| breakpoints, no bypass (committed) | 1873 | 333.2 | 93.0 | 0.28 mV | yes |
+
+maxstep, trtol and the extra breakpoints each save 4 to 10 % of the iterations by resolving less: x1
+moves further from the reference. Breakpoints before the phase edges could not sit at every corner in
+any case (phase 2 begins 5.3 to 9.6 ns after clk falls across the corners). Earlier attempts (design
+notes, Whole modulator) covered chgtol, reltol, itl4, abstol, vntol and maxord.
+
+**Old against new, side by side.** conv at tt, vin = 0.5, 28 cycles, both scratch copies at once:
+
+| deck | Newton iterations a cycle | accepted | rejected | CPU s, 28 cycles | x1 off the reference | dout changes after clk falls (ns) |
+|---|---|---|---|---|---|---|
+| old (bypass, no breakpoints) | 1884 | 296.5 | 102.6 | 40.6 | 1.5 mV | 0.815 to 1.087 |
+| new (breakpoints, no bypass) | 1873 | 333.2 | 93.0 | 55.9 | 0.28 mV | 0.814 to 1.098 |
+| reference (reltol 1e-4, breakpoints, bypass; another session) | 3650 | 721.0 | 283.2 | 89.8 | | 0.814 to 1.097 |
+
+The new deck takes 0.6 % fewer Newton iterations and 38 % more CPU time, since every device is evaluated
+in every iteration. The agree deck, 200 cycles at tt, transistor run only:
+
+| deck | Newton iterations a cycle | accepted | rejected | CPU s | x1 off a reltol 1e-5 run, first 12 samples |
+|---|---|---|---|---|---|
+| old (reltol 1e-4, bypass) | 3532 | 673.2 | 286.3 | 613.0 | 0.7 mV |
+| new (default reltol, breakpoints, no bypass) | 1773 | 322.4 | 89.0 | 318.1 | 0.47 mV |
+
+(each beside one other run, in two sessions). The two agree decks make the same decisions for 28 cycles
+with x1 within 1.1 mV, then part; the new one's 200-cycle x1 peak reads 441 mV against 379 mV, a
+statistic of a different bit sequence, which moves the agreement row's figure.
+
+Scaled to one `.ci/run` (conv 157 and agree 60 of its 251 CPU-minutes): conv about +59 CPU-minutes, the
+agree transistor runs at most -29, about +30 in all. This is an estimate from the runs above; no
+`.ci/run` was made. The cost goes the wrong way for the budget: the choice here puts the decks'
+correctness first. Keeping bypass in conv alone would keep its old cost with the strobe breakpoints
+(1895 iterations and 40.0 s for 28 cycles), and leave the strobe latch's jump (one in the 2640 conv
+cycles run here with bypass, none in the 440 without) and x1 errors of 2 to 14 mV; conv.py fails on a
+runt strobe in the counted window (two strobes in one cycle), so such a jump would show, not pass.
+
+## Cells' simulation cost and the integrators' own networks
+
+The cost of the cells in the whole-modulator decks (review row W8) and the split of int1 and int2 into
+network and integrator. Every figure names the command that made it. Runs marked "old"
+are of commit 7976f08 (a copy of that tree with its built netlists), runs marked "new" are of the tree with the merged bias and the split integrators (commit 338da15);
+both ran on this machine in one session. All runs are at tt; no other corner was run unless named.
+
+### Repeated units as one kit device
+
+The kit's MOS device takes `mult` with `m` (the xschem symbols write both), and its mismatch sigma
+divides by sqrt(l·w·mult), so one instance stands for that many averaged units with one draw.
+
+- **bias**: the 16 iref diode units MN0_0 to MN0_15 are one instance MN0 with mult 16. In each of the four
+  p lines the unit-0 sinks are one instance with mult 2 (set 1) or 1 (set 2), and the three equal
+  rate-switched units (switch plus sinks, nodes `*_u1` to `*_u3`) are one switch with mult 3 on node
+  `*_us` and one sink with mult 6 (set 1) or 3 (set 2). 72 transistors become 33; the 8 capacitors stay.
+  The schematic notes say which instance stands for which units.
+- **cmp, dacsel, sw_boot, sw_ref, sw_sum, sw_tg_lvt**: no device repeats on the same nets; each is a
+  single device, the switches with fingers (nf). Nothing to merge.
+- **ota2** already uses mult for every repeated unit; **ota1** was not touched (its layout is not part of
+  this work).
+- **clkgen**: no parallel copies; its repeated structures are delay chains in series (below).
+- The summer's 21 MIM units a side and the switches in spice/int1.spice, int2.spice and summer.spice are
+  not merged: the units are linear capacitors that add no Newton iterations, and the summer's weight rows
+  draw mismatch per unit.
+
+**bias_check** (`signoff sim benches/recorded.toml bias_check --corner tt --out DIR`, old and new): every
+figure equal to five digits, e.g. i_vbp1 2.4706 / 0.62501 uA fast / slow, ratio_vbp1 3.9529, ratio_vbn2
+3.8744, i_supply 14.829 / 3.7585 uA.
+
+### Cost of conv at tt, old and new side by side
+
+Deck: the composed conv deck of `signoff sim signoff/gendualmod.toml conv --corner tt --samples 0 --at
+vin=-0.5,0,0.5 -j 2 --out DIR` (run.sp and cells.spice of the vin = 0.5 folder; the new one from the
+vin = -0.5 folder with `.param vin=0.5`, the only line that differs), with `.tran 5n {tramp + 28*period}
+uic` and `rusage all` after `run`, run as `ngspice -b run.sp` in a scratch folder with the .spiceinit that
+signoff writes (`set ngbehavior=hsa` and the rest). Old and new ran at the same time. Per cycle is the
+total over 28; the 1 us supply ramp before the clock starts is included in both.
+
+| figure | old | new | new / old |
+|---|---|---|---|
+| MOS devices in the modulator | 415 | 376 | 0.906 |
+| MIM devices | 84 | 84 | 1 |
+| circuit equations | 2282 | 2079 | 0.911 |
+| Newton iterations, total | 52674 | 51975 | 0.987 |
+| Newton iterations a cycle | 1881 | 1856 | 0.987 |
+| time points a cycle (accepted, rejected) | 398.7 (296.1, 102.5) | 397.4 (295.4, 102.0) | 0.997 |
+| transient analysis, s | 41.33 | 41.02 | 0.992 |
+| of it device load, s | 27.18 | 26.97 | 0.992 |
+| analysis s a cycle | 1.476 | 1.465 | 0.992 |
+
+The bias cell's 39 fewer transistors save under 1 % of the time: the conv deck sets `bypass=1`, so
+devices whose terminal voltages do not move are hardly evaluated, and the bias cell is static. A second
+run of the same new deck beside another job read 42.78 s, so CPU time here is only good to a few percent;
+the iteration and time-point counts repeat exactly.
+Against the plan's cost budget of 528 Newton iterations a conv cycle, this deck stays at 1856, 3.5
+times over; the cells' side alone does not close it.
+
+**Where the cost is.** A scratch copy of the new deck with the clock generator replaced by pulse sources
+(each phase through 50 ohm, 0.5 ns edges, at clkgen_timing's tt edge times) took 30865 iterations and
+8543 time points (19.1 s) against 51975 and 11127 (41.0 s): about 41 % of the iterations and half the
+time come from the clock generator. With 0.2 ns edges the sources took 32395 iterations, so edge speed is
+not the cause. The likely cause is the clock generator's internal transitions: 48 nodes of its gates and
+delay chains switch twice a cycle, the divider's at half that rate, and each transition costs the whole
+circuit a few small steps.
+A scratch copy with only the chopper divider replaced by sources took 53397 iterations (37.9 s): its 24
+devices cost device load, not iterations. This is a scratch measurement outside the project; no ideal
+source went into a deck.
+
+### Leaner clock generator: tried, not taken
+
+Scratch copies of clkgen with delay chains cut to two inverters of longer L (minimum W), tuned at tt to
+the old edge times (`signoff sim benches/recorded.toml clkgen_timing --corner tt,ss_hot,ss_cold,ff_hot,
+ff_cold -j 2 --out DIR` on a copy of the tree with the edited netlist, beside the same command on the unchanged cell):
+
+| chains cut (scratch netlist) | conv iterations (28 cycles) | clkgen_timing at the five corners |
+|---|---|---|
+| none (as drawn) | 51975 | early-to-main 1.011 to 1.988 ns, gaps 3.33 to 6.64 ns |
+| all: early-to-main 4 to 2 stages, gap 6 to 2, phc 4 to 2 | 46608 (0.897), at L 1.05 / 1.9 / 1.2, before tuning | at L 1.135 / 2.09 / 1.48: early-to-main 2.013 / 2.055 ns at ss_hot and 0.973 ns at ff_cold, outside the plan's 1 to 2 ns |
+| gap 6 to 2 stages (L 2.09), phc 4 to 2 (L 1.48) | 49577 (0.954); 41.0 s against 42.8 s for the unchanged deck run beside it | early-to-main 1.013 to 1.995 ns, gaps 3.19 to 6.70 ns, phc falls 1.09 to 2.44 ns after ph2e rises, chop at least 3.67 ns from a sampling edge, no toggle error, idd 0.1 to 0.3 uA lower |
+
+**Failure: two-stage early-to-main chains leave the 1 to 2 ns window.** Cause: with two stages of L 1.135
+the early-to-main time spreads from 0.973 to 2.055 ns over the corners, with four stages of L 0.744 from
+1.011 to 1.988 ns; the old chains already used the whole window, so any wider spread leaves it. Why the
+longer devices spread more was not examined. Fix: none taken; the early-to-main chains stay at four
+stages of L 0.744.
+
+**Failure: with shorter gap and phc chains the solver flips clkgen's z latch in conv.** Cutting only the
+gap and phc chains holds every clkgen_timing figure at the five corners (last row of the table) and saves
+4.6 % of conv's iterations and 20 transistors. In the whole modulator it fails row dout_window at tt:
+`signoff sim signoff/gendualmod.toml conv --corner tt --samples 0 --at vin=-0.5,0,0.5 -j 2` read
+dout_delay_max_ns 131.0, 131.16 and 131.12 (limit 10; errors 0.01, 0, 0.01). dout moved about 5.8 ns
+after clk rose, a strobe just before phase 1. Cause, from a scratch copy of the conv deck (vin = 0, 16 cycles)
+saving clkgen's nodes: in one solver step of 0.3 to 0.44 ns, about 5 ns after clk rises, the z latch (z = NOR(ph1e, zb),
+zb = NOR(a2d, z)) went from z = 1.8 V to 0 V with ph1e and a2d both at 0 V, so phc = NOT ph1e AND zb rose
+before ph1e. With bypass off it still flipped; with the time step capped at 0.1 ns it held in every cycle.
+That the step cap removes it points to the solver, not the circuit: the old chains switch many nodes
+in that window and keep the steps short there. Fix: none; the change was reverted, and clkgen.sch is as it was. The latch's flip under
+long steps is worth knowing for the whole-modulator decks: a step cap near phase 1 start, or a latch that
+no long step can flip, would be needed before any clock generator with fewer edges there.
+
+A clock generator that saves substantially needs fewer internal transitions a cycle, not fewer devices
+alone, since the conv deck bypasses quiet devices. The delay chains hold 24 of the 48 nodes; cutting 12 of
+them (first variant above) saved 10 % of the iterations.
+
+### Conversion and the cells' benches at tt
+
+`signoff sim signoff/gendualmod.toml conv --corner tt --samples 0 --at vin=-0.5,0,0.5 -j 2 --out DIR`:
+
+| vin | error old / new | mean old / new | dout_delay_max_ns old / new | x1_peak_mv old / new |
+|---|---|---|---|---|
+| -0.5 | 0 / 0.01 | -0.50 / -0.51 | 1.2364 / 1.2372 | 409.58 / 333.91 |
+| 0 | 0 / 0 | 0 / 0 | 1.1247 / 1.1226 | 325.59 / 325.54 |
+| +0.5 | 0.01 / 0.01 | 0.51 / 0.51 | 1.0962 / 1.1120 | 337.27 / 337.05 |
+
+Rows conversion_tt, conversion and dout_window are met in both (error at most 0.02, delay at most
+10 ns). The -0.5 V run decides one of 200 bits differently: the new netlist's hierarchy and device count
+change the solver's time steps, and a one-bit loop parts from there, which also moves its x1 peak.
+
+| bench (command at tt) | old | new |
+|---|---|---|
+| clkgen_timing (`signoff sim benches/recorded.toml clkgen_timing --corner tt`) | cell unchanged | early_main 1.4034 / 1.4088 ns, gaps 4.6254 / 4.5932 ns, idd 32.547 / 8.1399 uA, no toggle error |
+| cmp_offset (`signoff sim signoff/gendualmod.toml cmp_offset --corner tt --samples 0`) | offset 4.53e-8 mV, hysteresis 0.00532 mV | the same |
+| summer (`... summer --corner tt --samples 0`) | weight error 0.0202 %, gain 0.98283 | the same |
+| power (`... power --corner tt --samples 0 --at rate=0,1 -j 1`) | 465.76 uW fast, 124.9 uW slow | 465.85 uW fast, 124.9 uW slow |
+| startup (`... startup --corner tt --samples 0 --at rate=0,1 -j 1`) | 6 cycles slow, 9 fast | 6 cycles slow, 9 fast |
+| agree (`... agree --corner tt --samples 0`) | int1_peak_error_pct 3.8236, x1 peak 379.51 mV transistors, 394.6 model | 1.6563, 401.14 mV transistors, 394.6 model |
+| ota2_ac, int1_g: in the next section | | |
+
+In agree the transistors' x1 records of old and new part by about 0.5 V (one decision) at cycles 83, 148,
+170 and 190 and join again a few cycles later; the new 401.14 mV peak is the sample at cycle 83. The
+model's figure does not move. Row model_agreement (10 %) is met in both.
+
+### int1 and int2 split into network and integrator
+
+spice/int1_net.spice holds `int1_net`, integrator 1's switched-capacitor network (Cs1, Ci1, Cg, their
+switches and wire loads) with the OTA's pins sump, sumn, outp and outn as ports; spice/int1.spice includes
+it and holds `int1`, which wires the network to ota1 and keeps its ports. spice/int2_net.spice and
+spice/int2.spice do the same for integrator 2 (`int2_net` takes only the phases it uses). Element for
+element the networks are the old integrators' bodies, so spice/gendualmod.spice, int1_step.inc,
+int1_g.sp and int2_check.sp are unchanged, and names such as `xdut.sump` and `xdut.xota.casp` still
+exist.
+
+benches/ota1_ac.sp, ota2_ac.sp and ota1_noise.sp now instantiate the network (`xnet`) with the loop break
+(Vinj_p/n, or Vnoise and Vtie) between its summing nodes fbp, fbn and the OTA's inputs. The next stage
+comes from the same files: in ota1_ac and ota1_noise x1 drives `int2_net` (`xload`), in ota2_ac x2 drives
+`int1_net`, whose Cg branch is what samples x2; the loading network's summing nodes sit on vcmi, where its
+OTA holds them in phase 2, and its outputs on vcm. ota2_ac therefore gained refp, refn (20 ohm, 200 pF)
+and the decision lines held at v = +1 as in ota1_ac, switched to the hold phase with the other phases.
+ota1_noise now holds every phase, refp, refn, the decision, vin and x2 as ota1_ac's AC runs do, and loads
+x1 with the summer and int2's network (open switches in phase 2). No deck carries a copy of a network, so
+benches/post/networks.py and tests/test_stability_networks.py are gone; nothing else imported networks.py
+(model/bench.py does not).
+
+The network's switches are now in the .noise run. Their noise is the model's kT/C term, so
+benches/post/ota1_noise.py sets the devices under `xnet` apart: they count in the check that the device
+densities add up to the total, and print as network_band_uv and network_white_nv, but not in
+noise_band_uv, noise_white_nv, noise_band_unchopped_uv or the shares. tests/test_ota1_noise.py checks that
+a network switch as loud as the cascode leaves the OTA figures unchanged, that both orders of a larger and
+a smaller term come out apart, and that a record with only network noise fails.
+
+**ota1_ac** (`signoff sim signoff/gendualmod.toml ota1_ac --corner tt --samples 0 --at rate=0,1 -j 2
+--out DIR`; new with -j 1):
+
+| figure | rate 0 old | rate 0 new | rate 1 old | rate 1 new |
+|---|---|---|---|---|
+| gain_db | 64.719 | 64.719 | 63.637 | 63.637 |
+| ugf_mhz | 9.1728 | 9.1728 | 29.197 | 29.197 |
+| pm_deg | 78.801 | 78.801 | 79.305 | 79.305 |
+| hold_gain_db | 64.718 | 64.718 | 63.637 | 63.637 |
+| hold_ugf_mhz | 12.955 | 12.955 | 41.437 | 41.437 |
+| hold_pm_deg | 74.642 | 74.642 | 75.727 | 75.727 |
+| i_supply_ua | 57.414 | 57.414 | 211.8 | 211.8 |
+| cmfb_ac_v / cmfb_tran_v | 0.66698 / 0.66696 | 0.66698 / 0.66696 | 0.47861 / 0.47837 | 0.47861 / 0.47837 |
+| vocm_ac_v / vocm_tran_v | 0.90599 / 0.91016 | 0.90599 / 0.91015 | 0.91851 / 0.92709 | 0.91851 / 0.9271 |
+
+**ota2_ac** (same command with ota2_ac):
+
+| figure | rate 0 old | rate 0 new | rate 1 old | rate 1 new |
+|---|---|---|---|---|
+| gain_db | 57.224 | 57.224 | 57.131 | 57.131 |
+| ugf_mhz | 6.0645 | 6.0645 | 19.923 | 19.923 |
+| pm_deg | 88.348 | 88.348 | 89.981 | 89.981 |
+| hold_gain_db | 57.221 | 57.221 | 57.131 | 57.131 |
+| hold_ugf_mhz | 6.9444 | 6.9444 | 22.922 | 22.922 |
+| hold_pm_deg | 88.055 | 88.054 | 89.448 | 89.447 |
+| i_supply_ua | 16.119 | 16.12 | 49.102 | 49.103 |
+| vocm_tran_v (hold) | 0.91913 (0.91486) | 0.91906 (0.91481) | 0.91752 (0.91406) | 0.91751 (0.91405) |
+
+The transient levels move by 0.1 mV or less; in ota2_ac x2 now drives int1's whole network, whose Cs1
+also moves charge into vcmi each cycle.
+
+**ota1_noise**, inside the model bench (`signoff sim signoff/gendualmod.toml model --corner tt --samples 0
+--at rate=1 --out DIR`, figures from DIR/spec/model/tt_rate_1.0/command.log):
+
+| figure | old | new |
+|---|---|---|
+| noise_band_uv | 1.44484 | 1.44422 |
+| noise_band_unchopped_uv | 6.73909 | 6.73522 |
+| noise_white_nv | 11.6122 | 11.6184 |
+| network_band_uv | (not printed) | 0.0609 |
+| network_white_nv | (not printed) | 1.311 |
+| share folding sinks, band / white (%) | 56.07 / 52.99 | 56.07 / 52.94 |
+| share input pair, band / white (%) | 21.71 / 21.34 | 21.71 / 21.32 |
+| share loads, band / white (%) | 11.47 / 11.58 | 11.47 / 11.57 |
+| share bench, band / white (%) | 2e-7 / 4e-5 | 0.019 / 0.089 |
+
+The bench share (every device outside ota1, the bias cell and the network) grew with what the deck
+now holds: the resistors of the phase, reference and input sources, and the switches of the summer and
+of int2's network on x1. The network's own white density, 1.31 nV/sqrt(Hz), is 1.3 % of the OTA's in power.
+
+The same model run: snr_db 85.756 old, 86.292 new; snr_g0_db 83.726 / 83.820; the block figures besides
+noise moved by 0.3 % or less (tau_ns 2.6734 / 2.6651, settle_ns 65.574 / 65.417, g_ppm 197.78 / 197.94).
+The SNR step is the spread of one seeded model run, not a change of the circuit: the model at the old
+terms with only the new g swapped in reads 86.086 dB, with only the new sigma_ota_wide 86.459 dB, with each
+other changed term 85.756 dB; seeds 2, 3 and 4 read 86.416, 86.182, 86.271 dB at the old terms and 86.019,
+86.257, 86.397 dB at the new (scratch script calling model.run and measure.figures on both model.params).
+
+### Planted faults on the network file
+
+Cg's switches moved to spice/int1_net.spice, so tests/faults/cg_same_side.patch and cg_no_x2.patch now
+patch that file, with the same change (Cg's top-plate switches to the same-side summing nodes; Cg's
+sampling switches on vcm instead of x2) and their first lines unchanged. Both apply with `patch -p1
+--dry-run` to a copy of the tree. On a copy with cg_same_side applied,
+`signoff sim signoff/gendualmod.toml int1_g --corner tt --samples 0 --at rate=0,1 -j 2 --out DIR` reads
+g_ppm -198.18 (rate 0) and -199.96 (rate 1): row resonator_g fails (100 to 300). The same command on the unpatched tree
+reads 200.3 and 197.94 and meets it. On a copy with cg_no_x2 applied, the model bench
+(`signoff sim signoff/gendualmod.toml model --corner tt --samples 0 --at rate=1 --out DIR`) reads g_ppm -1.02 and snr_db 83.539: row snr fails (at least 84),
+with the g = 0 figure 83.820 beside it. In that run ota2_ugf_mhz reads 20.132 against 19.923, because
+ota2_ac's x2 load is now int1's own network, whose Cg switches the patch moved off x2.
+
+### What was not run
+
+No corner but tt for conv, power, startup, agree, ota1_ac, ota2_ac, the model bench, summer, cmp_offset and
+int1_g (clkgen_timing ran at all five only for the chain variants and the unchanged clkgen); no mismatch
+samples; no `signoff run` and no `.ci/run`, so the CPU time of a whole CI run is not measured
+here. `python3 -m pytest -q tests` passes.
