@@ -1078,8 +1078,9 @@ over cycles 20 to 199. A scratch check in Python on the same record, the model's
 at a time from the transistors' state: the one-step error of x1 is 55 mV mean, 92 mV rms over
 cycles 0 to 9 and 5 mV rms, under 0.3 mV mean, over each later stretch (10-49, 50-99, 100-198);
 forced runs from cycle 6, 10, 20 and 30 read 17.8, 2.1, 3.0 and 0.7 % at tt and 5.1, 2.3, 2.8 and
-2.1 % at ff_cold. The deck's stimulus was left as it is; a longer start before the tone would need
-the deck's sources changed.
+2.1 % at ff_cold. The deck then got 20 start-up cycles before the 200 that the row compares: it runs
+220 cycles, the tone's peak falls on cycle 20, and the forced model takes the transistors' x1 and x2
+there, so the row's 200 cycles are whole.
 
 **Alignment tests** (tests/test_agreement.py, on a made-up record of a model loop): the loop's own
 record reads 0 % and no decision against dout; dout one cycle late or early reads 44.7 and 46.0 %
