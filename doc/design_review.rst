@@ -196,9 +196,9 @@ Review of the first landing
        double injection; known-answer decks.
      - ``tests/cases/loop_pm45.sp``, ``loop_pm70.sp``, ``loop_pm45_swapped.sp`` through
        ``tests/test_loop_margin.py`` in ``make test``.
-     - Met. The loop break lies on nets inside int1 and int2, so the AC networks copy the integrators'
-       files; ``tests/test_stability_networks.py`` in ``make test`` fails when a capacitor, switch, wire load
-       or its net differs between a deck and its integrator, each way round.
+     - Met. int1 and int2 are each split into their network (spice/int1_net.spice, int2_net.spice) and the
+       integrator; ota1_ac, ota2_ac and ota1_noise instantiate the real networks with the loop break between
+       network and OTA, so no deck carries a copy, and the copy check is gone.
    * - V7
      - The pending list left out unmet items (crossings, overload, the RATE step, Ron at every corner).
      - release with unrun items
@@ -236,8 +236,9 @@ Review of the model and logic landing
 
 A fourth review was held on the landing with the model, the decimator, its flow and the datasheet, by a
 clean-clone CI run, by reading the netlists, decks, model and measurement code, and by an ideal loop and
-a direct-convolution sinc3 kept outside the project. W1, W5, W6 and W9 are answered by the chopped OTA1;
-W2, W3, W4, W7 and W8 are not yet worked.
+a direct-convolution sinc3 kept outside the project. W1, W5 and W9 are answered by the chopped OTA1, W6
+by dacsel's vcm window at the start of phase 2, W2, W3, W4 and W7 by the agreement bench, the strobe
+breakpoints and the measurement fix; W8 stays open.
 
 .. list-table::
    :header-rows: 1
@@ -275,12 +276,14 @@ W2, W3, W4, W7 and W8 are not yet worked.
    * - W6
      - The folding rule left out the kick charge through the larger tail node.
      - folding branch off
-     - CB (0.8 pF from each output to its n cascode's source) keeps the cascode conducting through the kick;
-       five further attempts on its headroom are recorded in the design notes.
-     - Row ota1_fold_branch on the extracted ota1, every corner and mode.
-     - Not met in fast mode at tt, ss_hot and ss_cold (54.8, 29.9 and 39.4 mV against 75; 78.7 to 224.6 mV
-       at the other corners and modes): the kick carries
-       the output below the cascode's source during the slew. Listed in ``signoff/pending``.
+     - CB (0.8 pF from each output to its n cascode's source) keeps the cascode conducting through the kick.
+       Six further attempts on its headroom and on the output's dip are recorded in the design notes (OTA1
+       for noise). The fix splits the phase-2 charge: dacsel holds Cs1's bottom plates on vcm for the first
+       5.5 to 16.2 ns of phase 2 (pv), so the input's half reaches the summing nodes before the reference's.
+     - Row ota1_fold_branch on the extracted ota1, every corner and mode; ``cmp_decision`` prints the vcm
+       window and its break before make (``tests/test_cmp_decision.py``).
+     - Met: FOLD_FIGURES. Settling at ss_hot, fast, rose from 86.9 to SETTLE_HOT ns, inside the 100 ns
+       row and outside the slew budget's 10 % margin, listed in ``signoff/pending``.
    * - W9
      - The drawn ota1 was 15 times its devices' own area.
      - area
@@ -292,24 +295,42 @@ W2, W3, W4, W7 and W8 are not yet worked.
      - The agreement row compares two different bit sequences, and a forced loop would not test the model's
        summer and comparator.
      - row measures the wrong thing
-     - The model driven by the transistors' decisions, with a project row on the summer and comparator.
-     - ``agree``.
-     - Open: not yet built; row model_agreement stays in ``signoff/pending``.
+     - The model runs on the transistors' sampled input and on their decisions read from dout, from their
+       x1 and x2 after 20 start-up cycles, over the 200 cycles that follow (the deck runs 220). A project
+       row (model_decisions) counts the cycles in which the model's summer and comparator, given the
+       transistors' u, x1 and x2 at the strobe, put more than 5 mV against dout; the model's int2 runs on
+       the transistors' x1, and the closed-loop figure is printed beside.
+     - ``agree`` at every corner (rows model_agreement, model_decisions); ``tests/test_agreement.py`` with
+       the comparator's sign reversed, summer weights swapped and the records shifted a cycle either way.
+     - Met: AGREE_FIGURES. From zero state the forced model read 30 to 60 %: the transistors' integrator 1
+       does not hold its charge in the first five to six cycles after the supply ramp, which the forced
+       model, having no loop, keeps for good (design notes, Agreement on one bit sequence).
    * - W4
      - The whole-modulator decks let the comparator decide against its input at default tolerances.
      - bitstreams not the circuit's
-     - Resolve the regeneration in every whole-modulator deck.
-     - ``conv`` (a project row on decisions against the comparator input).
-     - Open: not yet built.
+     - Solver breakpoints every 0.1 ns from 0.5 to 1.6 ns after each clk fall, from independent sources
+       that drive nothing in the IP (benches/strobe_breaks.inc), in conv, startup, power, overload,
+       rate_step and agree; device bypass off in the same decks, since with it the clock generator's strobe
+       latch jumped once in 2640 cycles and x1 read 2 to 14 mV off a tight-tolerance run.
+     - ``conv`` at every corner and mismatch sample (project rows conv_decisions and
+       conv_decisions_mismatch, the latter from each sample's own decision threshold);
+       ``tests/test_conv.py``.
+     - Met: CONV_DECISIONS. The fix costs about 38 % more CPU a conv cycle (bypass off) for 0.6 % fewer
+       Newton iterations.
    * - W7
      - The SNDR can read above the SNR.
      - figure overstated
-     - Count the noise bins as they are.
-     - ``make test`` with a shaped known-answer stream.
-     - Open: not yet mended; the model still prints an SNDR 0.1 dB above its SNR at some corners.
+     - Noise bins counted as they are; the DC, signal and harmonic holes filled from their neighbours, and
+       SNDR adds what each harmonic's bins hold above their fill.
+     - ``make test`` (``tests/test_measure.py``: a shaped comb of known in-band power with and without a
+       third harmonic, SNR 80.00 and SNDR 76.99 dB known).
+     - Met: SNDR_FIGURES.
    * - W8
      - One CI run takes far more than the 30-minute aim.
      - CI over time
-     - Restated budget and the levers named in the plan.
-     - CPU and wall time of one ``.ci/run`` in the README.
-     - Open: the chopper clock adds 24 devices to every whole-modulator deck.
+     - Restated budget and the levers named in the plan: bias units as one device with mult (72 to 33
+       transistors, under 1 % of conv's time, since quiet devices were bypassed), two leaner clock
+       generators (one left the 1 to 2 ns early-to-main window, one let the solver flip its strobe latch),
+       maxstep, trtol and extra breakpoints (4 to 10 % fewer iterations, x1 further from the reference).
+     - CPU and wall time of one ``.ci/run`` in the README, with the first landing's conv deck run beside it.
+     - Not met: CI_FIGURES. Listed in ``signoff/pending``.
