@@ -282,7 +282,7 @@ breakpoints and the measurement fix; W8 stays open.
        5.5 to 16.2 ns of phase 2 (pv), so the input's half reaches the summing nodes before the reference's.
      - Row ota1_fold_branch on the extracted ota1, every corner and mode; ``cmp_decision`` prints the vcm
        window and its break before make (``tests/test_cmp_decision.py``).
-     - Met: FOLD_FIGURES. Settling at ss_hot, fast, rose from 86.9 to SETTLE_HOT ns, inside the 100 ns
+     - Met: 98.3 mV or more at every corner and mode on the extracted ota1 (clean-clone CI run of commit 33e5121). Settling at ss_hot, fast, rose from 86.9 to 91.2 ns, inside the 100 ns
        row and outside the slew budget's 10 % margin, listed in ``signoff/pending``.
    * - W9
      - The drawn ota1 was 15 times its devices' own area.
@@ -302,7 +302,7 @@ breakpoints and the measurement fix; W8 stays open.
        the transistors' x1, and the closed-loop figure is printed beside.
      - ``agree`` at every corner (rows model_agreement, model_decisions); ``tests/test_agreement.py`` with
        the comparator's sign reversed, summer weights swapped and the records shifted a cycle either way.
-     - Met: AGREE_FIGURES. From zero state the forced model read 30 to 60 %: the transistors' integrator 1
+     - Met: 0.09 to 1.22 % at every corner and 0 decisions against dout (same CI run). From zero state the forced model read 30 to 60 %: the transistors' integrator 1
        does not hold its charge in the first five to six cycles after the supply ramp, which the forced
        model, having no loop, keeps for good (design notes, Agreement on one bit sequence).
    * - W4
@@ -315,7 +315,7 @@ breakpoints and the measurement fix; W8 stays open.
      - ``conv`` at every corner and mismatch sample (project rows conv_decisions and
        conv_decisions_mismatch, the latter from each sample's own decision threshold);
        ``tests/test_conv.py``.
-     - Met: CONV_DECISIONS. The fix costs about 38 % more CPU a conv cycle (bypass off) for 0.6 % fewer
+     - Met: 0 at every corner, input and mismatch sample (same CI run); a first CI run found runt strobes where ph1e clears the strobe latch, mended by breakpoints there. The fix costs about 38 % more CPU a conv cycle (bypass off) for 0.6 % fewer
        Newton iterations.
    * - W7
      - The SNDR can read above the SNR.
@@ -324,7 +324,7 @@ breakpoints and the measurement fix; W8 stays open.
        SNDR adds what each harmonic's bins hold above their fill.
      - ``make test`` (``tests/test_measure.py``: a shaped comb of known in-band power with and without a
        third harmonic, SNR 80.00 and SNDR 76.99 dB known).
-     - Met: SNDR_FIGURES.
+     - Met: SNDR 85.2 to 86.5 dB and SNR 85.4 to 86.8 dB over the corners and modes, SNDR below SNR in each (model bench, same CI run).
    * - W8
      - One CI run takes far more than the 30-minute aim.
      - CI over time
@@ -333,4 +333,4 @@ breakpoints and the measurement fix; W8 stays open.
        generators (one left the 1 to 2 ns early-to-main window, one let the solver flip its strobe latch),
        maxstep, trtol and extra breakpoints (4 to 10 % fewer iterations, x1 further from the reference).
      - CPU and wall time of one ``.ci/run`` in the README, with the first landing's conv deck run beside it.
-     - Not met: CI_FIGURES. Listed in ``signoff/pending``.
+     - Not met: 376.4 CPU-minutes and 57 min 47 s here, 399 minutes scaled to the 1.55 s machine (same CI run, the first landing's conv beside it at 1.463 s a cycle). Listed in ``signoff/pending``.

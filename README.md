@@ -33,7 +33,7 @@ turns the bitstream into 22-bit words, and a real-number model in SystemVerilog 
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` of commit 250d395 on this machine, which runs
+Every figure below comes from one clean-clone `.ci/run` of commit 33e5121 on this machine, which runs
 `signoff run signoff/gendualmod.toml` and `signoff run signoff/ota1.toml` whole, unless the row names
 another run. "extracted" means that the bench simulated ota1 from its drawn layout (Magic's extraction,
 parallel units merged by `make extracted`) with every other block from its schematic; "schematic" means
@@ -48,63 +48,70 @@ datasheet is [doc/datasheet.md](doc/datasheet.md).
 | conversion error, vin = -0.5, 0, +0.5 V, fast mode | 0, 0, 0.01 | 0.01 (every corner and 5 mismatch samples) | <= 0.02 | extracted |
 | OTA1 DC gain, fast / slow | 63.6 / 64.7 dB | 61.1 dB (ff_hot, fast) | >= 60 dB | extracted |
 | OTA1 phase margin, integration phase, fast / slow | 79.3 / 78.8 deg | 77.9 deg (ff_cold, fast) | >= 60 deg | extracted |
-| integrator-1 settling to 0.01 %, fast / slow | 65.6 / 225.7 ns | 86.9 / 285.4 ns (ss_hot) | <= 100 / 400 ns | extracted |
-| OTA2 phase margin, integration phase, fast / slow | 90.0 / 88.4 deg | 87.9 deg (ff_hot, slow) | >= 60 deg | schematic |
-| start-up, cycles until both common modes stay within 50 mV, fast / slow | 9 / 6 | 15 (ss_hot, fast) | <= 20 | extracted |
+| integrator-1 settling to 0.01 %, fast / slow | 66.3 / 226.2 ns | 91.2 / 286.5 ns (ss_hot) | <= 100 / 400 ns | extracted |
+| OTA2 phase margin, integration phase, fast / slow | 90.0 / 88.3 deg | 87.9 deg (ff_hot, slow) | >= 60 deg | schematic |
+| start-up, cycles until both common modes stay within 50 mV, fast / slow | 9 / 6 | 13 (ss_hot, fast) | <= 20 | extracted |
 | comparator offset, untrimmed, mean + 3 sigma of 30 samples | 9.0 mV | | <= 20 mV | schematic |
-| power, -6 dBFS tone, fast / slow | 465.8 / 124.9 uW | | <= 500 / 150 uW (slow stretch 75, missed) | extracted |
-| **SNR at -6 dBFS, OSR 128, fast / slow** | **85.8 / 85.9 dB** | **85.2 dB (ff_hot, slow)** | **>= 84 dB** | model |
-| SNDR at -6 dBFS, fast / slow (stretch) | 85.7 / 85.7 dB | 85.1 dB (ff_hot, slow) | >= 82 dB (stretch) | model |
-| model agreement, integrator-1 output peak | 3.8 % | 15.4 % (ff_cold); 0.6 to 7.3 % elsewhere | **<= 10 %: not met at ff_cold** | extracted and model |
+| power, -6 dBFS tone, fast / slow | 468.8 / 125.4 uW | | <= 500 / 150 uW (slow stretch 75, missed) | extracted |
+| **SNR at -6 dBFS, OSR 128, fast / slow** | **86.2 / 85.7 dB** | **85.4 dB (ff_hot, fast)** | **>= 84 dB** | model |
+| SNDR at -6 dBFS, fast / slow (stretch) | 86.1 / 85.5 dB | 85.2 dB (ff_hot, fast) | >= 82 dB (stretch) | model |
+| model agreement, integrator-1 output peak on the transistors' bit sequence | 0.95 % | 1.22 % (ff_cold); 0.09 to 1.18 % elsewhere | <= 10 % | extracted and model |
 | decimator words against the reference sinc3 | 0 failures | | 0 | Icarus |
 | decimator outputs unknown after reset | 0 | | 0 | Icarus |
 | decimator flow: violations after routing | 0 | | 0 | OpenROAD, sky130hd |
 | decimator flow: setup / hold slack, slow corner | 100.4 / 0.30 ns | | >= 0 | OpenROAD, sky130hd |
 | decimator flow: setup / hold slack, fast corner | 117.0 / 0.09 ns | | >= 0 | OpenROAD, sky130hd |
-| resonator coefficient g (project row) | +197.8 ppm fast, +200.4 slow | 178.1 to 227.3 ppm; 161.7 to 215.7 over 5 mismatch samples | 100 to 300 ppm | extracted |
+| resonator coefficient g (project row) | +198.0 ppm fast, +200.3 slow | 178.1 to 227.4 ppm; 181.9 to 202.6 over 5 mismatch samples | 100 to 300 ppm | extracted |
 | summer weight error against 1 : 8 : 12 (project row) | 0.020 % | 0.066 % (ff_hot); 0.12 % over 5 samples | <= 5 % | schematic |
-| latest dout change after clk falls (project row) | 1.24 ns | 1.63 ns (ss_cold); 1.32 ns over 5 samples | <= 10 ns | extracted |
-| **ota1 n cascode drain-source voltage through the kick (project row)** | **54.8 mV fast, 172 slow** | **29.9 mV (ss_hot, fast)** | **>= 75 mV: not met in fast mode at tt, ss_hot, ss_cold** | extracted |
-| integrator-1 settling over 5 mismatch samples (project row) | | 74.3 ns | <= 100 ns | extracted |
+| latest dout change after clk falls (project row) | 1.22 ns | 3.01 ns (ss_cold); 1.64 ns over 5 samples | <= 10 ns | extracted |
+| conv decisions against a comparator input over 5 mV (project rows) | 0 | 0 at every corner; 0 over 5 samples, from each sample's own threshold | 0 | extracted |
+| model decisions against dout by over 5 mV, given the transistors' states (project row) | 0 | 0 at every corner | 0 | extracted and model |
+| ota1 n cascode drain-source voltage through the kick (project row) | 110.3 mV fast, 197.3 slow | 98.3 mV (ss_hot, fast) | >= 75 mV | extracted |
+| integrator-1 settling over 5 mismatch samples (project row) | | 72.7 ns | <= 100 ns | extracted |
 | ota1 DRC, LVS, gain on its own | DRC clean, LVS match | 61.1 dB and more | >= 60 dB | extracted; `signoff run signoff/ota1.toml` |
 | ota1 area | 15266 um2, 5.2 times its devices' 2932 um2 | | reported | drawn |
 
 OTA1 is a folded cascode chopped at fs/2: its input pair, folding sinks and loads each pass one swap of
 the chopper on their way to the output, so their 1/f noise and offset leave the band, while the signal
 passes two swaps and comes back to base band. Its in-band noise is 1.2 to 2.1 uV (1/f and white floor,
-against 6.5 to 9.2 uV that the same devices would put there unchopped) and its sampled white noise 5.7
-to 10.4 uV, both estimates from .noise (model bench at every corner and mode). The chopper's two clocks
-come from the clock generator, which divides phase 1 by two in transistor gates. `make offset` shows what
-.noise cannot: integrator 1's input-referred offset spreads over -1.19 to +1.24 mV with the chopper held
-and -0.15 to +0.17 mV with it running (schematic, 5 fixed-seed samples at tt).
+against 6.5 to 9.2 uV that the same devices would put there unchopped) and its white density at its
+unity-gain frequency 9.6 to 14.8 nV/sqrt(Hz) fast, both estimates from .noise (model bench at every
+corner and mode). The chopper's two clocks come from the clock generator, which divides phase 1 by two in
+transistor gates. `make offset` shows what .noise cannot: integrator 1's input-referred offset spreads
+over -1.19 to +1.24 mV with the chopper held and -0.15 to +0.17 mV with it running (schematic, 5
+fixed-seed samples at tt, an earlier commit).
 
-The whole sign-off of gendualmod.toml ends SIGNOFF OPEN: 27 of its 29 rows pass, and its three planted
-faults (cg_same_side, cg_no_x2, decimator_short) are caught; cg_no_x2 wires Cg's sampling switches to
-vcm, so g falls to zero and the model's SNR to 82.8 to 84.2 dB, under 84 dB at 8 of its 10 corners
-and modes. The two rows that fail stand in
-`signoff/pending`. ota1_fold_branch misses in fast mode at tt, ss_hot and ss_cold: the phase-2 kick
-carries the output below the chopped cascode's source while the tail's whole current slews one folding
-node, and five attempts recorded in doc/design-notes.md (OTA1 for noise) did not meet it without missing
-settling, gain or the output common mode. model_agreement compares the peaks of two different bit
-sequences and misses at ff_cold; comparing on one bit sequence is not built yet. ota1.toml ends SIGNOFF
-PASS, with its layout fault caught.
+Phase 2 opens with Cs1's bottom plates on vcm for 5.5 to 16.2 ns (dacsel's vcm window, `cmp_decision`
+at five corners), so the input's half of the charge reaches integrator 1 before the reference's half.
+Each kick is then at most two thirds of u - v's, and OTA1's folding branch stays on through it (row
+ota1_fold_branch), at the cost of 4.3 ns of settling at ss_hot.
+
+The whole sign-off of gendualmod.toml passes all 32 of its rows on this run, and its three planted
+faults (cg_same_side, cg_no_x2, decimator_short) are caught: it ends SIGNOFF PASS. `signoff/pending` holds no row, only plan budgets that are missed
+while their rows pass: the simulation cost, the clock generator's current, OTA1's white-noise budget,
+the settling margin at ss_hot, the plan's 460 uW and one bias rate ratio. ota1.toml ends SIGNOFF PASS,
+with its layout fault caught.
 
 ### Simulation cost
 
-| quantity | this tree | model landing | budget |
+| quantity | this tree | commit 250d395 | budget |
 |---|---|---|---|
-| CPU time of one whole `.ci/run`, user + sys, here | 251.2 min (40 min 8 s on 8 cores) | 267.1 min (39 min 6 s) | |
-| the same, scaled to a machine where the first landing's `conv` takes 1.55 s a cycle | 321 min | | 200 min, 30 min wall |
-| the same, scaled to a machine where it takes 3.7 s a cycle | 767 min | 639 min | 200 min |
+| CPU time of one whole `.ci/run`, user + sys, here | 376.4 min (57 min 47 s on 8 cores) | 251.2 min (40 min 8 s) | |
+| the first landing's `conv` deck, run beside it | 1.463 s a cycle | 1.211 s a cycle | |
+| the same CI run, scaled to a machine where that deck takes 1.55 s a cycle | 399 min, 61 min wall | 321 min | 200 min, 30 min wall |
+| the same, scaled to a machine where it takes 3.7 s a cycle | 952 min | 767 min | 200 min |
+| `conv` at tt, Newton iterations and time points a cycle (28 cycles, `rusage all`, strobe breakpoints without those at ph1e) | 1873 and 426 | 1884 and 399 | 528 iterations |
 
-The clean-clone run of commit 250d395 took 14958.3 s user and 111.9 s sys (`/usr/bin/time -v bash
-.ci/run`, which agrees with the `times` line that `.ci/run` prints) on 8 cores of this machine, with HOME
-empty and CI=true. The first landing's `conv` deck (commit 879edd3), run beside it on one core with
-`/usr/bin/time -v ngspice -b run.sp`, took 271.8 s of CPU for 224.4 simulated cycles, 1.211 s a cycle,
-so the scale factors are 1.55 / 1.211 = 1.28 and 3.7 / 1.211 = 3.06. Against the model landing, the
-chopper clock adds 24 devices to every whole-modulator deck, the integrator-1 step benches cap their steps
-at 0.5 ns, and a third circuit fault reruns the model bench at every corner. The budget is not met and
-stands in `signoff/pending` (simulation_cost).
+The clean-clone run of commit 33e5121 took 22443.8 s user and 138.2 s sys (`/usr/bin/time -v bash .ci/run`)
+on 8 cores of this machine (AMD EPYC), with HOME empty and CI=true. The first landing's `conv` deck (commit
+879edd3, tt, vin = 0.5 V), run beside it on one core with `/usr/bin/time -v ngspice -b run.sp`, took
+328.4 s of CPU for 224.4 simulated cycles, 1.463 s a cycle, so the scale factors are 1.55 / 1.463 = 1.06
+and 3.7 / 1.463 = 2.53. Against commit 250d395 every whole-modulator deck now places solver breakpoints
+across each strobe and where ph1e clears the strobe latch and evaluates every device in every iteration
+(no bypass), which costs about 38 % more CPU a conv cycle; the agree deck runs 220 cycles at the default
+tolerance instead of 200 at reltol 1e-4. The bias cell's repeated units became one device each (72 to
+33 transistors), which saved under 1 % of conv's time. The budget is not met and stands in
+`signoff/pending` (simulation_cost), with the attempts in doc/design-notes.md.
 
 ![ota1 layout](doc/ota1_layout.png)
 

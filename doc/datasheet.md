@@ -13,14 +13,11 @@ drawn layout (Magic's extraction, parallel units merged) with the other blocks f
 made it from block runs at the same corner. OTA noise is always an estimate from .noise: ngspice has no
 periodic noise analysis, and its devices make no noise in a transient. Each figure names the run that made
 it. "signoff run" is the whole sign-off of signoff/gendualmod.toml in one clean-clone `.ci/run` of commit
-250d395; its per-corner figures are in [datasheet-figures.md](datasheet-figures.md). Recorded runs of
-that commit are named as such.
+33e5121; its per-corner figures are in [datasheet-figures.md](datasheet-figures.md), made from the run
+of commit 250d395 and not yet made again. Recorded runs are named with their commit.
 
-**Read first.** Two rows are not met. The n cascode of OTA1 drops to 29.9 to 54.8 mV of drain-source
-voltage through the phase-2 kick in fast mode at tt, ss_hot and ss_cold, against the project's 75 mV,
-while settling, gain, margin, conversion and SNR are met there. The agreement of model and transistors
-reads 15.4 % at ff_cold against 10 %. Both stand open in signoff/pending, with their attempts in
-[design-notes.md](design-notes.md).
+**Read first.** Every row of the specification and every project row is met in the signoff run. Plan
+budgets that are missed while their rows pass are listed in signoff/pending.
 
 ## Pins
 
@@ -63,26 +60,26 @@ project's where marked.
 | OTA1 input noise in band, with the chopper | fast / slow | 1.44 / 1.61 uV | 2.08 uV (ff_hot, slow) | | extracted, signoff run (model bench), estimate from .noise |
 | OTA1 white noise density at its unity-gain frequency | fast / slow | 11.6 / 25.4 nV/sqrt(Hz) | 14.8 / 33.2 nV/sqrt(Hz) (ff_hot) | | extracted, signoff run (model bench), estimate from .noise |
 | integrator-1 offset, input-referred, 5 mismatch samples at tt | fast | chopper running: -0.15 to +0.17 mV | chopper held: -1.19 to +1.24 mV | | schematic, `make offset` |
-| integrator-1 settling to 0.01 % | fast | 65.6 ns | 86.9 ns (ss_hot) | <= 100 ns | extracted, signoff run |
-| integrator-1 settling to 0.01 %, 5 mismatch samples at tt | fast | | 74.3 ns | <= 100 ns | extracted, signoff run |
-| integrator-1 settling to 0.01 % | slow | 225.7 ns | 285.4 ns (ss_hot) | <= 400 ns | extracted, signoff run |
-| ota1 n cascode drain-source voltage through the kick | fast / slow | 54.8 / 172.3 mV | 29.9 mV (ss_hot, fast) | >= 75 mV (project), not met fast at tt, ss_hot, ss_cold | extracted, signoff run |
-| int1 summing nodes through the phase-2 kick | both | 0.24 to 1.05 V | 0.19 to 1.08 V | -0.25 V to vdd (project budget) | extracted, signoff run (ota1_step) |
+| integrator-1 settling to 0.01 % | fast | 66.3 ns | 91.2 ns (ss_hot) | <= 100 ns | extracted, signoff run |
+| integrator-1 settling to 0.01 %, 5 mismatch samples at tt | fast | | 72.7 ns | <= 100 ns | extracted, signoff run |
+| integrator-1 settling to 0.01 % | slow | 226.2 ns | 286.5 ns (ss_hot) | <= 400 ns | extracted, signoff run |
+| ota1 n cascode drain-source voltage through the kick | fast / slow | 110.3 / 197.3 mV | 98.3 mV (ss_hot, fast) | >= 75 mV (project) | extracted, signoff run |
+| int1 summing nodes through the phase-2 kick | both | 0.22 to 1.03 V | 0.21 to 1.06 V | -0.25 V to vdd (project budget) | extracted, signoff run (ota1_step) |
 | OTA2 DC gain | fast / slow | 57.1 / 57.2 dB | 53.7 dB (ff_hot, slow) | | schematic, signoff run |
 | OTA2 phase margin, integration phase | fast / slow | 90.0 / 88.3 deg | 87.9 deg (ff_hot, slow) | >= 60 deg | schematic, signoff run |
 | start-up, cycles to common mode within 50 mV | fast / slow | 9 / 6 | 15 (ss_hot, fast) | <= 20 | extracted, signoff run |
 | comparator offset, mean + 3 sigma, 30 samples at tt | | 9.0 mV | | <= 20 mV | schematic, signoff run |
-| power, -6 dBFS tone | fast | 465.8 uW | | <= 500 uW | extracted, signoff run |
-| power, -6 dBFS tone | slow | 124.9 uW | | <= 150 uW (stretch 75 uW, missed) | extracted, signoff run |
-| resonator coefficient g | fast / slow | +197.8 / +200.4 ppm | 178.1 to 227.3 ppm | 100 to 300 ppm (project) | extracted, signoff run |
-| resonator coefficient g, 5 mismatch samples at tt | fast | | 161.7 to 215.7 ppm | 100 to 300 ppm (project) | extracted, signoff run |
+| power, -6 dBFS tone | fast | 468.8 uW | | <= 500 uW | extracted, signoff run |
+| power, -6 dBFS tone | slow | 125.4 uW | | <= 150 uW (stretch 75 uW, missed) | extracted, signoff run |
+| resonator coefficient g | fast / slow | +198.0 / +200.3 ppm | 178.1 to 227.4 ppm | 100 to 300 ppm (project) | extracted, signoff run |
+| resonator coefficient g, 5 mismatch samples at tt | fast | | 181.9 to 202.6 ppm | 100 to 300 ppm (project) | extracted, signoff run |
 | summer weight error against 1 : 8 : 12 | | 0.020 % | 0.066 % (ff_hot) | <= 5 % (project) | schematic, signoff run |
 | latest dout change after clk falls | fast | 1.24 ns | 1.63 ns (ss_cold); 1.32 ns over 5 mismatch samples | <= 10 ns (project) | extracted, signoff run |
 | earliest dout change after clk falls | fast | | 0.70 ns | | extracted, signoff run (conv) |
 | integrator-1 output peak, 200 cycles, vin = -0.5, 0, +0.5 V | fast | 410 / 326 / 337 mV | 419 mV (ss_hot, vin = +0.5 V); 419 mV over 5 mismatch samples | | extracted, signoff run (conv) |
-| SNR at -6 dBFS, OSR 128 | fast / slow | 85.8 / 85.9 dB | 85.2 dB (ff_hot, slow) | >= 84 dB | model, signoff run |
-| SNDR at -6 dBFS, OSR 128 | fast / slow | 85.7 / 85.7 dB | 85.1 dB (ff_hot, slow) | >= 82 dB stretch | model, signoff run |
-| integrator-1 output peak, model against transistors | fast | 3.8 % | 15.4 % (ff_cold) | <= 10 %, not met at ff_cold | extracted and model, signoff run (agree) |
+| SNR at -6 dBFS, OSR 128 | fast / slow | 86.2 / 85.7 dB | 85.4 dB (ff_hot, fast) | >= 84 dB | model, signoff run |
+| SNDR at -6 dBFS, OSR 128 | fast / slow | 86.1 / 85.5 dB | 85.2 dB (ff_hot, fast) | >= 82 dB stretch | model, signoff run |
+| integrator-1 output peak, model against transistors, on the transistors' bit sequence | fast | 0.95 % | 1.22 % (ff_cold) | <= 10 % | extracted and model, signoff run (agree) |
 
 ![OTA1 loop gain](ota1_loop.png)
 
@@ -177,22 +174,24 @@ cell).
 
 ## Agreement of model and transistors
 
-The agree bench runs the whole modulator in fast mode from zero state for 200 cycles with u = 0.5
-cos(2 pi fs/50 t) through the input's source impedance, and the model on the same sampled input with its
-noise off; it compares the peaks of x1 sampled at each ph1e fall (signoff run, agree bench, reltol 1e-4).
+The agree bench runs the whole modulator in fast mode from zero state for 20 + 200 cycles with u = 0.5
+cos(2 pi fs/50 t) through the input's source impedance. The model, noise off, then runs on the same
+sampled input and on the transistors' own decisions read from dout, from their x1 and x2 at cycle 20, and
+the x1 peaks over the 200 cycles after it are compared (row model_agreement). Given the transistors' u,
+x1 and x2 at each strobe, the model's summer and comparator decided against dout by more than 5 mV in 0
+cycles at every corner (row model_decisions). Signoff run, agree bench:
 
-| corner | x1 peak, transistors (mV) | x1 peak, model (mV) | error (%) |
-|---|---|---|---|
-| tt | 379.5 | 394.6 | 3.8 |
-| ss_hot | 423.5 | 394.6 | 7.3 |
-| ss_cold | 392.3 | 394.7 | 0.6 |
-| ff_hot | 356.9 | 369.2 | 3.3 |
-| ff_cold | 333.8 | 394.6 | 15.4 |
-| limit | | | 10 |
+| corner | error (%) |
+|---|---|
+| tt | 0.95 |
+| ss_hot | 0.09 |
+| ss_cold | 0.61 |
+| ff_hot | 1.18 |
+| ff_cold | 1.22 |
+| limit | 10 |
 
-The two loops' bit sequences part within a few cycles, as any two one-bit loops do, so the peaks are of
-different sequences; the model's own 200-cycle peak spreads from 353 to 436 mV under small start-up
-disturbances (design-notes.md, Model).
+The plot below is of the run of commit 250d395 and shows the earlier closed-loop comparison; it was not
+made again.
 
 ![x1 of model and transistors](agree_x1.png)
 
@@ -280,8 +279,10 @@ on each chopper clock; chop toggled once in every period at every corner and rat
 ramp from 0 V.
 
 Comparator decision with a 1 mV input (cmp_decision): 0.90 ns at tt and 1.28 ns at ss_cold, against 5.8
-and 7.2 ns from the strobe to phase 2; dacsel turns the reference switches 0.57 ns (tt) after phase 2
-rises, with 0.52 ns between one side turning off and the other on.
+and 7.2 ns from the strobe to phase 2; dacsel holds Cs1's bottom plates on vcm for 9.5 ns at tt (5.5 to
+16.2 ns over the corners) and turns the reference switches 0.18 to 0.40 ns after the vcm switches open
+(`signoff sim benches/recorded.toml cmp_decision`, five corners, commit 88db171); the hand-over between
+the two reference sides keeps 0.52 ns between one side turning off and the other on.
 
 Bias (bias_check, tt, ss_cold and ff_hot, commit 250d395): unit currents 2.46 to 2.47 uA (set 1) and
 1.24 to 1.29 uA (set 2) at tt, fast. The fast-to-slow ratio is 3.83 to 3.98 over the lines and corners
@@ -339,8 +340,8 @@ signoff/pending lists what is not met, each with its reason; the closing figures
 
 | item | figure | status |
 |---|---|---|
-| ota1 n cascode drain-source voltage through the kick | 29.9 to 54.8 mV fast at tt, ss_hot, ss_cold (extracted) | project row of 75 mV not met; five attempts recorded |
-| model agreement, x1 peak | 0.6 to 15.4 % | limit 10 % met at every corner but ff_cold; the comparison on one bit sequence is not built |
+| ota1 n cascode drain-source voltage through the kick | 98.3 mV or more at every corner and mode (extracted) | met with the vcm window; settling at ss_hot 91.2 ns, outside the 10 % slew-budget margin |
+| model agreement, x1 peak | 0.09 to 1.22 % | limit 10 % met at every corner, on the transistors' bit sequence |
 | simulation cost | see the README | budget not met |
 | plan budgets: clock generator current, OTA1 white noise at the hot corners, fast-mode power 460 uW, bias rate ratio | see signoff/pending | missed while their rows pass |
 | OTA2 noise, overload and RATE step at other corners, the crossings of the model | | not run |

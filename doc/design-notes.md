@@ -1617,3 +1617,17 @@ No corner but tt for conv, power, startup, agree, ota1_ac, ota2_ac, the model be
 int1_g (clkgen_timing ran at all five only for the chain variants and the unchanged clkgen); no mismatch
 samples; no `signoff run` and no `.ci/run`, so the CPU time of a whole CI run is not measured
 here. `python3 -m pytest -q tests` passes.
+
+## Runt strobes where ph1e clears the strobe latch
+
+**Failure.** The first clean-clone CI run with the strobe breakpoints and no device bypass (commit 88db171 with
+the model bench's cell list) failed conv at ss_hot and in mismatch sample 1 at tt with
+"two strobes in one clock cycle": 19 to 70 extra phc pulses 6.1 to 8.8 ns after clk rose. A 10-cycle
+scratch copy of the ss_hot deck, saving the clock generator's nodes, showed the strobe latch (z, zb)
+change state within one 0.25 ns step while ph1e and both latch inputs were still low, so phc = not ph1e
+and zb pulsed. Both latch states are solutions with its inputs low; a rejected long step across the ph1e
+edge leaves the cleared state as the next Newton start. Fix: benches/strobe_breaks.inc also puts a
+breakpoint every 0.35 ns from 3.2 to 11.6 ns after clk rises. 20-cycle scratch copies at ss_hot, ss_cold,
+ff_cold and tt sample 1 then gave no runt (19 % more CPU on the 10-cycle copy), and the CI run of commit
+33e5121 met every conv row. rate_step's generated clock include (tools/clock_pwl.py) still carries only
+the strobe breakpoints; rate_step and overload were not run again.
