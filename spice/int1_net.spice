@@ -24,6 +24,9 @@ xs1tn vcmi topn ph1e ph1eb vdd vss sw_tg_lvt
 
 * phase 2 opens with the bottom plates on vcm (pv), so the input's half of the charge reaches the
 * summing nodes before the reference's half: each kick is at most two thirds of u - v's
+* sw_tg_lvt, as on the other mid-rail nodes: up to 2 kohm (ss_cold) on Cs1's 2 pF is a 4 ns time constant,
+* so the 5.5 to 16.2 ns window moves most of the input's half; it need not settle, since the reference
+* switch sets the plate again before phase 2 ends
 xs2vp vcm botp pv pvb vdd vss sw_tg_lvt
 xs2vn vcm botn pv pvb vdd vss sw_tg_lvt
 

@@ -152,13 +152,18 @@ def test_missing_record_or_column_fails(tmp_path, loop):
         agreement.transistor_record(str(path), VDD)
 
 
-def test_dout_between_levels_or_changing_fails(tmp_path, loop):
-    print("dout at mid-rail, or changing inside a cycle, fails")
+def written_record(tmp_path, loop):
+    """The loop's record written and read back, with its time and sampling instants."""
     path = tmp_path / "agree.dat"
     write_record(path, loop["x1_v"], loop["x2_v"], loop["v"])
     waves = wave.read(str(path))
     time = waves["time"]
-    instants = agreement.sampling_instants(time, waves["v(xdut.ph1e)"], VDD)
+    return waves, time, agreement.sampling_instants(time, waves["v(xdut.ph1e)"], VDD)
+
+
+def test_dout_between_levels_or_changing_fails(tmp_path, loop):
+    print("dout at mid-rail, or changing inside a cycle, fails")
+    waves, time, instants = written_record(tmp_path, loop)
     half = np.full_like(time, VDD / 2)
     with pytest.raises(wave.MeasureError, match="between levels"):
         agreement.decisions(time, half, instants, VDD)
@@ -169,11 +174,7 @@ def test_dout_between_levels_or_changing_fails(tmp_path, loop):
 
 def test_no_strobe_after_the_instant_fails(tmp_path, loop):
     print("a phc that rises 10 ns after the ph1e fall is no strobe of that cycle")
-    path = tmp_path / "agree.dat"
-    write_record(path, loop["x1_v"], loop["x2_v"], loop["v"])
-    waves = wave.read(str(path))
-    time = waves["time"]
-    instants = agreement.sampling_instants(time, waves["v(xdut.ph1e)"], VDD)
+    waves, time, instants = written_record(tmp_path, loop)
     with pytest.raises(wave.MeasureError, match="no strobe"):
         agreement.strobes(time + 0.0, np.interp(time - 10e-9, time, waves["v(xdut.phc)"]), instants, VDD)
 

@@ -141,12 +141,17 @@ def test_first_steps_by_hand(tmp_path):
     assert rows[2, 3] == pytest.approx(-0.125 / 3, abs=1e-9)
 
 
-def test_every_term_against_the_equations(tmp_path):
-    print("leak, gain error, g, summer gains, offset, slow settling and clipping: model equals the equations")
+def every_term():
+    """Every non-ideal term set away from its ideal value, and a 300-cycle input that clips and slews."""
     terms = dict(params.ideal_terms(), pole1=0.99, gain1=0.995, pole2=0.98, gain2=0.99, g=3e-3, g_u=0.05,
                  g_x1=0.37, g_x2=0.55, v_os=2e-3, tau=20e-9, slew=5e6, t_int=100e-9, kick=1.5, beta1=0.78,
                  swing1=0.3, swing2=0.25)
-    inputs = 0.6 * np.cos(2 * np.pi * np.arange(300) / 37.0)
+    return terms, 0.6 * np.cos(2 * np.pi * np.arange(300) / 37.0)
+
+
+def test_every_term_against_the_equations(tmp_path):
+    print("leak, gain error, g, summer gains, offset, slow settling and clipping: model equals the equations")
+    terms, inputs = every_term()
     rows = run_trace(tmp_path, terms, inputs)
     expected = reference(terms, inputs)
     assert np.allclose(rows[:, 2:4], expected[:, :2], atol=1e-8)
@@ -193,10 +198,7 @@ def test_forced_steps_by_hand(tmp_path):
 
 def test_forced_run_against_the_equations(tmp_path):
     print("every term, v forced from another sequence: x1 and x2 equal the equations with that v")
-    terms = dict(params.ideal_terms(), pole1=0.99, gain1=0.995, pole2=0.98, gain2=0.99, g=3e-3, g_u=0.05,
-                 g_x1=0.37, g_x2=0.55, v_os=2e-3, tau=20e-9, slew=5e6, t_int=100e-9, kick=1.5, beta1=0.78,
-                 swing1=0.3, swing2=0.25)
-    inputs = 0.6 * np.cos(2 * np.pi * np.arange(300) / 37.0)
+    terms, inputs = every_term()
     decisions = (np.random.default_rng(5).random(300) < 0.5).astype(int)
     rows = run_forced(tmp_path, terms, inputs, decisions)
     x1 = x2 = 0.0
