@@ -161,10 +161,10 @@ unchopped devices' noise over the band plus the chopped devices' density near th
 fs/2 (benches/post/ota1_noise.py); the same devices would put 6.5 to 9.2 uV in band without the chopper.
 kT/C of Cs1 is 7.1 uV at -40 C, 8.0 uV at 27 C and 9.3 uV at 125 C. SNDR lies within 0.3 dB of SNR at
 -6 dBFS (harmonics 97.6 dB or more below the tone). The resonator gains 2.0 to 2.8 dB at every corner: g =
-0 would miss the row at every corner. Peak SNR at tt is 86.8 dB (fast) and 86.5 dB (slow) at -5 dBFS;
-at 0 dBFS the loop overloads and SNR falls to 50.1 dB (`make model-records`,
+0 would miss the row at every corner. Peak SNR at tt is 86.4 dB (fast) and 86.6 dB (slow) at -5 dBFS;
+at 0 dBFS the loop overloads and SNR falls to 50.3 dB (`make model-records` at commit c08af15,
 [model-records.md](model-records.md), which also holds the SNR with the comparator offset at +-3 sigma:
-84.9 to 86.8 dB). The model bench prints each device group's share of both OTA1
+85.1 to 87.1 dB). The model bench prints each device group's share of both OTA1
 terms at every corner and mode (input pair, folding sinks, loads, cascodes, chopper switches, CMFB, bias
 cell).
 
