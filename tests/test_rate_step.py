@@ -204,7 +204,11 @@ def test_clock_include_sets_strobe_breakpoints():
     assert "vbrk1_3 brk1_3 0 pulse(0 1 {tramp + 1.263e-07} 1e-10 1e-10 1e-10 2.5e-07 2)" in text
     assert "vbrk2_2 brk2_2 0 pulse(0 1 {tramp + 1.0009e-06} 1e-10 1e-10 1e-10 1e-06 2)" in text
     assert "rbrk2_2 brk2_2 0 1k" in text
-    assert text.count("pulse(") == 6
+    # and from 3.2 ns after each segment's first rising edge (0 and 500 ns), 0.35 ns apart
+    assert "vbrk1_4 brk1_4 0 pulse(0 1 {tramp + 3.2e-09} 3.5e-10 3.5e-10 3.5e-10 2.5e-07 2)" in text
+    assert "vbrk2_9 brk2_9 0 pulse(0 1 {tramp + 5.102e-07} 3.5e-10 3.5e-10 3.5e-10 1e-06 2)" in text
+    assert "rbrk2_9 brk2_9 0 1k" in text
+    assert text.count("pulse(") == 18
 
 
 def test_undecided_dout_fails(tmp_path):

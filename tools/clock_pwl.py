@@ -6,7 +6,8 @@ A segment starts with the rising edge that ends the last cycle of the one before
 shorter than that of the faster clock. The rate pin's source steps with that same rising edge. After the
 last segment one more rising edge takes the last bit. The clock is delayed by tramp, the supply ramp of
 benches/sources.inc, and the rate source ramps with the supply. Solver breakpoints across each strobe
-follow every falling clock edge, as benches/strobe_breaks.inc sets them in the benches with one period.
+follow every falling clock edge, and more follow every rising edge where ph1e rises, as
+benches/strobe_breaks.inc sets them in the benches with one period.
 
     python3 tools/clock_pwl.py --segment 1 250n 20 --segment 0 1u 250 --segment 1 250n 250 OUT.inc
 """
@@ -18,6 +19,10 @@ EDGE = 1e-9
 # after each falling clock edge starts
 BREAK_STARTS = (0.5e-9, 0.9e-9, 1.3e-9)
 BREAK_STEP = 0.1e-9
+# and six pulses of four corners 0.35 ns apart, from 3.2 ns after each rising clock edge starts, where ph1e
+# clears the clock generator's strobe latch
+RISE_BREAK_STARTS = (3.2e-9, 4.6e-9, 6.0e-9, 7.4e-9, 8.8e-9, 10.2e-9)
+RISE_BREAK_STEP = 0.35e-9
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -88,12 +93,18 @@ def write(segments, command, handle):
             rate.append(f"{{tramp + {start:.12g}}} {{{previous}*vdd}} {{tramp + {start + EDGE:.12g}}} {{{level}*vdd}}")
     handle.write("vrate rate_s 0 pwl(" + " ".join(rate) + ")\n")
     handle.write("rrate rate_s rate 1k\n")
-    handle.write("* solver breakpoints across each strobe, one set a segment; each source drives only its resistor\n")
+    handle.write("* solver breakpoints across each strobe and where ph1e rises, one set a segment; each source drives only its resistor\n")
     for index, ((_, period, cycles), start) in enumerate(zip(segments, starts)):
         for number, offset in enumerate(BREAK_STARTS):
             name = f"brk{index + 1}_{number + 1}"
             step = f"{BREAK_STEP:.12g}"
             handle.write(f"v{name} {name} 0 pulse(0 1 {{tramp + {start + period / 2 + offset:.12g}}} {step} {step} {step} "
+                         f"{period:.12g} {cycles})\n")
+            handle.write(f"r{name} {name} 0 1k\n")
+        for number, offset in enumerate(RISE_BREAK_STARTS, start=len(BREAK_STARTS)):
+            name = f"brk{index + 1}_{number + 1}"
+            step = f"{RISE_BREAK_STEP:.12g}"
+            handle.write(f"v{name} {name} 0 pulse(0 1 {{tramp + {start + offset:.12g}}} {step} {step} {step} "
                          f"{period:.12g} {cycles})\n")
             handle.write(f"r{name} {name} 0 1k\n")
     handle.write("* segment starts after the clock's start, and the stop time just after the last rising edge\n")

@@ -1629,5 +1629,43 @@ and zb pulsed. Both latch states are solutions with its inputs low; a rejected l
 edge leaves the cleared state as the next Newton start. Fix: benches/strobe_breaks.inc also puts a
 breakpoint every 0.35 ns from 3.2 to 11.6 ns after clk rises. 20-cycle scratch copies at ss_hot, ss_cold,
 ff_cold and tt sample 1 then gave no runt (19 % more CPU on the 10-cycle copy), and the CI run of commit
-33e5121 met every conv row. rate_step's generated clock include (tools/clock_pwl.py) still carries only
-the strobe breakpoints; rate_step and overload were not run again.
+33e5121 met every conv row. rate_step's generated clock include (tools/clock_pwl.py) now carries the same
+breakpoints after each rising clock edge (commit after c08af15); rate_step and overload were not run again.
+
+## Simulation cost: what a clock generator alone could save
+
+One clean-clone `.ci/run` of commit 33e5121 took 376.4 CPU-minutes here. Timed from each run folder of
+its sign-off (first to last file written, 8 runs at once), the whole-modulator decks take most of it:
+conv 236.2 minutes (30 runs), agree 49.5 (5), startup 14.3 (10); then cmp_offset 13.0, model 12.5 and
+the cg_no_x2 fault's model runs 11.5, flow 7.3, ota1_step 5.7, power 5.5, summer 4.3, int1_g 4.1 and the
+cg_same_side fault's 2.7, ota1_ac 1.9, ota2_ac 1.3 (370 in all).
+
+Scratch copies of that run's conv deck (tt, vin = 0.5, run.sp and cells.spice of its run folder), cut to
+28 cycles after the 1 us ramp, with `rusage all` after `run`, run as `/usr/bin/time ngspice -b run.sp`
+with the .spiceinit that signoff writes, four at a time on this machine:
+
+| scratch deck | Newton iterations | time points | CPU s (user) | against the deck as committed |
+|---|---|---|---|---|
+| as committed (strobe and ph1e breakpoints, no bypass) | 60851 | 14896 | 47.6 | |
+| without the ph1e breakpoints | 60717 | 13048 | 47.9 | same 28 decisions |
+| without any breakpoint | 59224 | 12107 | 45.4 | same decisions, x1 within 0.14 mV |
+| with device bypass | 61349 | 14972 | 38.2 | same decisions, x1 up to 8.5 mV off |
+| clkgen's 134 transistors replaced by pulse sources through 50 ohm at its tt edge times | 45960 | 13167 | 24.5 | |
+| and without the ph1e breakpoints | 39108 | 10660 | 20.9 | |
+
+The pulse sources are a measurement outside the project; no ideal source went into a deck. They bound
+what any clock generator can save: at best 0.44 times the CPU of a whole-modulator cycle. Applied to
+conv, agree and startup of that CI run (300 minutes), the run would take 132 + 76 = 208 CPU-minutes here,
+against the 189 that 200 CPU-minutes at 1.55 s a cycle allow on this machine (200 x 1.463 / 1.55) and the
+79 that 200 at 3.7 s a cycle allow. A leaner clock generator cannot meet the budget alone: the other half
+of a cycle's cost is the comparator, dacsel (48 transistors with the vcm window), the switches and the
+OTAs, and the rest of the sign-off (76 minutes) would also have to shrink by about a third. Device bypass
+saves 20 % of a conv cycle, but x1 then reads up to 8.5 mV off, and it let the strobe latch jump before
+(design notes, Runt strobes); it stays off.
+
+**Leaner clock generator, third attempt (this session).** A scratch clkgen on its own branch, with a
+strobe gated by the clock level instead of the z latch and RC-style delays, was being timed at the five
+corners; its first conv run at tt (vin = 0.5, `signoff sim signoff/gendualmod.toml conv --corner tt
+--samples 0 --at vin=0.5`) missed dout_window (13.5 ns against 10) and conv_decisions (18 cycles against
+0), and no version of it had met every conv row at tt when the CI run of this tree had to start. It is
+not in xschem/clkgen.sch. The budget stays in signoff/pending (simulation_cost) with its best figure.
