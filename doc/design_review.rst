@@ -331,6 +331,9 @@ breakpoints and the measurement fix; W8 stays open.
      - Restated budget and the levers named in the plan: bias units as one device with mult (72 to 33
        transistors, under 1 % of conv's time, since quiet devices were bypassed), two leaner clock
        generators (one left the 1 to 2 ns early-to-main window, one let the solver flip its strobe latch),
-       maxstep, trtol and extra breakpoints (4 to 10 % fewer iterations, x1 further from the reference).
+       maxstep, trtol and extra breakpoints (4 to 10 % fewer iterations, x1 further from the reference);
+       a bound from a scratch copy of conv with the clock generator replaced by pulse sources (at best 0.44
+       times a conv cycle, about 208 CPU-minutes for the whole run); a third leaner clock generator with no
+       strobe latch (16.6 % fewer conv iterations at tt, branch leanclk, not yet through the whole sign-off).
      - CPU and wall time of one ``.ci/run`` in the README, with the first landing's conv deck run beside it.
-     - Not met: 376.4 CPU-minutes and 57 min 47 s here, 399 minutes scaled to the 1.55 s machine (same CI run, the first landing's conv beside it at 1.463 s a cycle). Listed in ``signoff/pending``.
+     - Not met: 400.1 CPU-minutes and 70 min 24 s here for commit d1da328, 324 minutes scaled to the 1.55 s machine (same CI run, the first landing's conv beside it at 1.913 s a cycle, other simulations sharing the machine); 376.4 and 399 for 33e5121. Listed in ``signoff/pending``.

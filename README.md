@@ -33,7 +33,8 @@ turns the bitstream into 22-bit words, and a real-number model in SystemVerilog 
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` of commit 33e5121 on this machine, which runs
+Every figure below comes from one clean-clone `.ci/run` of commit 33e5121 on this machine (the run of commit
+d1da328 gave the same figures), which runs
 `signoff run signoff/gendualmod.toml` and `signoff run signoff/ota1.toml` whole, unless the row names
 another run. "extracted" means that the bench simulated ota1 from its drawn layout (Magic's extraction,
 parallel units merged by `make extracted`) with every other block from its schematic; "schematic" means
@@ -94,24 +95,27 @@ with its layout fault caught.
 
 ### Simulation cost
 
-| quantity | this tree | commit 250d395 | budget |
+| quantity | commit d1da328 | commit 33e5121 | budget |
 |---|---|---|---|
-| CPU time of one whole `.ci/run`, user + sys, here | 376.4 min (57 min 47 s on 8 cores) | 251.2 min (40 min 8 s) | |
-| the first landing's `conv` deck, run beside it | 1.463 s a cycle | 1.211 s a cycle | |
-| the same CI run, scaled to a machine where that deck takes 1.55 s a cycle | 399 min, 61 min wall | 321 min | 200 min, 30 min wall |
-| the same, scaled to a machine where it takes 3.7 s a cycle | 952 min | 767 min | 200 min |
-| `conv` at tt, Newton iterations and time points a cycle (28 cycles, `rusage all`, strobe breakpoints without those at ph1e) | 1873 and 426 | 1884 and 399 | 528 iterations |
+| CPU time of one whole `.ci/run`, user + sys, here | 400.1 min (70 min 24 s on 8 cores) | 376.4 min (57 min 47 s) | |
+| the first landing's `conv` deck, run beside it | 1.913 s a cycle | 1.463 s a cycle | |
+| the same CI run, scaled to a machine where that deck takes 1.55 s a cycle | 324 min, 57 min wall | 399 min, 61 min wall | 200 min, 30 min wall |
+| the same, scaled to a machine where it takes 3.7 s a cycle | 774 min | 952 min | 200 min |
+| `conv` at tt, Newton iterations and time points over 28 cycles and the 1 us ramp (`rusage all`, a scratch copy of the run folder of 33e5121; d1da328 has the same deck and circuit) | | 60851 and 14896 | 528 iterations a cycle |
 
-The clean-clone run of commit 33e5121 took 22443.8 s user and 138.2 s sys (`/usr/bin/time -v bash .ci/run`)
-on 8 cores of this machine (AMD EPYC), with HOME empty and CI=true. The first landing's `conv` deck (commit
-879edd3, tt, vin = 0.5 V), run beside it on one core with `/usr/bin/time -v ngspice -b run.sp`, took
-328.4 s of CPU for 224.4 simulated cycles, 1.463 s a cycle, so the scale factors are 1.55 / 1.463 = 1.06
-and 3.7 / 1.463 = 2.53. Against commit 250d395 every whole-modulator deck now places solver breakpoints
-across each strobe and where ph1e clears the strobe latch and evaluates every device in every iteration
-(no bypass), which costs about 38 % more CPU a conv cycle; the agree deck runs 220 cycles at the default
-tolerance instead of 200 at reltol 1e-4. The bias cell's repeated units became one device each (72 to
-33 transistors), which saved under 1 % of conv's time. The budget is not met and stands in
-`signoff/pending` (simulation_cost), with the attempts in doc/design-notes.md.
+The clean-clone run of commit d1da328 took 23861.8 s user and 145.8 s sys (`/usr/bin/time -v bash .ci/run`)
+on 8 cores of this machine (AMD EPYC), with HOME empty and CI=true, while two other simulations of a
+scratch clock generator shared the machine; its 224 sign-off figures equal those of the run of 33e5121,
+whose circuit it shares. The first landing's `conv` deck (commit 879edd3, tt, vin = 0.5 V), run beside it
+on one core with `/usr/bin/time -v ngspice -b run.sp`, took 429.3 s of CPU for 224.4 simulated cycles,
+1.913 s a cycle, so the scale factors are 1.55 / 1.913 = 0.81 and 3.7 / 1.913 = 1.93 (beside the quieter
+run of 33e5121 the same deck took 1.463 s a cycle). conv takes 236 of the CPU-minutes, agree 50 and
+startup 14: every whole-modulator deck places solver breakpoints across each strobe and where ph1e clears
+the strobe latch and evaluates every device in every iteration (no bypass). A scratch measurement in
+doc/design-notes.md (Simulation cost: what a clock generator alone could save) bounds what any clock
+generator can save: at best 0.44 times a conv cycle, which would still leave about 208 CPU-minutes here.
+The budget is not met and stands in `signoff/pending` (simulation_cost), with the attempts in
+doc/design-notes.md.
 
 ![ota1 layout](doc/ota1_layout.png)
 

@@ -13,8 +13,9 @@ drawn layout (Magic's extraction, parallel units merged) with the other blocks f
 made it from block runs at the same corner. OTA noise is always an estimate from .noise: ngspice has no
 periodic noise analysis, and its devices make no noise in a transient. Each figure names the run that made
 it. "signoff run" is the whole sign-off of signoff/gendualmod.toml in one clean-clone `.ci/run` of commit
-33e5121; its per-corner figures are in [datasheet-figures.md](datasheet-figures.md), made from the run
-of commit 250d395 and not yet made again. Recorded runs are named with their commit.
+33e5121; the clean-clone `.ci/run` of commit d1da328 gave the same 224 figures, and its per-corner
+figures are in [datasheet-figures.md](datasheet-figures.md) (`tools/datasheet_tables.py` on that run's
+values.csv). Recorded runs are named with their commit.
 
 **Read first.** Every row of the specification and every project row is met in the signoff run. Plan
 budgets that are missed while their rows pass are listed in signoff/pending.
@@ -190,8 +191,8 @@ cycles at every corner (row model_decisions). Signoff run, agree bench:
 | ff_cold | 1.22 |
 | limit | 10 |
 
-The plot below is of the run of commit 250d395 and shows the earlier closed-loop comparison; it was not
-made again.
+The plot below is of the agree run at tt in the clean-clone CI run of commit d1da328 (`tools/plot_agree.py`):
+the model follows the transistors' x1 from cycle 20, with v taken from dout.
 
 ![x1 of model and transistors](agree_x1.png)
 

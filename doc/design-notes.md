@@ -1663,9 +1663,30 @@ OTAs, and the rest of the sign-off (76 minutes) would also have to shrink by abo
 saves 20 % of a conv cycle, but x1 then reads up to 8.5 mV off, and it let the strobe latch jump before
 (design notes, Runt strobes); it stays off.
 
-**Leaner clock generator, third attempt (this session).** A scratch clkgen on its own branch, with a
-strobe gated by the clock level instead of the z latch and RC-style delays, was being timed at the five
-corners; its first conv run at tt (vin = 0.5, `signoff sim signoff/gendualmod.toml conv --corner tt
---samples 0 --at vin=0.5`) missed dout_window (13.5 ns against 10) and conv_decisions (18 cycles against
-0), and no version of it had met every conv row at tt when the CI run of this tree had to start. It is
-not in xschem/clkgen.sch. The budget stays in signoff/pending (simulation_cost) with its best figure.
+**Leaner clock generator, third attempt: works at tt, not yet in the tree.** A clkgen with the same
+ports, loads and drivers, on branch `leanclk` (commit ff87a24, notes in its doc/notes-leanclk.md): 88
+transistors instead of 134, two res_high_po resistors and two MIM capacitors; each gap one RC (229 kohm
+into 14 fF) read by one inverter, the main phase's fall one RC after its early phase, and a strobe with no
+latch, phc = NOT NAND(a1n, clkb, ph2eb), which the clock level keeps low in the gap after phase 2. Outside
+the unchanged chopper divider 26 internal nets switch instead of 46. Figures from that branch (each
+command `signoff sim ... --samples 0`):
+
+| figure | rule | old | new |
+|---|---|---|---|
+| early-to-main, five corners (clkgen_timing) | 1 to 2 ns | 1.01 to 1.99 | 1.13 to 1.68 |
+| gaps, five corners | 3 to 8 ns | 3.33 to 6.64 | 3.79 to 6.99 |
+| strobe after ph1e falls | 0 to 0.5 ns | 0.11 to 0.30 | 0.10 to 0.30 |
+| clkgen current at 4 MHz, tt / ff_hot | (budget 15 uA) | 32.55 / 39.84 uA | 32.61 / 41.41 uA |
+| cmp_decision margin, tt / ss_cold / ff_cold | | 6.57 / 5.67 / 6.06 | 7.12 / 6.56 / 6.89 |
+| conv at tt, vin -0.5 / 0 / 0.5: error, dout_delay_max_ns, decisions_against | | | 0 / 0 / 0.01; 1.26 / 1.13 / 1.07; 0 |
+| startup slow / fast cycles; power fast, tt | | 6 / 9; 468.77 uW | 6 / 9; 468.61 uW |
+| 28-cycle conv copy at tt: iterations / time points / CPU s, old and new side by side | | 60851 / 14896 / 55.2 | 50767 / 12870 / 44.5 |
+
+The new cell switches nothing in the gaps, so the solver crossed them in steps of about 1 ns and met
+phase 2's edges with a long step while the comparator was strobed: without the ph1e breakpoints a scratch
+copy at ss_hot decided against its input 3 times. Fix on the branch: the breakpoint group vbrk4 to vbrk9
+follows clk falling (3.2 to 11.6 ns after it) instead of clk rising. The saving is 16.6 % of the
+iterations and 19 to 31 % of the CPU of a conv cycle, so, by the bound above, the CI run would still be
+about 300 CPU-minutes. Not run with it: conv beyond tt (and ss_hot at vin = 0.5), agree, overload and
+rate_step, and no whole sign-off; so it is not merged, and tools/clock_pwl.py would need the moved group
+too. The clock generator's current is set by its loads (C V f of 4.5 pF), not by this change.
