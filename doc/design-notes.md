@@ -1630,7 +1630,7 @@ edge leaves the cleared state as the next Newton start. Fix: benches/strobe_brea
 breakpoint every 0.35 ns from 3.2 to 11.6 ns after clk rises. 20-cycle scratch copies at ss_hot, ss_cold,
 ff_cold and tt sample 1 then gave no runt (19 % more CPU on the 10-cycle copy), and the CI run of commit
 33e5121 met every conv row. rate_step's generated clock include (tools/clock_pwl.py) now carries the same
-breakpoints after each rising clock edge (commit after c08af15); rate_step and overload were not run again.
+breakpoints after each rising clock edge (commit d1da328); rate_step and overload were not run again.
 
 ## Simulation cost: what a clock generator alone could save
 
