@@ -109,11 +109,11 @@ scratch clock generator shared the machine; its 224 sign-off figures equal those
 whose circuit it shares. The first landing's `conv` deck (commit 879edd3, tt, vin = 0.5 V), run beside it
 on one core with `/usr/bin/time -v ngspice -b run.sp`, took 429.3 s of CPU for 224.4 simulated cycles,
 1.913 s a cycle, so the scale factors are 1.55 / 1.913 = 0.81 and 3.7 / 1.913 = 1.93 (beside the quieter
-run of 33e5121 the same deck took 1.463 s a cycle). conv takes 236 of the CPU-minutes, agree 50 and
-startup 14: every whole-modulator deck places solver breakpoints across each strobe and where ph1e clears
+run of 33e5121 the same deck took 1.463 s a cycle). In the run of 33e5121, timed from its run folders,
+conv took 236 of the CPU-minutes, agree 50 and startup 14: every whole-modulator deck places solver breakpoints across each strobe and where ph1e clears
 the strobe latch and evaluates every device in every iteration (no bypass). A scratch measurement in
 doc/design-notes.md (Simulation cost: what a clock generator alone could save) bounds what any clock
-generator can save: at best 0.44 times a conv cycle, which would still leave about 208 CPU-minutes here.
+generator can save: at best 0.44 times a conv cycle, which would still have left about 208 of that run's 376 CPU-minutes.
 The budget is not met and stands in `signoff/pending` (simulation_cost), with the attempts in
 doc/design-notes.md.
 
