@@ -337,3 +337,27 @@ breakpoints and the measurement fix; W8 stays open.
        strobe latch (16.6 % fewer conv iterations at tt, branch leanclk, not yet through the whole sign-off).
      - CPU and wall time of one ``.ci/run`` in the README, with the first landing's conv deck run beside it.
      - Not met: 400.1 CPU-minutes and 70 min 24 s here for commit d1da328, 324 minutes scaled to the 1.55 s machine (same CI run, the first landing's conv beside it at 1.913 s a cycle, other simulations sharing the machine); 376.4 and 399 for 33e5121. Listed in ``signoff/pending``.
+
+Review of the modulator in its top level
+----------------------------------------
+
+A fifth review ran integrator 1 as the top level loads and clocks it, and read the documents against
+the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 20 18 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - X1
+     - The documents gave dout changing 0.70 to 1.63 ns after clk falls, while the sign-off run read 3.01 ns
+       at ss_cold, and gave settling figures without their step.
+     - user misled
+     - Documents state the 10 ns row with the run's figure, and name the settling step.
+     - ``conv`` (row dout_window), ``ota1_step``.
+     - Mended in the datasheet, README and decimator page.

@@ -49,7 +49,7 @@ datasheet is [doc/datasheet.md](doc/datasheet.md).
 | conversion error, vin = -0.5, 0, +0.5 V, fast mode | 0, 0, 0.01 | 0.01 (every corner and 5 mismatch samples) | <= 0.02 | extracted |
 | OTA1 DC gain, fast / slow | 63.6 / 64.7 dB | 61.1 dB (ff_hot, fast) | >= 60 dB | extracted |
 | OTA1 phase margin, integration phase, fast / slow | 79.3 / 78.8 deg | 77.9 deg (ff_cold, fast) | >= 60 deg | extracted |
-| integrator-1 settling to 0.01 %, fast / slow | 66.3 / 226.2 ns | 91.2 / 286.5 ns (ss_hot) | <= 100 / 400 ns | extracted |
+| integrator-1 settling to 0.01 %, u = -0.5 V and v = +1 from x1 = 0 (x1 steps by -0.375 V), fast / slow | 66.3 / 226.2 ns | 91.2 / 286.5 ns (ss_hot) | <= 100 / 400 ns | extracted |
 | OTA2 phase margin, integration phase, fast / slow | 90.0 / 88.3 deg | 87.9 deg (ff_hot, slow) | >= 60 deg | schematic |
 | start-up, cycles until both common modes stay within 50 mV, fast / slow | 9 / 6 | 13 (ss_hot, fast) | <= 20 | extracted |
 | comparator offset, untrimmed, mean + 3 sigma of 30 samples | 9.0 mV | | <= 20 mV | schematic |
@@ -71,6 +71,9 @@ datasheet is [doc/datasheet.md](doc/datasheet.md).
 | integrator-1 settling over 5 mismatch samples (project row) | | 72.7 ns | <= 100 ns | extracted |
 | ota1 DRC, LVS, gain on its own | DRC clean, LVS match | 61.1 dB and more | >= 60 dB | extracted; `signoff run signoff/ota1.toml` |
 | ota1 area | 15266 um2, 5.2 times its devices' 2932 um2 | | reported | drawn |
+
+The settling rows are for the step of the ota1_step bench, u = -0.5 V with v = +1 from x1 = 0. Larger
+steps of x1, which the loop makes near full scale, take more than 100 ns at ss_hot in fast mode.
 
 OTA1 is a folded cascode chopped at fs/2: its input pair, folding sinks and loads each pass one swap of
 the chopper on their way to the output, so their 1/f noise and offset leave the band, while the signal

@@ -31,7 +31,7 @@ budgets that are missed while their rows pass are listed in signoff/pending.
 | clk | in | sampling clock, 4 MHz or 1 MHz; high is phase 1 |
 | rate | in | 1 = fast (4 MHz biasing), 0 = slow (1 MHz biasing); static |
 | iref | in | 5 uA reference current into the pin |
-| dout | out | bitstream, high for +1; changes 0.70 to 1.63 ns after clk falls (every corner) and holds until the next falling edge, so take it on clk rising |
+| dout | out | bitstream, high for +1; changes within 10 ns after clk falls (3.01 ns at ss_cold in the sign-off run) and holds until the next falling edge, so take it on clk rising |
 | vdd, vss | supply | 1.7 to 1.9 V, 0 V |
 
 ## Operating conditions
@@ -61,9 +61,9 @@ project's where marked.
 | OTA1 input noise in band, with the chopper | fast / slow | 1.44 / 1.61 uV | 2.08 uV (ff_hot, slow) | | extracted, signoff run (model bench), estimate from .noise |
 | OTA1 white noise density at its unity-gain frequency | fast / slow | 11.6 / 25.4 nV/sqrt(Hz) | 14.8 / 33.2 nV/sqrt(Hz) (ff_hot) | | extracted, signoff run (model bench), estimate from .noise |
 | integrator-1 offset, input-referred, 5 mismatch samples at tt | fast | chopper running: -0.15 to +0.17 mV | chopper held: -1.19 to +1.24 mV | | schematic, `make offset` |
-| integrator-1 settling to 0.01 % | fast | 66.3 ns | 91.2 ns (ss_hot) | <= 100 ns | extracted, signoff run |
+| integrator-1 settling to 0.01 %, u = -0.5 V and v = +1 from x1 = 0 (x1 steps by -0.375 V) | fast | 66.3 ns | 91.2 ns (ss_hot) | <= 100 ns | extracted, signoff run |
 | integrator-1 settling to 0.01 %, 5 mismatch samples at tt | fast | | 72.7 ns | <= 100 ns | extracted, signoff run |
-| integrator-1 settling to 0.01 % | slow | 226.2 ns | 286.5 ns (ss_hot) | <= 400 ns | extracted, signoff run |
+| integrator-1 settling to 0.01 %, u = -0.5 V and v = +1 from x1 = 0 (x1 steps by -0.375 V) | slow | 226.2 ns | 286.5 ns (ss_hot) | <= 400 ns | extracted, signoff run |
 | ota1 n cascode drain-source voltage through the kick | fast / slow | 110.3 / 197.3 mV | 98.3 mV (ss_hot, fast) | >= 75 mV (project) | extracted, signoff run |
 | int1 summing nodes through the phase-2 kick | both | 0.22 to 1.03 V | 0.21 to 1.06 V | -0.25 V to vdd (project budget) | extracted, signoff run (ota1_step) |
 | OTA2 DC gain | fast / slow | 57.1 / 57.2 dB | 53.7 dB (ff_hot, slow) | | schematic, signoff run |
@@ -75,12 +75,15 @@ project's where marked.
 | resonator coefficient g | fast / slow | +198.0 / +200.3 ppm | 178.1 to 227.4 ppm | 100 to 300 ppm (project) | extracted, signoff run |
 | resonator coefficient g, 5 mismatch samples at tt | fast | | 181.9 to 202.6 ppm | 100 to 300 ppm (project) | extracted, signoff run |
 | summer weight error against 1 : 8 : 12 | | 0.020 % | 0.066 % (ff_hot) | <= 5 % (project) | schematic, signoff run |
-| latest dout change after clk falls | fast | 1.24 ns | 1.63 ns (ss_cold); 1.32 ns over 5 mismatch samples | <= 10 ns (project) | extracted, signoff run |
+| latest dout change after clk falls | fast | 1.22 ns | 3.01 ns (ss_cold); 1.64 ns over 5 mismatch samples | <= 10 ns (project) | extracted, signoff run |
 | earliest dout change after clk falls | fast | | 0.70 ns | | extracted, signoff run (conv) |
 | integrator-1 output peak, 200 cycles, vin = -0.5, 0, +0.5 V | fast | 410 / 326 / 337 mV | 419 mV (ss_hot, vin = +0.5 V); 419 mV over 5 mismatch samples | | extracted, signoff run (conv) |
 | SNR at -6 dBFS, OSR 128 | fast / slow | 86.2 / 85.7 dB | 85.4 dB (ff_hot, fast) | >= 84 dB | model, signoff run |
 | SNDR at -6 dBFS, OSR 128 | fast / slow | 86.1 / 85.5 dB | 85.2 dB (ff_hot, fast) | >= 82 dB stretch | model, signoff run |
 | integrator-1 output peak, model against transistors, on the transistors' bit sequence | fast | 0.95 % | 1.22 % (ff_cold) | <= 10 % | extracted and model, signoff run (agree) |
+
+The settling rows are for the step of the ota1_step bench, u = -0.5 V with v = +1 from x1 = 0. Larger
+steps of x1, which the loop makes near full scale, take more than 100 ns at ss_hot in fast mode.
 
 ![OTA1 loop gain](ota1_loop.png)
 
@@ -97,7 +100,7 @@ exceeds about 8 mV.
 | sampling instant | ph1e falls, shortly after clk falls; the comparator strobes 0.11 to 0.30 ns later | schematic, `make recorded` (clkgen_timing), every corner |
 | non-overlap gaps | 3.3 to 6.6 ns between ph1 and ph2 | schematic, `make recorded` (clkgen_timing), every corner |
 | chopper swap | chop and chopb swap 0.48 to 1.16 ns after ph1 rises, every period, 3.8 ns or more from any ph1e, ph2e or ph2 fall | schematic, recorded run (clkgen_timing), every corner |
-| dout changes | 0.70 to 1.63 ns after clk falls, then holds to the next fall | extracted, signoff run (conv, every corner and 5 mismatch samples) |
+| dout changes | within 10 ns after clk falls (3.01 ns at ss_cold in the sign-off run), then holds to the next fall | extracted, signoff run (conv, every corner and 5 mismatch samples) |
 | take dout | on clk rising, half a period after it changed | |
 
 ## Decimator
