@@ -65,6 +65,6 @@ set wr_vecnames
 run
 let iddf = -i(vddf)
 let idds = -i(vdds)
-wrdata clkgen_timing.dat v(clkf) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(phc) v(chop) v(chopb) iddf v(clks) v(sph1) v(sph1e) v(sph2) v(sph2e) v(sphc) v(schop) v(schopb) idds v(vddr) v(rph1) v(rchop) v(rchopb)
+wrdata clkgen_timing.dat v(clkf) v(ph1) v(ph1b) v(ph1e) v(ph1eb) v(ph2) v(ph2b) v(ph2e) v(ph2eb) v(phc) v(chop) v(chopb) iddf v(clks) v(sph1) v(sph1e) v(sph2) v(sph2e) v(sphc) v(schop) v(schopb) idds v(vddr) v(rph1) v(rph2) v(rchop) v(rchopb)
 .endc
 .end

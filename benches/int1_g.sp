@@ -1,11 +1,16 @@
-int1_g: signed resonator coefficient g of integrator 1
+int1_g: resonator coefficient g and charge loss of integrator 1 as loaded in the modulator
 
 * set the period by rate
 .param per = {1u - 0.75u*rate}
 .param hp = {per/2}
-* tighten reltol to 1e-5: the Cg signal is about 0.36 mV, and the default resolves only about
-* 1 mV at 0.9 V
-.option reltol=1e-5
+* start the clock after 10 ns and the patterns after two cycles
+.param tclk = 10n
+.param tpat = {tclk + 2*per}
+* tighten reltol to 1e-4: the Cg signal is about 0.18 mV a cycle, and the default resolves only about
+* 1 mV at 0.9 V; at tt, fast, g and the loss read within 4 ppm of a run at 1e-5, at half its CPU time
+* use Gear integration, as the modulator decks do: trapezoidal steps read the loss 260 ppm higher at tt,
+* fast, with a 7 uV fit residual that reltol 1e-5 did not lower, against 1.3 uV with Gear at 1e-5
+.option reltol=1e-4 klu method=gear
 
 * drive the supply and references
 Vsup vsup 0 {vdd}
@@ -28,93 +33,106 @@ Cref iref 0 1p
 Vrate rate_s 0 {rate*vdd}
 Rrate rate_s rate 1k
 
-* hold the input at u = 0
-Vinp vinp_s 0 0.9
+* hold the input at u = -0.5 V
+Vinp vinp_s 0 0.65
 Rinp vinp_s vinp 1k
 Cinp vinp 0 10p
-Vinn vinn_s 0 0.9
+Vinn vinn_s 0 1.15
 Rinn vinn_s vinn 1k
 Cinn vinn 0 10p
 
-* clock the phases in the clock table's order
-Vph1 ph1_s 0 pulse(0 {vdd} 7.5n 1n 1n {hp-6n} {per})
-Rph1 ph1_s ph1 50
-Vph1b ph1b_s 0 pulse({vdd} 0 7.5n 1n 1n {hp-6n} {per})
-Rph1b ph1b_s ph1b 50
-Vph1e ph1e_s 0 pulse(0 {vdd} 7.5n 1n 1n {hp-7.5n} {per})
-Rph1e ph1e_s ph1e 50
-Vph1eb ph1eb_s 0 pulse({vdd} 0 7.5n 1n 1n {hp-7.5n} {per})
-Rph1eb ph1eb_s ph1eb 50
-Vph2 ph2_s 0 pulse(0 {vdd} {hp+7.5n} 1n 1n {hp-6n} {per})
-Rph2 ph2_s ph2 50
-Vph2b ph2b_s 0 pulse({vdd} 0 {hp+7.5n} 1n 1n {hp-6n} {per})
-Rph2b ph2b_s ph2b 50
-Vph2e ph2e_s 0 pulse(0 {vdd} {hp+7.5n} 1n 1n {hp-7.5n} {per})
-Rph2e ph2e_s ph2e 50
-Vph2eb ph2eb_s 0 pulse({vdd} 0 {hp+7.5n} 1n 1n {hp-7.5n} {per})
-Rph2eb ph2eb_s ph2eb 50
+* clock the clock generator, 50 ohm with 1 ns edges
+Vclk clk_s 0 pulse(0 {vdd} {tclk} 1n 1n {hp-1n} {per})
+Rclk clk_s clk 50
 
-* alternate the decision from v = -1: q changes in phase 1, as from the comparator
-Vq q_s 0 pwl(0 0 {1*per+20n} 0 {1*per+21n} {vdd} {2*per+20n} {vdd} {2*per+21n} 0 {3*per+20n} 0 {3*per+21n} {vdd} {4*per+20n} {vdd} {4*per+21n} 0 {5*per+20n} 0 {5*per+21n} {vdd} {6*per+20n} {vdd} {6*per+21n} 0)
-Rq q_s q 50
-Vqb qb_s 0 pwl(0 {vdd} {1*per+20n} {vdd} {1*per+21n} 0 {2*per+20n} 0 {2*per+21n} {vdd} {3*per+20n} {vdd} {3*per+21n} 0 {4*per+20n} 0 {4*per+21n} {vdd} {5*per+20n} {vdd} {5*per+21n} 0 {6*per+20n} 0 {6*per+21n} {vdd})
-Rqb qb_s qb 50
+* decide v = +1, -1, -1, -1 from the third cycle on: q changes 2 ns after clk falls, after the strobe
+* and before phase 2, through 200 ohm as from the comparator's latch
+Vq q_s 0 pwl(0 0 {hp+2n} 0 {hp+2.5n} {vdd} {per+hp+2n} {vdd} {per+hp+2.5n} 0 {4*per} 0) td={tpat} r=0
+Rq q_s q 200
+Vqb qb_s 0 pwl(0 {vdd} {hp+2n} {vdd} {hp+2.5n} 0 {per+hp+2n} 0 {per+hp+2.5n} {vdd} {4*per} {vdd}) td={tpat} r=0
+Rqb qb_s qb 200
 
-* select the references and the vcm window in dacsel
+* hold x2 at +0.3 V for four cycles and at -0.3 V for four, flipping in phase 2, while Cg's and the
+* summer's bottom plates are on vcm; 1 kohm with 10 pF stands for ota2's output
+Vx2p x2p_s 0 pwl(0 1.05 {3*per+hp+20n} 1.05 {3*per+hp+21n} 0.75 {7*per+hp+20n} 0.75 {7*per+hp+21n} 1.05 {8*per} 1.05) td={tpat} r=0
+Rx2p x2p_s x2p 1k
+Cx2p x2p 0 10p
+Vx2n x2n_s 0 pwl(0 0.75 {3*per+hp+20n} 0.75 {3*per+hp+21n} 1.05 {7*per+hp+20n} 1.05 {7*per+hp+21n} 0.75 {8*per} 0.75) td={tpat} r=0
+Rx2n x2n_s x2n 1k
+Cx2n x2n 0 10p
+
+* clocks, bias and the reference selection of the modulator
+xclk clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc chop chopb vdd 0 clkgen
+xbias iref rate vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vdd 0 bias
 xdac q qb ph2 dp dpb dn dnb pv pvb vdd 0 dacsel
+
+* integrator 1
+xdut vinp vinn refp refn x2p x2n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb chop chopb dp dpb dn dnb pv pvb
++ vbp1 vbpc1 vbnc1 vbn1 x1p x1n vdd 0 int1
+
+* load x1 as the modulator does: int2's network, whose summing nodes sit on vcmi in place of ota2's
+* virtual ground, and the summer with the comparator on its outputs
+xload2 x1p x1n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b vcmi vcmi x2p x2n vdd 0 int2_net
+xsum vinp vinn x1p x1n x2p x2n ph1 ph1b ph2 ph2b ph2e ph2eb vcm sump sumn vdd 0 summer
+xcmp sump sumn phc dout doutb vdd 0 cmp
+Ccw_dout dout 0 10f
+Ccw_doutb doutb 0 10f
+
+* estimated wire loads of the modulator's nets
+Ccw_x1p x1p 0 20f
+Ccw_x1n x1n 0 20f
+Ccw_x2p x2p 0 20f
+Ccw_x2n x2n 0 20f
+Ccw_sump sump 0 5f
+Ccw_sumn sumn 0 5f
 Ccw_dp dp 0 10f
 Ccw_dpb dpb 0 10f
 Ccw_dn dn 0 10f
 Ccw_dnb dnb 0 10f
 Ccw_pv pv 0 10f
 Ccw_pvb pvb 0 10f
-
-* flip x2 from +0.3 to -0.3 V in phase 2 of cycle 3, while Cg's bottom plate is on vcm
-Vx2p x2p_s 0 pwl(0 1.05 {3*per+hp+20n} 1.05 {3*per+hp+21n} 0.75)
-Rx2p x2p_s x2p 1k
-Cx2p x2p 0 10p
-Vx2n x2n_s 0 pwl(0 0.75 {3*per+hp+20n} 0.75 {3*per+hp+21n} 1.05)
-Rx2n x2n_s x2n 1k
-Cx2n x2n 0 10p
-
-* chop at fs/2, swapping just after phase 1 rises
-Vchop chop_s 0 pulse(0 {vdd} 9n 1n 1n {per-1n} {2*per})
-Rchop chop_s chop 50
-Vchopb chopb_s 0 pulse({vdd} 0 9n 1n 1n {per-1n} {2*per})
-Rchopb chopb_s chopb 50
-
-* run one int1 on the bias cell
-xbias iref rate vbp1 vbpc1 vbnc1 vbn1 vbp2 vbpc2 vbnc2 vbn2 vdd 0 bias
-xdut vinp vinn refp refn x2p x2n vcm vcmi ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb chop chopb dp dpb dn dnb pv pvb
-+ vbp1 vbpc1 vbnc1 vbn1 x1p x1n vdd 0 int1
-
-* load x1 with int2's Cs2 and the summer's Cx1, lumped
-XClp x1p vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-XCln x1n vcm sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
-* load the idle int2 bias lines
+Ccw_ph1 ph1 0 30f
+Ccw_ph1b ph1b 0 30f
+Ccw_ph1e ph1e 0 30f
+Ccw_ph1eb ph1eb 0 30f
+Ccw_ph2 ph2 0 30f
+Ccw_ph2b ph2b 0 30f
+Ccw_ph2e ph2e 0 30f
+Ccw_ph2eb ph2eb 0 30f
+Ccw_phc phc 0 10f
+Ccw_chop chop 0 20f
+Ccw_chopb chopb 0 20f
+Ccw_vbp1 vbp1 0 10f
+Ccw_vbpc1 vbpc1 0 10f
+Ccw_vbnc1 vbnc1 0 10f
+Ccw_vbn1 vbn1 0 10f
 Ccw_vbp2 vbp2 0 10f
 Ccw_vbn2 vbn2 0 10f
 
-* run six and a half cycles
-* cap steps at 1 ns: reltol sets the accuracy, and against 0.2 ns g moves by 0.08 ppm at tt
-.tran 1n {6*per+hp+10n}
+* run two start-up cycles and eight measured ones, to the sampling instant after the last
+.tran 5n {tpat + 8*per + hp + 5n}
 
-* start the summing nodes, outputs and cmfb from .ic: they have no DC path
-.ic v(xdut.sump)=0.6 v(xdut.sumn)=0.6 v(x1p)=0.9 v(x1n)=0.9 v(xdut.xota.cmfb)=0.6
+* start the summing nodes, outputs and cmfb from .ic, x1 at -0.125 V, so that the pattern swings it
+* from -0.25 to +0.125 V
+.ic v(xdut.sump)=0.6 v(xdut.sumn)=0.6 v(x1p)=0.8375 v(x1n)=0.9625 v(xdut.xota.cmfb)=0.6
++ v(sump)=0.9 v(sumn)=0.9
 
-* include int1
+* include integrator 1, int2's network and the summer
 .include ../spice/int1.spice
+.include ../spice/int2_net.spice
+.include ../spice/summer.spice
 
 .control
 * use one thread and named columns
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* save x1 and the sampling phase
-save v(x1p) v(x1n) v(ph1e)
+* save the sampling phase, x1, x2, the decision and the chopper clock
+save v(ph1e) v(x1p) v(x1n) v(x2p) v(x2n) v(q) v(chop)
 run
-* write x1 for the post script
+* write them for the post script
 let x1 = v(x1p) - v(x1n)
-wrdata int1_g.dat v(ph1e) x1
+let x2 = v(x2p) - v(x2n)
+wrdata int1_g.dat v(ph1e) x1 x2 v(q) v(chop)
 .endc
 .end

@@ -67,10 +67,10 @@ Ccw_dnb dnb 0 10f
 Ccw_pv pv 0 10f
 Ccw_pvb pvb 0 10f
 
-* chop at fs/2, swapping just after phase 1 rises
-Vchop chop_s 0 pulse(0 {vdd} 9n 1n 1n {per-1n} {2*per})
+* chop at fs/2, swapping just after phase 2 falls and before phase 1 rises, as the clock generator does
+Vchop chop_s 0 pulse(0 {vdd} 4n 1n 1n {per-1n} {2*per})
 Rchop chop_s chop 50
-Vchopb chopb_s 0 pulse({vdd} 0 9n 1n 1n {per-1n} {2*per})
+Vchopb chopb_s 0 pulse({vdd} 0 4n 1n 1n {per-1n} {2*per})
 Rchopb chopb_s chopb 50
 
 * run one int1 on the bias cell

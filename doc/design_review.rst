@@ -355,9 +355,15 @@ the sign-off run.
      - test or run
      - status
    * - X1
-     - The documents gave dout changing 0.70 to 1.63 ns after clk falls, while the sign-off run read 3.01 ns
-       at ss_cold, and gave settling figures without their step.
+     - dout was documented as changing 0.70 to 1.63 ns after clk falls; the sign-off run read 3.01 ns.
+       Settling figures named no step.
      - user misled
-     - Documents state the 10 ns row with the run's figure, and name the settling step.
-     - ``conv`` (row dout_window), ``ota1_step``.
-     - Mended in the datasheet, README and decimator page.
+     - Documents give the 10 ns row and name the step.
+     - ``conv`` (dout_window), ``ota1_step``.
+     - Mended.
+   * - X2
+     - The chopper swapped as the summer loaded x1 at phase 1's start: g read -899 ppm, x1 lost 3.3 % a cycle.
+     - binding row (snr)
+     - Divider clocked by ph2: the swap falls in the gap after phase 2.
+     - ``int1_g`` in top-level loads and clocks (resonator_g, int1_loss).
+     - Met at every corner and mode.

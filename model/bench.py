@@ -13,7 +13,8 @@ Blocks and what the model takes from each:
   ota1_noise  OTA1 input-referred noise in band with the chopper, its white density at the unity-gain
               frequency and each device group's share (estimate from .noise, benches/post/ota1_noise.py)
   ota1_step   kick, slew rate and time constant of integrator 1
-  int1_g      signed resonator coefficient g
+  int1_g      signed resonator coefficient g and integrator 1's charge loss a cycle, in the top
+              level's loads and clocks
   summer      weights of u, x1 and x2 at the comparator and their total gain
   cmp_offset  comparator offset at the summer node, nominal sample
 
@@ -247,7 +248,9 @@ def block_figures(env):
             step = ota1_step.measure(wave.read(os.path.join(folder, "ota1_step.dat")))
             figures.update({key: step[key] for key in ("tau_ns", "slew_v_per_us", "kick_ratio", "settle_ns")})
         elif name == "int1_g":
-            figures["g_ppm"] = int1_g.coefficient(wave.read(os.path.join(folder, "int1_g.dat")))[0]
+            fitted = int1_g.fit(wave.read(os.path.join(folder, "int1_g.dat")))
+            figures["g_ppm"] = fitted["g_ppm"]
+            figures["int1_loss_ppm"] = fitted["loss_ppm"]
         elif name == "summer":
             weights = summer.measure(os.path.join(folder, "summer.dat"), env["SIGNOFF_VDD"])
             figures.update({key: weights[key] for key in ("w_u", "w_x1", "w_x2", "gain_total")})

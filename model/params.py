@@ -90,6 +90,13 @@ def ota_noise_sigmas(band_v, white_density, unity_hz, fs):
     return band_sigma, math.sqrt(max(wide, 0.0))
 
 
+def integrator_pole(loss_ppm):
+    """Pole of an integrator that loses loss_ppm of its state a cycle."""
+    if loss_ppm is None or not math.isfinite(loss_ppm) or abs(loss_ppm) >= 1e5:
+        raise ParameterError(f"integrator loss {loss_ppm} ppm is not a number under 10 % a cycle")
+    return 1 - loss_ppm * 1e-6
+
+
 def summer_gains(w_u, w_x1, w_x2, gain_total):
     """Gains from u, x1 and x2 (volts) to the comparator input: the weights, which add up to 1 in
     magnitude, times the summer's total gain."""
@@ -112,8 +119,12 @@ def model_terms(figures, temp_c, vdd, rate):
     """Every plusarg of the model from the block figures of one corner and mode.
 
     figures holds: ota1 gain_db, beta, ugf_mhz; ota2 gain_db, beta; step
-    tau_ns, slew_v_per_us, kick_ratio; g_ppm; summer w_u, w_x1, w_x2, gain_total; offset_mv;
-    noise_band_uv, noise_white_nv.
+    tau_ns, slew_v_per_us, kick_ratio; g_ppm and int1_loss_ppm; summer w_u, w_x1, w_x2, gain_total;
+    offset_mv; noise_band_uv, noise_white_nv.
+
+    Integrator 1's pole is the charge loss that int1_g fits with the top level's loads and clocks,
+    which holds the finite-gain leak and whatever else the summer, integrator 2 and the chopper take
+    from x1; its gain stays the finite-gain one of the AC run.
     """
     missing = [name for name in FIGURES if name not in figures]
     if missing:
@@ -123,7 +134,8 @@ def model_terms(figures, temp_c, vdd, rate):
     beta1 = positive("ota1 feedback factor", figures["ota1_beta"])
     beta2 = positive("ota2 feedback factor", figures["ota2_beta"])
     # Cg joins Cs1 on integrator 1's summing node: Cg / Ci1 = g / b2
-    pole1, gain1 = integrator_terms(figures["ota1_gain_db"], beta1, B1 + abs(g) / B2)
+    _, gain1 = integrator_terms(figures["ota1_gain_db"], beta1, B1 + abs(g) / B2)
+    pole1 = integrator_pole(figures["int1_loss_ppm"])
     pole2, gain2 = integrator_terms(figures["ota2_gain_db"], beta2, B2)
     g_u, g_x1, g_x2 = summer_gains(figures["w_u"], figures["w_x1"], figures["w_x2"], figures["gain_total"])
     band, wide = ota_noise_sigmas(figures["noise_band_uv"] * 1e-6, figures["noise_white_nv"] * 1e-9,
@@ -156,7 +168,7 @@ def model_terms(figures, temp_c, vdd, rate):
 
 FIGURES = (
     "ota1_gain_db", "ota1_beta", "ota1_ugf_mhz", "ota2_gain_db", "ota2_beta",
-    "tau_ns", "slew_v_per_us", "kick_ratio", "g_ppm", "w_u", "w_x1", "w_x2", "gain_total",
+    "tau_ns", "slew_v_per_us", "kick_ratio", "g_ppm", "int1_loss_ppm", "w_u", "w_x1", "w_x2", "gain_total",
     "offset_mv", "noise_band_uv", "noise_white_nv",
 )
 

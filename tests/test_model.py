@@ -19,7 +19,8 @@ with open(os.path.join(ROOT, "tests", "fixtures", "mod2_sqnr.toml"), "rb") as ha
 # every figure that model_terms reads, at plausible values
 FIGURES = {
     "ota1_gain_db": 60.0, "ota1_beta": 0.78, "ota1_ugf_mhz": 30.0, "ota2_gain_db": 60.0, "ota2_beta": 0.75,
-    "tau_ns": 5.0, "slew_v_per_us": 40.0, "kick_ratio": 1.5, "g_ppm": 200.0, "w_u": 1 / 21, "w_x1": 8 / 21,
+    "tau_ns": 5.0, "slew_v_per_us": 40.0, "kick_ratio": 1.5, "g_ppm": 200.0,
+    "int1_loss_ppm": 250.0, "w_u": 1 / 21, "w_x1": 8 / 21,
     "w_x2": 12 / 21, "gain_total": 0.98, "offset_mv": 1.0, "noise_band_uv": 10.0, "noise_white_nv": 20.0,
 }
 
@@ -82,6 +83,16 @@ def test_summer_gains_and_swing_and_time():
     assert params.integration_time(1e6) == pytest.approx(492e-9)
 
 
+def test_integrator_pole_from_the_fitted_loss():
+    print("a loss of 250 ppm a cycle is a pole of 0.99975; a gain above one is a loss below zero")
+    assert params.integrator_pole(250.0) == pytest.approx(0.99975, abs=1e-12)
+    assert params.integrator_pole(-40.0) == pytest.approx(1.00004, abs=1e-12)
+    assert params.integrator_pole(500.0) < params.integrator_pole(250.0)
+    for bad in (float("nan"), float("inf"), None, 2e5):
+        with pytest.raises(params.ParameterError):
+            params.integrator_pole(bad)
+
+
 def test_model_terms_and_a_missing_figure():
     print("model_terms maps the figures and refuses a missing one")
     terms = params.model_terms(FIGURES, 27.0, 1.8, 1)
@@ -90,6 +101,7 @@ def test_model_terms_and_a_missing_figure():
     assert terms["sigma_kt1"] == pytest.approx(params.kt_c_sigma(2e-12, 27.0))
     assert terms["sigma_kt2"] == pytest.approx(2 * terms["sigma_kt1"])
     assert terms["t_int"] == pytest.approx(117e-9)
+    assert terms["pole1"] == pytest.approx(1 - 250e-6)
     figures = dict(FIGURES)
     del figures["offset_mv"]
     with pytest.raises(params.ParameterError, match="offset_mv"):

@@ -10,7 +10,7 @@ import wave  # noqa: E402
 PHASES = ("ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e", "ph2eb", "phc")
 STROBE_WINDOW = 5e-9
 COMPLEMENTS = (("ph1", "ph1b"), ("ph1e", "ph1eb"), ("ph2", "ph2b"), ("ph2e", "ph2eb"))
-# a period after the last phase-1 rise counts only if the record runs this long past it
+# a chopper period after the last ph2 fall counts only if the record runs this long past it
 LAST_SPAN = 10e-9
 # the ramped supply has settled once it is this close to vdd
 RAMP_SETTLED = 0.999
@@ -74,35 +74,45 @@ def average(time, value):
     return float(area / (time[-1] - time[0]))
 
 
-def transition(time, value, vdd, at, direction):
-    """10 to 90 % time of the edge whose mid-supply crossing is at."""
+def transition_points(time, value, vdd, at, direction):
+    """10 % and 90 % points, in that order, of the edge whose mid-supply crossing is at.
+
+    The points are 10 and 90 % of the way through the edge, so a falling edge starts at 0.9 vdd.
+    """
     low = wave.crossings(time, value, 0.1 * vdd, direction)
     high = wave.crossings(time, value, 0.9 * vdd, direction)
     start, end = (low, high) if direction == 1 else (high, low)
     before, after = start[start <= at], end[end >= at]
     if before.size == 0 or after.size == 0:
         raise wave.MeasureError(f"edge at {at * 1e9:.1f} ns does not run from rail to rail")
-    return float(after[0] - before[-1])
+    return float(before[-1]), float(after[0])
 
 
 def chop_timing(waves, vdd, prefix, settled=None, sampled=True):
-    """Chopper-clock edges of one clock generator against its phase-1 rises.
+    """Chopper-clock edges of one clock generator against its phase-2 falls.
 
-    Every period, from one phase-1 rise to the next, must hold one chop and one chopb edge, in
-    opposite directions; each missing, extra or same-direction edge is one toggle error, and so is any
-    edge between the start (or settled) and the first phase-1 rise. Delays, skew, edge time and the
-    distance to the sampling instants (ph1e, ph2e and ph2 falling, when sampled) come from the periods
-    that toggle.
+    The divider is clocked by ph2b and ph2, so chop and chopb swap just after each ph2 fall. Every
+    period, from one ph2 fall to the next, must hold one chop and one chopb edge, in opposite
+    directions; each missing, extra or same-direction edge is one toggle error, and so is any edge
+    between the start (or settled) and the first ph2 fall. Delays (ph2 falling to the mid-supply
+    crossing), skew and edge time come from the periods that toggle; when sampled, so do
+    after_ph2e, the least time from the period's ph2e fall to an edge's 10 % point, and before_ph1,
+    the least time from an edge's 90 % point to the period's first ph1 or ph1e rise. Both are
+    negative when an edge starts before ph2e falls or ends after phase 1 begins.
     """
     time = wave.column(waves, "time")
     start = time[0] if settled is None else settled
-    rise = edges(time, wave.column(waves, f"v({prefix}ph1)"), vdd, +1)
-    rise = rise[rise >= start]
-    ends = np.append(rise[1:], time[-1])
-    whole = ends - rise >= LAST_SPAN
-    rise, ends = rise[whole], ends[whole]
-    if rise.size < 2:
-        raise wave.MeasureError(f"fewer than two phase-1 periods of the {GENERATORS[prefix]} clock generator")
+    fall = edges(time, wave.column(waves, f"v({prefix}ph2)"), vdd, -1)
+    fall = fall[fall >= start]
+    ends = np.append(fall[1:], time[-1])
+    whole = ends - fall >= LAST_SPAN
+    fall, ends = fall[whole], ends[whole]
+    if fall.size < 2:
+        raise wave.MeasureError(f"fewer than two phase-2 periods of the {GENERATORS[prefix]} clock generator")
+    if sampled:
+        early_falls = edges(time, wave.column(waves, f"v({prefix}ph2e)"), vdd, -1)
+        phase_1 = np.sort(np.concatenate([edges(time, wave.column(waves, f"v({prefix}{name})"), vdd, +1)
+                                          for name in ("ph1", "ph1e")]))
     signals = {}
     for name in ("chop", "chopb"):
         value = wave.column(waves, f"v({prefix}{name})")
@@ -113,9 +123,9 @@ def chop_timing(waves, vdd, prefix, settled=None, sampled=True):
         signals[name] = (value, moments[order], signs[order])
     errors = 0
     for _, times, _ in signals.values():
-        errors += int(np.count_nonzero((times >= start) & (times < rise[0])))
-    delays, skews, transitions, moments = [], [], [], []
-    for begin, end in zip(rise, ends):
+        errors += int(np.count_nonzero((times >= start) & (times < fall[0])))
+    delays, skews, transitions, after_ph2e, before_ph1 = [], [], [], [], []
+    for begin, end in zip(fall, ends):
         found = {}
         for name, (value, times, signs) in signals.items():
             inside = (times >= begin) & (times < end)
@@ -127,22 +137,28 @@ def chop_timing(waves, vdd, prefix, settled=None, sampled=True):
         if found["chop"][1] == found["chopb"][1]:
             errors += 1
             continue
+        if sampled:
+            # this period's ph2e fall is the one nearest its ph2 fall (1 to 2 ns before it)
+            if early_falls.size == 0:
+                raise wave.MeasureError(f"no {prefix}ph2e falling edge in the record")
+            early = float(early_falls[np.argmin(np.abs(early_falls - begin))])
+            rises = phase_1[(phase_1 > begin) & (phase_1 < end)]
+            if rises.size == 0:
+                raise wave.MeasureError(f"no {prefix}ph1 or {prefix}ph1e rising edge after the {prefix}ph2 fall "
+                                        f"at {begin * 1e9:.1f} ns")
         for at, sign, value in found.values():
+            low, high = transition_points(time, value, vdd, at, int(sign))
             delays.append(at - begin)
-            transitions.append(transition(time, value, vdd, at, int(sign)))
-            moments.append(at)
+            transitions.append(high - low)
+            if sampled:
+                after_ph2e.append(low - early)
+                before_ph1.append(float(rises[0]) - high)
         skews.append(abs(found["chop"][0] - found["chopb"][0]))
     if not delays:
         raise wave.MeasureError(f"no period of the {GENERATORS[prefix]} clock generator toggles chop and chopb")
-    margin = None
-    if sampled:
-        sampling = np.concatenate([edges(time, wave.column(waves, f"v({prefix}{name})"), vdd, -1)
-                                   for name in ("ph1e", "ph2e", "ph2")])
-        if sampling.size == 0:
-            raise wave.MeasureError("no sampling edge in the record")
-        margin = min(float(np.min(np.abs(sampling - at))) for at in moments)
-    return {"delay_min": min(delays), "delay_max": max(delays), "skew": max(skews), "margin": margin,
-            "edge": max(transitions), "errors": errors}
+    return {"delay_min": min(delays), "delay_max": max(delays), "skew": max(skews), "edge": max(transitions),
+            "after_ph2e": min(after_ph2e) if sampled else None,
+            "before_ph1": min(before_ph1) if sampled else None, "errors": errors}
 
 
 def ramp_settled(waves, vdd):
@@ -199,8 +215,9 @@ def measure(path, vdd):
         figures[f"chop_delay_min_{rate}_ns"] = chop["delay_min"] * ns
         figures[f"chop_delay_max_{rate}_ns"] = chop["delay_max"] * ns
         figures[f"chop_skew_{rate}_ns"] = chop["skew"] * ns
-        figures[f"chop_margin_{rate}_ns"] = chop["margin"] * ns
         figures[f"chop_edge_{rate}_ns"] = chop["edge"] * ns
+        figures[f"chop_after_ph2e_{rate}_ns"] = chop["after_ph2e"] * ns
+        figures[f"chop_before_ph1_{rate}_ns"] = chop["before_ph1"] * ns
         figures[f"chop_toggle_errors_{rate}"] = chop["errors"]
     ramp = chop_timing(waves, vdd, "r", ramp_settled(waves, vdd), sampled=False)
     figures["chop_toggle_errors_ramp"] = ramp["errors"]

@@ -80,8 +80,9 @@ the chopper on their way to the output, so their 1/f noise and offset leave the 
 passes two swaps and comes back to base band. Its in-band noise is 1.2 to 2.1 uV (1/f and white floor,
 against 6.5 to 9.2 uV that the same devices would put there unchopped) and its white density at its
 unity-gain frequency 9.6 to 14.8 nV/sqrt(Hz) fast, both estimates from .noise (model bench at every
-corner and mode). The chopper's two clocks come from the clock generator, which divides phase 1 by two in
-transistor gates. `make offset` shows what .noise cannot: integrator 1's input-referred offset spreads
+corner and mode). The chopper's two clocks come from the clock generator, which divides phase 2 by two in
+transistor gates, so the chopper swaps in the gap after phase 2, when nothing switches on x1 or on OTA1's
+summing nodes. `make offset` shows what .noise cannot: integrator 1's input-referred offset spreads
 over -1.19 to +1.24 mV with the chopper held and -0.15 to +0.17 mV with it running (schematic, 5
 fixed-seed samples at tt, an earlier commit).
 

@@ -53,7 +53,7 @@ rising edge, where the decimator takes it.
 | ph2e falling | after clk rises |
 | ph2 falling | 1 to 2 ns after ph2e falling |
 | ph1, ph1e rising | 3 to 8 ns after ph2 falling |
-| chop, chopb swap | 0.5 to 1.2 ns after ph1 rising, every period (fs/2), far from every sampling instant |
+| chop, chopb swap | 0.6 to 1.4 ns after ph2 falling, every period (fs/2): after ph2e has fallen and before ph1 rises, while ota1's summing nodes are at rest |
 
 No phc edge lies between ph2e falling and the strobe. The *b nets are the complements, switching with
 their phase.

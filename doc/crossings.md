@@ -125,25 +125,26 @@ Made by `signoff sim benches/crossings.toml ota2_ac --corner x_ss_cold_1v7,x_ff_
 | x_ss_rclow rate = 0 | 55.5 | 5.44 | 88.2 | 87.8 | 16.2 |
 | x_ss_rclow rate = 1 | 55.8 | 18.7 | 90.6 | 90.1 | 49.5 |
 
-## Resonator coefficient
+## Resonator coefficient and integrator-1 loss
 
-Row resonator_g (100 to 300 ppm) met. dx1_pos_mv and dx1_neg_mv are the integrator-1 steps in the cycles
-where Cg samples x2 at +0.3 V and -0.3 V.
+Rows resonator_g (100 to 300 ppm) and int1_loss (-1000 to +1000 ppm) met. The bench runs integrator 1 in the
+top level's loads and clocks and fits g, the loss of x1 a cycle and the part of g that changes sign with
+the chopper state over eight cycles (design notes, Integrator 1 in the top level).
 
-Made by `signoff sim benches/crossings.toml int1_g --corner x_ss_cold_1v7,x_ff_hot_1v7,x_ss_hot_1v9,x_ff_rchigh,x_ss_rclow --samples 0 -j 2 --out build/crossings/int1_g`.
+Made by `signoff sim benches/crossings.toml int1_g --corner x_ss_cold_1v7,x_ff_hot_1v7,x_ss_hot_1v9,x_ff_rchigh,x_ss_rclow --samples 0 -j 3 --out build/crossings/int1_g`, on the divider clocked by ph2.
 
-| corner | g_ppm | dx1_pos_mv | dx1_neg_mv |
-|---|---|---|---|
-| x_ss_cold_1v7 rate = 0 | 221 | -251 | -250 |
-| x_ss_cold_1v7 rate = 1 | 217 | -251 | -250 |
-| x_ff_hot_1v7 rate = 0 | 189 | -249 | -249 |
-| x_ff_hot_1v7 rate = 1 | 180 | -249 | -249 |
-| x_ss_hot_1v9 rate = 0 | 249 | -251 | -250 |
-| x_ss_hot_1v9 rate = 1 | 241 | -251 | -250 |
-| x_ff_rchigh rate = 0 | 234 | -251 | -250 |
-| x_ff_rchigh rate = 1 | 227 | -251 | -250 |
-| x_ss_rclow rate = 0 | 184 | -249 | -249 |
-| x_ss_rclow rate = 1 | 178 | -249 | -249 |
+| corner | g_ppm | loss_ppm | g_chop_ppm | residual_uv |
+|---|---|---|---|---|
+| x_ss_cold_1v7 rate = 0 | 232 | -311 | 21.1 | 35.1 |
+| x_ss_cold_1v7 rate = 1 | 231 | -233 | 29.7 | 48.5 |
+| x_ff_hot_1v7 rate = 0 | 177 | 30 | 0.5 | 1.2 |
+| x_ff_hot_1v7 rate = 1 | 159 | -183 | 14.5 | 22.2 |
+| x_ss_hot_1v9 rate = 0 | 225 | 19 | 4.6 | 5.2 |
+| x_ss_hot_1v9 rate = 1 | 225 | 224 | -2.9 | 2.2 |
+| x_ff_rchigh rate = 0 | 224 | 159 | 5.3 | 4.2 |
+| x_ff_rchigh rate = 1 | 221 | 131 | 0.5 | 3.0 |
+| x_ss_rclow rate = 0 | 174 | 25 | 3.9 | 6.2 |
+| x_ss_rclow rate = 1 | 143 | -262 | 23.3 | 34.1 |
 
 ## Summer
 

@@ -99,7 +99,7 @@ exceeds about 8 mV.
 | clock | 250 ns (rate = 1) or 1 us (rate = 0), 50 % duty; clk high is phase 1 | benches |
 | sampling instant | ph1e falls, shortly after clk falls; the comparator strobes 0.11 to 0.30 ns later | schematic, `make recorded` (clkgen_timing), every corner |
 | non-overlap gaps | 3.3 to 6.6 ns between ph1 and ph2 | schematic, `make recorded` (clkgen_timing), every corner |
-| chopper swap | chop and chopb swap 0.48 to 1.16 ns after ph1 rises, every period, 3.8 ns or more from any ph1e, ph2e or ph2 fall | schematic, recorded run (clkgen_timing), every corner |
+| chopper swap | chop and chopb swap 0.60 to 1.37 ns after ph2 falls, every period; their edges start 1.49 ns or more after ph2e falls and end 2.35 ns or more before ph1 rises, while nothing switches on ota1's summing nodes or on x1 | schematic, recorded run (clkgen_timing), every corner |
 | dout changes | within 10 ns after clk falls (3.01 ns at ss_cold in the sign-off run), then holds to the next fall | extracted, signoff run (conv, every corner and 5 mismatch samples) |
 | take dout | on clk rising, half a period after it changed | |
 
@@ -274,13 +274,16 @@ Clock generator (clkgen_timing), in ns:
 | gap ph1 falling to ph2 rising | 4.63 | 6.64 | 5.75 | 3.93 | 3.36 |
 | gap ph2 falling to ph1 rising | 4.59 | 6.61 | 5.72 | 3.91 | 3.33 |
 | phc falling after ph2e rises | 1.59 | 2.31 | 1.87 | 1.37 | 1.14 |
-| chop swap after ph1 rises | 0.69 to 0.81 | 0.97 to 1.16 | 0.97 to 1.08 | 0.53 to 0.64 | 0.48 to 0.56 |
+| chop swap after ph2 falls | 0.82 to 0.86 | 1.06 to 1.18 | 1.19 to 1.37 | 0.61 to 0.66 | 0.60 to 0.64 |
+| chop edges start after ph2e falls, at least | 2.01 | 2.77 | 2.65 | 1.63 | 1.49 |
+| chop edges end before ph1 rises, at least | 3.28 | 4.91 | 3.73 | 2.92 | 2.35 |
 | chop and chopb skew | 0.04 | 0.12 | 0.12 | 0.05 | 0.03 |
 | supply current fast / slow (uA) | 32.5 / 8.1 | 34.5 / 8.7 | 34.0 / 8.5 | 39.8 / 16.2 | 30.7 / 7.7 |
 
 These are `signoff sim benches/recorded.toml clkgen_timing` at every corner on commit 250d395, with 0.45 pF
-on each chopper clock; chop toggled once in every period at every corner and rate, and after a supply
-ramp from 0 V.
+on each chopper clock, except the four chop rows, which come from the same bench at every corner on the
+divider clocked by ph2 (the commit that moved it there); chop toggled once in every period at every
+corner and rate, and after a supply ramp from 0 V.
 
 Comparator decision with a 1 mV input (cmp_decision): 0.90 ns at tt and 1.28 ns at ss_cold, against 5.8
 and 7.2 ns from the strobe to phase 2; dacsel holds Cs1's bottom plates on vcm for 9.5 ns at tt (5.5 to

@@ -595,6 +595,9 @@ uA, so the modulator's fast power rises by about 24 uW from 419 uW at tt, and th
 
 ### Chopper clock (clkgen)
 
+This section records the divider as first built, clocked by ph1. It is now clocked by ph2 and ph2b
+(section Integrator 1 in the top level); its devices and sizes are the same.
+
 clkgen's ports are now `clk ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb phc chop chopb vdd vss`. chop and chopb
 come from a static master-slave toggle flip-flop of transmission gates and inverters (24 transistors,
 net prefix `dv_`), clocked by ph1 and ph1b, followed by two-inverter drivers. The master is open while
@@ -912,8 +915,8 @@ bias_check`), with its probes resized to the new references: set-1 rate ratios 3
 
 ### What the chopper leaves in band
 
-The chopper swaps just after phase 1 rises, so the OTA's offset and 1/f noise change sign from one cycle
-to the next. Three things stay:
+The chopper swaps once a cycle (just after phase 2 falls since the divider moved to ph2, section
+Integrator 1 in the top level), so the OTA's offset and 1/f noise change sign from one cycle to the next. Three things stay:
 - a residual offset, from unequal charge injection of the chopper switches into the summing nodes and from
   the swap's glitch settling into Ci1. `make offset` runs `int1_offset` (benches/int1_offset.sp): int1
   alone with the input and both references on vcm, 12 fast cycles with the chopper running and then held,
@@ -1690,3 +1693,97 @@ iterations and 19 to 31 % of the CPU of a conv cycle, so, by the bound above, th
 about 300 CPU-minutes. Not run with it: conv beyond tt (and ss_hot at vin = 0.5), agree, overload and
 rate_step, and no whole sign-off; so it is not merged, and tools/clock_pwl.py would need the moved group
 too. The clock generator's current is set by its loads (C V f of 4.5 pF), not by this change.
+
+## Integrator 1 in the top level: the chopper swap and the summer's load step
+
+**Failure.** int1_g loaded x1 with a fixed capacitor and clocked integrator 1 from pulse sources, and
+read g = +198 ppm at tt. In the modulator integrator 1 did not behave so. int1_g now runs integrator 1
+as the top level loads and clocks it: the clock generator from clk through 50 ohm, dacsel on a decision
+pattern (+1, -1, -1, -1) driven through 200 ohm, the summer with the comparator on its outputs,
+int2's network (its summing nodes on vcmi in place of ota2's virtual ground), x2 held at +0.3 V for
+four cycles and -0.3 V for four through 1 kohm with 10 pF, u = -0.5 V through 1 kohm with 10 pF, the
+top level's wire loads, and ota1 extracted. A least-squares fit of eight steps of x1 against the
+chopper state, v, x2, x1 and the chopper state times x2 (benches/post/int1_g.py) gives g, the loss of
+x1 a cycle and the part of g that changes sign with the chopper state. On the old clock generator
+(`signoff sim ... int1_g --corner tt --at rate=1`, a worktree of commit a943a81):
+
+| deck | g (ppm) | loss (ppm a cycle) | chopper part of g (ppm) | fit residual (uV) |
+|---|---|---|---|---|
+| 16 measured cycles, reltol 1e-5, trapezoidal, 1 ns steps | -1303 | 25014 | +1494 | 1311 |
+| 8 measured cycles, reltol 1e-4, Gear, 5 ns steps (as committed) | -899 | 33149 | -1067 | 1881 |
+
+The specification's 84 dB rests on g near +200 ppm: with g = -1800 ppm an ideal loop reads 67.9 dB,
+and a loss of 2 % a cycle alone takes it to 83.9 dB. The model took g and the leak from the fixed-load
+benches, so the snr row read 85.4 dB and more.
+
+**Cause.** chop swapped 0.48 to 1.16 ns after ph1 rose, just after the summer's bottom plates (Cx1 480
+fF, Cx2 720 fF and Cu 60 fF a side, on a floating top plate) and int2's Cs2 were switched onto x1 and
+x2. The charge they draw from x1 depends on x1, x2 and u, and it disturbs OTA1's output and, through
+Ci1, its summing nodes. The swap then moves charge between the summing nodes through the input pair's
+gate capacitance, in proportion to that disturbance and with a sign set by the swap's direction.
+
+**Fix.** The chopper divider in clkgen is clocked by ph2 and ph2b in place of ph1 and ph1b, so chop and
+chopb swap just after ph2 falls. By then ph2e has opened Cs1 and Cg from the summing nodes (1 to 2 ns
+before ph2 falls), nothing switches on x1 until ph1 rises 3.3 to 6.6 ns later, and OTA1's summing nodes
+are at rest. Devices and sizes are unchanged; only the divider's eight gate labels moved. The
+benches that drive chop from a source (benches/int1_step.inc) swap it at the same place, 4 ns into
+the period, after ph2 falls and before ph1 rises.
+
+Hand estimate before the run: at rest the summing nodes differ by x1 / A, about 0.4 V / 1500 = 0.27 mV;
+the swap moves about C_gs of the pair, some 0.1 pF, times that, 27 aC, against Ci1 x1 = 3.2 pC, a loss
+of about 10 ppm. The swap itself ends 0.4 to 0.9 ns after ph2 falls with an edge of at most 0.8 ns, so
+it is over at least 1.6 ns before ph1 rises at the shortest gap (3.3 ns at ff_cold).
+
+Simulated with the new clock generator (int1_g as committed, `signoff sim ... --samples 0`):
+
+| corner | g fast / slow (ppm) | loss fast / slow (ppm a cycle) | chopper part of g, fast / slow (ppm) |
+|---|---|---|---|
+| tt | 191.4 / 199.9 | -11.2 / -27.3 | -1.8 / 3.2 |
+| ss_hot | 204.7 / 223.2 | -560.7 / 21.0 | -3.7 / -2.4 |
+| ss_cold | 230.2 / 231.1 | 242.9 / 149.3 | 28.8 / 17.6 |
+| ff_hot | 181.0 / 182.5 | 86.9 / 123.9 | 5.5 / 7.2 |
+| ff_cold | 171.9 / 178.1 | 68.4 / 77.0 | -0.6 / 5.9 |
+
+g is within the project's 100 to 300 ppm and the loss within +-1000 ppm at every corner and mode. The fit
+residual is 2.9 to 46.5 uV, the largest at ss_cold. At ss_hot, fast, x1 gains 561 ppm a cycle rather than
+losing charge; the run does not say where that comes from. The model takes it as a pole of 1.00056.
+
+The chopper clock on the new divider (`signoff sim benches/recorded.toml clkgen_timing --corner C`,
+benches/post/clkgen_timing.py now reads the chopper against ph2 falling), fast / slow where they differ:
+
+| figure (ns) | hand | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| delay, ph2 falling to the chop/chopb crossing | 0.55 tt | 0.82 to 0.86 | 1.06 to 1.18 | 1.19 to 1.37 | 0.61 to 0.66 | 0.60 to 0.64 |
+| edge start after ph2e falls, least | over 1 | 2.01 | 2.77 | 2.65 | 1.63 | 1.49 |
+| edge end before ph1 or ph1e rises, least | 1.6 or more | 3.28 / 3.31 | 4.91 / 4.92 | 3.73 / 3.74 | 2.92 | 2.35 / 2.37 |
+| chop/chopb skew | | 0.037 | 0.123 / 0.115 | 0.115 | 0.048 | 0.032 |
+| slowest 10-90 % edge | | 0.57 | 0.72 | 0.81 | 0.45 | 0.43 |
+| missed or extra toggles, fast, slow and after the supply ramp | 0 | 0 | 0 | 0 | 0 | 0 |
+| clock generator current at 4 MHz (uA) | | 32.57 | 34.53 | 33.97 | 39.87 | 30.71 |
+
+The delay is about 0.3 ns longer than the 0.48 to 1.16 ns that the divider took from ph1 rising; the
+runs do not say which edge makes the difference.
+
+**Rows and the model.** int1_g prints g_ppm, loss_ppm, g_chop_ppm, gain_b1, offset_mv, chop_mv and
+residual_uv. Row resonator_g holds g to 100 to 300 ppm at every corner and mode, and the new row
+int1_loss holds the loss to +-1000 ppm. A loss L moves the noise-transfer zeros off the unit circle and
+lifts the in-band floor by about 2 theta L, theta = pi / (sqrt(3) 128) = 0.014 rad, against an in-band
+NTF of about theta^2: at 1000 ppm the floor is a seventh of it. Runs of the ideal model with only pole1
+changed (seed 1, noise off, scratch script) read 88.1, 88.7, 88.4, 88.8, 88.6 and 87.6 dB at 0, 250,
+500, 1000, 2000 and 4000 ppm, so up to 1000 ppm the loss stays inside the seed's own scatter, while the
+old circuit's 2.5 to 3.3 % is far outside. The model now takes pole1 from loss_ppm (model/params.py,
+integrator_pole) and g from g_ppm of the same fit; integrator 1's gain error still comes from ota1_ac.
+A chopper-state part of g alternates each cycle and would carry x2's content near fs/2 into the band;
+the model has no such term, so it is printed and not held to a limit; it reads 28.8 ppm at most at
+the five corners and 29.7 ppm at the crossings (doc/crossings.md).
+
+**Deck settings.** Eight measured cycles after two start-up cycles: the fit has six unknowns, and x2's
+eight-cycle pattern is orthogonal to everything that repeats every four cycles (the decisions, x1, the
+chopper), so g comes from comparing the two halves. A part of the loss that changes sign with the
+chopper cannot be told apart with four-cycle decisions, and is not fitted. Gear at reltol 1e-4 with 5 ns
+steps, as the modulator decks use: at tt, fast, on the 16-cycle deck, trapezoidal integration read the
+loss at 240 ppm with a 7.2 uV residual at both reltol 1e-4 and 1e-5, Gear -16 ppm (8.4 uV) at 1e-4 and
+-20 ppm (1.3 uV) at 1e-5; g read 195.1, 195.2, 194.6 and 197.5 ppm. Gear's residual falls with the
+tolerance and the trapezoidal one does not, so Gear is taken. One run takes about 130 s here against about
+40 s for the old fixed-load deck, since the clock generator, summer and comparator run at reltol 1e-4
+(rusage of the 16-cycle Gear deck: 75657 iterations, 14219 accepted time points, 190 s).

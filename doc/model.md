@@ -28,17 +28,21 @@ the residual r on the summing node, so x1 loses loss = b1 beta1 r.
 A finite OTA gain A (a = 1/A) makes each integrator lossy. Charge conservation at the summing node
 gives pole = (1 + a / beta_hold) / (1 + a / beta) and gain = 1 / (1 + a / beta), where beta is the
 feedback factor in the integration phase and 1 / beta_hold = 1 / beta - (Cs + Cg) / Ci. The leak
-1 - pole is about (Cs / Ci) / A, as in the MOD2 example-design lecture.
+1 - pole is about (Cs / Ci) / A, as in the MOD2 example-design lecture. Integrator 2 takes both terms
+from that formula. Integrator 1 takes its gain from it and its pole from the loss that `int1_g` fits
+with the top level's loads and clocks, which also holds whatever the summer, int2's network and the
+chopper take from x1.
 
 ## Terms and where they come from
 
 | term | meaning | source |
 |---|---|---|
 | b1, b2 | Cs1 / Ci1 = 1/4, Cs2 / Ci2 = 1/3 | capacitors as drawn (spice/int1.spice, int2.spice) |
-| g | resonator coefficient | `int1_g` deck, g_ppm |
+| g | resonator coefficient | `int1_g` deck, g_ppm: integrator 1 loaded by the summer, int2's network and the comparator, clocked by the clock generator, fitted over eight cycles |
 | g_u, g_x1, g_x2 | gains from u, x1 and x2 to the comparator input | `summer` deck: w_u, w_x1, w_x2 times gain_total, steps capped at 1 ns with reltol 1e-4 |
 | v_os | comparator offset at the summer output | `cmp_offset` deck, nominal sample, on a +-2 mV ramp at 0.2 mV a strobe |
-| pole1, gain1 | leak and gain error of integrator 1 | `ota1_ac` deck, integration phase only: OTA gain at 100 Hz and beta1 = -v(fb) / v(out) |
+| pole1 | 1 - the charge integrator 1 loses from x1 a cycle | `int1_g` deck, loss_ppm, from the same fit as g: it holds the finite-gain leak and what the top level's loads and clocks take from x1 |
+| gain1 | gain error of integrator 1 | `ota1_ac` deck, integration phase only: OTA gain at 100 Hz and beta1 = -v(fb) / v(out) |
 | pole2, gain2 | the same for integrator 2 | `ota2_ac` deck, integration phase only |
 | tau, slew, kick | linear time constant, slew rate and kick of x1 | `ota1_step` deck: tau_ns, slew_v_per_us, kick_ratio |
 | t_int | settling time in phase 2 | half the clock period less two 4 ns gaps |
@@ -115,4 +119,7 @@ model/records.py bitstream` the bits at tt, fast mode, -6 dBFS to build/model/bi
 One bench run at a corner and mode takes 40 to 60 s of CPU here (signoff run of commit 250d395, each
 run's cost.txt): ota1_step 10 to 23 s (steps capped at 0.5 ns), int1_g 7 to 13 s, summer 9 to 12 s,
 cmp_offset 4 s, the AC and noise decks 2 to 3 s together, and the two model runs in Icarus 7 to 8 s. The
-ten runs of a sign-off take about 8.5 CPU-minutes, and the cg_no_x2 fault runs them again.
+ten runs of a sign-off take about 8.5 CPU-minutes, and the cg_no_x2 fault runs them again. int1_g has
+since moved into the top level's loads and clocks, with the clock generator, summer and comparator: in
+`signoff sim signoff/gendualmod.toml model` at ss_hot and ff_hot, fast, it took 104 and 93 s of a 196
+to 200 s run, so a sign-off's model runs now take about three times as long.
