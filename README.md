@@ -44,6 +44,11 @@ every row of gendualmod.toml, a configuration of kind models; the run folders' n
 were extracted, and [doc/datasheet-figures.md](doc/datasheet-figures.md) marks each table from them. The
 datasheet is [doc/datasheet.md](doc/datasheet.md).
 
+Commit 60e40c2 clocks the chopper divider by phase 2, so OTA1's chopper swaps in the gap after phase 2
+instead of as the summer loads x1 at the start of phase 1 (design notes, Integrator 1 in the top level).
+The g and integrator-1 loss rows come from `signoff sim` runs of that commit; every other figure in the
+table is from the run of 33e5121, before that change, and has not been taken again by a whole sign-off.
+
 | row | typical (tt, 1.8 V, 27 C) | worst over corners and samples | limit | from |
 |---|---|---|---|---|
 | conversion error, vin = -0.5, 0, +0.5 V, fast mode | 0, 0, 0.01 | 0.01 (every corner and 5 mismatch samples) | <= 0.02 | extracted |
@@ -62,7 +67,8 @@ datasheet is [doc/datasheet.md](doc/datasheet.md).
 | decimator flow: violations after routing | 0 | | 0 | OpenROAD, sky130hd |
 | decimator flow: setup / hold slack, slow corner | 100.4 / 0.30 ns | | >= 0 | OpenROAD, sky130hd |
 | decimator flow: setup / hold slack, fast corner | 117.0 / 0.09 ns | | >= 0 | OpenROAD, sky130hd |
-| resonator coefficient g (project row) | +198.0 ppm fast, +200.3 slow | 178.1 to 227.4 ppm; 181.9 to 202.6 over 5 mismatch samples | 100 to 300 ppm | extracted |
+| resonator coefficient g, integrator 1 in the top level's loads and clocks (project row) | +191.4 ppm fast, +199.9 slow | 171.9 to 231.1 ppm (`signoff sim` of int1_g at the five corners, commit 60e40c2) | 100 to 300 ppm | extracted |
+| integrator-1 charge loss a cycle, same fit (project row) | -11.2 ppm fast, -27.3 slow | -560.7 (ss_hot, fast) to +242.9 ppm (ss_cold, fast), same runs | -1000 to +1000 ppm | extracted |
 | summer weight error against 1 : 8 : 12 (project row) | 0.020 % | 0.066 % (ff_hot); 0.12 % over 5 samples | <= 5 % | schematic |
 | latest dout change after clk falls (project row) | 1.22 ns | 3.01 ns (ss_cold); 1.64 ns over 5 samples | <= 10 ns | extracted |
 | conv decisions against a comparator input over 5 mV (project rows) | 0 | 0 at every corner; 0 over 5 samples, from each sample's own threshold | 0 | extracted |

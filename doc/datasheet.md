@@ -72,8 +72,8 @@ project's where marked.
 | comparator offset, mean + 3 sigma, 30 samples at tt | | 9.0 mV | | <= 20 mV | schematic, signoff run |
 | power, -6 dBFS tone | fast | 468.8 uW | | <= 500 uW | extracted, signoff run |
 | power, -6 dBFS tone | slow | 125.4 uW | | <= 150 uW (stretch 75 uW, missed) | extracted, signoff run |
-| resonator coefficient g | fast / slow | +198.0 / +200.3 ppm | 178.1 to 227.4 ppm | 100 to 300 ppm (project) | extracted, signoff run |
-| resonator coefficient g, 5 mismatch samples at tt | fast | | 181.9 to 202.6 ppm | 100 to 300 ppm (project) | extracted, signoff run |
+| resonator coefficient g, integrator 1 in the top level's loads and clocks | fast / slow | +191.4 / +199.9 ppm | 171.9 to 231.1 ppm | 100 to 300 ppm (project) | extracted, `signoff sim` of int1_g at the five corners, commit 60e40c2 |
+| integrator-1 charge loss a cycle, same fit | fast / slow | -11.2 / -27.3 ppm | -560.7 (ss_hot, fast) to +242.9 ppm (ss_cold, fast) | -1000 to +1000 ppm (project) | extracted, same runs |
 | summer weight error against 1 : 8 : 12 | | 0.020 % | 0.066 % (ff_hot) | <= 5 % (project) | schematic, signoff run |
 | latest dout change after clk falls | fast | 1.22 ns | 3.01 ns (ss_cold); 1.64 ns over 5 mismatch samples | <= 10 ns (project) | extracted, signoff run |
 | earliest dout change after clk falls | fast | | 0.70 ns | | extracted, signoff run (conv) |
