@@ -46,34 +46,39 @@ datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 Commit 60e40c2 clocks the chopper divider by phase 2, so OTA1's chopper swaps in the gap after phase 2
 instead of as the summer loads x1 at the start of phase 1 (design notes, Integrator 1 in the top level).
-The g and integrator-1 loss rows come from `signoff sim` runs of that commit; every other figure in the
-table is from the run of 33e5121, before that change, and has not been taken again by a whole sign-off.
+Its clean-clone `.ci/run` on this machine did not pass. The machine ran about 3.4 times slower per Newton
+iteration than for the run of 33e5121: a 28-cycle copy of conv at tt took 61496 iterations in 160 s of
+CPU, against 60851 iterations in 47.6 s then. Five of the 30 conv runs (ss_cold at vin = -0.5 and 0 V,
+ff_cold at all three) hit signoff's 30-minute limit for one run, and the run would have taken far over
+CI's 120 minutes. Rows marked 60e40c2 come from the run folders of that run, where every one of their
+points finished. The other figures are from the run of 33e5121, before the change, and were not taken
+again.
 
 | row | typical (tt, 1.8 V, 27 C) | worst over corners and samples | limit | from |
 |---|---|---|---|---|
 | conversion error, vin = -0.5, 0, +0.5 V, fast mode | 0, 0, 0.01 | 0.01 (every corner and 5 mismatch samples) | <= 0.02 | extracted |
 | OTA1 DC gain, fast / slow | 63.6 / 64.7 dB | 61.1 dB (ff_hot, fast) | >= 60 dB | extracted |
 | OTA1 phase margin, integration phase, fast / slow | 79.3 / 78.8 deg | 77.9 deg (ff_cold, fast) | >= 60 deg | extracted |
-| integrator-1 settling to 0.01 %, u = -0.5 V and v = +1 from x1 = 0 (x1 steps by -0.375 V), fast / slow | 66.3 / 226.2 ns | 91.2 / 286.5 ns (ss_hot) | <= 100 / 400 ns | extracted |
+| integrator-1 settling to 0.01 %, u = -0.5 V and v = +1 from x1 = 0 (x1 steps by -0.375 V), fast / slow | 66.2 / 226.2 ns | 90.1 / 286.1 ns (ss_hot) | <= 100 / 400 ns | extracted, 60e40c2 |
 | OTA2 phase margin, integration phase, fast / slow | 90.0 / 88.3 deg | 87.9 deg (ff_hot, slow) | >= 60 deg | schematic |
-| start-up, cycles until both common modes stay within 50 mV, fast / slow | 9 / 6 | 13 (ss_hot, fast) | <= 20 | extracted |
+| start-up, cycles until both common modes stay within 50 mV, fast / slow | 9 / 6 | 12 (ss_hot, fast) | <= 20 | extracted, 60e40c2 |
 | comparator offset, untrimmed, mean + 3 sigma of 30 samples | 9.0 mV | | <= 20 mV | schematic |
 | power, -6 dBFS tone, fast / slow | 468.8 / 125.4 uW | | <= 500 / 150 uW (slow stretch 75, missed) | extracted |
-| **SNR at -6 dBFS, OSR 128, fast / slow** | **86.2 / 85.7 dB** | **85.4 dB (ff_hot, fast)** | **>= 84 dB** | model |
-| SNDR at -6 dBFS, fast / slow (stretch) | 86.1 / 85.5 dB | 85.2 dB (ff_hot, fast) | >= 82 dB (stretch) | model |
+| **SNR at -6 dBFS, OSR 128, fast / slow** | **86.1 / 86.1 dB** | **85.1 dB (ss_hot, slow)** | **>= 84 dB** | model, 60e40c2 |
+| SNDR at -6 dBFS, fast / slow (stretch) | 85.9 / 85.9 dB | 84.9 dB (ss_hot, slow) | >= 82 dB (stretch) | model, 60e40c2 |
 | model agreement, integrator-1 output peak on the transistors' bit sequence | 0.95 % | 1.22 % (ff_cold); 0.09 to 1.18 % elsewhere | <= 10 % | extracted and model |
 | decimator words against the reference sinc3 | 0 failures | | 0 | Icarus |
 | decimator outputs unknown after reset | 0 | | 0 | Icarus |
 | decimator flow: violations after routing | 0 | | 0 | OpenROAD, sky130hd |
 | decimator flow: setup / hold slack, slow corner | 100.4 / 0.30 ns | | >= 0 | OpenROAD, sky130hd |
 | decimator flow: setup / hold slack, fast corner | 117.0 / 0.09 ns | | >= 0 | OpenROAD, sky130hd |
-| resonator coefficient g, integrator 1 in the top level's loads and clocks (project row) | +191.4 ppm fast, +199.9 slow | 171.9 to 231.1 ppm (`signoff sim` of int1_g at the five corners, commit 60e40c2) | 100 to 300 ppm | extracted |
-| integrator-1 charge loss a cycle, same fit (project row) | -11.2 ppm fast, -27.3 slow | -560.7 (ss_hot, fast) to +242.9 ppm (ss_cold, fast), same runs | -1000 to +1000 ppm | extracted |
+| resonator coefficient g, integrator 1 in the top level's loads and clocks (project row) | +191.4 ppm fast, +199.9 slow | 171.9 to 231.1 ppm | 100 to 300 ppm | extracted, 60e40c2 |
+| integrator-1 charge loss a cycle, same fit (project row) | -11.2 ppm fast, -27.3 slow | -560.7 (ss_hot, fast) to +242.9 ppm (ss_cold, fast) | -1000 to +1000 ppm | extracted, 60e40c2 |
 | summer weight error against 1 : 8 : 12 (project row) | 0.020 % | 0.066 % (ff_hot); 0.12 % over 5 samples | <= 5 % | schematic |
 | latest dout change after clk falls (project row) | 1.22 ns | 3.01 ns (ss_cold); 1.64 ns over 5 samples | <= 10 ns | extracted |
 | conv decisions against a comparator input over 5 mV (project rows) | 0 | 0 at every corner; 0 over 5 samples, from each sample's own threshold | 0 | extracted |
 | model decisions against dout by over 5 mV, given the transistors' states (project row) | 0 | 0 at every corner | 0 | extracted and model |
-| ota1 n cascode drain-source voltage through the kick (project row) | 110.3 mV fast, 197.3 slow | 98.3 mV (ss_hot, fast) | >= 75 mV | extracted |
+| ota1 n cascode drain-source voltage through the kick (project row) | 91.5 mV fast, 177.1 slow | 83.1 mV (ss_hot, fast) | >= 75 mV | extracted, 60e40c2 |
 | integrator-1 settling over 5 mismatch samples (project row) | | 72.7 ns | <= 100 ns | extracted |
 | ota1 DRC, LVS, gain on its own | DRC clean, LVS match | 61.1 dB and more | >= 60 dB | extracted; `signoff run signoff/ota1.toml` |
 | ota1 area | 15266 um2, 5.2 times its devices' 2932 um2 | | reported | drawn |
@@ -97,8 +102,9 @@ at five corners), so the input's half of the charge reaches integrator 1 before 
 Each kick is then at most two thirds of u - v's, and OTA1's folding branch stays on through it (row
 ota1_fold_branch), at the cost of 4.3 ns of settling at ss_hot.
 
-The whole sign-off of gendualmod.toml passes all 32 of its rows on this run, and its three planted
-faults (cg_same_side, cg_no_x2, decimator_short) are caught: it ends SIGNOFF PASS. `signoff/pending` holds no row, only plan budgets that are missed
+The whole sign-off of gendualmod.toml at commit 33e5121 passed all 32 of its rows, and its three planted
+faults (cg_same_side, cg_no_x2, decimator_short) were caught: it ended SIGNOFF PASS. Commit 60e40c2 adds
+the row int1_loss, and its sign-off did not finish here (above). `signoff/pending` holds no row, only plan budgets that are missed
 while their rows pass: the simulation cost, the clock generator's current, OTA1's white-noise budget,
 the settling margin at ss_hot, the plan's 460 uW and one bias rate ratio. ota1.toml ends SIGNOFF PASS,
 with its layout fault caught.
@@ -124,6 +130,12 @@ conv took 236 of the CPU-minutes, agree 50 and startup 14: every whole-modulator
 the strobe latch and evaluates every device in every iteration (no bypass). A scratch measurement in
 doc/design-notes.md (Simulation cost: what a clock generator alone could save) bounds what any clock
 generator can save: at best 0.44 times a conv cycle, which would still have left about 208 of that run's 376 CPU-minutes.
+The clean-clone run of commit 60e40c2 did not finish within CI's limits on this machine. The first
+landing's conv deck, run beside it on one core with `/usr/bin/time -v ngspice -b run.sp`, took 980.6 s of
+CPU for 224.4 cycles, 4.37 s a cycle, and a 28-cycle copy of the new conv took as many Newton iterations as
+the old circuit's (61496 against 62094, side by side), so the machine and not the circuit made that run
+slow. The new int1_g takes about 130 s a run against about 40 s before (tt, at the start of this
+session), in each of its 50 runs of a sign-off.
 The budget is not met and stands in `signoff/pending` (simulation_cost), with the attempts in
 doc/design-notes.md.
 

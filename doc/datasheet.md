@@ -15,9 +15,14 @@ periodic noise analysis, and its devices make no noise in a transient. Each figu
 it. "signoff run" is the whole sign-off of signoff/gendualmod.toml in one clean-clone `.ci/run` of commit
 33e5121; the clean-clone `.ci/run` of commit d1da328 gave the same 224 figures, and its per-corner
 figures are in [datasheet-figures.md](datasheet-figures.md) (`tools/datasheet_tables.py` on that run's
-values.csv). Recorded runs are named with their commit.
+values.csv). Recorded runs are named with their commit. "CI run of 60e40c2" is the clean-clone `.ci/run`
+of the commit that clocks the chopper divider by phase 2. That run did not pass on this machine, which
+ran about 3.4 times slower than before: five conv runs (ss_cold at -0.5 and 0 V, ff_cold) hit signoff's
+30-minute limit for one run. Its figures are quoted only for rows whose every point finished; rows that
+still say "signoff run" were not taken again after the change.
 
-**Read first.** Every row of the specification and every project row is met in the signoff run. Plan
+**Read first.** Every row of the specification and every project row is met in the signoff run of
+33e5121. After the chopper change, every row whose runs finished in the CI run of 60e40c2 is met. Plan
 budgets that are missed while their rows pass are listed in signoff/pending.
 
 ## Pins
@@ -61,25 +66,25 @@ project's where marked.
 | OTA1 input noise in band, with the chopper | fast / slow | 1.44 / 1.61 uV | 2.08 uV (ff_hot, slow) | | extracted, signoff run (model bench), estimate from .noise |
 | OTA1 white noise density at its unity-gain frequency | fast / slow | 11.6 / 25.4 nV/sqrt(Hz) | 14.8 / 33.2 nV/sqrt(Hz) (ff_hot) | | extracted, signoff run (model bench), estimate from .noise |
 | integrator-1 offset, input-referred, 5 mismatch samples at tt | fast | chopper running: -0.15 to +0.17 mV | chopper held: -1.19 to +1.24 mV | | schematic, `make offset` |
-| integrator-1 settling to 0.01 %, u = -0.5 V and v = +1 from x1 = 0 (x1 steps by -0.375 V) | fast | 66.3 ns | 91.2 ns (ss_hot) | <= 100 ns | extracted, signoff run |
+| integrator-1 settling to 0.01 %, u = -0.5 V and v = +1 from x1 = 0 (x1 steps by -0.375 V) | fast | 66.2 ns | 90.1 ns (ss_hot) | <= 100 ns | extracted, CI run of 60e40c2 |
 | integrator-1 settling to 0.01 %, 5 mismatch samples at tt | fast | | 72.7 ns | <= 100 ns | extracted, signoff run |
-| integrator-1 settling to 0.01 %, u = -0.5 V and v = +1 from x1 = 0 (x1 steps by -0.375 V) | slow | 226.2 ns | 286.5 ns (ss_hot) | <= 400 ns | extracted, signoff run |
-| ota1 n cascode drain-source voltage through the kick | fast / slow | 110.3 / 197.3 mV | 98.3 mV (ss_hot, fast) | >= 75 mV (project) | extracted, signoff run |
+| integrator-1 settling to 0.01 %, u = -0.5 V and v = +1 from x1 = 0 (x1 steps by -0.375 V) | slow | 226.2 ns | 286.1 ns (ss_hot) | <= 400 ns | extracted, CI run of 60e40c2 |
+| ota1 n cascode drain-source voltage through the kick | fast / slow | 91.5 / 177.1 mV | 83.1 mV (ss_hot, fast) | >= 75 mV (project) | extracted, CI run of 60e40c2 |
 | int1 summing nodes through the phase-2 kick | both | 0.22 to 1.03 V | 0.21 to 1.06 V | -0.25 V to vdd (project budget) | extracted, signoff run (ota1_step) |
 | OTA2 DC gain | fast / slow | 57.1 / 57.2 dB | 53.7 dB (ff_hot, slow) | | schematic, signoff run |
 | OTA2 phase margin, integration phase | fast / slow | 90.0 / 88.3 deg | 87.9 deg (ff_hot, slow) | >= 60 deg | schematic, signoff run |
-| start-up, cycles to common mode within 50 mV | fast / slow | 9 / 6 | 15 (ss_hot, fast) | <= 20 | extracted, signoff run |
+| start-up, cycles to common mode within 50 mV | fast / slow | 9 / 6 | 12 (ss_hot, fast) | <= 20 | extracted, CI run of 60e40c2 |
 | comparator offset, mean + 3 sigma, 30 samples at tt | | 9.0 mV | | <= 20 mV | schematic, signoff run |
 | power, -6 dBFS tone | fast | 468.8 uW | | <= 500 uW | extracted, signoff run |
 | power, -6 dBFS tone | slow | 125.4 uW | | <= 150 uW (stretch 75 uW, missed) | extracted, signoff run |
-| resonator coefficient g, integrator 1 in the top level's loads and clocks | fast / slow | +191.4 / +199.9 ppm | 171.9 to 231.1 ppm | 100 to 300 ppm (project) | extracted, `signoff sim` of int1_g at the five corners, commit 60e40c2 |
-| integrator-1 charge loss a cycle, same fit | fast / slow | -11.2 / -27.3 ppm | -560.7 (ss_hot, fast) to +242.9 ppm (ss_cold, fast) | -1000 to +1000 ppm (project) | extracted, same runs |
+| resonator coefficient g, integrator 1 in the top level's loads and clocks | fast / slow | +191.4 / +199.9 ppm | 171.9 to 231.1 ppm | 100 to 300 ppm (project) | extracted, CI run of 60e40c2 |
+| integrator-1 charge loss a cycle, same fit | fast / slow | -11.2 / -27.3 ppm | -560.7 (ss_hot, fast) to +242.9 ppm (ss_cold, fast) | -1000 to +1000 ppm (project) | extracted, CI run of 60e40c2 |
 | summer weight error against 1 : 8 : 12 | | 0.020 % | 0.066 % (ff_hot) | <= 5 % (project) | schematic, signoff run |
 | latest dout change after clk falls | fast | 1.22 ns | 3.01 ns (ss_cold); 1.64 ns over 5 mismatch samples | <= 10 ns (project) | extracted, signoff run |
 | earliest dout change after clk falls | fast | | 0.70 ns | | extracted, signoff run (conv) |
 | integrator-1 output peak, 200 cycles, vin = -0.5, 0, +0.5 V | fast | 410 / 326 / 337 mV | 419 mV (ss_hot, vin = +0.5 V); 419 mV over 5 mismatch samples | | extracted, signoff run (conv) |
-| SNR at -6 dBFS, OSR 128 | fast / slow | 86.2 / 85.7 dB | 85.4 dB (ff_hot, fast) | >= 84 dB | model, signoff run |
-| SNDR at -6 dBFS, OSR 128 | fast / slow | 86.1 / 85.5 dB | 85.2 dB (ff_hot, fast) | >= 82 dB stretch | model, signoff run |
+| SNR at -6 dBFS, OSR 128 | fast / slow | 86.1 / 86.1 dB | 85.1 dB (ss_hot, slow) | >= 84 dB | model, CI run of 60e40c2 |
+| SNDR at -6 dBFS, OSR 128 | fast / slow | 85.9 / 85.9 dB | 84.9 dB (ss_hot, slow) | >= 82 dB stretch | model, CI run of 60e40c2 |
 | integrator-1 output peak, model against transistors, on the transistors' bit sequence | fast | 0.95 % | 1.22 % (ff_cold) | <= 10 % | extracted and model, signoff run (agree) |
 
 The settling rows are for the step of the ota1_step bench, u = -0.5 V with v = +1 from x1 = 0. Larger
@@ -347,7 +352,7 @@ signoff/pending lists what is not met, each with its reason; the closing figures
 
 | item | figure | status |
 |---|---|---|
-| ota1 n cascode drain-source voltage through the kick | 98.3 mV or more at every corner and mode (extracted) | met with the vcm window; settling at ss_hot 91.2 ns, outside the 10 % slew-budget margin |
+| ota1 n cascode drain-source voltage through the kick | 83.1 mV or more at every corner and mode (extracted) | met with the vcm window; settling at ss_hot 90.1 ns, outside the 10 % slew-budget margin |
 | model agreement, x1 peak | 0.09 to 1.22 % | limit 10 % met at every corner, on the transistors' bit sequence |
 | simulation cost | see the README | budget not met |
 | plan budgets: clock generator current, OTA1 white noise at the hot corners, fast-mode power 460 uW, bias rate ratio | see signoff/pending | missed while their rows pass |
