@@ -66,13 +66,13 @@ again.
 | power, -6 dBFS tone, fast / slow | 468.8 / 125.4 uW | | <= 500 / 150 uW (slow stretch 75, missed) | extracted |
 | **SNR at -6 dBFS, OSR 128, fast / slow** | **86.1 / 86.1 dB** | **85.1 dB (ss_hot, slow)** | **>= 84 dB** | model, 60e40c2 |
 | SNDR at -6 dBFS, fast / slow (stretch) | 85.9 / 85.9 dB | 84.9 dB (ss_hot, slow) | >= 82 dB (stretch) | model, 60e40c2 |
-| model agreement, integrator-1 output peak on the transistors' bit sequence | 0.95 % | 1.22 % (ff_cold); 0.09 to 1.18 % elsewhere | <= 10 % | extracted and model |
+| model agreement, integrator-1 output peak on the transistors' bit sequence | 2.08 % | 0.98 to 2.08 % at tt, ss_hot, ss_cold and ff_hot; ff_cold hit the 30-minute limit | <= 10 % | extracted and model, 60e40c2 |
 | decimator words against the reference sinc3 | 0 failures | | 0 | Icarus |
 | decimator outputs unknown after reset | 0 | | 0 | Icarus |
 | decimator flow: violations after routing | 0 | | 0 | OpenROAD, sky130hd |
 | decimator flow: setup / hold slack, slow corner | 100.4 / 0.30 ns | | >= 0 | OpenROAD, sky130hd |
 | decimator flow: setup / hold slack, fast corner | 117.0 / 0.09 ns | | >= 0 | OpenROAD, sky130hd |
-| resonator coefficient g, integrator 1 in the top level's loads and clocks (project row) | +191.4 ppm fast, +199.9 slow | 171.9 to 231.1 ppm | 100 to 300 ppm | extracted, 60e40c2 |
+| resonator coefficient g, integrator 1 in the top level's loads and clocks (project row) | +191.4 ppm fast, +199.9 slow | 171.9 to 231.1 ppm; 191.0 to 192.9 over 5 mismatch samples | 100 to 300 ppm | extracted, 60e40c2 |
 | integrator-1 charge loss a cycle, same fit (project row) | -11.2 ppm fast, -27.3 slow | -560.7 (ss_hot, fast) to +242.9 ppm (ss_cold, fast) | -1000 to +1000 ppm | extracted, 60e40c2 |
 | summer weight error against 1 : 8 : 12 (project row) | 0.020 % | 0.066 % (ff_hot); 0.12 % over 5 samples | <= 5 % | schematic |
 | latest dout change after clk falls (project row) | 1.22 ns | 3.01 ns (ss_cold); 1.64 ns over 5 samples | <= 10 ns | extracted |

@@ -79,13 +79,14 @@ project's where marked.
 | power, -6 dBFS tone | slow | 125.4 uW | | <= 150 uW (stretch 75 uW, missed) | extracted, signoff run |
 | resonator coefficient g, integrator 1 in the top level's loads and clocks | fast / slow | +191.4 / +199.9 ppm | 171.9 to 231.1 ppm | 100 to 300 ppm (project) | extracted, CI run of 60e40c2 |
 | integrator-1 charge loss a cycle, same fit | fast / slow | -11.2 / -27.3 ppm | -560.7 (ss_hot, fast) to +242.9 ppm (ss_cold, fast) | -1000 to +1000 ppm (project) | extracted, CI run of 60e40c2 |
+| resonator coefficient g, 5 mismatch samples at tt | fast | | 191.0 to 192.9 ppm | 100 to 300 ppm (project) | extracted, CI run of 60e40c2 |
 | summer weight error against 1 : 8 : 12 | | 0.020 % | 0.066 % (ff_hot) | <= 5 % (project) | schematic, signoff run |
 | latest dout change after clk falls | fast | 1.22 ns | 3.01 ns (ss_cold); 1.64 ns over 5 mismatch samples | <= 10 ns (project) | extracted, signoff run |
 | earliest dout change after clk falls | fast | | 0.70 ns | | extracted, signoff run (conv) |
 | integrator-1 output peak, 200 cycles, vin = -0.5, 0, +0.5 V | fast | 410 / 326 / 337 mV | 419 mV (ss_hot, vin = +0.5 V); 419 mV over 5 mismatch samples | | extracted, signoff run (conv) |
 | SNR at -6 dBFS, OSR 128 | fast / slow | 86.1 / 86.1 dB | 85.1 dB (ss_hot, slow) | >= 84 dB | model, CI run of 60e40c2 |
 | SNDR at -6 dBFS, OSR 128 | fast / slow | 85.9 / 85.9 dB | 84.9 dB (ss_hot, slow) | >= 82 dB stretch | model, CI run of 60e40c2 |
-| integrator-1 output peak, model against transistors, on the transistors' bit sequence | fast | 0.95 % | 1.22 % (ff_cold) | <= 10 % | extracted and model, signoff run (agree) |
+| integrator-1 output peak, model against transistors, on the transistors' bit sequence | fast | 2.08 % | 0.98 to 2.08 % at tt, ss_hot, ss_cold and ff_hot; ff_cold hit the 30-minute limit | <= 10 % | extracted and model, CI run of 60e40c2 (agree) |
 
 The settling rows are for the step of the ota1_step bench, u = -0.5 V with v = +1 from x1 = 0. Larger
 steps of x1, which the loop makes near full scale, take more than 100 ns at ss_hot in fast mode.
@@ -188,18 +189,18 @@ cos(2 pi fs/50 t) through the input's source impedance. The model, noise off, th
 sampled input and on the transistors' own decisions read from dout, from their x1 and x2 at cycle 20, and
 the x1 peaks over the 200 cycles after it are compared (row model_agreement). Given the transistors' u,
 x1 and x2 at each strobe, the model's summer and comparator decided against dout by more than 5 mV in 0
-cycles at every corner (row model_decisions). Signoff run, agree bench:
+cycles at each corner that finished (row model_decisions). CI run of 60e40c2, agree bench:
 
 | corner | error (%) |
 |---|---|
-| tt | 0.95 |
-| ss_hot | 0.09 |
-| ss_cold | 0.61 |
-| ff_hot | 1.18 |
-| ff_cold | 1.22 |
+| tt | 2.08 |
+| ss_hot | 1.58 |
+| ss_cold | 1.69 |
+| ff_hot | 0.98 |
+| ff_cold | not finished: the run hit signoff's 30-minute limit |
 | limit | 10 |
 
-The plot below is of the agree run at tt in the clean-clone CI run of commit d1da328 (`tools/plot_agree.py`):
+The plot below is of the agree run at tt in the clean-clone CI run of commit 60e40c2 (`tools/plot_agree.py`):
 the model follows the transistors' x1 from cycle 20, with v taken from dout.
 
 ![x1 of model and transistors](agree_x1.png)
@@ -353,7 +354,7 @@ signoff/pending lists what is not met, each with its reason; the closing figures
 | item | figure | status |
 |---|---|---|
 | ota1 n cascode drain-source voltage through the kick | 83.1 mV or more at every corner and mode (extracted) | met with the vcm window; settling at ss_hot 90.1 ns, outside the 10 % slew-budget margin |
-| model agreement, x1 peak | 0.09 to 1.22 % | limit 10 % met at every corner, on the transistors' bit sequence |
+| model agreement, x1 peak | 0.98 to 2.08 % (four corners, CI run of 60e40c2) | limit 10 % met at each corner that finished, on the transistors' bit sequence |
 | simulation cost | see the README | budget not met |
 | plan budgets: clock generator current, OTA1 white noise at the hot corners, fast-mode power 460 uW, bias rate ratio | see signoff/pending | missed while their rows pass |
 | OTA2 noise, overload and RATE step at other corners, the crossings of the model | | not run |
