@@ -1787,3 +1787,20 @@ loss at 240 ppm with a 7.2 uV residual at both reltol 1e-4 and 1e-5, Gear -16 pp
 tolerance and the trapezoidal one does not, so Gear is taken. One run takes about 130 s here against about
 40 s for the old fixed-load deck, since the clock generator, summer and comparator run at reltol 1e-4
 (rusage of the 16-cycle Gear deck: 75657 iterations, 14219 accepted time points, 190 s).
+
+**Whole sign-off.** The clean-clone `.ci/run` of commit 60e40c2 on this machine did not pass, and it did not
+finish within this session. The machine ran about 3.4 times slower per Newton iteration than for the run
+of 33e5121, and five conv runs (ss_cold at -0.5 and 0 V, ff_cold at all three inputs) and agree at
+ff_cold hit signoff's 30-minute limit for one run. A 28-cycle copy of conv at tt took 61496 Newton
+iterations on the new clock generator against 62094 on the old one, side by side, so the change does not
+make conv slower. In the runs that finished, every row was met:
+- conversion error at most 0.01;
+- settling 90.1 / 286.1 ns at ss_hot;
+- fold branch 83.1 mV or more;
+- start-up 12 cycles or fewer;
+- power 468.8 / 125.4 uW;
+- SNR 85.1 to 86.9 dB and SNDR 84.9 to 86.8 dB at every corner and mode;
+- agreement 0.98 to 2.08 % at tt, ss_hot, ss_cold and ff_hot;
+- g 191.0 to 192.9 ppm over the five mismatch samples.
+
+The cg_same_side fault read g = -171 to -244 ppm at every corner, so it is caught.
