@@ -1788,8 +1788,9 @@ tolerance and the trapezoidal one does not, so Gear is taken. One run takes abou
 40 s for the old fixed-load deck, since the clock generator, summer and comparator run at reltol 1e-4
 (rusage of the 16-cycle Gear deck: 75657 iterations, 14219 accepted time points, 190 s).
 
-**Whole sign-off.** The clean-clone `.ci/run` of commit 60e40c2 on this machine did not pass, and it did not
-finish within this session. The machine ran about 3.4 times slower per Newton iteration than for the run
+**Whole sign-off.** The clean-clone `.ci/run` of commit 60e40c2 on this machine failed after 2 h 52 min
+(1170.1 CPU-minutes): gendualmod.toml ended SIGNOFF FAIL with 28 of 33 rows met and all three faults
+caught, and ota1.toml ended SIGNOFF PASS. The machine ran about 3.4 times slower per Newton iteration than for the run
 of 33e5121, and five conv runs (ss_cold at -0.5 and 0 V, ff_cold at all three inputs) and agree at
 ff_cold hit signoff's 30-minute limit for one run. A 28-cycle copy of conv at tt took 61496 Newton
 iterations on the new clock generator against 62094 on the old one, side by side, so the change does not
