@@ -132,8 +132,8 @@ doc/design-notes.md (Simulation cost: what a clock generator alone could save) b
 generator can save: at best 0.44 times a conv cycle, which would still have left about 208 of that run's 376 CPU-minutes.
 The clean-clone run of commit 60e40c2 (`/usr/bin/time -v bash .ci/run`, HOME empty, CI=true) took 2 h 52
 min and 69951.3 s user and 253.5 s sys (1170.1 CPU-minutes) on 8 cores here, and failed: `make test`
-passed, ota1.toml ended SIGNOFF PASS, and gendualmod.toml ended SIGNOFF FAIL with 28 of 33 rows met, the
-three faults caught and the rest runs that hit signoff's 30-minute limit. Scaled by the first landing's
+passed, ota1.toml ended SIGNOFF PASS, and gendualmod.toml ended SIGNOFF FAIL with 28 of 33 rows met and the
+three faults caught. The other five rows lacked runs that hit signoff's 30-minute limit. Scaled by the first landing's
 deck (1.55 / 4.37 = 0.355), that is 415 CPU-minutes and 61 minutes wall on the 1.55 s machine. The first
 landing's conv deck, run beside it on one core with `/usr/bin/time -v ngspice -b run.sp`, took 980.6 s of
 CPU for 224.4 cycles, 4.37 s a cycle, and a 28-cycle copy of the new conv took as many Newton iterations as
