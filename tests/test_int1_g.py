@@ -169,27 +169,16 @@ def test_short_record_fails(tmp_path):
         int1_g.fit(short)
 
 
-def test_still_decision_fails(tmp_path):
-    print("a q that never switches must fail")
+@pytest.mark.parametrize("column, change, message", [
+    ("v(q)", lambda value: np.zeros_like(value), "q does not switch"),
+    ("v(chop)", lambda value: np.full_like(value, VDD), "chop does not switch"),
+    ("x2", np.abs, "both signs"),
+], ids=["still decision", "still chopper", "one-signed x2"])
+def test_unexcited_term_fails(tmp_path, column, change, message):
+    print(f"a record whose {column} does not excite its term must fail: {message}")
     waves = synthetic(tmp_path / "g.dat")
-    waves["v(q)"] = np.zeros_like(waves["v(q)"])
-    with pytest.raises(wave.MeasureError, match="q does not switch"):
-        int1_g.fit(waves)
-
-
-def test_still_chopper_fails(tmp_path):
-    print("a chopper that never toggles must fail")
-    waves = synthetic(tmp_path / "g.dat")
-    waves["v(chop)"] = np.full_like(waves["v(chop)"], VDD)
-    with pytest.raises(wave.MeasureError, match="chop does not switch"):
-        int1_g.fit(waves)
-
-
-def test_one_signed_x2_fails(tmp_path):
-    print("an x2 that stays positive must fail")
-    waves = synthetic(tmp_path / "g.dat")
-    waves["x2"] = np.abs(waves["x2"])
-    with pytest.raises(wave.MeasureError, match="both signs"):
+    waves[column] = change(waves[column])
+    with pytest.raises(wave.MeasureError, match=message):
         int1_g.fit(waves)
 
 
