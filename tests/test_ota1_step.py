@@ -226,6 +226,33 @@ def test_supply_current(tmp_path):
     assert figures["ota1_ua"] == pytest.approx(160, abs=0.01)
 
 
+def test_full_scale_step_needs_its_intended_step(tmp_path):
+    print("the -0.5 V step of ota1_step_fs: a figure with --step -0.5, none with the default -0.375")
+    waves = synthetic(tmp_path / "s.dat", start=0.0, final=-0.5)
+    figures = ota1_step.measure(waves, intended=-0.5)
+    assert figures["step_v"] == pytest.approx(-0.5, abs=1e-4)
+    assert figures["settle_ns"] == pytest.approx(5 * np.log(1e4), abs=0.1)
+    with pytest.raises(wave.MeasureError, match="intended -0.375"):
+        ota1_step.measure(waves)
+
+
+def test_half_scale_step_refused_at_full_scale(tmp_path):
+    print("the -0.375 V step is 25 % short of -0.5 V: no figure with --step -0.5")
+    with pytest.raises(wave.MeasureError, match="intended -0.5"):
+        ota1_step.measure(synthetic(tmp_path / "s.dat"), intended=-0.5)
+
+
+def test_script_takes_the_intended_step(tmp_path):
+    print("the script with --step -0.5 prints the settling of a -0.5 V step, and fails without it")
+    write_waves(tmp_path / "ota1_step.dat", node_waves(start=0.0, final=-0.5, tau=4e-9))
+    result = run_post(tmp_path, "--step", "-0.5")
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout)["settle_ns"] == pytest.approx(4 * np.log(1e4), abs=0.1)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "intended -0.375" in result.stdout + result.stderr
+
+
 def test_unit_counts_match_the_schematic():
     print("the post script's unit counts are the mult of each branch device in xschem/ota1.sch")
     sheet = open(SHEET).read()

@@ -89,8 +89,9 @@ def phase2_window(waves):
     return start, stop
 
 
-def step_figures(waves, start):
-    """Initial, final and step of the differential output, and the settling time; refuses a wrong step."""
+def step_figures(waves, start, intended=INTENDED_STEP):
+    """Initial, final and step of the differential output, and the settling time; refuses a step more
+    than STEP_TOLERANCE away from the intended one."""
     time = wave.column(waves, "time")
     diff = wave.column(waves, "v(x1p)") - wave.column(waves, "v(x1n)")
     if start >= time[-1] - FINAL_WINDOW:
@@ -99,10 +100,10 @@ def step_figures(waves, start):
     final = float(np.mean(diff[time >= time[-1] - FINAL_WINDOW]))
     step = final - initial
     figures = {"initial_v": initial, "final_v": final, "step_v": step}
-    if abs(step - INTENDED_STEP) > STEP_TOLERANCE * abs(INTENDED_STEP):
+    if abs(step - intended) > STEP_TOLERANCE * abs(intended):
         raise wave.MeasureError(
             f"step {step:.4f} V (from {initial:.4f} to {final:.4f} V) is not within "
-            f"{STEP_TOLERANCE:.0%} of the intended {INTENDED_STEP} V: no settling figure")
+            f"{STEP_TOLERANCE:.0%} of the intended {intended} V: no settling figure")
     figures["settle_ns"] = wave.settle_time(time, diff, start, TOLERANCE, FINAL_WINDOW) * 1e9
     return figures
 
@@ -248,10 +249,10 @@ def branch_figures(waves, start, stop):
     return figures
 
 
-def measure(waves, branches=False):
+def measure(waves, branches=False, intended=INTENDED_STEP):
     """Node figures of the step; with branches also the branch currents, which the record must hold."""
     start, stop = phase2_window(waves)
-    figures = step_figures(waves, start)
+    figures = step_figures(waves, start, intended)
     figures["fold_vds_min_mv"] = cascode_vds(waves, start, stop)
     figures["cas_rise_mv"] = cas_rise(waves, start, stop)
     figures.update(settling_terms(waves, start, stop))
@@ -264,7 +265,7 @@ def measure(waves, branches=False):
 def run(arguments):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     record = "ota1_branches.dat" if arguments.branches else "ota1_step.dat"
-    figures = measure(wave.read(os.path.join(folder, record)), arguments.branches)
+    figures = measure(wave.read(os.path.join(folder, record)), arguments.branches, arguments.step)
     for name, value in figures.items():
         wave.emit(name, value)
 
@@ -273,4 +274,7 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--branches", action="store_true",
                         help="read ota1_branches.dat in place of ota1_step.dat and print every ota1 branch current")
+    parser.add_argument("--step", type=float, default=INTENDED_STEP,
+                        help=f"intended differential step of x1 in volts (default {INTENDED_STEP}); a step more "
+                             f"than {STEP_TOLERANCE:.0%} away from it gives no settling figure")
     wave.main(lambda: run(parser.parse_args()))
