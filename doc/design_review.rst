@@ -367,3 +367,9 @@ the sign-off run.
      - Divider clocked by ph2: the swap falls in the gap after phase 2.
      - ``int1_g`` in top-level loads and clocks (resonator_g, int1_loss).
      - Met at every corner and mode.
+   * - X3
+     - Steps of x1 near full scale (-0.45 to -0.5 V) settled past 100 ns at ss_hot; ota1_step steps only -0.375 V.
+     - binding row (ota1_settle_fast)
+     - Case added; three attempts, none kept.
+     - ``ota1_step_fs`` (ota1_settle_fast_full_scale).
+     - Open: 106.2 ns at ss_hot.

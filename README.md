@@ -60,6 +60,7 @@ again.
 | OTA1 DC gain, fast / slow | 63.6 / 64.7 dB | 61.1 dB (ff_hot, fast) | >= 60 dB | extracted |
 | OTA1 phase margin, integration phase, fast / slow | 79.3 / 78.8 deg | 77.9 deg (ff_cold, fast) | >= 60 deg | extracted |
 | integrator-1 settling to 0.01 %, u = -0.5 V and v = +1 from x1 = 0 (x1 steps by -0.375 V), fast / slow | 66.2 / 226.2 ns | 90.1 / 286.1 ns (ss_hot) | <= 100 / 400 ns | extracted, 60e40c2 |
+| integrator-1 settling to 0.01 %, largest step: u = -1 V and v = +1 from x1 = 0 (x1 steps by -0.5 V), fast / slow (project rows) | 80.2 / 279.6 ns | **106.2** / 347.5 ns (ss_hot) | <= 100 / 400 ns (fast missed at ss_hot) | extracted, 5fbb9a0 |
 | OTA2 phase margin, integration phase, fast / slow | 90.0 / 88.3 deg | 87.9 deg (ff_hot, slow) | >= 60 deg | schematic |
 | start-up, cycles until both common modes stay within 50 mV, fast / slow | 9 / 6 | 12 (ss_hot, fast) | <= 20 | extracted, 60e40c2 |
 | comparator offset, untrimmed, mean + 3 sigma of 30 samples | 9.0 mV | | <= 20 mV | schematic |
@@ -83,8 +84,9 @@ again.
 | ota1 DRC, LVS, gain on its own | DRC clean, LVS match | 61.1 dB and more | >= 60 dB | extracted; `signoff run signoff/ota1.toml` |
 | ota1 area | 15266 um2, 5.2 times its devices' 2932 um2 | | reported | drawn |
 
-The settling rows are for the step of the ota1_step bench, u = -0.5 V with v = +1 from x1 = 0. Larger
-steps of x1, which the loop makes near full scale, take more than 100 ns at ss_hot in fast mode.
+The first settling rows are for the step of the ota1_step bench, u = -0.5 V with v = +1 from x1 = 0. The
+full-scale rows are for the largest step the loop makes, u = -1 V with v = +1 (x1 by -0.5 V; bench
+ota1_step_fs): that step misses 100 ns at ss_hot in fast mode (106.2 ns), and stands in signoff/pending.
 
 OTA1 is a folded cascode chopped at fs/2: its input pair, folding sinks and loads each pass one swap of
 the chopper on their way to the output, so their 1/f noise and offset leave the band, while the signal
@@ -104,8 +106,10 @@ ota1_fold_branch), at the cost of 4.3 ns of settling at ss_hot.
 
 The whole sign-off of gendualmod.toml at commit 33e5121 passed all 32 of its rows, and its three planted
 faults (cg_same_side, cg_no_x2, decimator_short) were caught: it ended SIGNOFF PASS. Commit 60e40c2 adds
-the row int1_loss, and its sign-off did not finish here (above). `signoff/pending` holds no row, only plan budgets that are missed
-while their rows pass: the simulation cost, the clock generator's current, OTA1's white-noise budget,
+the row int1_loss, and its sign-off did not finish here (above). Commit 5fbb9a0 adds the full-scale settling rows;
+the fast one is missed at ss_hot (106.2 ns), and it is the one row in `signoff/pending`, printed as unmet, after
+three recorded attempts (doc/design-notes.md), so gendualmod.toml can end SIGNOFF OPEN at best. The other
+items in `signoff/pending` are plan budgets that are missed while their rows pass: the simulation cost, the clock generator's current, OTA1's white-noise budget,
 the settling margin at ss_hot, the plan's 460 uW and one bias rate ratio. ota1.toml ends SIGNOFF PASS,
 with its layout fault caught.
 

@@ -22,8 +22,10 @@ ran about 3.4 times slower than before: five conv runs (ss_cold at -0.5 and 0 V,
 still say "signoff run" were not taken again after the change.
 
 **Read first.** Every row of the specification and every project row is met in the signoff run of
-33e5121. After the chopper change, every row whose runs finished in the CI run of 60e40c2 is met. Plan
-budgets that are missed while their rows pass are listed in signoff/pending.
+33e5121. After the chopper change, every row whose runs finished in the CI run of 60e40c2 is met. One
+project row is not met: integrator-1 settling for the largest step of the loop (u = -1 V, v = +1) takes
+106.2 ns at ss_hot in fast mode against 100 ns. It and the plan budgets that are missed while their rows
+pass are listed in signoff/pending.
 
 ## Pins
 
@@ -67,6 +69,7 @@ project's where marked.
 | OTA1 white noise density at its unity-gain frequency | fast / slow | 11.6 / 25.4 nV/sqrt(Hz) | 14.8 / 33.2 nV/sqrt(Hz) (ff_hot) | | extracted, signoff run (model bench), estimate from .noise |
 | integrator-1 offset, input-referred, 5 mismatch samples at tt | fast | chopper running: -0.15 to +0.17 mV | chopper held: -1.19 to +1.24 mV | | schematic, `make offset` |
 | integrator-1 settling to 0.01 %, u = -0.5 V and v = +1 from x1 = 0 (x1 steps by -0.375 V) | fast | 66.2 ns | 90.1 ns (ss_hot) | <= 100 ns | extracted, CI run of 60e40c2 |
+| integrator-1 settling to 0.01 %, largest step: u = -1 V and v = +1 from x1 = 0 (x1 steps by -0.5 V) | fast / slow | 80.2 / 279.6 ns | **106.2** / 347.5 ns (ss_hot) | <= 100 / 400 ns (project; fast missed at ss_hot) | extracted, signoff sim of ota1_step_fs at 5fbb9a0 |
 | integrator-1 settling to 0.01 %, 5 mismatch samples at tt | fast | | 72.7 ns | <= 100 ns | extracted, signoff run |
 | integrator-1 settling to 0.01 %, u = -0.5 V and v = +1 from x1 = 0 (x1 steps by -0.375 V) | slow | 226.2 ns | 286.1 ns (ss_hot) | <= 400 ns | extracted, CI run of 60e40c2 |
 | ota1 n cascode drain-source voltage through the kick | fast / slow | 91.5 / 177.1 mV | 83.1 mV (ss_hot, fast) | >= 75 mV (project) | extracted, CI run of 60e40c2 |
@@ -88,8 +91,9 @@ project's where marked.
 | SNDR at -6 dBFS, OSR 128 | fast / slow | 85.9 / 85.9 dB | 84.9 dB (ss_hot, slow) | >= 82 dB stretch | model, CI run of 60e40c2 |
 | integrator-1 output peak, model against transistors, on the transistors' bit sequence | fast | 2.08 % | 0.98 to 2.08 % at tt, ss_hot, ss_cold and ff_hot; ff_cold hit the 30-minute limit | <= 10 % | extracted and model, CI run of 60e40c2 (agree) |
 
-The settling rows are for the step of the ota1_step bench, u = -0.5 V with v = +1 from x1 = 0. Larger
-steps of x1, which the loop makes near full scale, take more than 100 ns at ss_hot in fast mode.
+The first settling rows are for the step of the ota1_step bench, u = -0.5 V with v = +1 from x1 = 0. The
+full-scale rows are for the largest step the loop makes, u = -1 V with v = +1 (x1 by -0.5 V; bench
+ota1_step_fs): that step misses 100 ns at ss_hot in fast mode (106.2 ns), and stands in signoff/pending.
 
 ![OTA1 loop gain](ota1_loop.png)
 
@@ -354,6 +358,7 @@ signoff/pending lists what is not met, each with its reason; the closing figures
 | item | figure | status |
 |---|---|---|
 | ota1 n cascode drain-source voltage through the kick | 83.1 mV or more at every corner and mode (extracted) | met with the vcm window; settling at ss_hot 90.1 ns, outside the 10 % slew-budget margin |
+| integrator-1 settling, largest step (u = -1 V, v = +1), fast | 106.2 ns at ss_hot; 63.5 to 94.6 ns at the other corners (extracted) | missed at ss_hot after three attempts (design notes) |
 | model agreement, x1 peak | 0.98 to 2.08 % (four corners, CI run of 60e40c2) | limit 10 % met at each corner that finished, on the transistors' bit sequence |
 | simulation cost | see the README | budget not met |
 | plan budgets: clock generator current, OTA1 white noise at the hot corners, fast-mode power 460 uW, bias rate ratio | see signoff/pending | missed while their rows pass |

@@ -1805,3 +1805,79 @@ make conv slower. In the runs that finished, every row was met:
 - g 191.0 to 192.9 ppm over the five mismatch samples.
 
 The cg_same_side fault read g = -171 to -244 ppm at every corner, so it is caught.
+
+## Integrator-1 settling at the loop's largest step
+
+**The case.** The step of x1 in phase 2 is b1 (u - v) = 0.25 (u - v) V. Within full scale (|u| <= 1 V)
+it is largest, -0.5 V, with u at full scale and v of the other sign. The ideal loop of the architecture's
+equations (g = 2e-4, a Python run of the difference equations over 2000 cycles, not committed) keeps its
+200-cycle mean within 0.02 of the input up to u = -0.99 V. It steps x1 by -0.450 V at u = -0.8 V, -0.475
+V at -0.9 V and -0.4975 V at -0.99 V; at exactly -1 V it decides -1 in every cycle and makes no step.
+ota1_step steps u = -0.5 V, v = +1 (-0.375 V), so its rows did not see the larger steps.
+benches/ota1_step_fs.sp runs the same circuit, loads and phases (int1_step.inc) with the input moved to u
+= -1 V and the decisions v = -1 in cycles 1 to 6, where u - v = 0 leaves x1 at 0, and v = +1 in cycle 7.
+Rows ota1_settle_fast_full_scale (100 ns) and ota1_settle_slow_full_scale (400 ns) hold it at every
+corner.
+
+**Hand estimate, ss_hot, fast.** The bottom plate of Cs1 moves 1.0 V a side (0.4 to 1.4 V), in two
+halves of 0.5 V through the vcm window. OTA1 must put Cs1 x 1.0 V = 2 pC a side onto Ci1. A folded
+cascode slews at half its tail a side, about 36 uA at ss_hot (78 uA at tt), so slewing takes about 56 ns.
+The error left at the end of slewing, about 0.17 V, then decays to 50 uV (0.01 % of 0.5 V) in ln(3400) =
+8.1 time constants of 5.35 ns, 43 ns. Sum: 99 ns. For the -0.375 V step (1.5 pC) the same sum gives 85 ns.
+
+| ss_hot, fast, extracted ota1 | hand | simulated |
+|---|---|---|
+| settling, x1 by -0.5 V | 99 ns | 106.2 ns |
+| settling, x1 by -0.375 V | 85 ns | 90.1 ns (CI run of 60e40c2) |
+| slew of x1 (differential) | | 23.8 V/us |
+| time constant of the last approach | 5.35 ns | 5.35 ns |
+
+The record shows where the time goes. x1 first moves 414 mV against the step as the input half kicks the
+summing node, slews back at 21 V/us, moves again to +600 mV when the reference half arrives 16.2 ns into
+phase 2, slews to -0.33 V by 60 ns, and then settles linearly. The vcm window does not idle OTA1 at this
+step: the summing node is still 330 mV off when the reference half arrives.
+
+**The fault shown.** `signoff sim signoff/gendualmod.toml ota1_step_fs --corner
+tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 --at rate=0,1` at commit 5fbb9a0, extracted ota1:
+
+| corner | settle, fast (ns) | settle, slow (ns) | fold, fast / slow (mV) |
+|---|---|---|---|
+| tt | 80.2 | 279.6 | 94.4 / 173.1 |
+| ss_hot | **106.2** | 347.5 | 90.2 / 155.9 |
+| ss_cold | 94.6 | 331.1 | 98.2 / 140.9 |
+| ff_hot | 70.8 | 241.4 | 120.8 / 225.7 |
+| ff_cold | 63.5 | 235.7 | 126.2 / 203.4 |
+
+Row ota1_settle_fast_full_scale is missed at ss_hot; the slow row is met everywhere.
+
+**Attempts.** Scratch copies of the cells, `signoff sim signoff/gendualmod.toml ota1_step_fs ota1_step
+--schematic --corner ss_hot --samples 0 --at rate=1` (the schematic ota1, since unit changes would need a
+new layout first); power from `signoff sim ... power --schematic --corner tt --at rate=1`. The schematic
+reads 106.7 ns (fs) and 92.0 ns (-0.375 V) at ss_hot, and a fold of 68.3 / 69.6 mV, against 106.2 /
+90.1 ns and 90.2 / 83.1 mV extracted.
+
+| attempt (schematic, ss_hot, fast) | settle fs / -0.375 V (ns) | fold fs / -0.375 V (mV) | other |
+|---|---|---|---|
+| as committed | 106.7 / 92.0 | 68.3 / 69.6 | power 467.5 uW at tt (schematic) |
+| 1a. bias set 1 +8 % (vbp1 and vbnc1 reference pfets W 1 to 0.926) | 102.8 / 88.3 | 80.4 / 78.1 | power **486.8 uW** at tt |
+| 1b. bias set 1 +16 % (W 0.862) | 98.6 / 85.9 | 93.0 / 86.5 | power about 506 uW by the same slope, over 500 |
+| 2a. tail 36 units, loads 14 + 7 CMFB (equal power: 186 against 190 uA) | 96.5 / 77.6 | **37.1 / 48.8** | gain 61.9 dB, PM 81.9 deg at ss_hot |
+| 2b. tail 34, loads 15 + 7 | 101.7 / 85.4 | **45.4 / 52.3** | |
+| 3. 2a with the vcm-window capacitor 9 um (7.5 um) | 97.0 / 82.1 | 94.8 / 68.9 | x1 **rings through its final value** in slow mode at every corner and at ff_cold in fast mode: 10 of 20 ota1_step and ota1_step_fs runs give no figure |
+
+- Current: each 8 % of bias set 1 gains about 4 ns. The 500 uW row leaves 31 uW at tt, about 9 %; meeting
+  100 ns at ss_hot with a 5 % margin would need about 25 %.
+- Tail for load current: the slew current is half the tail, and the load current bounds the tail from
+  above, since the rising side's n cascode carries the load current less half the tail while OTA1 slews.
+  Trading load for tail starves that cascode, and the fold branch falls under 75 mV. The fold minimum
+  comes when the reference half arrives (17 to 19 ns into phase 2), not at phase 2's first kick.
+- The longer window lets the summing node recover before the reference half arrives, which restores the
+  fold branch, but the trade leaves the linear approach underdamped in slow mode and at ff_cold, where
+  ota1_step's time-constant fit refuses the record. No attempt is kept: the cells are as committed.
+
+**What is left.** With this class-A OTA1 the step needs either about 25 % more current than the power row
+allows, or a slew enhancement that conducts only while the summing nodes are far apart (the plan's
+"phase-2-timed boost or another enhancement"), which this session did not try beyond the earlier boost of
+sinks and loads (attempt 5 of the fold-branch section, which slowed settling). The row stays in
+signoff/pending, printed as unmet with 106.2 ns, and carries the three attempts as out_of_reach in
+signoff/gendualmod.toml.
