@@ -108,7 +108,7 @@ The whole sign-off of gendualmod.toml at commit 33e5121 passed all 32 of its row
 faults (cg_same_side, cg_no_x2, decimator_short) were caught: it ended SIGNOFF PASS. Commit 60e40c2 adds
 the row int1_loss, and its sign-off did not finish here (above). Commit 5fbb9a0 adds the full-scale settling rows;
 the fast one is missed at ss_hot (106.2 ns), and it is the one row in `signoff/pending`, printed as unmet, after
-three recorded attempts (doc/design-notes.md), so gendualmod.toml can end SIGNOFF OPEN at best. The other
+three recorded attempts on the class-A OTA1 (doc/design-notes.md), so gendualmod.toml can end SIGNOFF OPEN at best. The other
 items in `signoff/pending` are plan budgets that are missed while their rows pass: the simulation cost, the clock generator's current, OTA1's white-noise budget,
 the settling margin at ss_hot, the plan's 460 uW and one bias rate ratio. ota1.toml ends SIGNOFF PASS,
 with its layout fault caught.

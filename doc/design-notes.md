@@ -1878,6 +1878,7 @@ reads 106.7 ns (fs) and 92.0 ns (-0.375 V) at ss_hot, and a fold of 68.3 / 69.6 
 **What is left.** With this class-A OTA1 the step needs either about 25 % more current than the power row
 allows, or a slew enhancement that conducts only while the summing nodes are far apart (the plan's
 "phase-2-timed boost or another enhancement"), which this session did not try beyond the earlier boost of
-sinks and loads (attempt 5 of the fold-branch section, which slowed settling). The row stays in
-signoff/pending, printed as unmet with 106.2 ns, and carries the three attempts as out_of_reach in
-signoff/gendualmod.toml.
+sinks and loads (attempt 5 of the fold-branch section, which slowed settling). The three attempts are
+sizes of one topology, so they do not show that no design within the plan's budgets meets the row: the
+hand estimate bounds only the class-A OTA1. The row stays in signoff/pending, printed as unmet with
+106.2 ns.
