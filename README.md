@@ -144,6 +144,17 @@ CPU for 224.4 cycles, 4.37 s a cycle, and a 28-cycle copy of the new conv took a
 the old circuit's (61496 against 62094, side by side), so the machine and not the circuit made that run
 slow. The new int1_g takes about 130 s a run against about 40 s before (tt, at the start of this
 session), in each of its 50 runs of a sign-off.
+The clean-clone run of commit 5e32458 (same command; the circuit of 60e40c2 and the new ota1_step_fs
+bench) ran on a machine as slow: the first landing's conv deck beside it took 759.5 s of CPU for 224.4
+cycles, 3.38 s a cycle. Its conv runs took 26 to 29 minutes each, and five of them (ff_cold at all three
+inputs, tt sample 4 at -0.5 V and sample 1 at +0.5 V) and four of the five agree commands passed
+signoff's 30-minute time-out for one run, so eight rows lacked points and gendualmod.toml ended SIGNOFF FAIL
+(3 h 16 min, 77174.2 s user and 304.4 s sys, 1291.3 CPU-minutes on 8 cores; `make test` passed 402 tests,
+ota1.toml ended SIGNOFF PASS, gendualmod.toml had 26 of 35 items met and its three faults caught). Every figure that finished equals the run of 60e40c2's. Commit 970ae02 gives conv and agree a
+60-minute time-out; the five conv points, rerun beside the end of that run (ff_cold through `signoff sim` at 970ae02, the two
+samples as their run folders' own decks with the project's post script), took 23 to 35 minutes of CPU and
+met every conv row: error 0, dout at most 1.24 ns after clk falls, no decision against the input. Of the four
+agree commands, only ff_cold's was rerun through `signoff sim` at 970ae02 (4.31 %, no model decision against dout); the one that finished, ss_hot, read 1.58 %. On such a machine a whole `.ci/run` takes more than CI's 120 minutes.
 The budget is not met and stands in `signoff/pending` (simulation_cost), with the attempts in
 doc/design-notes.md.
 

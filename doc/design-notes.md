@@ -1882,3 +1882,17 @@ sinks and loads (attempt 5 of the fold-branch section, which slowed settling). T
 sizes of one topology, so they do not show that no design within the plan's budgets meets the row: the
 hand estimate bounds only the class-A OTA1. The row stays in signoff/pending, printed as unmet with
 106.2 ns.
+
+**Whole sign-off of commit 5e32458.** The clean-clone `.ci/run` (HOME empty, CI=true) ran on a machine
+where the first landing's conv deck took 3.38 s a cycle beside it. Every figure that finished equals the
+run of 60e40c2's, and the new ota1_step_fs gives the figures above. Its conv runs took 26 to 29 minutes each
+(1559 to 1760 s at the other corners). The three at ff_cold, tt sample 4 at -0.5 V and tt sample 1 at +0.5
+V passed signoff's 30-minute time-out, and so did four of the five agree commands, whose transistor runs
+alone took 25 to 28 minutes before their block runs. Commit 970ae02 gives conv and agree a 60-minute
+time-out; the decks and rows are unchanged. The run took 3 h 16 min and 1291.3 CPU-minutes. The five
+conv points, rerun after it (ff_cold through `signoff sim` at 970ae02; the two samples as their run
+folders' own decks, with benches/post/conv.py given SIGNOFF_VIN and SIGNOFF_VDD by hand), read error 0,
+dout at most 1.24 ns after clk falls and no decision against the input: ff_cold -0.5 / 0 / +0.5 V 0.97 /
+0.90 / 0.94 ns, sample 4 at -0.5 V 1.24 ns, sample 1 at +0.5 V 1.17 ns. The agreement row read 1.58 % at
+ss_hot, the one agree command that finished; agree at ff_cold, rerun through `signoff sim` at 970ae02,
+read 4.31 % with no model decision against dout. Agree at tt, ss_cold and ff_hot was not rerun.
