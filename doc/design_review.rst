@@ -231,6 +231,7 @@ Review of the first landing
      - Not met: about 3 % fewer iterations a cycle, and 26 % and then a further 28 % (merged ota1 units) less CPU time a cycle. One whole ``.ci/run`` of commit 92642ee, which adds the model, agreement, decimator and flow benches,
        took 267.1 CPU-minutes, 639 scaled to the 3.7 s machine against 200 (README). Five attempts in
        ``doc/design-notes.md``; listed in ``signoff/pending``.
+
 Review of the model and logic landing
 -------------------------------------
 
@@ -270,8 +271,8 @@ breakpoints and the measurement fix; W8 stays open.
      - The chopper removes the area that 1/f noise would ask of the devices; the pair is sized for gm in
        weak inversion, β stays 0.785 to 0.792 (ota1_ac), and OTA1 draws 183 to 194 uA fast.
      - ``ota1_step`` (settling rows), ``power`` (rows power_fast, power_slow), ``ota1_branches``.
-     - Met: settling 56.1 to 86.9 ns fast and 188.1 to 285.4 ns slow, power 465.8 uW fast and 124.9 uW
-       slow at tt, both on the extracted ota1 (clean-clone CI run of commit 250d395). The 460 uW budget and
+     - Met: settling 56.5 to 90.1 ns fast and 188.3 to 286.1 ns slow, power 468.8 uW fast and 125.4 uW
+       slow at tt, both on the extracted ota1 (clean-clone CI run of commit 828ce1d). The 460 uW budget and
        the other blocks' 55 uA (clkgen 32.5 uA) are missed, listed in ``signoff/pending``.
    * - W6
      - The folding rule left out the kick charge through the larger tail node.
@@ -282,7 +283,7 @@ breakpoints and the measurement fix; W8 stays open.
        5.5 to 16.2 ns of phase 2 (pv), so the input's half reaches the summing nodes before the reference's.
      - Row ota1_fold_branch on the extracted ota1, every corner and mode; ``cmp_decision`` prints the vcm
        window and its break before make (``tests/test_cmp_decision.py``).
-     - Met: 98.3 mV or more at every corner and mode on the extracted ota1 (clean-clone CI run of commit 33e5121). Settling at ss_hot, fast, rose from 86.9 to 91.2 ns, inside the 100 ns
+     - Met: 83.1 mV or more at every corner and mode on the extracted ota1 (clean-clone CI run of commit 828ce1d). Settling at ss_hot, fast, reads 90.1 ns, inside the 100 ns
        row and outside the slew budget's 10 % margin, listed in ``signoff/pending``.
    * - W9
      - The drawn ota1 was 15 times its devices' own area.
@@ -290,7 +291,7 @@ breakpoints and the measurement fix; W8 stays open.
      - Redrawn with shared channels, trunks over the rows and the capacitors over the transistors.
      - ``signoff run signoff/ota1.toml`` (ota1.area_um2).
      - Met: 15266 um2 for 2932 um2 of devices (5.2 times), DRC clean and LVS matched (``signoff run
-       signoff/ota1.toml`` in the same CI run, SIGNOFF PASS).
+       signoff/ota1.toml`` in the clean-clone CI run of commit 828ce1d, SIGNOFF PASS).
    * - W2, W3
      - The agreement row compares two different bit sequences, and a forced loop would not test the model's
        summer and comparator.
@@ -302,7 +303,7 @@ breakpoints and the measurement fix; W8 stays open.
        the transistors' x1, and the closed-loop figure is printed beside.
      - ``agree`` at every corner (rows model_agreement, model_decisions); ``tests/test_agreement.py`` with
        the comparator's sign reversed, summer weights swapped and the records shifted a cycle either way.
-     - Met: 0.09 to 1.22 % at every corner and 0 decisions against dout (same CI run). From zero state the forced model read 30 to 60 %: the transistors' integrator 1
+     - Met: 0.98 to 4.31 % at every corner and 0 decisions against dout (clean-clone CI run of commit 828ce1d). From zero state the forced model read 15 to 60 %: the transistors' integrator 1
        does not hold its charge in the first five to six cycles after the supply ramp, which the forced
        model, having no loop, keeps for good (design notes, Agreement on one bit sequence).
    * - W4
@@ -315,7 +316,7 @@ breakpoints and the measurement fix; W8 stays open.
      - ``conv`` at every corner and mismatch sample (project rows conv_decisions and
        conv_decisions_mismatch, the latter from each sample's own decision threshold);
        ``tests/test_conv.py``.
-     - Met: 0 at every corner, input and mismatch sample (same CI run); a first CI run found runt strobes where ph1e clears the strobe latch, mended by breakpoints there. The fix costs about 38 % more CPU a conv cycle (bypass off) for 0.6 % fewer
+     - Met: 0 at every corner, input and mismatch sample (clean-clone CI run of commit 828ce1d); a first CI run found runt strobes where ph1e clears the strobe latch, mended by breakpoints there. The fix costs about 38 % more CPU a conv cycle (bypass off) for 0.6 % fewer
        Newton iterations.
    * - W7
      - The SNDR can read above the SNR.
@@ -324,7 +325,7 @@ breakpoints and the measurement fix; W8 stays open.
        SNDR adds what each harmonic's bins hold above their fill.
      - ``make test`` (``tests/test_measure.py``: a shaped comb of known in-band power with and without a
        third harmonic, SNR 80.00 and SNDR 76.99 dB known).
-     - Met: SNDR 85.2 to 86.5 dB and SNR 85.4 to 86.8 dB over the corners and modes, SNDR below SNR in each (model bench, same CI run).
+     - Met: SNDR 84.9 to 86.8 dB and SNR 85.1 to 86.9 dB over the corners and modes, SNDR below SNR in each (model bench, clean-clone CI run of commit 828ce1d).
    * - W8
      - One CI run takes far more than the 30-minute aim.
      - CI over time
@@ -336,7 +337,7 @@ breakpoints and the measurement fix; W8 stays open.
        times a conv cycle, about 208 CPU-minutes for the whole run); a third leaner clock generator with no
        strobe latch (16.6 % fewer conv iterations at tt, branch leanclk, not yet through the whole sign-off).
      - CPU and wall time of one ``.ci/run`` in the README, with the first landing's conv deck run beside it.
-     - Not met: 400.1 CPU-minutes and 70 min 24 s here for commit d1da328, 324 minutes scaled to the 1.55 s machine (same CI run, the first landing's conv beside it at 1.913 s a cycle, other simulations sharing the machine); 376.4 and 399 for 33e5121. Listed in ``signoff/pending``.
+     - Not met: 503.2 CPU-minutes and 78 min 40 s here for commit 828ce1d, 424.6 minutes scaled to the 1.55 s machine (same CI run, the first landing's conv beside it at 1.837 s a cycle); the specification's 30 conv and 5 agree runs alone take 199 CPU-minutes at the first landing's cost a cycle. Listed in ``signoff/pending``.
 
 Review of the modulator in its top level
 ----------------------------------------

@@ -13,19 +13,14 @@ drawn layout (Magic's extraction, parallel units merged) with the other blocks f
 made it from block runs at the same corner. OTA noise is always an estimate from .noise: ngspice has no
 periodic noise analysis, and its devices make no noise in a transient. Each figure names the run that made
 it. "signoff run" is the whole sign-off of signoff/gendualmod.toml in one clean-clone `.ci/run` of commit
-33e5121; the clean-clone `.ci/run` of commit d1da328 gave the same 224 figures, and its per-corner
-figures are in [datasheet-figures.md](datasheet-figures.md) (`tools/datasheet_tables.py` on that run's
-values.csv). Recorded runs are named with their commit. "CI run of 60e40c2" is the clean-clone `.ci/run`
-of the commit that clocks the chopper divider by phase 2. That run did not pass on this machine, which
-ran about 3.4 times slower than before: five conv runs (ss_cold at -0.5 and 0 V, ff_cold) hit signoff's
-30-minute limit for one run. Its figures are quoted only for rows whose every point finished; rows that
-still say "signoff run" were not taken again after the change.
+828ce1d, in which every point of every row finished; its per-corner figures are in
+[datasheet-figures.md](datasheet-figures.md) (`tools/datasheet_tables.py` on that run's values.csv).
+Recorded runs are named with their commit.
 
-**Read first.** Every row of the specification and every project row is met in the signoff run of
-33e5121. After the chopper change, every row whose runs finished in the CI run of 60e40c2 is met. One
-project row is not met: integrator-1 settling for the largest step of the loop (u = -1 V, v = +1) takes
-106.2 ns at ss_hot in fast mode against 100 ns. It and the plan budgets that are missed while their rows
-pass are listed in signoff/pending.
+**Read first.** Every row of the specification and every project row is met in the signoff run but one:
+integrator-1 settling for the largest step of the loop (u = -1 V, v = +1) takes 106.2 ns at ss_hot in
+fast mode against 100 ns. It and the plan budgets that are missed while their rows pass are listed in
+signoff/pending.
 
 ## Pins
 
@@ -38,7 +33,7 @@ pass are listed in signoff/pending.
 | clk | in | sampling clock, 4 MHz or 1 MHz; high is phase 1 |
 | rate | in | 1 = fast (4 MHz biasing), 0 = slow (1 MHz biasing); static |
 | iref | in | 5 uA reference current into the pin |
-| dout | out | bitstream, high for +1; changes within 10 ns after clk falls (3.01 ns at ss_cold in the sign-off run) and holds until the next falling edge, so take it on clk rising |
+| dout | out | bitstream, high for +1; changes within 10 ns after clk falls (1.82 ns at ss_cold in the signoff run) and holds until the next falling edge, so take it on clk rising |
 | vdd, vss | supply | 1.7 to 1.9 V, 0 V |
 
 ## Operating conditions
@@ -59,7 +54,7 @@ project's where marked.
 
 | parameter | mode | typical | worst over corners | limit | source |
 |---|---|---|---|---|---|
-| conversion error, 200-cycle mean, vin = -0.5, 0, +0.5 V | fast | 0, 0, 0.01 | 0.01 | <= 0.02 | extracted, signoff run |
+| conversion error, 200-cycle mean, vin = -0.5, 0, +0.5 V | fast | 0, 0, 0 | 0.01 (ss_hot, 0 V) | <= 0.02 | extracted, signoff run |
 | conversion error, 5 mismatch samples at tt | fast | | 0.01 | <= 0.02 | extracted, signoff run |
 | OTA1 DC gain | fast / slow | 63.6 / 64.7 dB | 61.1 dB (ff_hot, fast) | >= 60 dB | extracted, signoff run |
 | OTA1 unity-gain frequency, integration phase | fast / slow | 29.2 / 9.2 MHz | 7.0 MHz (ss_hot, slow) | | extracted, signoff run |
@@ -68,28 +63,28 @@ project's where marked.
 | OTA1 input noise in band, with the chopper | fast / slow | 1.44 / 1.61 uV | 2.08 uV (ff_hot, slow) | | extracted, signoff run (model bench), estimate from .noise |
 | OTA1 white noise density at its unity-gain frequency | fast / slow | 11.6 / 25.4 nV/sqrt(Hz) | 14.8 / 33.2 nV/sqrt(Hz) (ff_hot) | | extracted, signoff run (model bench), estimate from .noise |
 | integrator-1 offset, input-referred, 5 mismatch samples at tt | fast | chopper running: -0.15 to +0.17 mV | chopper held: -1.19 to +1.24 mV | | schematic, `make offset` |
-| integrator-1 settling to 0.01 %, u = -0.5 V and v = +1 from x1 = 0 (x1 steps by -0.375 V) | fast | 66.2 ns | 90.1 ns (ss_hot) | <= 100 ns | extracted, CI run of 60e40c2 |
-| integrator-1 settling to 0.01 %, largest step: u = -1 V and v = +1 from x1 = 0 (x1 steps by -0.5 V) | fast / slow | 80.2 / 279.6 ns | **106.2** / 347.5 ns (ss_hot) | <= 100 / 400 ns (project; fast missed at ss_hot) | extracted, signoff sim of ota1_step_fs at 5fbb9a0 |
-| integrator-1 settling to 0.01 %, 5 mismatch samples at tt | fast | | 72.7 ns | <= 100 ns | extracted, signoff run |
-| integrator-1 settling to 0.01 %, u = -0.5 V and v = +1 from x1 = 0 (x1 steps by -0.375 V) | slow | 226.2 ns | 286.1 ns (ss_hot) | <= 400 ns | extracted, CI run of 60e40c2 |
-| ota1 n cascode drain-source voltage through the kick | fast / slow | 91.5 / 177.1 mV | 83.1 mV (ss_hot, fast) | >= 75 mV (project) | extracted, CI run of 60e40c2 |
+| integrator-1 settling to 0.01 %, u = -0.5 V and v = +1 from x1 = 0 (x1 steps by -0.375 V) | fast | 66.2 ns | 90.1 ns (ss_hot) | <= 100 ns | extracted, signoff run |
+| integrator-1 settling to 0.01 %, largest step: u = -1 V and v = +1 from x1 = 0 (x1 steps by -0.5 V) | fast / slow | 80.2 / 279.6 ns | **106.2** / 347.5 ns (ss_hot) | <= 100 / 400 ns (project; fast missed at ss_hot) | extracted, signoff run |
+| integrator-1 settling to 0.01 %, 5 mismatch samples at tt | fast | | 72.6 ns | <= 100 ns | extracted, signoff run |
+| integrator-1 settling to 0.01 %, u = -0.5 V and v = +1 from x1 = 0 (x1 steps by -0.375 V) | slow | 226.2 ns | 286.1 ns (ss_hot) | <= 400 ns | extracted, signoff run |
+| ota1 n cascode drain-source voltage through the kick | fast / slow | 91.5 / 177.1 mV | 83.1 mV (ss_hot, fast) | >= 75 mV (project) | extracted, signoff run |
 | int1 summing nodes through the phase-2 kick | both | 0.22 to 1.03 V | 0.21 to 1.06 V | -0.25 V to vdd (project budget) | extracted, signoff run (ota1_step) |
 | OTA2 DC gain | fast / slow | 57.1 / 57.2 dB | 53.7 dB (ff_hot, slow) | | schematic, signoff run |
 | OTA2 phase margin, integration phase | fast / slow | 90.0 / 88.3 deg | 87.9 deg (ff_hot, slow) | >= 60 deg | schematic, signoff run |
-| start-up, cycles to common mode within 50 mV | fast / slow | 9 / 6 | 12 (ss_hot, fast) | <= 20 | extracted, CI run of 60e40c2 |
+| start-up, cycles to common mode within 50 mV | fast / slow | 9 / 6 | 12 (ss_hot, fast) | <= 20 | extracted, signoff run |
 | comparator offset, mean + 3 sigma, 30 samples at tt | | 9.0 mV | | <= 20 mV | schematic, signoff run |
 | power, -6 dBFS tone | fast | 468.8 uW | | <= 500 uW | extracted, signoff run |
 | power, -6 dBFS tone | slow | 125.4 uW | | <= 150 uW (stretch 75 uW, missed) | extracted, signoff run |
-| resonator coefficient g, integrator 1 in the top level's loads and clocks | fast / slow | +191.4 / +199.9 ppm | 171.9 to 231.1 ppm | 100 to 300 ppm (project) | extracted, CI run of 60e40c2 |
-| integrator-1 charge loss a cycle, same fit | fast / slow | -11.2 / -27.3 ppm | -560.7 (ss_hot, fast) to +242.9 ppm (ss_cold, fast) | -1000 to +1000 ppm (project) | extracted, CI run of 60e40c2 |
-| resonator coefficient g, 5 mismatch samples at tt | fast | | 191.0 to 192.9 ppm | 100 to 300 ppm (project) | extracted, CI run of 60e40c2 |
+| resonator coefficient g, integrator 1 in the top level's loads and clocks | fast / slow | +191.4 / +199.9 ppm | 171.9 to 231.1 ppm | 100 to 300 ppm (project) | extracted, signoff run |
+| integrator-1 charge loss a cycle, same fit | fast / slow | -11.2 / -27.3 ppm | -560.7 (ss_hot, fast) to +242.9 ppm (ss_cold, fast) | -1000 to +1000 ppm (project) | extracted, signoff run |
+| resonator coefficient g, 5 mismatch samples at tt | fast | | 191.0 to 192.9 ppm | 100 to 300 ppm (project) | extracted, signoff run |
 | summer weight error against 1 : 8 : 12 | | 0.020 % | 0.066 % (ff_hot) | <= 5 % (project) | schematic, signoff run |
-| latest dout change after clk falls | fast | 1.22 ns | 3.01 ns (ss_cold); 1.64 ns over 5 mismatch samples | <= 10 ns (project) | extracted, signoff run |
+| latest dout change after clk falls | fast | 1.27 ns | 1.82 ns (ss_cold); 1.33 ns over 5 mismatch samples | <= 10 ns (project) | extracted, signoff run |
 | earliest dout change after clk falls | fast | | 0.70 ns | | extracted, signoff run (conv) |
-| integrator-1 output peak, 200 cycles, vin = -0.5, 0, +0.5 V | fast | 410 / 326 / 337 mV | 419 mV (ss_hot, vin = +0.5 V); 419 mV over 5 mismatch samples | | extracted, signoff run (conv) |
-| SNR at -6 dBFS, OSR 128 | fast / slow | 86.1 / 86.1 dB | 85.1 dB (ss_hot, slow) | >= 84 dB | model, CI run of 60e40c2 |
-| SNDR at -6 dBFS, OSR 128 | fast / slow | 85.9 / 85.9 dB | 84.9 dB (ss_hot, slow) | >= 82 dB stretch | model, CI run of 60e40c2 |
-| integrator-1 output peak, model against transistors, on the transistors' bit sequence | fast | 2.08 % | 0.98 to 2.08 % at tt, ss_hot, ss_cold and ff_hot; ff_cold hit the 30-minute limit | <= 10 % | extracted and model, CI run of 60e40c2 (agree) |
+| integrator-1 output peak, 200 cycles, vin = -0.5, 0, +0.5 V | fast | 442 / 394 / 391 mV | 442 mV (tt, vin = -0.5 V); 450 mV over 5 mismatch samples | | extracted, signoff run (conv) |
+| SNR at -6 dBFS, OSR 128 | fast / slow | 86.1 / 86.1 dB | 85.1 dB (ss_hot, slow) | >= 84 dB | model, signoff run |
+| SNDR at -6 dBFS, OSR 128 | fast / slow | 85.9 / 85.9 dB | 84.9 dB (ss_hot, slow) | >= 82 dB stretch | model, signoff run |
+| integrator-1 output peak, model against transistors, on the transistors' bit sequence | fast | 2.08 % | 4.31 % (ff_cold); 0.98 to 2.08 % at the other corners | <= 10 % | extracted and model, signoff run (agree) |
 
 The first settling rows are for the step of the ota1_step bench, u = -0.5 V with v = +1 from x1 = 0. The
 full-scale rows are for the largest step the loop makes, u = -1 V with v = +1 (x1 by -0.5 V; bench
@@ -110,7 +105,7 @@ exceeds about 8 mV.
 | sampling instant | ph1e falls, shortly after clk falls; the comparator strobes 0.11 to 0.30 ns later | schematic, `make recorded` (clkgen_timing), every corner |
 | non-overlap gaps | 3.3 to 6.6 ns between ph1 and ph2 | schematic, `make recorded` (clkgen_timing), every corner |
 | chopper swap | chop and chopb swap 0.60 to 1.37 ns after ph2 falls, every period; their edges start 1.49 ns or more after ph2e falls and end 2.35 ns or more before ph1 rises, while nothing switches on ota1's summing nodes or on x1 | schematic, recorded run (clkgen_timing), every corner |
-| dout changes | within 10 ns after clk falls (3.01 ns at ss_cold in the sign-off run), then holds to the next fall | extracted, signoff run (conv, every corner and 5 mismatch samples) |
+| dout changes | within 10 ns after clk falls (1.82 ns at ss_cold in the signoff run), then holds to the next fall | extracted, signoff run (conv, every corner and 5 mismatch samples) |
 | take dout | on clk rising, half a period after it changed | |
 
 ## Decimator
@@ -163,19 +158,19 @@ corner's temperature, and OTA1's input noise (ota1_noise, estimate from .noise).
 
 | corner | SNR fast (dB) | SNR slow (dB) | SNR with g = 0, fast / slow (dB) | OTA1 in band, fast / slow (uV) | OTA1 sampled white, fast / slow (uV) |
 |---|---|---|---|---|---|
-| tt | 85.8 | 85.9 | 83.7 / 83.4 | 1.44 / 1.61 | 6.8 / 8.4 |
-| ss_hot | 86.2 | 85.4 | 83.6 / 82.9 | 1.78 / 2.03 | 7.3 / 9.2 |
-| ss_cold | 86.3 | 86.4 | 83.7 / 83.8 | 1.21 / 1.37 | 5.7 / 7.0 |
-| ff_hot | 85.7 | 85.2 | 83.1 / 83.1 | 1.83 / 2.08 | 8.3 / 10.4 |
-| ff_cold | 86.7 | 86.2 | 83.9 / 83.3 | 1.22 / 1.41 | 6.4 / 7.9 |
+| tt | 86.1 | 86.1 | 83.9 / 83.7 | 1.44 / 1.61 | 6.8 / 8.4 |
+| ss_hot | 85.9 | 85.1 | 83.3 / 83.6 | 1.78 / 2.03 | 7.3 / 9.2 |
+| ss_cold | 86.6 | 86.6 | 84.0 / 83.6 | 1.21 / 1.37 | 5.7 / 7.0 |
+| ff_hot | 85.7 | 85.2 | 83.7 / 82.9 | 1.83 / 2.08 | 8.3 / 10.4 |
+| ff_cold | 86.9 | 86.0 | 84.4 / 83.4 | 1.22 / 1.41 | 6.4 / 7.9 |
 | limit | 84 | 84 | | | |
 
 Both OTA1 terms are estimates from .noise and are referred to the input. The in-band term is the
 unchopped devices' noise over the band plus the chopped devices' density near the odd harmonics of
 fs/2 (benches/post/ota1_noise.py); the same devices would put 6.5 to 9.2 uV in band without the chopper.
-kT/C of Cs1 is 7.1 uV at -40 C, 8.0 uV at 27 C and 9.3 uV at 125 C. SNDR lies within 0.3 dB of SNR at
--6 dBFS (harmonics 97.6 dB or more below the tone). The resonator gains 2.0 to 2.8 dB at every corner: g =
-0 would miss the row at every corner. Peak SNR at tt is 86.4 dB (fast) and 86.6 dB (slow) at -5 dBFS;
+kT/C of Cs1 is 7.1 uV at -40 C, 8.0 uV at 27 C and 9.3 uV at 125 C. SNDR lies within 0.5 dB of SNR at
+-6 dBFS (harmonics 96.9 dB or more below the tone). The resonator gains 1.5 to 3.0 dB: with g = 0 the
+row would be missed at every corner and mode but ss_cold and ff_cold in fast mode (84.0 and 84.4 dB). Peak SNR at tt is 86.4 dB (fast) and 86.6 dB (slow) at -5 dBFS;
 at 0 dBFS the loop overloads and SNR falls to 50.3 dB (`make model-records` at commit c08af15,
 [model-records.md](model-records.md), which also holds the SNR with the comparator offset at +-3 sigma:
 85.1 to 87.1 dB). The model bench prints each device group's share of both OTA1
@@ -193,7 +188,7 @@ cos(2 pi fs/50 t) through the input's source impedance. The model, noise off, th
 sampled input and on the transistors' own decisions read from dout, from their x1 and x2 at cycle 20, and
 the x1 peaks over the 200 cycles after it are compared (row model_agreement). Given the transistors' u,
 x1 and x2 at each strobe, the model's summer and comparator decided against dout by more than 5 mV in 0
-cycles at each corner that finished (row model_decisions). CI run of 60e40c2, agree bench:
+cycles at every corner (row model_decisions). Signoff run, agree bench:
 
 | corner | error (%) |
 |---|---|
@@ -201,10 +196,10 @@ cycles at each corner that finished (row model_decisions). CI run of 60e40c2, ag
 | ss_hot | 1.58 |
 | ss_cold | 1.69 |
 | ff_hot | 0.98 |
-| ff_cold | not finished: the run hit signoff's 30-minute limit |
+| ff_cold | 4.31 |
 | limit | 10 |
 
-The plot below is of the agree run at tt in the clean-clone CI run of commit 60e40c2 (`tools/plot_agree.py`):
+The plot below is of the agree run at tt in the signoff run (`tools/plot_agree.py`):
 the model follows the transistors' x1 from cycle 20, with v taken from dout.
 
 ![x1 of model and transistors](agree_x1.png)
@@ -213,8 +208,8 @@ the model follows the transistors' x1 from cycle 20, with v taken from dout.
 
 | quantity | fast | slow | source |
 |---|---|---|---|
-| supply current, running, -6 dBFS | 255.3 uA | 68.5 uA | extracted, signoff run (power) |
-| power delivered by the references and common-mode sources | 6.3 uW | 1.5 uW | extracted, signoff run (power) |
+| supply current, running, -6 dBFS | 256.5 uA | 68.7 uA | extracted, signoff run (power) |
+| power delivered by the references and common-mode sources | 7.2 uW | 1.7 uW | extracted, signoff run (power) |
 | ota1 with its bias cell, in ota1_ac | 207.1 to 216.3 uA (211.8 at tt) | 56.2 to 59.6 uA (57.4 at tt) | extracted, signoff run (ota1_ac) |
 | ota2 with its bias cell, in ota2_ac | 49.1 uA | 16.1 uA | schematic, signoff run (ota2_ac) |
 | clock generator, chopper clock included | 32.5 uA | 8.1 uA | schematic, recorded run (clkgen_timing) at tt |
@@ -230,8 +225,8 @@ and the transistors' power at tt (both from the signoff run), bandwidth fs/256:
 
 | mode | SNDR (model) | bandwidth | power (extracted) | FoM |
 |---|---|---|---|---|
-| fast | 85.7 dB | 15.6 kHz | 465.8 uW | 161.0 dB |
-| slow | 85.7 dB | 3.9 kHz | 124.9 uW | 160.6 dB |
+| fast | 85.9 dB | 15.6 kHz | 468.8 uW | 161.1 dB |
+| slow | 85.9 dB | 3.9 kHz | 125.4 uW | 160.8 dB |
 
 The SNDR is at -6 dBFS, not at the peak, and it carries OTA1's noise as an estimate from .noise.
 
@@ -345,8 +340,9 @@ Each block's shortest bench ran once at five crossings of the specification's ra
 resistors and capacitors at the other extreme from the devices (`make crossings`, schematic netlists).
 OTA1's benches ran again there for the chopped OTA1 (commit 250d395): settling at most 83.3 ns fast and
 277.9 ns slow, gain at least 60.4 dB and phase margin at least 79.3 deg, while the n cascode's
-drain-source voltage reads 24.4 to 41.5 mV in fast mode against the project's 75 mV, as at tt, ss_hot
-and ss_cold. The other blocks' runs are of the first landing (conversion error 0 at vin = +0.5 V, OTA2
+drain-source voltage reads 24.4 to 41.5 mV in fast mode against the project's 75 mV. Those runs predate
+dacsel's vcm window (commit 6a8341e), which brought the sign-off corners to 83.1 mV or more, and were not
+run again with it. The other blocks' runs are of the first landing (conversion error 0 at vin = +0.5 V, OTA2
 phase margin at least 88.1 deg, g from 178 to 249 ppm, summer weights within 0.71 %, dout at most 1.46 ns
 after clk falls) and were not run again. The tables are in [crossings.md](crossings.md). Mismatch
 samples, start-up, power and the extracted ota1 were not run at the crossings.
@@ -359,7 +355,6 @@ signoff/pending lists what is not met, each with its reason; the closing figures
 |---|---|---|
 | ota1 n cascode drain-source voltage through the kick | 83.1 mV or more at every corner and mode (extracted) | met with the vcm window; settling at ss_hot 90.1 ns, outside the 10 % slew-budget margin |
 | integrator-1 settling, largest step (u = -1 V, v = +1), fast | 106.2 ns at ss_hot; 63.5 to 94.6 ns at the other corners (extracted) | missed at ss_hot after three attempts (design notes) |
-| model agreement, x1 peak | 0.98 to 2.08 % (four corners, CI run of 60e40c2) | limit 10 % met at each corner that finished, on the transistors' bit sequence |
 | simulation cost | see the README | budget not met |
 | plan budgets: clock generator current, OTA1 white noise at the hot corners, fast-mode power 460 uW, bias rate ratio | see signoff/pending | missed while their rows pass |
 | OTA2 noise, overload and RATE step at other corners, the crossings of the model | | not run |

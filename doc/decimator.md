@@ -20,7 +20,7 @@ response is the 382-tap kernel of three 128-long boxcars convolved, with |H(f)| 
 | event | when |
 |---|---|
 | bs taken | every clk rising edge after reset is released |
-| bs must be steady | around clk rising; the modulator changes dout within 10 ns after clk falls (3.01 ns at ss_cold in the sign-off run) and holds it until the next falling edge, so bs is steady from at least 115 ns before each clk rising edge (fast mode) to 125 ns after it |
+| bs must be steady | around clk rising; the modulator changes dout within 10 ns after clk falls (1.82 ns at ss_cold in the clean-clone CI run of commit 828ce1d) and holds it until the next falling edge, so bs is steady from at least 115 ns before each clk rising edge (fast mode) to 125 ns after it |
 | dout and dvalid change | after clk rising, one register delay |
 | new word | after the rising edge that takes bit 128 m + 127, counting from 0 after reset |
 | dout holds | from that edge for 128 clocks, until the next word |

@@ -1896,3 +1896,28 @@ dout at most 1.24 ns after clk falls and no decision against the input: ff_cold 
 0.90 / 0.94 ns, sample 4 at -0.5 V 1.24 ns, sample 1 at +0.5 V 1.17 ns. The agreement row read 1.58 % at
 ss_hot, the one agree command that finished; agree at ff_cold, rerun through `signoff sim` at 970ae02,
 read 4.31 % with no model decision against dout. Agree at tt, ss_cold and ff_hot was not rerun.
+
+## Whole sign-off of commit 828ce1d
+
+A clean-clone `.ci/run` of commit 828ce1d (`env -i` with HOME empty and CI=true, `/usr/bin/time -v bash
+.ci/run`, 8 cores) passed in 1 h 18 min 40 s: 30009.3 s user and 182.7 s sys, 503.2 CPU-minutes. `make
+test` passed 402 tests; gendualmod.toml ended SIGNOFF OPEN with 34 of 35 rows met (the open one is
+ota1_settle_fast_full_scale, 106.2 ns at ss_hot, on the pending list) and its three faults caught;
+ota1.toml ended SIGNOFF PASS. Every conv and agree run finished, the longest conv run in 11.6 minutes and
+the longest agree transistor run (ff_cold) in 16.2 minutes, well inside the 60-minute time-out. The first
+landing's conv deck, run beside it as `ngspice -b run.sp` in a copy of its run folder, took 412.2 s of CPU
+for 224.4 cycles (1.837 s a cycle), so this machine ran 1.84 times faster than for the run of 5e32458.
+The figures that the README and datasheet quoted from the run of 60e40c2 (settling, fold branch,
+start-up, g, loss, SNR, SNDR, agreement at tt) are repeated to their printed digits. Of the conv points
+rerun by hand after 5e32458, ff_cold repeats (0.97 / 0.90 / 0.94 ns), while the two mismatch samples read
+1.22 ns (sample 4, -0.5 V) and 1.11 ns (sample 1, +0.5 V) here against 1.24 and 1.17 ns then; the cause of
+that difference was not looked into. The rows that had lacked points read: model agreement 2.08 % (tt), 1.58 % (ss_hot), 1.69 %
+(ss_cold), 0.98 % (ff_hot) and 4.31 % (ff_cold), no model decision against dout at any corner; conv
+error at most 0.01, dout at most 1.82 ns after clk falls (ss_cold, vin = -0.5 V; 3.01 ns in the run of
+33e5121, before the chopper moved to phase 2) and no decision against the comparator input.
+
+Before that run, on the idle machine, `signoff sim signoff/gendualmod.toml conv --corner tt --samples 0
+--at vin=0.5` took 633.7 s of user CPU beside the same command on the first landing's tree (505.0 s):
+this modulator's conv costs about 1.25 times the first landing's a cycle. A 28.4-cycle copy of it took
+56 s alone and 62 to 73 s each with eight copies at once, so running eight at a time costs 10 to 30 %
+more a run here.
