@@ -369,8 +369,8 @@ the sign-off run.
      - ``int1_g`` in top-level loads and clocks (resonator_g, int1_loss).
      - Met at every corner and mode.
    * - X3
-     - Steps of x1 near full scale (-0.45 to -0.5 V) settled past 100 ns at ss_hot; ota1_step steps only -0.375 V.
-     - binding row (ota1_settle_fast)
-     - Case added; three attempts, none kept.
-     - ``ota1_step_fs`` (ota1_settle_fast_full_scale).
-     - Open: 106.2 ns at ss_hot.
+     - x1 steps near full scale (-0.45 to -0.5 V) settled past 100 ns at ss_hot.
+     - binding row
+     - Case added; a phase-2-timed boost meets it on a scratch schematic, not yet drawn.
+     - ``ota1_step_fs``.
+     - Open: 106.2 ns (boost: 97.9 ns).

@@ -1875,13 +1875,60 @@ reads 106.7 ns (fs) and 92.0 ns (-0.375 V) at ss_hot, and a fold of 68.3 / 69.6 
   fold branch, but the trade leaves the linear approach underdamped in slow mode and at ff_cold, where
   ota1_step's time-constant fit refuses the record. No attempt is kept: the cells are as committed.
 
-**What is left.** With this class-A OTA1 the step needs either about 25 % more current than the power row
-allows, or a slew enhancement that conducts only while the summing nodes are far apart (the plan's
-"phase-2-timed boost or another enhancement"), which this session did not try beyond the earlier boost of
-sinks and loads (attempt 5 of the fold-branch section, which slowed settling). The three attempts are
-sizes of one topology, so they do not show that no design within the plan's budgets meets the row: the
-hand estimate bounds only the class-A OTA1. The row stays in signoff/pending, printed as unmet with
-106.2 ns.
+**What is left after the sizes.** With this class-A OTA1 the step needs either about 25 % more current
+than the power row allows, or a slew enhancement that conducts only while the summing nodes are far apart
+(the plan's "phase-2-timed boost or another enhancement"). The three attempts above are sizes of one
+topology, so they do not show that no design within the plan's budgets meets the row: the hand estimate
+bounds only the class-A OTA1.
+
+**Attempt 4: a phase-2-timed boost (schematic, scratch; not in the tree).** A scratch copy of ota1's
+schematic netlist (build/xschem/ota1.spice of commit 828ce1d, edited by a script outside the project)
+adds, inside ota1 and on its existing ports:
+
+- a timer: a MIM unit of 6 x 6 um precharged to vdd outside phase 2 (pfet W 0.42, gate ph2) and
+  discharged in phase 2 by one vbn unit (nfet L 6 W 1 through an nfet switch on ph2), so it runs about
+  four times longer in slow mode, where the unit current is a quarter;
+- boost_b = NAND(ph2, timer node) and boost = NOT boost_b, minimum gates;
+- 16 tail units (pfet L 2 W 1 on vbp) onto vtail through a pfet switch (W 2, gate boost_b), 16 sink units
+  a side (nfet L 6 W 1 on vbn) onto each folding node through an nfet switch (W 2, gate boost), and 8 load
+  units a side (pfet L 2 W 1 on vbp) onto each load node through a pfet switch.
+
+While the boost is on, the tail is 48 units, each sink 56 and each load 32: the resting cascode current
+(sink less half the tail) stays equal to the load, the slew current rises by half, and the starved side
+keeps the 8 units that the fold branch has now. No boost device conducts once the timer has run out, so
+none adds noise to the sampled charge, and the AC benches, which hold phase 2 with the timer run out,
+see the OTA as before.
+
+`signoff sim signoff/gendualmod.toml ota1_step_fs ota1_step --schematic --corner
+tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 --at rate=0,1` on the scratch copy, and `power ota1_ac` at
+tt, both modes (schematic ota1 in all; the as-committed schematic reads 106.7 / 92.0 ns at ss_hot, fast):
+
+| timer MIM | full-scale step, fast, worst (ns) | -0.375 V step, fast, worst (ns) | slow, worst, fs / -0.375 V (ns) | fold branch, least, fast / slow (mV) | other |
+|---|---|---|---|---|---|
+| 7.5 um | 98.2 (ss_cold); 86.0 at ss_hot | 96.1 (ss_cold) | 287.9 / 297.9 | 108.7 / 126.6 | ff_cold fast: ota1_step gives no fit (4 samples in the band) |
+| 6.75 um | 93.2 (ss_hot) | 91.7 (ss_cold) | 280.0 / 266.2 | 109.2 / 125.3 | ff_cold fast: ota1_step gives no fit |
+| 6 um | **97.9 (ss_hot)**; 52.2 to 73.7 elsewhere | 86.7 (ss_cold) | 294.1 / 236.7 | 109.1 / 124.0 | power 485.3 uW fast and 130.3 uW slow at tt (schematic; 467.5 uW fast as committed); ota1_ac at tt: gain 63.6 / 64.6 dB, phase margin 81.3 / 80.4 deg fast / slow |
+
+With a 6 um timer every run gives a figure and every settling and fold row holds on the schematic, the
+full-scale row with 2 % to spare at ss_hot. The boost ending is what limits it: a probe of the 7.5 um
+copy at ss_cold (x1, the timer, vbn1, vbp1, vtail and cmfb saved) shows vbn1 rising 25 mV when the
+boost units switch in and falling back when they switch out, vbp1 moving 13 to 19 mV, and the CMFB node
+moving from 0.35 to 0.23 V during the boost; when the boost ends during the linear approach, x1 takes a
+0.9 mV step and then a tail of -0.1 mV that decays with about 20 ns, far longer than OTA1's 2.5 to 5 ns,
+which points at the bias lines and the common-mode loop recovering. A longer timer therefore helps the
+slow-slewing corner (ss_hot) and hurts the fast-settling ones (ss_cold, ff_cold). Boost units of small
+gate area (L 2 W 0.42 sinks, L 0.5 W 0.42 tail and loads, to cut the charge they kick onto the bias
+lines) made it worse: x1 rang through its final value at tt, ss_hot and ss_cold (up to -0.93 mV at
+ss_hot), since their currents no longer matched the resting units and the common mode moved further.
+Load boost units on the CMFB node instead of vbp changed little (93.3 / 101.1 ns at ss_cold).
+
+Not run on the boost: the extracted ota1 (it has no layout yet), mismatch, noise (.noise holds phase 2
+with the timer run out, so the boost devices are off; their leakage was not looked at), the model and
+the whole-modulator decks. The boost is not in the tree: ota1's layout (layout/ota1.tcl) would need the
+64 boost units (five devices with mult), their five switches, the timer's three devices and MIM and the six gate devices, and every row would need to run again on the
+drawn cell, which did not fit in this session. The row stays in signoff/pending, printed as unmet with
+106.2 ns; the boost, with a quieter ending (the bias lines and the CMFB node held through it), is the
+design to draw next.
 
 **Whole sign-off of commit 5e32458.** The clean-clone `.ci/run` (HOME empty, CI=true) ran on a machine
 where the first landing's conv deck took 3.38 s a cycle beside it. Every figure that finished equals the
