@@ -1922,9 +1922,20 @@ lines) made it worse: x1 rang through its final value at tt, ss_hot and ss_cold 
 ss_hot), since their currents no longer matched the resting units and the common mode moved further.
 Load boost units on the CMFB node instead of vbp changed little (93.3 / 101.1 ns at ss_cold).
 
+On the same scratch copy with the 6 um timer (schematic ota1, `signoff sim ... --schematic --samples 0`):
+int1_g reads g = 172.5 to 238.0 ppm and a loss of -159.6 to +115.3 ppm over the five corners and both
+modes (the committed circuit: 171.9 to 231.1 and -560.7 to +242.9 ppm, extracted); the model bench
+reads SNR 86.0 dB at tt and 85.6 dB at ss_hot, fast; conv at tt, vin = 0.5 V reads error 0.01, no
+decision against the input and dout at most 1.25 ns after clk falls. That conv run took 744.2 s of user
+CPU against 659.5 s for the committed schematic beside it, 12.8 % more a cycle: the boost's edges and
+the timer's slow ramp through the NAND cost solver steps. Since conv, agree and startup are about three
+quarters of a sign-off's CPU, the boost as tried would add about a tenth to the simulation-cost miss, the
+bound past which a change that worsens a listed miss is left out; a boost whose ending switches faster
+(a sharper trip than a NAND on a ramp) would be needed.
+
 Not run on the boost: the extracted ota1 (it has no layout yet), mismatch, noise (.noise holds phase 2
-with the timer run out, so the boost devices are off; their leakage was not looked at), the model and
-the whole-modulator decks. The boost is not in the tree: ota1's layout (layout/ota1.tcl) would need the
+with the timer run out, so the boost devices are off; their leakage was not looked at), the model
+beyond tt and ss_hot, and the whole-modulator decks beyond that one conv run. The boost is not in the tree: ota1's layout (layout/ota1.tcl) would need the
 64 boost units (five devices with mult), their five switches, the timer's three devices and MIM and the six gate devices, and every row would need to run again on the
 drawn cell, which did not fit in this session. The row stays in signoff/pending, printed as unmet with
 106.2 ns; the boost, with a quieter ending (the bias lines and the CMFB node held through it), is the
