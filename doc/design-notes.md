@@ -1930,8 +1930,14 @@ decision against the input and dout at most 1.25 ns after clk falls. That conv r
 CPU against 659.5 s for the committed schematic beside it, 12.8 % more a cycle: the boost's edges and
 the timer's slow ramp through the NAND cost solver steps. Since conv, agree and startup are about three
 quarters of a sign-off's CPU, the boost as tried would add about a tenth to the simulation-cost miss, the
-bound past which a change that worsens a listed miss is left out; a boost whose ending switches faster
-(a sharper trip than a NAND on a ramp) would be needed.
+bound past which a change that worsens a listed miss is left out. A sharper ending does not cut it: with
+one more nfet (gate boost_b) that shorts the timer's discharge unit once the NAND trips, so the timer node
+falls at once, the fast figures move by 1.1 ns or less against the 6 um copy's (full scale 97.9 ns at
+ss_hot, -0.375 V step 85.6 ns at ss_cold), the slow ones by up to 24.5 ns (ota1_step at ff_cold, 148.1
+against 172.6 ns), all inside their rows, and conv
+at tt, +0.5 V took 649.4 s against 559.2 s for the committed schematic beside it (16.1 % more); the
+steps go to the boost's own edges and currents, not to the slow ramp. The CPU a cycle is what the next
+boost has to keep down.
 
 Not run on the boost: the extracted ota1 (it has no layout yet), mismatch, noise (.noise holds phase 2
 with the timer run out, so the boost devices are off; their leakage was not looked at), the model
