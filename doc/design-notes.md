@@ -1927,8 +1927,8 @@ int1_g reads g = 172.5 to 238.0 ppm and a loss of -159.6 to +115.3 ppm over the 
 modes (the committed circuit: 171.9 to 231.1 and -560.7 to +242.9 ppm, extracted); the model bench
 reads SNR 86.0 dB at tt and 85.6 dB at ss_hot, fast; conv at tt, vin = 0.5 V reads error 0.01, no
 decision against the input and dout at most 1.25 ns after clk falls. That conv run took 744.2 s of user
-CPU against 659.5 s for the committed schematic beside it, 12.8 % more a cycle: the boost's edges and
-the timer's slow ramp through the NAND cost solver steps. Since conv, agree and startup are about three
+CPU against 659.5 s for the committed schematic beside it, 12.8 % more a cycle, in solver steps that the boost adds
+(the run below rules out the timer's slow ramp as their cause). Since conv, agree and startup are about three
 quarters of a sign-off's CPU, the boost as tried would add about a tenth to the simulation-cost miss, the
 bound past which a change that worsens a listed miss is left out. A sharper ending does not cut it: with
 one more nfet (gate boost_b) that shorts the timer's discharge unit once the NAND trips, so the timer node
