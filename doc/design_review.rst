@@ -371,6 +371,6 @@ the sign-off run.
    * - X3
      - x1 steps near full scale (-0.45 to -0.5 V) settled past 100 ns at ss_hot.
      - binding row
-     - Case added; a phase-2-timed boost meets it on a scratch schematic, not yet drawn.
+     - Case added; a drawn phase-2-timed boost meets it but fails other rows.
      - ``ota1_step_fs``.
-     - Open: 106.2 ns (boost: 97.9 ns).
+     - Open: 106.2 ns.

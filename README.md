@@ -96,9 +96,9 @@ ota1_fold_branch), at the cost of 4.3 ns of settling at ss_hot.
 In that run gendualmod.toml ended SIGNOFF OPEN: 34 of its 35 rows were met and its three planted faults
 (cg_same_side, cg_no_x2, decimator_short) were caught. The one row not met, the fast full-scale settling
 at ss_hot (106.2 ns), stands in `signoff/pending`, printed as unmet: sizes of the class-A OTA1 did not meet
-it, and a phase-2-timed boost of OTA1's tail, sinks and loads, tried on a scratch copy of the schematic,
-reads 97.9 ns there and holds every settling and fold row at every corner, but is not drawn yet and so
-not in the tree (doc/design-notes.md). The other items in
+it, and a phase-2-timed boost of OTA1's tail, sinks and loads, drawn and run on its extraction, meets it
+(86.0 to 94.0 ns at ss_hot) but fails other rows (the -0.375 V step at ss_cold, or ota1_ac's level
+check), so it is not in the tree (doc/design-notes.md). The other items in
 `signoff/pending` are plan budgets that are missed while their rows pass (the simulation cost, the clock
 generator's current, OTA1's white-noise budget, the settling margin at ss_hot, the plan's 460 uW and one
 bias rate ratio) and one documents fault (the crossing tables). ota1.toml ended SIGNOFF PASS, with its

@@ -354,7 +354,7 @@ signoff/pending lists what is not met, each with its reason; the closing figures
 | item | figure | status |
 |---|---|---|
 | ota1 n cascode drain-source voltage through the kick | 83.1 mV or more at every corner and mode (extracted) | met with the vcm window; settling at ss_hot 90.1 ns, outside the 10 % slew-budget margin |
-| integrator-1 settling, largest step (u = -1 V, v = +1), fast | 106.2 ns at ss_hot; 63.5 to 94.6 ns at the other corners (extracted) | missed at ss_hot; a phase-2-timed boost meets it on a scratch schematic (97.9 ns) and is not yet drawn (design notes) |
+| integrator-1 settling, largest step (u = -1 V, v = +1), fast | 106.2 ns at ss_hot; 63.5 to 94.6 ns at the other corners (extracted) | missed at ss_hot; a drawn phase-2-timed boost meets it but fails other rows, and is not taken (design notes) |
 | simulation cost | see the README | budget not met |
 | plan budgets: clock generator current, OTA1 white noise at the hot corners, fast-mode power 460 uW, bias rate ratio | see signoff/pending | missed while their rows pass |
 | OTA2 noise, overload and RATE step at other corners, the crossings of the model | | not run |

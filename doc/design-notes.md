@@ -1927,17 +1927,16 @@ int1_g reads g = 172.5 to 238.0 ppm and a loss of -159.6 to +115.3 ppm over the 
 modes (the committed circuit: 171.9 to 231.1 and -560.7 to +242.9 ppm, extracted); the model bench
 reads SNR 86.0 dB at tt and 85.6 dB at ss_hot, fast; conv at tt, vin = 0.5 V reads error 0.01, no
 decision against the input and dout at most 1.25 ns after clk falls. That conv run took 744.2 s of user
-CPU against 659.5 s for the committed schematic beside it, 12.8 % more a cycle, in solver steps that the boost adds
-(the run below rules out the timer's slow ramp as their cause). Since conv, agree and startup are about three
+CPU against 659.5 s for the committed schematic beside it, 12.8 % more a cycle (one timed pair; attempt 5
+counts instructions instead and reads 8.1 %). Since conv, agree and startup are about three
 quarters of a sign-off's CPU, the boost as tried would add about a tenth to the simulation-cost miss, the
 bound past which a change that worsens a listed miss is left out. A sharper ending does not cut it: with
 one more nfet (gate boost_b) that shorts the timer's discharge unit once the NAND trips, so the timer node
 falls at once, the fast figures move by 1.1 ns or less against the 6 um copy's (full scale 97.9 ns at
 ss_hot, -0.375 V step 85.6 ns at ss_cold), the slow ones by up to 24.5 ns (ota1_step at ff_cold, 148.1
 against 172.6 ns), all inside their rows, and conv
-at tt, +0.5 V took 649.4 s against 559.2 s for the committed schematic beside it (16.1 % more); the
-steps go to the boost's own edges and currents, not to the slow ramp. The CPU a cycle is what the next
-boost has to keep down.
+at tt, +0.5 V took 649.4 s against 559.2 s for the committed schematic beside it (16.1 % more, again one
+timed pair).
 
 Not run on the boost: the extracted ota1 (it has no layout yet), mismatch, noise (.noise holds phase 2
 with the timer run out, so the boost devices are off; their leakage was not looked at), the model
@@ -1946,6 +1945,88 @@ beyond tt and ss_hot, and the whole-modulator decks beyond that one conv run. Th
 drawn cell, which did not fit in this session. The row stays in signoff/pending, printed as unmet with
 106.2 ns; the boost, with a quieter ending (the bias lines and the CMFB node held through it), is the
 design to draw next.
+
+
+**Attempt 5: the boost drawn (not in the tree).** The boost of attempt 4 was entered in xschem/ota1.sch
+and layout/ota1.tcl on the working tree of commit 61757de (not committed), built with `make netlists
+layout extracted`, and passed `signoff run signoff/ota1.toml --only drc,lvs`. The rows were then run on
+the extracted ota1 with `signoff sim signoff/gendualmod.toml ota1_step_fs ota1_step ota1_ac --corner
+tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 --at rate=0,1`.
+
+- Placement. In the first cut the timer and gate devices sat in rows at the bottom and top of the cell.
+  tn then carried 91 fF of drawn wiring, 34 fF of it to bb and 31 fF to bo, so the timer ran twice as long
+  as on the schematic. Settling did not finish inside phase 2 at several corners. With the timer and
+  gates at the bottom beside CT and the p switches at the top, tn carried 32 fF, but bb carried 83 fF,
+  13.8 fF of it to outn. The cell that was run has every boost device in rows at the bottom beside CT:
+  tn 38 fF, bb 35.5 fF and bo 21.3 fF, with no output node among their five largest couplings. CT
+  shrinks from 6 to 4.5 um, so tn's charge matches the schematic's. The area grows from 15266 to 20812
+  um2 (`signoff run signoff/ota1.toml --only drc,lvs`).
+- The ending. A probe of x1's mean, vbn1, vbp1, cmfb, tn, bb and bo at tt, fast (ota1_step, extracted;
+  8 load units a side on the cut with the p switches at the top, 12 on the cell that was run) shows the
+  cause. As the boost units switch in, their gates go from triode to saturation and give up
+  channel charge: vbn1 rises about 30 mV and vbp1 falls about 20 mV. Every sink and load then runs off
+  its ratio, and with 8 load units a side the output mean falls about 0.1 V during the boost. The CMFB
+  drives only 8 of the 24 load units a side, so the mean recovers over the rest of phase 2 (0.82 V at 32
+  ns, 0.91 V at 116 ns). On the drawn cell the differential image of that recovery, through its unequal
+  parasitics, is a 0.1 to 0.2 mV tail on x1. That is several times the schematic's 0.03 mV, and it
+  crosses the 0.01 % band of the -0.375 V step late. More load units in the boost lift the mean back
+  (the schematic with 12 a side: full-scale step 91.2 ns at ss_hot, every run measured), so the drawn
+  cell was run with 8, 12, 14 and 16 load units a side:
+
+| extracted, fast | full-scale step, worst (ns) | -0.375 V step, worst (ns) | other |
+|---|---|---|---|
+| committed ota1 (CI run of 828ce1d) | 106.2 (ss_hot) | 90.1 (ss_hot); ss_cold 80.0 | |
+| boost, 8 load units a side | 99.99 (ss_cold); ss_hot 94.0 | **103.1** (ss_cold); ff_cold: no figure (x1 rings through its final value) | ota1_ac: output mean 19.7 mV from the AC operating point at ff_hot (bound 20) |
+| 12 | 93.6 (ss_cold); ss_hot 90.1 | **100.4** (ss_cold); tt 86.7 | ota1_ac not run |
+| 14 | 93.0 (ff_hot); ss_hot 86.0 | 97.1 (ss_cold); tt 77.4 | ota1_ac gives no figure at ss_hot and ff_hot, fast: the mean sits 21.6 and 27.4 mV above the AC operating point (bound 20 mV) |
+| 16 | ff_hot: no figure (rings); ss_hot 86.1 | 95.2 (ss_cold) | ota1_ac not run |
+
+  Slow mode gave a figure in every run with 12 and 14 (worst 305.7 ns). With 14 load units, every other
+  bench was also run on the extracted cell. ota1_step's five mismatch samples at tt read 71.5 to
+  82.6 ns. int1_g (five corners, both modes) read g 173.1 to 241.7 ppm and a loss of -959.1 (ss_hot,
+  fast) to +679.4 ppm, against the committed -560.7 to +242.9 and a row of +/-1000. The model read SNR
+  86.0 dB at ss_hot and 87.1 dB at ss_cold, fast. conv at ss_hot and ss_cold, +0.5 V, read error 0. agree
+  at ff_cold read 8.09 % against the committed 4.31 % (row 10 %). power read 489.3 uW fast and 130.6 uW
+  slow at tt. ota1_ac read a phase margin of 77.9 to 80.8 deg in the integration phase (the row's
+  figure), as before.
+- No count holds every row. The boost moves the worst settling from the full-scale step at ss_hot to
+  the -0.375 V step at ss_cold, and it slows that step at most corners: tt 66.2 ns before, 73 to 95 ns
+  with the boost. The load count trades the -0.375 V step against ota1_ac's level check. The boost is not
+  taken and the cells are as committed.
+- Variants on the schematic, same commands with `--schematic`, that did not reach the drawing. Each is
+  an edit, by a script outside the project, of build/xschem/ota1.spice:
+  - Timers ending as ramps, the switches in series with clock-gated ones and no gates. Full-scale step
+    94.2 ns at ss_hot, but ff_hot, slow: no figure (x1 overshoots 2.8 mV as the boost fades).
+  - Timers kicked up by ph2 and down by ph2b through a MIM, with no gates (12 devices). 6, 7 and 8 um
+    all give no figure somewhere at ff_hot. The kick lifts tn by 1.6 V at phase 2's start, and at
+    phase 2's end the same coupling pulls tn below ground and tp above vdd until junctions and the
+    timer devices conduct. That means gate stress and forward-biased junctions, so it was not pursued
+    (not simulated further).
+  - The same with boost units of small gate area (nfet W 0.42 L 2.52, pfet W 0.42 L 0.84). No figure at
+    more corners.
+  - Timers as long-channel resistors (nfet L 20, pfet L 5). ngspice stops with "timestep too small" at
+    ss_hot, at ss_cold and in one tt run.
+  - MIMs from bb to vbn and from bo to vbp (5.5 and 7 um) against the gates' charge. Full-scale step
+    108.1 and 110.3 ns at ss_hot, and ota1_ac's level check fails at three and at seven of its ten points.
+  - A half boost (8 tail units, 8 sink units and 4 or 6 load units a side). ota1_ac holds, but the
+    full-scale step reads 101.9 and 98.9 ns at ss_hot on the schematic.
+- CPU. Timing one run beside another on this machine scatters too widely to judge a tenth: the same
+  pair (ramp-ended timers against the committed schematic) read 8.9, 13.4 and 19.0 % more user CPU in
+  three side-by-side runs. So the cost was counted with valgrind's callgrind (instructions, deterministic)
+  on conv at tt, +0.5 V, the 1 us ramp and 10.4 cycles. With schematic cells, the committed circuit
+  takes 129.39e9 instructions, attempt 4's boost 8.1 % more, the ramp-ended timers 7.8 % and the kicked
+  timers 3.3 %. With the extracted ota1, the committed cell takes 130.54e9 and the drawn boost (14 load
+  units) 6.3 % more. The 12.8 % of attempt 4 was one timed pair. ngspice's rusage on a 40-cycle copy
+  of the same deck gives the ramp-ended timers 88699 iterations and 17558 accepted time points against
+  the committed 87558 and 17648, so their cost lies in evaluating the added devices, not in more steps.
+  By this count the drawn boost would stay inside the tenth by which a change may worsen the
+  simulation-cost miss (conv, agree and startup are about three quarters of a sign-off's CPU); the rows
+  above are what keep it out.
+
+What is left: a boost that does not move the bias lines, or a CMFB fast enough to restore the mean
+within phase 2. Candidates are sink and load boosts mirrored locally from the boost tail current through
+their own diode, so that vbn1 and vbp1 carry no switched gate charge, or a larger share of the loads on
+the CMFB. Neither was simulated. The row stays in signoff/pending, printed as unmet with 106.2 ns.
 
 **Whole sign-off of commit 5e32458.** The clean-clone `.ci/run` (HOME empty, CI=true) ran on a machine
 where the first landing's conv deck took 3.38 s a cycle beside it. Every figure that finished equals the
