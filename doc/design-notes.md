@@ -2023,10 +2023,14 @@ tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 --at rate=0,1`.
   simulation-cost miss (conv, agree and startup are about three quarters of a sign-off's CPU); the rows
   above are what keep it out.
 
-What is left: a boost that does not move the bias lines, or a CMFB fast enough to restore the mean
-within phase 2. Candidates are sink and load boosts mirrored locally from the boost tail current through
-their own diode, so that vbn1 and vbp1 carry no switched gate charge, or a larger share of the loads on
-the CMFB. Neither was simulated. The row stays in signoff/pending, printed as unmet with 106.2 ns.
+A larger CMFB share of the loads, with attempt 4's boost (schematic, same commands): 12 fixed and 12
+CMFB load units a side, or 8 and 16, in place of 16 and 8. ota1_ac's levels then lie within 10 mV of the
+AC operating point at every corner and mode, but the full-scale step at ss_hot, fast, reads 104.6 and
+106.6 ns against the 98.0 ns of 16 and 8. Not taken.
+
+What is left: a boost that does not move the bias lines. One candidate is sink and load boosts mirrored
+locally from the boost tail current through their own diode, so that vbn1 and vbp1 carry no switched
+gate charge. It was not simulated. The row stays in signoff/pending, printed as unmet with 106.2 ns.
 
 **Whole sign-off of commit 5e32458.** The clean-clone `.ci/run` (HOME empty, CI=true) ran on a machine
 where the first landing's conv deck took 3.38 s a cycle beside it. Every figure that finished equals the
