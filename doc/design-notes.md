@@ -1957,14 +1957,14 @@ tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 --at rate=0,1`.
   tn then carried 91 fF of drawn wiring, 34 fF of it to bb and 31 fF to bo, so the timer ran twice as long
   as on the schematic. Settling did not finish inside phase 2 at several corners. With the timer and
   gates at the bottom beside CT and the p switches at the top, tn carried 32 fF, but bb carried 83 fF,
-  13.8 fF of it to outn. The cell that was run has every boost device in rows at the bottom beside CT:
+  13.8 fF of it to outn. The cell whose figures follow has every boost device in rows at the bottom beside CT:
   tn 38 fF, bb 35.5 fF and bo 21.3 fF, with no output node among their five largest couplings. CT
   shrinks from 6 to 4.5 um, so tn's charge matches the schematic's. The area grows from 15266 to 20812
   um2 (`signoff run signoff/ota1.toml --only drc,lvs`).
 - The ending. A probe of x1's mean, vbn1, vbp1, cmfb, tn, bb and bo at tt, fast (ota1_step, extracted;
   8 load units a side on the cut with the p switches at the top, 12 on the cell that was run) shows the
-  cause. As the boost units switch in, their gates go from triode to saturation and give up
-  channel charge: vbn1 rises about 30 mV and vbp1 falls about 20 mV. Every sink and load then runs off
+  cause. As the boost units switch in, they go from triode to saturation and their channels give up
+  charge to their gates: vbn1 rises about 30 mV and vbp1 falls about 20 mV. Every sink and load then runs off
   its ratio, and with 8 load units a side the output mean falls about 0.1 V during the boost. The CMFB
   drives only 8 of the 24 load units a side, so the mean recovers over the rest of phase 2 (0.82 V at 32
   ns, 0.91 V at 116 ns). On the drawn cell the differential image of that recovery, through its unequal
