@@ -2006,7 +2006,7 @@ tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 --at rate=0,1`.
     more corners.
   - Timers as long-channel resistors (nfet L 20, pfet L 5). ngspice stops with "timestep too small" at
     ss_hot, at ss_cold and in one tt run.
-  - MIMs from bb to vbn and from bo to vbp (5.5 and 7 um) against the gates' charge. Full-scale step
+  - MIMs from bb to vbn (5.5 and 7 um) and from bo to vbp (4.5 and 5.5 um) against the gates' charge. Full-scale step
     108.1 and 110.3 ns at ss_hot, and ota1_ac's level check fails at three and at seven of its ten points.
   - A half boost (8 tail units, 8 sink units and 4 or 6 load units a side). ota1_ac holds, but the
     full-scale step reads 101.9 and 98.9 ns at ss_hot on the schematic.
